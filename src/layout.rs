@@ -1,0 +1,343 @@
+use crate::design::Array;
+use crate::geom::{cut_row, Cell, Instance, Rect};
+use crate::tech::{Polarity, Tech};
+
+/// Where the array's nets come out, for the levels above.
+#[derive(Debug, Clone)]
+pub struct ArrayPorts {
+    pub drain: Rect,
+    pub source: Rect,
+    pub gate: Vec<Rect>,
+    pub ring_inner: Rect,
+    pub ring_outer: Rect,
+}
+
+/// Contact sizes and enclosures read once from the rules.
+struct Rules {
+    grid: i64,
+    licon: i64,
+    licon_space: i64,
+    licon_gate: i64,
+    diff_enclosure: i64,
+    diff_enclosure_end: i64,
+    tap_enclosure_end: i64,
+    poly_enclosure: i64,
+    poly_enclosure_end: i64,
+    npc_enclosure: i64,
+    npc_to_contact: i64,
+    poly_contact_to_diff: i64,
+    li_enclosure: i64,
+    li_space: i64,
+    mcon: i64,
+    mcon_space: i64,
+    met1_enclosure: i64,
+    met1_enclosure_end: i64,
+    met1_space: i64,
+    poly_endcap: i64,
+    diff_extension: i64,
+    poly_to_tap: i64,
+    diff_to_tap: i64,
+    implant_enclosure: i64,
+    lvtn_enclosure: i64,
+    nwell_tap_enclosure: i64,
+}
+
+impl Rules {
+    fn read(tech: &Tech, polarity: Polarity) -> Rules {
+        let r = |name| tech.rule(name);
+        // a poly contact next to p+ diffusion also keeps licon.9 from the psdm edge
+        let poly_contact_to_diff = match polarity {
+            Polarity::N => r("licon.14"),
+            Polarity::P => r("licon.14").max(r("psd.5a") + r("licon.9")),
+        };
+        let implant_enclosure = match polarity {
+            Polarity::N => r("nsd.5a"),
+            Polarity::P => r("psd.5a"),
+        };
+        Rules {
+            grid: tech.grid,
+            licon: r("licon.1"),
+            licon_space: r("licon.2"),
+            licon_gate: r("licon.11"),
+            diff_enclosure: r("licon.5a"),
+            diff_enclosure_end: r("licon.5c"),
+            tap_enclosure_end: r("licon.7"),
+            poly_enclosure: r("licon.8"),
+            poly_enclosure_end: r("licon.8a"),
+            npc_enclosure: r("licon.15"),
+            npc_to_contact: r("licon.13"),
+            poly_contact_to_diff,
+            li_enclosure: r("li.5"),
+            li_space: r("li.3"),
+            mcon: r("ct.1"),
+            mcon_space: r("ct.2"),
+            met1_enclosure: r("m1.4"),
+            met1_enclosure_end: r("m1.5"),
+            met1_space: r("m1.2"),
+            poly_endcap: r("poly.8"),
+            diff_extension: r("poly.7"),
+            poly_to_tap: r("poly.5"),
+            diff_to_tap: r("diff/tap.3"),
+            implant_enclosure,
+            lvtn_enclosure: r("lvtn.4b"),
+            nwell_tap_enclosure: r("diff/tap.10"),
+        }
+    }
+
+    fn up(&self, nm: i64) -> i64 {
+        (nm + self.grid - 1).div_euclid(self.grid) * self.grid
+    }
+
+    fn down(&self, nm: i64) -> i64 {
+        nm.div_euclid(self.grid) * self.grid
+    }
+}
+
+/// Draws a finger array and its guard ring: the array cell first, the ring cell second.
+///
+/// Fingers run vertically over one diffusion strip. Between each pair of gates the
+/// diffusion is contacted to a met1 column; sources join a bus below the strip and
+/// drains a bus above it, where the drain columns pass over the gate strap.
+pub fn draw_array(tech: &Tech, array: &Array) -> (Cell, Cell, ArrayPorts) {
+    let rules = Rules::read(tech, array.device.polarity);
+    let rg = &rules;
+    let (w, l, nf) = (array.w, array.l, array.nf);
+    let mut cell = Cell::new(&array.name);
+
+    // x of each gate, dummies at 0 and nf + 1
+    let contact_gap = rg.licon + 2 * rg.licon_gate;
+    let end = rg.up(rg.diff_extension.max(rg.licon_gate + rg.licon + rg.diff_enclosure));
+    let pitch = l + contact_gap;
+    let gate_x = |k: i64| end + k * pitch;
+    let gate_centre = |k: i64| gate_x(k) + l / 2;
+    let diff_x1 = gate_x(nf + 1) + l + end;
+    let diff = Rect::new(0, 0, diff_x1, w);
+    cell.add("diff", diff);
+
+    // contact columns: region j lies between gate j and gate j + 1
+    let region_centre = |j: i64| gate_x(j) + l + contact_gap / 2;
+    let outer_left = end - rg.licon_gate - rg.licon / 2;
+    let outer_right = diff_x1 - outer_left;
+    let rows = cut_row(rg.diff_enclosure_end, w - rg.diff_enclosure_end, rg.licon, rg.licon_space, rg.grid);
+    let contact_bottom = rows[0];
+    let contact_top = rows[rows.len() - 1] + rg.licon;
+    let li_bottom = contact_bottom - rg.li_enclosure;
+    let li_top = contact_top + rg.li_enclosure;
+    let mcon_rows = cut_row(li_bottom, li_top, rg.mcon, rg.mcon_space, rg.grid);
+    let column_bottom = mcon_rows[0] - rg.met1_enclosure_end;
+    let column_top = mcon_rows[mcon_rows.len() - 1] + rg.mcon + rg.met1_enclosure_end;
+    let column_half = rg.mcon / 2 + rg.met1_enclosure;
+
+    let contact_column = |cell: &mut Cell, x: i64| {
+        for y in &rows {
+            cell.add("licon", Rect::new(x - rg.licon / 2, *y, x - rg.licon / 2 + rg.licon, y + rg.licon));
+        }
+        cell.add("li", Rect::new(x - rg.licon / 2, li_bottom, x - rg.licon / 2 + rg.licon, li_top));
+    };
+    for j in 0..=nf {
+        contact_column(&mut cell, region_centre(j));
+    }
+    contact_column(&mut cell, outer_left);
+    contact_column(&mut cell, outer_right);
+
+    // gate strap above the strip
+    let pad_half = tech.gate_pad / 2;
+    let strap_y = rg.up(
+        (w + rg.poly_contact_to_diff)
+            .max(li_top + rg.li_space)
+            .max(contact_top + rg.npc_to_contact + rg.npc_enclosure)
+            .max(column_top + rg.met1_space + rg.met1_enclosure_end),
+    );
+    let strap = Rect::new(0, strap_y, 0, strap_y + rg.licon);
+    let sources: Vec<i64> = (0..=nf).step_by(2).map(region_centre).collect();
+    let drains: Vec<i64> = (1..=nf).step_by(2).map(region_centre).collect();
+
+    for k in 1..=nf {
+        let x = gate_centre(k);
+        cell.add("poly", Rect::new(gate_x(k), -rg.poly_endcap, gate_x(k) + l, strap.y1 + rg.poly_enclosure));
+        cell.add("licon", Rect::new(x - rg.licon / 2, strap.y0, x - rg.licon / 2 + rg.licon, strap.y1));
+    }
+    cell.add(
+        "poly",
+        Rect::new(gate_x(1), strap.y0 - rg.poly_enclosure, gate_x(nf) + l, strap.y1 + rg.poly_enclosure),
+    );
+    cell.add(
+        "npc",
+        Rect::new(
+            gate_centre(1) - rg.licon / 2 - rg.npc_enclosure,
+            strap.y0 - rg.npc_enclosure,
+            gate_centre(nf) + rg.licon / 2 + rg.npc_enclosure,
+            strap.y1 + rg.npc_enclosure,
+        ),
+    );
+    let strap_x0 = (gate_centre(1) - rg.licon / 2 - rg.li_enclosure).min(sources[0] - rg.mcon / 2);
+    let strap_x1 = (gate_centre(nf) + rg.licon / 2 + rg.li_enclosure).max(sources[sources.len() - 1] - rg.mcon / 2 + rg.mcon);
+    cell.add("li", Rect::new(strap_x0, strap.y0, strap_x1, strap.y1));
+
+    let mut gate_pads = Vec::new();
+    for x in &sources {
+        cell.add("mcon", Rect::new(x - rg.mcon / 2, strap.y0, x - rg.mcon / 2 + rg.mcon, strap.y1));
+        let pad = Rect::new(
+            x - pad_half,
+            strap.y0 - rg.met1_enclosure_end,
+            x - pad_half + tech.gate_pad,
+            strap.y1 + rg.met1_enclosure_end,
+        );
+        cell.add("met1", pad);
+        gate_pads.push(pad);
+    }
+
+    // drain bus above the gate pads, source bus below the strip
+    let drain_bus_y0 = gate_pads[0].y1 + rg.met1_space;
+    let drain_bus = Rect::new(
+        drains.first().copied().unwrap_or(0) - column_half,
+        drain_bus_y0,
+        drains.last().copied().unwrap_or(0) + column_half,
+        drain_bus_y0 + tech.bus_width,
+    );
+    let source_bus_y1 = column_bottom - rg.met1_space;
+    let source_bus = Rect::new(
+        sources[0] - column_half,
+        source_bus_y1 - tech.bus_width,
+        sources[sources.len() - 1] + column_half,
+        source_bus_y1,
+    );
+    cell.add("met1", drain_bus);
+    cell.add("met1", source_bus);
+
+    for (j, x) in (0..=nf).map(|j| (j, region_centre(j))) {
+        for y in &mcon_rows {
+            cell.add("mcon", Rect::new(x - rg.mcon / 2, *y, x - rg.mcon / 2 + rg.mcon, y + rg.mcon));
+        }
+        let (y0, y1) = if j % 2 == 0 { (source_bus.y0, column_top) } else { (column_bottom, drain_bus.y1) };
+        cell.add("met1", Rect::new(x - column_half, y0, x + column_half, y1));
+    }
+
+    // dummy gates, tied with the outer diffusion to the ring through li
+    let dummy_contact_top = rg.down(
+        (-rg.poly_contact_to_diff)
+            .min(li_bottom - rg.li_space)
+            .min(contact_bottom - rg.npc_to_contact - rg.npc_enclosure),
+    );
+    let dummy_contact = Rect::new(0, dummy_contact_top - rg.licon, 0, dummy_contact_top);
+    let dummy_poly_bottom = dummy_contact.y0 - rg.poly_enclosure_end.max(rg.poly_enclosure);
+
+    // ring clearances: diffusion, implants, poly, poly contacts and the source bus
+    let clearance = rg.up(rg.diff_to_tap.max(2 * rg.implant_enclosure));
+    let ring_bottom = rg.down(
+        (-clearance)
+            .min(dummy_poly_bottom - rg.poly_to_tap)
+            .min(dummy_contact.y0 - rg.poly_contact_to_diff)
+            .min(source_bus.y0 - rg.met1_space),
+    );
+    let ring_top = rg.up(
+        (w + clearance)
+            .max(strap.y1 + rg.poly_enclosure + rg.poly_to_tap)
+            .max(strap.y1 + rg.poly_contact_to_diff)
+            .max(drain_bus.y1 + rg.met1_space),
+    );
+    let ring_inner = Rect::new(-clearance, ring_bottom, diff_x1 + clearance, ring_top);
+
+    for (k, outer) in [(0, outer_left), (nf + 1, outer_right)] {
+        let x = gate_centre(k);
+        cell.add("poly", Rect::new(gate_x(k), dummy_poly_bottom, gate_x(k) + l, w + rg.poly_endcap));
+        cell.add("licon", Rect::new(x - rg.licon / 2, dummy_contact.y0, x - rg.licon / 2 + rg.licon, dummy_contact.y1));
+        cell.add(
+            "npc",
+            Rect::new(
+                x - rg.licon / 2 - rg.npc_enclosure,
+                dummy_contact.y0 - rg.npc_enclosure,
+                x - rg.licon / 2 + rg.licon + rg.npc_enclosure,
+                dummy_contact.y1 + rg.npc_enclosure,
+            ),
+        );
+        let reach = rg.licon / 2 + rg.li_enclosure;
+        let (x0, x1) = if outer < x {
+            (outer - rg.licon / 2, x + reach)
+        } else {
+            (x - reach, outer - rg.licon / 2 + rg.licon)
+        };
+        // down into the ring's li, so the tie joins it without a notch
+        cell.add("li", Rect::new(x0, ring_bottom - tech.ring_width / 2, x1, dummy_contact.y1));
+        cell.add("li", Rect::new(outer - rg.licon / 2, ring_bottom - tech.ring_width / 2, outer - rg.licon / 2 + rg.licon, li_top));
+    }
+
+    // implant and threshold adjust over the strip
+    let implant = match array.device.polarity {
+        Polarity::N => "nsdm",
+        Polarity::P => "psdm",
+    };
+    cell.add(implant, diff.grow(rg.implant_enclosure, rg.implant_enclosure));
+    cell.add("lvtn", Rect::new(0, -rg.lvtn_enclosure, diff_x1, w + rg.lvtn_enclosure));
+
+    let ring_name = format!(
+        "guard_ring_{}_{}x{}",
+        match array.device.polarity {
+            Polarity::N => "ptap",
+            Polarity::P => "ntap",
+        },
+        ring_inner.width(),
+        ring_inner.height()
+    );
+    let ring = draw_ring(tech, &rules, &ring_name, ring_inner, array.device.polarity);
+    cell.instances.push(Instance { cell: ring_name, x: 0, y: 0 });
+    let ring_outer = ring_inner.grow(tech.ring_width, tech.ring_width);
+
+    cell.label("met1_label", "d", drain_bus.centre());
+    cell.label("met1_label", "g", gate_pads[0].centre());
+    cell.label("met1_label", "s", source_bus.centre());
+    cell.label("met1_label", "b", ((ring_outer.x0 + ring_outer.x1) / 2, ring_outer.y0 + tech.ring_width / 2));
+
+    let ports = ArrayPorts { drain: drain_bus, source: source_bus, gate: gate_pads, ring_inner, ring_outer };
+    (cell, ring, ports)
+}
+
+/// A tap ring around `inner`, contacted all round to met1: p+ in the substrate, or n+ in an n-well.
+fn draw_ring(tech: &Tech, rg: &Rules, name: &str, inner: Rect, polarity: Polarity) -> Cell {
+    let mut cell = Cell::new(name);
+    let width = tech.ring_width;
+    let outer = inner.grow(width, width);
+    let sides = [
+        Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
+        Rect::new(outer.x0, inner.y1, outer.x1, outer.y1),
+        Rect::new(outer.x0, inner.y0, inner.x0, inner.y1),
+        Rect::new(inner.x1, inner.y0, outer.x1, inner.y1),
+    ];
+    let implant = match polarity {
+        Polarity::N => "psdm",
+        Polarity::P => "nsdm",
+    };
+    for side in &sides {
+        cell.add("tap", *side);
+        cell.add("li", *side);
+        cell.add("met1", *side);
+        cell.add(implant, side.grow(rg.implant_enclosure, rg.implant_enclosure));
+    }
+
+    // cuts: full length on the horizontal sides, between those rows on the vertical ones
+    let across = |lo: i64, hi: i64, cut: i64| lo + rg.down((hi - lo - cut) / 2);
+    let mut cuts = |layer: &'static str, cut: i64, space: i64, end: i64| {
+        let side_edge = (width - cut) / 2;
+        for (y0, y1) in [(outer.y0, inner.y0), (inner.y1, outer.y1)] {
+            let y = across(y0, y1, cut);
+            for x in cut_row(outer.x0 + end, outer.x1 - end, cut, space, rg.grid) {
+                cell.add(layer, Rect::new(x, y, x + cut, y + cut));
+            }
+        }
+        let first = inner.y0 - side_edge + space;
+        let last = inner.y1 + side_edge - space;
+        for (x0, x1) in [(outer.x0, inner.x0), (inner.x1, outer.x1)] {
+            let x = across(x0, x1, cut);
+            for y in cut_row(first, last, cut, space, rg.grid) {
+                cell.add(layer, Rect::new(x, y, x + cut, y + cut));
+            }
+        }
+    };
+    cuts("licon", rg.licon, rg.licon_space, rg.tap_enclosure_end);
+    cuts("mcon", rg.mcon, rg.mcon_space, rg.met1_enclosure_end);
+
+    if polarity == Polarity::P {
+        cell.add("nwell", outer.grow(rg.nwell_tap_enclosure, rg.nwell_tap_enclosure));
+    }
+    cell
+}

@@ -1,0 +1,221 @@
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use serde::Deserialize;
+
+use crate::error::{read_toml, InputError};
+
+/// Rules that the tiler reads; a technology file must give every one.
+pub const RULES: &[&str] = &[
+    "nwell.1", "diff/tap.1", "diff/tap.2", "diff/tap.3", "diff/tap.8", "diff/tap.10",
+    "poly.1a", "poly.1b", "poly.2", "poly.4", "poly.5", "poly.7", "poly.8",
+    "licon.1", "licon.2", "licon.5a", "licon.5c", "licon.7", "licon.8", "licon.8a", "licon.9",
+    "licon.11", "licon.13", "licon.14", "licon.15", "npc.1",
+    "li.1", "li.3", "li.5", "ct.1", "ct.2", "m1.1", "m1.2", "m1.4", "m1.5", "m1.6",
+    "nsd.1", "nsd.5a", "psd.5a", "lvtn.1a", "lvtn.4b",
+];
+
+pub const LAYERS: &[&str] = &[
+    "nwell", "diff", "tap", "poly", "licon", "npc", "li", "li_label", "mcon", "met1",
+    "met1_label", "met1_pin", "nsdm", "psdm", "lvtn",
+];
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct TechFile {
+    kit: String,
+    grid: f64,
+    layer: BTreeMap<String, [i16; 2]>,
+    rule: BTreeMap<String, f64>,
+    tiler: TilerFile,
+    device: BTreeMap<String, DeviceFile>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct TilerFile {
+    ring_width: f64,
+    bus_width: f64,
+    gate_pad: f64,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct DeviceFile {
+    model: String,
+    polarity: String,
+    l_min: f64,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Polarity {
+    N,
+    P,
+}
+
+#[derive(Debug, Clone)]
+pub struct Device {
+    pub name: String,
+    pub model: String,
+    pub polarity: Polarity,
+    /// least drawn gate length, nm
+    pub l_min: i64,
+}
+
+/// Layers, rules and devices of one kit, with every length in nm.
+#[derive(Debug, Clone)]
+pub struct Tech {
+    pub path: PathBuf,
+    pub kit: String,
+    pub grid: i64,
+    layers: BTreeMap<String, (i16, i16)>,
+    rules: BTreeMap<String, i64>,
+    pub ring_width: i64,
+    pub bus_width: i64,
+    pub gate_pad: i64,
+    devices: BTreeMap<String, Device>,
+}
+
+/// um to nm, refusing what is off the 1 nm database grid.
+pub fn to_nm(value: f64) -> Option<i64> {
+    let nm = value * 1000.0;
+    let rounded = nm.round();
+    if !value.is_finite() || (nm - rounded).abs() > 1e-6 {
+        return None;
+    }
+    Some(rounded as i64)
+}
+
+impl Tech {
+    /// Loads the technology file of a kit from `tech/KIT.toml` under `root`.
+    pub fn for_kit(root: &Path, kit: &str, design: &Path) -> Result<Tech, InputError> {
+        let path = root.join("tech").join(format!("{kit}.toml"));
+        if kit.is_empty() || kit.contains('/') || !path.is_file() {
+            return Err(InputError::new(
+                design,
+                "kit",
+                format!("unknown kit '{kit}': there is no {}", path.display()),
+            ));
+        }
+        let tech = Tech::load(&path)?;
+        if tech.kit != kit {
+            return Err(InputError::new(
+                &path,
+                "kit",
+                format!("names kit '{}', not '{kit}'", tech.kit),
+            ));
+        }
+        Ok(tech)
+    }
+
+    pub fn load(path: &Path) -> Result<Tech, InputError> {
+        let file: TechFile = read_toml(path)?;
+        let length = |key: &str, value: f64| -> Result<i64, InputError> {
+            match to_nm(value) {
+                Some(nm) if nm >= 0 => Ok(nm),
+                _ => Err(InputError::new(
+                    path,
+                    key,
+                    format!("{value} is not a length in um on the 1 nm grid"),
+                )),
+            }
+        };
+
+        let grid = length("grid", file.grid)?;
+        if grid <= 0 {
+            return Err(InputError::new(path, "grid", "must be positive"));
+        }
+
+        for name in LAYERS {
+            if !file.layer.contains_key(*name) {
+                return Err(InputError::new(path, format!("layer.{name}"), "missing"));
+            }
+        }
+        let layers = file
+            .layer
+            .iter()
+            .map(|(name, pair)| (name.clone(), (pair[0], pair[1])))
+            .collect();
+
+        let mut rules = BTreeMap::new();
+        for name in RULES {
+            let value = file
+                .rule
+                .get(*name)
+                .ok_or_else(|| InputError::new(path, format!("rule.\"{name}\""), "missing"))?;
+            rules.insert(name.to_string(), length(&format!("rule.\"{name}\""), *value)?);
+        }
+
+        let on_grid = |key: &str, value: f64| -> Result<i64, InputError> {
+            let nm = length(key, value)?;
+            if nm == 0 || nm % grid != 0 {
+                return Err(InputError::new(path, key, format!("{value} is not a positive multiple of the grid")));
+            }
+            Ok(nm)
+        };
+        let ring_width = on_grid("tiler.ring_width", file.tiler.ring_width)?;
+        let bus_width = on_grid("tiler.bus_width", file.tiler.bus_width)?;
+        let gate_pad = on_grid("tiler.gate_pad", file.tiler.gate_pad)?;
+
+        let mut devices = BTreeMap::new();
+        for (name, device) in file.device {
+            let key = format!("device.{name}");
+            let polarity = match device.polarity.as_str() {
+                "n" => Polarity::N,
+                "p" => Polarity::P,
+                other => {
+                    return Err(InputError::new(
+                        path,
+                        format!("{key}.polarity"),
+                        format!("'{other}' is neither \"n\" nor \"p\""),
+                    ))
+                }
+            };
+            let l_min = on_grid(&format!("{key}.l_min"), device.l_min)?;
+            devices.insert(
+                name.clone(),
+                Device { name, model: device.model, polarity, l_min },
+            );
+        }
+
+        Ok(Tech {
+            path: path.to_path_buf(),
+            kit: file.kit,
+            grid,
+            layers,
+            rules,
+            ring_width,
+            bus_width,
+            gate_pad,
+            devices,
+        })
+    }
+
+    /// A kit rule in nm. Every name in RULES was checked at load.
+    pub fn rule(&self, name: &str) -> i64 {
+        match self.rules.get(name) {
+            Some(value) => *value,
+            None => panic!("rule {name} is not in tech::RULES"),
+        }
+    }
+
+    pub fn layer(&self, name: &str) -> (i16, i16) {
+        match self.layers.get(name) {
+            Some(pair) => *pair,
+            None => panic!("layer {name} is not in tech::LAYERS"),
+        }
+    }
+
+    pub fn device(&self, name: &str) -> Option<&Device> {
+        self.devices.get(name)
+    }
+
+    pub fn device_names(&self) -> Vec<&str> {
+        self.devices.keys().map(String::as_str).collect()
+    }
+
+    /// Rounds up to the manufacturing grid.
+    pub fn snap_up(&self, nm: i64) -> i64 {
+        (nm + self.grid - 1).div_euclid(self.grid) * self.grid
+    }
+}
