@@ -62,10 +62,10 @@ pub fn read_toml<T: serde::de::DeserializeOwned>(path: &Path) -> Result<T, Input
     let text = std::fs::read_to_string(path)
         .map_err(|e| InputError::new(path, "", format!("cannot read: {e}")))?;
     toml::from_str(&text).map_err(|e| {
-        let span = e.span().map(|s| line_of(&text, s.start)).unwrap_or(0);
-        let message = e.message().to_string();
-        let key = key_in(&message);
-        let place = if span > 0 { format!("line {span}: ") } else { String::new() };
+        let line = e.span().map(|s| line_of(&text, s.start)).unwrap_or(0);
+        let message = e.message().trim().to_string();
+        let key = field_in(&message).unwrap_or_else(|| key_on(&text, line));
+        let place = if line > 0 { format!("line {line}: ") } else { String::new() };
         InputError::new(path, key, format!("{place}{message}"))
     })
 }
@@ -74,11 +74,21 @@ fn line_of(text: &str, offset: usize) -> usize {
     text[..offset.min(text.len())].matches('\n').count() + 1
 }
 
-fn key_in(message: &str) -> String {
-    // serde names the field in backquotes: "missing field `nf`", "unknown field `nff`"
-    message
-        .split('`')
-        .nth(1)
-        .map(str::to_string)
-        .unwrap_or_default()
+/// serde names a missing or unknown field in backquotes.
+fn field_in(message: &str) -> Option<String> {
+    ["missing field `", "unknown field `"].iter().find_map(|lead| {
+        let rest = &message[message.find(lead)? + lead.len()..];
+        Some(rest[..rest.find('`')?].to_string())
+    })
+}
+
+/// The key written on a line, as in `nf = "four"`.
+fn key_on(text: &str, line: usize) -> String {
+    let Some(written) = text.lines().nth(line.wrapping_sub(1)) else {
+        return String::new();
+    };
+    match written.split_once('=') {
+        Some((key, _)) if !key.trim().starts_with('[') => key.trim().trim_matches('"').to_string(),
+        _ => String::new(),
+    }
 }

@@ -1,0 +1,49 @@
+# ocaline-sizer: tiles, netlists and signs off the SKY130 TIA cells
+
+PYTHON ?= $(or $(PYTHON_EXE),python3)
+SIZER := target/release/ocaline-sizer
+DESIGNS := designs/fingers.toml
+SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs) $(wildcard src/*/*.rs)
+CONFIGS := signoff/fingers.toml signoff/tia.toml
+
+.PHONY: all deps cells gds netlist check-layout signoff test clean
+
+all: netlist gds check-layout signoff
+
+deps: build/.deps
+
+build/.deps: scripts/install_deps.sh
+	bash scripts/install_deps.sh
+	@mkdir -p build && touch $@
+
+$(SIZER): build/.deps $(SOURCES)
+	cargo build --release --locked
+	@touch $@
+
+netlist: $(SIZER) $(DESIGNS) tech/sky130.toml
+	for design in $(DESIGNS); do $(SIZER) netlist $$design --out build/netlist || exit 1; done
+
+cells: $(SIZER) $(DESIGNS) tech/sky130.toml
+	rm -rf build/gds/cells
+	for design in $(DESIGNS); do $(SIZER) layout $$design --out build/gds/cells || exit 1; done
+
+gds: cells
+	$(PYTHON) scripts/merge_gds.py build/gds/fingers.gds build/gds/cells/*.gds
+
+check-layout: gds
+	$(PYTHON) checks/layout_rules.py build/gds/*.gds build/gds/cells/*.gds
+
+# OPEN exits 0 only while every failing item is on signoff/pending
+signoff: netlist gds
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "--- signoff/pending"
+	@cat signoff/pending
+
+test: deps
+	cargo test --release --locked
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
+	$(MAKE) clean
+	$(MAKE) all
+
+clean:
+	rm -rf build/gds build/netlist build/signoff

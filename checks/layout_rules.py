@@ -1,0 +1,251 @@
+#!/usr/bin/env python3
+# Guard ring and dummy finger check for the MOS finger arrays in GDS files
+
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+
+TOOL = "layout_rules"
+LAYER_NAMES = ("nwell", "diff", "tap", "poly", "licon", "li", "mcon", "met1", "nsdm", "psdm")
+DEFAULT_TECH = Path(__file__).resolve().parent.parent / "tech" / "sky130.toml"
+
+
+class CheckError(Exception):
+    pass
+
+
+def load_layers(path):
+    try:
+        with open(path, "rb") as stream:
+            table = tomllib.load(stream)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CheckError(f"cannot read the tech file {path}: {error}") from error
+
+    section = table.get("layer")
+    if not isinstance(section, dict):
+        raise CheckError(f"tech file {path} has no [layer] table")
+    layers = {}
+    for name in LAYER_NAMES:
+        entry = section.get(name)
+        if not (isinstance(entry, list) and len(entry) == 2 and all(isinstance(v, int) for v in entry)):
+            raise CheckError(f"tech file {path} has no [layer] entry {name} = [layer, datatype]")
+        layers[name] = tuple(entry)
+    return layers
+
+
+def read_layout(path):
+    if not path.exists():
+        raise CheckError("file not found")
+    if not path.is_file():
+        raise CheckError("not a regular file")
+    data = path.read_bytes()
+    if not data:
+        raise CheckError("empty file")
+
+    # Check the GDS HEADER record ourselves, because the reader would also accept
+    # OASIS, CIF or DXF and could take a stray text file for one of them.
+    if len(data) < 6 or data[2:4] != b"\x00\x02":
+        raise CheckError("not a GDS file (no HEADER record)")
+
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CheckError(f"cannot read the GDS file: {error}") from error
+    return layout
+
+
+def um(layout, point):
+    return f"({round(point.x * layout.dbu, 4):g}, {round(point.y * layout.dbu, 4):g}) um"
+
+
+def inside_point(polygon):
+    # A trapezoid is convex, so the mean of its corners lies inside it.
+    trapezoid = polygon.decompose_trapezoids()[0]
+    corners = list(trapezoid.each_point())
+    return db.Point(
+        sum(p.x for p in corners) // len(corners),
+        sum(p.y for p in corners) // len(corners),
+    )
+
+
+def flat_regions(layout, top, layers):
+    regions = {}
+    for name, (layer, datatype) in layers.items():
+        index = layout.find_layer(layer, datatype)
+        if index is None:
+            regions[name] = db.Region()
+        else:
+            regions[name] = db.Region(db.RecursiveShapeIterator(layout, top, index))
+    return regions
+
+
+def extract(top, dbu, regions):
+    # flat extraction, so every net ends up in the one top circuit
+    conductors = {
+        "poly": regions["poly"],
+        "sd": regions["diff"] - regions["poly"],
+        "tap": regions["tap"],
+        "licon": regions["licon"],
+        "li": regions["li"],
+        "mcon": regions["mcon"],
+        "met1": regions["met1"],
+    }
+    netlist = db.LayoutToNetlist(top.name, dbu)
+    for name, region in conductors.items():
+        netlist.register(region, name)
+        netlist.connect(region)
+    for lower in ("poly", "sd", "tap", "li"):
+        netlist.connect(conductors["licon"], conductors[lower])
+    netlist.connect(conductors["li"], conductors["mcon"])
+    netlist.connect(conductors["mcon"], conductors["met1"])
+    netlist.extract_netlist()
+    return netlist, conductors
+
+
+def net_id(netlist, layer, point):
+    net = netlist.probe_net(layer, point)
+    if net is None:
+        raise CheckError(f"no net found on a drawn shape at {point}")
+    return net.cluster_id
+
+
+def ring_taps(regions, polarity):
+    if polarity == "n":
+        ring = (regions["tap"] & regions["psdm"]) - regions["nwell"]
+    else:
+        ring = regions["tap"] & regions["nsdm"] & regions["nwell"]
+    ring.merge()
+    return ring
+
+
+def check_strip(layout, regions, netlist, conductors, strip, taps):
+    faults = []
+    strip_region = db.Region(strip)
+    centre = um(layout, strip.bbox().center())
+
+    # device type from the well, implant must agree
+    if (strip_region & regions["nwell"]).is_empty():
+        polarity, implant, ring_kind = "n", "nsdm", "p+"
+    elif not strip_region.inside(regions["nwell"]).is_empty():
+        polarity, implant, ring_kind = "p", "psdm", "n+"
+    else:
+        return [f"array diffusion crosses the nwell edge at {centre}"]
+    if strip_region.inside(regions[implant]).is_empty():
+        faults.append(f"array diffusion is not fully covered by {implant} at {centre}")
+
+    # closed ring: a tap polygon with a hole that holds the whole strip
+    if polarity not in taps:
+        taps[polarity] = ring_taps(regions, polarity)
+    closed = [ring for ring in taps[polarity].each() if not strip_region.inside(db.Region(ring).holes()).is_empty()]
+    ring_polygons = closed
+    if not closed:
+        faults.append(f"no closed {ring_kind} guard ring around the array at {centre}")
+        # An open ring still ties the dummies, so we check them against any tap of the
+        # right kind that spans the strip rather than report them a second time.
+        ring_polygons = [ring for ring in taps[polarity].each() if strip.bbox().inside(ring.bbox())]
+    if not ring_polygons:
+        faults.append(f"dummy fingers not checked, no {ring_kind} tap around the array at {centre}")
+        return faults
+    ring_nets = {net_id(netlist, conductors["tap"], inside_point(ring)) for ring in ring_polygons}
+
+    # gates along the strip
+    box = strip.bbox()
+    if box.width() >= box.height():
+        ends = ("left", "right")
+        along = lambda gate: gate.bbox().center().x
+    else:
+        ends = ("bottom", "top")
+        along = lambda gate: gate.bbox().center().y
+    gates = sorted((regions["poly"] & strip_region).merged().each(), key=along)
+    tied = [net_id(netlist, conductors["poly"], inside_point(gate)) in ring_nets for gate in gates]
+
+    for side, gate, is_dummy in ((ends[0], gates[0], tied[0]), (ends[1], gates[-1], tied[-1])):
+        if not is_dummy:
+            faults.append(f"no dummy finger at the {side} end of the array at {um(layout, gate.bbox().center())}")
+    if all(tied):
+        faults.append(f"no active gate, every gate is tied to the guard ring at {centre}")
+    return faults
+
+
+def check_cell(layout, top, layers):
+    regions = flat_regions(layout, top, layers)
+    strips = [
+        strip
+        for strip in regions["diff"].merged().each()
+        if not (db.Region(strip) & regions["poly"]).is_empty()
+    ]
+    if not strips:
+        return 0, ["no transistor array found"]
+
+    netlist, conductors = extract(top, layout.dbu, regions)
+    taps = {}
+    faults = []
+    for strip in strips:
+        faults += check_strip(layout, regions, netlist, conductors, strip, taps)
+    return len(strips), faults
+
+
+def check_file(path, layers):
+    layout = read_layout(path)
+    tops = layout.top_cells()
+    if not tops:
+        raise CheckError("no top cell")
+
+    arrays = 0
+    lines = []
+    for top in tops:
+        count, faults = check_cell(layout, top, layers)
+        arrays += count
+        if faults:
+            lines += [f"{TOOL}: FAIL {top.name} ({path}): {fault}" for fault in faults]
+        else:
+            lines.append(f"{TOOL}: pass {top.name} ({path}): {count} arrays")
+    return arrays, lines
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(
+        prog="layout_rules.py",
+        description="Checks that every MOS finger array has a closed guard ring and a dummy finger at each end.",
+    )
+    parser.add_argument("files", nargs="+", type=Path, metavar="FILE.gds")
+    parser.add_argument("--tech", type=Path, default=DEFAULT_TECH, help="tech file with the [layer] table")
+    options = parser.parse_args(argv)
+
+    try:
+        layers = load_layers(options.tech)
+    except CheckError as error:
+        print(f"{TOOL}: error: {error}", file=sys.stderr)
+        return 2
+
+    failed_files = 0
+    fault_count = 0
+    arrays = 0
+    for path in options.files:
+        try:
+            count, lines = check_file(path, layers)
+        except CheckError as error:
+            count, lines = 0, [f"{TOOL}: FAIL {path}: {error}"]
+        except Exception as error:
+            count, lines = 0, [f"{TOOL}: FAIL {path}: check crashed: {type(error).__name__}: {error}"]
+        arrays += count
+        faults = sum(1 for line in lines if line.startswith(f"{TOOL}: FAIL"))
+        fault_count += faults
+        failed_files += faults > 0
+        for line in lines:
+            print(line)
+
+    files = len(options.files)
+    if fault_count:
+        print(f"{TOOL}: FAIL, {fault_count} faults in {failed_files} of {files} files, {arrays} arrays checked")
+        return 1
+    print(f"{TOOL}: pass, {files} files, {arrays} arrays checked")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,29 @@
+#!/usr/bin/env bash
+# Installs what the build and sign-off need and the machine lacks.
+set -euo pipefail
+
+python=${PYTHON_EXE:-python3}
+missing=()
+
+# Debian packages
+for tool in make patch rsync; do
+    command -v "$tool" >/dev/null || missing+=("$tool")
+done
+if [ ${#missing[@]} -gt 0 ]; then
+    apt-get update -q
+    DEBIAN_FRONTEND=noninteractive apt-get install -y -q "${missing[@]}"
+fi
+
+# KLayout's Python module, pinned
+if ! "$python" -c 'import klayout.db' 2>/dev/null; then
+    "$python" -m pip install --quiet 'klayout==0.30.12'
+fi
+
+# tools that come with the machine and cannot be installed from a registry
+for tool in cargo signoff ngspice magic netgen; do
+    if ! command -v "$tool" >/dev/null; then
+        echo "install_deps: $tool is not on PATH" >&2
+        exit 1
+    fi
+done
+echo "install_deps: every tool is present"

@@ -1,0 +1,4 @@
+# broken TOML
+kit = "sky130
+[[array]
+name = nfet_array

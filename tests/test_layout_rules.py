@@ -1,0 +1,251 @@
+# Tests for checks/layout_rules.py on tiler output and on broken copies of it
+
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "checks" / "layout_rules.py"
+TILER = Path(os.environ.get("OCALINE_SIZER", ROOT / "target" / "release" / "ocaline-sizer"))
+FINGERS = range(1, 33)
+
+TAP = (65, 44)
+POLY = (66, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+
+
+def run_check(*files):
+    result = subprocess.run(
+        [sys.executable, str(SCRIPT), *map(str, files)],
+        cwd=ROOT,
+        capture_output=True,
+        text=True,
+        timeout=120,
+    )
+    return result.returncode, result.stdout + result.stderr
+
+
+def tile(out):
+    if not TILER.exists() and "OCALINE_SIZER" not in os.environ:
+        subprocess.run(["cargo", "build", "--release"], cwd=ROOT, check=True, capture_output=True, timeout=600)
+    if not TILER.exists():
+        raise RuntimeError(f"tiler not found at {TILER}")
+    subprocess.run(
+        [str(TILER), "layout", "designs/fingers.toml", "--out", str(out)],
+        cwd=ROOT,
+        check=True,
+        capture_output=True,
+        timeout=120,
+    )
+
+
+class Cells:
+    """A tiler GDS file opened for editing: the array cell and its guard ring."""
+
+    def __init__(self, path):
+        self.layout = db.Layout()
+        self.layout.read(str(path))
+        (self.array,) = self.layout.top_cells()
+        (self.ring,) = [self.layout.cell(i) for i in self.array.each_child_cell()]
+        assert self.ring.name.startswith("guard_ring_")
+
+    def layer(self, pair):
+        return self.layout.layer(*pair)
+
+    def save(self, path):
+        self.layout.write(str(path))
+        return path
+
+
+class LayoutRulesTest(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = Path(tempfile.mkdtemp(prefix="layout_rules_"))
+        cls.clean = cls.folder / "clean"
+        tile(cls.clean)
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.folder, ignore_errors=True)
+
+    def source(self, name):
+        return self.clean / f"{name}.gds"
+
+    def broken(self, name):
+        return self.folder / f"{self.id().rsplit('.', 1)[-1]}_{name}.gds"
+
+    def assertFails(self, path, words, status=1):
+        code, output = run_check(path)
+        self.assertEqual(code, status, output)
+        self.assertIn(words, output)
+        self.assertIn(str(path), output)
+        self.assertNotIn(": pass ", output)
+        return output
+
+    # clean tiler output
+
+    def test_clean_arrays_pass(self):
+        files = [self.source(f"{kind}_array_nf{nf}") for kind in ("nfet", "pfet") for nf in FINGERS]
+        code, output = run_check(*files)
+        self.assertEqual(code, 0, output)
+        for path in files:
+            self.assertIn(f"layout_rules: pass {path.stem} ({path}): 1 arrays", output)
+        self.assertNotIn("FAIL", output)
+        self.assertIn("layout_rules: pass, 64 files, 64 arrays checked", output)
+
+    def test_arrays_placed_in_a_new_top_cell_pass(self):
+        cells = Cells(self.source("nfet_array_nf4"))
+        other = Cells(self.source("pfet_array_nf3"))
+        pmos = cells.layout.create_cell("pmos")
+        pmos.copy_tree(other.array)
+        top = cells.layout.create_cell("pair")
+        top.insert(db.CellInstArray(cells.array.cell_index(), db.Trans(0, 0)))
+        top.insert(db.CellInstArray(pmos.cell_index(), db.Trans(20000, 0)))
+        path = cells.save(self.broken("pair"))
+
+        code, output = run_check(path)
+        self.assertEqual(code, 0, output)
+        self.assertIn(f"layout_rules: pass pair ({path}): 2 arrays", output)
+
+    # guard ring
+
+    def remove_ring(self, name, words):
+        cells = Cells(self.source(name))
+        cells.layout.clear_layer(cells.layer(TAP))
+        self.assertFails(cells.save(self.broken(name)), words)
+
+    def test_nmos_ring_removed(self):
+        self.remove_ring("nfet_array_nf4", "no closed p+ guard ring")
+
+    def test_pmos_ring_removed(self):
+        self.remove_ring("pfet_array_nf4", "no closed n+ guard ring")
+
+    def open_ring(self, name, words):
+        cells = Cells(self.source(name))
+        tap = db.Region(cells.ring.shapes(cells.layer(TAP))).merged()
+        (hole,) = tap.holes().each()
+        outer = tap.bbox()
+        middle = outer.center().y
+        gap = db.Box(outer.left - 100, middle - 250, hole.bbox().left + 100, middle + 250)
+        opened = tap - db.Region(gap)
+        self.assertEqual(opened.count(), 1)
+        self.assertTrue(opened.holes().is_empty())
+
+        cells.ring.shapes(cells.layer(TAP)).clear()
+        cells.ring.shapes(cells.layer(TAP)).insert(opened)
+        output = self.assertFails(cells.save(self.broken(name)), words)
+        self.assertNotIn("no dummy finger", output)
+
+    def test_nmos_ring_open_on_left(self):
+        self.open_ring("nfet_array_nf4", "no closed p+ guard ring")
+
+    def test_pmos_ring_open_on_left(self):
+        self.open_ring("pfet_array_nf4", "no closed n+ guard ring")
+
+    def reimplant_ring(self, name, old, new, words):
+        cells = Cells(self.source(name))
+        shapes = cells.ring.shapes(cells.layer(old))
+        self.assertFalse(shapes.is_empty())
+        cells.ring.shapes(cells.layer(new)).insert(shapes)
+        shapes.clear()
+        self.assertFails(cells.save(self.broken(name)), words)
+
+    def test_pmos_ring_implanted_p(self):
+        self.reimplant_ring("pfet_array_nf4", NSDM, PSDM, "no closed n+ guard ring")
+
+    def test_nmos_ring_implanted_n(self):
+        self.reimplant_ring("nfet_array_nf4", PSDM, NSDM, "no closed p+ guard ring")
+
+    # dummy fingers
+
+    def remove_dummy(self, name, side):
+        cells = Cells(self.source(name))
+        poly = cells.array.shapes(cells.layer(POLY))
+        edge = (lambda shape: shape.bbox().left) if side == "left" else (lambda shape: -shape.bbox().right)
+        shapes = sorted(poly.each(), key=edge)
+        self.assertLess(edge(shapes[0]), edge(shapes[1]))
+        poly.erase(shapes[0])
+
+        other = "right" if side == "left" else "left"
+        output = self.assertFails(cells.save(self.broken(name)), f"no dummy finger at the {side} end")
+        self.assertNotIn(f"no dummy finger at the {other} end", output)
+        self.assertNotIn("guard ring around", output)
+
+    def test_nmos_left_dummy_removed(self):
+        self.remove_dummy("nfet_array_nf4", "left")
+
+    def test_nmos_right_dummy_removed(self):
+        self.remove_dummy("nfet_array_nf4", "right")
+
+    def test_pmos_left_dummy_removed(self):
+        self.remove_dummy("pfet_array_nf1", "left")
+
+    def test_pmos_right_dummy_removed(self):
+        self.remove_dummy("pfet_array_nf32", "right")
+
+    def test_one_broken_top_cell_among_clean_ones(self):
+        cells = Cells(self.source("nfet_array_nf2"))
+        other = Cells(self.source("pfet_array_nf2"))
+        spare = cells.layout.create_cell("spare")
+        spare.copy_tree(other.array)
+        (ring,) = [cells.layout.cell(i) for i in spare.each_child_cell()]
+        ring.shapes(cells.layer(TAP)).clear()
+        path = cells.save(self.broken("two_tops"))
+        self.assertEqual(len(cells.layout.top_cells()), 2)
+
+        code, output = run_check(path)
+        self.assertEqual(code, 1, output)
+        self.assertIn(f"layout_rules: pass nfet_array_nf2 ({path}): 1 arrays", output)
+        self.assertIn(f"layout_rules: FAIL spare ({path}): no closed n+ guard ring", output)
+
+    # files the check cannot use
+
+    def test_empty_file(self):
+        path = self.broken("empty")
+        path.write_bytes(b"")
+        self.assertFails(path, "empty file")
+
+    def test_garbled_file(self):
+        path = self.broken("garbled")
+        path.write_bytes(bytes(range(7, 250)) * 8)
+        self.assertFails(path, "not a GDS file")
+
+    def test_truncated_file(self):
+        data = self.source("nfet_array_nf8").read_bytes()
+        path = self.broken("truncated")
+        path.write_bytes(data[: len(data) // 2])
+        self.assertFails(path, "cannot read the GDS file")
+
+    def test_missing_file(self):
+        self.assertFails(self.folder / "missing.gds", "file not found")
+
+    def test_no_top_cell(self):
+        path = self.broken("no_cells")
+        db.Layout().write(str(path))
+        self.assertFails(path, "no top cell")
+
+    def test_no_array(self):
+        cells = Cells(self.source("nfet_array_nf4"))
+        cells.layout.delete_cell(cells.array.cell_index())
+        self.assertFails(cells.save(self.broken("ring_only")), "no transistor array found")
+
+    def test_bad_file_among_clean_ones_fails(self):
+        code, output = run_check(self.source("nfet_array_nf1"), self.folder / "missing.gds")
+        self.assertEqual(code, 1, output)
+        self.assertIn("layout_rules: FAIL", output)
+
+    def test_no_arguments(self):
+        code, output = run_check()
+        self.assertEqual(code, 2, output)
+        self.assertIn("usage", output)
+
+
+if __name__ == "__main__":
+    unittest.main()

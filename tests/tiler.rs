@@ -1,0 +1,178 @@
+use std::path::PathBuf;
+use std::process::Command;
+
+use ocaline_sizer::design::{Array, Design};
+use ocaline_sizer::layout::draw_array;
+use ocaline_sizer::tech::Tech;
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn case(name: &str) -> PathBuf {
+    root().join("tests/cases").join(name)
+}
+
+fn tech() -> Tech {
+    Tech::load(&root().join("tech/sky130.toml")).expect("tech/sky130.toml loads")
+}
+
+fn array(device: &str, nf: i64) -> Array {
+    let tech = tech();
+    Array {
+        name: format!("{device}_nf{nf}"),
+        device: tech.device(device).unwrap().clone(),
+        w: 1000,
+        l: 350,
+        nf,
+    }
+}
+
+/// Gates are poly over diffusion: one per drawn finger, dummies included.
+fn gate_count(cell: &ocaline_sizer::geom::Cell) -> usize {
+    let diff = cell.on("diff").next().copied().unwrap();
+    cell.on("poly")
+        .filter(|p| p.y0 < diff.y0 && p.y1 > diff.y1 && p.x0 >= diff.x0 && p.x1 <= diff.x1)
+        .count()
+}
+
+#[test]
+fn every_finger_count_builds_for_both_devices() {
+    let tech = tech();
+    for device in ["nfet_01v8_lvt", "pfet_01v8_lvt"] {
+        let mut last_width = 0;
+        for nf in 1..=32 {
+            let (cell, ring, ports) = draw_array(&tech, &array(device, nf));
+            assert_eq!(gate_count(&cell), nf as usize + 2, "{device} nf={nf}");
+            assert_eq!(cell.instances.len(), 1);
+            assert_eq!(cell.instances[0].cell, ring.name);
+            let texts: Vec<_> = cell.labels.iter().map(|l| l.text.as_str()).collect();
+            assert_eq!(texts, ["d", "g", "s", "b"]);
+
+            // the ring encloses everything else the array draws
+            let inside = cell.bbox().unwrap();
+            assert!(inside.x0 > ports.ring_outer.x0 && inside.x1 < ports.ring_outer.x1);
+            assert!(ring.on("tap").count() == 4);
+            let well = ring.on("nwell").count();
+            assert_eq!(well, if device.starts_with('p') { 1 } else { 0 });
+
+            // one pitch wider for each finger
+            let width = ports.ring_outer.width();
+            assert!(width > last_width);
+            last_width = width;
+            for shape in cell.shapes.iter().chain(&ring.shapes) {
+                let r = shape.rect;
+                assert!(r.width() > 0 && r.height() > 0, "{device} nf={nf}: empty {:?}", shape);
+                for v in [r.x0, r.y0, r.x1, r.y1] {
+                    assert_eq!(v % tech.grid, 0, "{device} nf={nf}: {:?} off grid", shape);
+                }
+            }
+        }
+    }
+}
+
+#[test]
+fn the_edges_of_the_rules_build() {
+    let design = Design::load(&case("limits.toml"), &root()).expect("limits.toml is legal");
+    let names: Vec<_> = design.arrays.iter().map(|a| a.name.as_str()).collect();
+    assert_eq!(names, ["nfet_edge_nf1", "nfet_edge_nf32", "pfet_edge_nf1", "pfet_edge_nf32"]);
+    for array in &design.arrays {
+        let (cell, _, _) = draw_array(&design.tech, array);
+        assert_eq!(gate_count(&cell), array.nf as usize + 2);
+    }
+}
+
+fn refused(case_name: &str, key: &str) {
+    let design = case(case_name);
+    let error = Design::load(&design, &root()).expect_err(case_name);
+    assert_eq!(error.key, key, "{case_name}: {error}");
+
+    // the binary says the same and leaves nothing behind
+    let out = std::env::temp_dir().join(format!("ocaline-refused-{}-{case_name}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&out);
+    for command in ["layout", "netlist"] {
+        let result = Command::new(env!("CARGO_BIN_EXE_ocaline-sizer"))
+            .args([command, design.to_str().unwrap(), "--out", out.to_str().unwrap(), "--root"])
+            .arg(root())
+            .output()
+            .unwrap();
+        assert!(!result.status.success(), "{command} {case_name} succeeded");
+        let stderr = String::from_utf8_lossy(&result.stderr);
+        assert!(stderr.contains(&format!("key '{key}'")), "{command} {case_name}: {stderr}");
+        assert!(stderr.contains(case_name), "{command} {case_name}: {stderr}");
+        assert!(!out.exists(), "{command} {case_name} wrote {}", out.display());
+    }
+}
+
+#[test]
+fn no_fingers_is_refused() {
+    refused("nf0.toml", "array[0].nf");
+}
+
+#[test]
+fn thirty_three_fingers_is_refused() {
+    refused("nf33.toml", "array[0].nf");
+}
+
+#[test]
+fn a_length_below_the_device_minimum_is_refused() {
+    refused("short_l.toml", "array[0].l");
+}
+
+#[test]
+fn a_width_below_the_rule_is_refused() {
+    refused("narrow_w.toml", "array[0].w");
+}
+
+#[test]
+fn an_unknown_device_is_refused() {
+    refused("unknown_device.toml", "array[0].device");
+}
+
+#[test]
+fn a_kit_that_is_not_here_is_refused() {
+    refused("nokit.toml", "kit");
+}
+
+#[test]
+fn a_garbled_or_missing_design_is_refused() {
+    let error = Design::load(&case("garbled.toml"), &root()).expect_err("garbled");
+    assert!(error.message.contains("line"), "{error}");
+    let missing = case("no_such_design.toml");
+    let error = Design::load(&missing, &root()).expect_err("missing");
+    assert!(error.to_string().contains("no_such_design.toml"), "{error}");
+}
+
+#[test]
+fn the_schematic_repeats_every_finger() {
+    let text = ocaline_sizer::netlist::array(&array("nfet_01v8_lvt", 3));
+    let devices: Vec<_> = text.lines().filter(|l| l.starts_with('X')).collect();
+    assert_eq!(devices.len(), 5);
+    assert!(!text.contains(" m="), "{text}");
+    assert_eq!(devices[0], "XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35");
+    assert_eq!(devices[1], "XM2 s g d b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35");
+    // odd count: the right dummy sits on the drain
+    assert_eq!(devices[4], "XDR d b b b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35");
+    assert!(text.starts_with("* 3 fingers"));
+    assert!(text.contains(".subckt nfet_01v8_lvt_nf3 d g s b\n"));
+}
+
+#[test]
+fn a_rebuilt_file_is_identical() {
+    let out = std::env::temp_dir().join(format!("ocaline-rebuilt-{}", std::process::id()));
+    let design = root().join("designs/fingers.toml");
+    let mut files = Vec::new();
+    for pass in 0..2 {
+        let folder = out.join(pass.to_string());
+        let status = Command::new(env!("CARGO_BIN_EXE_ocaline-sizer"))
+            .args(["layout", design.to_str().unwrap(), "--out", folder.to_str().unwrap(), "--root"])
+            .arg(root())
+            .status()
+            .unwrap();
+        assert!(status.success());
+        files.push(std::fs::read(folder.join("pfet_array_nf7.gds")).unwrap());
+    }
+    assert_eq!(files[0], files[1]);
+    let _ = std::fs::remove_dir_all(&out);
+}
+

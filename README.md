@@ -1,0 +1,48 @@
+# ocaline-sizer
+
+ocaline-sizer sizes shunt-feedback transimpedance amplifiers for SKY130 at 1.2 V, tiles them from its own unit cells and netlists them, so that every figure can be proved in ngspice after Magic extraction. The first block is `tia3`, a three-stage self-biased inverter TIA for a 200 fF photodiode and a 100 fF load.
+
+## Building and testing
+
+| command | what it does |
+|---|---|
+| `make` | builds every netlist and layout that exists, runs the layout rule check and signs everything off |
+| `make test` | runs the Rust and Python tests, then `make` from a clean build folder |
+
+`make` and `make test` first install what is missing (`scripts/install_deps.sh`), then build the Rust binary in release mode.
+
+## Required tools
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the benches at every corner |
+| Rust (cargo) | the `ocaline-sizer` binary |
+| KLayout's Python module, in `$PYTHON_EXE` | `scripts/merge_gds.py` and `checks/layout_rules.py` |
+| ngspice, Magic, Netgen | called by `signoff` |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` means a block is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make` prints.
+
+## Layout
+
+The tiler reads a design file (`designs/*.toml`) and the kit's rules (`tech/sky130.toml`), and draws each cell into its own GDS file under `build/gds/cells/`. `make gds` merges them into one file per design.
+
+| cell | contents |
+|---|---|
+| `nfet_array`, `pfet_array` | nf fingers of `nfet_01v8_lvt` or `pfet_01v8_lvt` with shared source and drain, one dummy finger at each end tied to the ring, inside a guard ring |
+| `guard_ring` | a p+ tap ring in the substrate around NMOS, or an n+ tap ring in an n-well around PMOS, contacted all round to met1 |
+
+In an array the sources join a met1 bus below the diffusion and the drains a met1 bus above it. The gates are strapped in poly and li above the diffusion, with a met1 pad over each source column. The ports are `d`, `g`, `s` and `b` (the ring), labelled on met1.
+
+`ocaline-sizer netlist` writes the matching schematic, one device for every finger and dummy.
+
+| target | writes |
+|---|---|
+| `make netlist` | `build/netlist/CELL.spice` |
+| `make cells` | `build/gds/cells/CELL.gds` |
+| `make gds` | `build/gds/fingers.gds` |
+| `make check-layout` | passes, or names each array without a closed guard ring or a dummy finger at either end |
+| `make signoff` | `build/signoff/NAME/report.json` for `signoff/fingers.toml` and `signoff/tia.toml` |
+
+## Sign-off
+
+`signoff/tia.limits.toml` is an exact copy of the locked specification, refreshed with `rsync -rl --exclude pending ../shared/lock/ .` whenever the lock changes. `signoff/fingers.toml` holds both arrays at every finger count from 1 to 32 (w = 1 um, L = 0.35 um) at the five corners of the specification. Its scaling rows take the drain current of the extracted 32-finger array over 32 times that of the one-finger array, at VGS = VDS = vdd/2, and hold it within 0.97 to 1.03.
