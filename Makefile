@@ -35,7 +35,11 @@ check-layout: gds
 
 # OPEN exits 0 only while every failing item is on signoff/pending
 signoff: netlist gds
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	for config in $(CONFIGS); do \
+	    start=$$(date +%s); \
+	    signoff run $$config || exit 1; \
+	    echo "signoff: $$config took $$(( $$(date +%s) - start )) s"; \
+	done
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 

@@ -1,0 +1,81 @@
+Design review
+=============
+
+The plan was reviewed twice before the block existed. The first review worked concrete cases on the feasibility sizing, and its findings R1 to R11 were fixed in the plan and in the locked specification before any design work. The second review read the plan and the specification only, and we reran its first case on the feasibility stand-in (S1). Each row names the test or run that covers it, or the part still to come that will, as listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 8 24 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - ``.noise`` of ``res_xhigh_po_0p35`` (l = 3.5 um) gives 1.9 nV/√Hz against 20.6 nV/√Hz from 4kT·25.6 kOhm, so the feasibility noise of 9.8 nA lies under the 9.9 nA that R_F alone makes. The true figure is near 13.9 nA.
+     - high
+     - The noise bench adds R_F's thermal noise through a linear resistor and a CCCS, set to the R_F measured in the same run.
+     - still to come: the noise bench and its one-point test against 4kT/R (``unbuilt:bench:rf_noise``)
+   * - R2
+     - The same resistor reads 25.6 kOhm at -40, 27 and 85 C although its model has tc1 near -2.6e-3/K. At ff, -40 C with high resistors the true R_F is 1.34 times nominal and Z is near 31 kOhm.
+     - high
+     - The sizer applies tc1 and tc2, and ``checks/rf_temperature.py`` scales the simulated Z by the true R_F at every corner and crossing. Misses stay listed until the trim exists.
+     - still to come: ``checks/rf_temperature.py`` (``unbuilt:check:rf_temperature``)
+   * - R3
+     - The feasibility sizing draws 735 uA at ff, 1.26 V, 85 C against 800 uA, and no locked corner was fast and hot.
+     - high
+     - Corner ff_hot was added to the lock. The sizer reduces over every locked corner and crossing.
+     - the supply_current row at ff_hot, once ``tia3`` is laid out
+   * - R4
+     - At ss, 1.14 V, 85 C with low resistors the sizing peaks 2.96 dB dark and 4.58 dB at 5 uA, while the locked ss paired high resistors (1.27 dB).
+     - high
+     - Corner ss_low_rc was added to the lock, and the sizer crosses each transistor corner with both resistor corners.
+     - the peaking row at ss_low_rc, once ``tia3`` is laid out
+   * - R5
+     - With 1/2 um loads the sizing shows 1.94 dB of peaking in ``.ac`` and passes every row, yet oscillates at 1.09 V peak-to-peak in ``.tran``.
+     - high
+     - The sizer rejects closed-loop poles with a damping ratio under 0.5, and the binding row stability comes from a step bench with start-up and a 0.5 uA step at 0, 5 and 10 uA.
+     - the stability row at five corners and every crossing, once the step bench exists
+   * - R6
+     - Peaking at ss rises from 1.27 dB dark to 2.23 dB at 5 uA, so the middle of the range is the worst.
+     - high
+     - Transimpedance, bandwidth and peaking hold at 0, 5 and 10 uA, and the sizer evaluates its model at those bias points.
+     - the rows with ``at = {idc}`` in the locked specification
+   * - R7
+     - Widening every stage three times raises the current from 276 to 844 uA and THD from 1.06 to 1.42 %, while a stage gain of 2.67 gives 0.68 % but 3.4 dB of peaking at tt.
+     - high
+     - A MIM C_F across R_F became a compiler cell (0.69 % THD and no peaking with 15 fF), and the sizer searches the P/N ratio for the least HD2 and confirms its finalists with ``.tran``.
+     - still to come: the thd row and a sizer test on the feasibility point
+   * - R8
+     - The schematic has no drain junctions and extraction adds about 15 % to each stage node, so 2.0 dB at ss becomes about 2.5 dB. A stage gain of 2.4 gives 52 degrees, not 60.
+     - medium
+     - The numbers were corrected. The tables carry the drawn ad, as, pd and ps, and the sizer adds the tiler's wiring and keeps its own peaking under 1.2 dB.
+     - still to come: sizer agreement with ngspice on the extracted block
+   * - R9
+     - ``designs/tia3.toml`` was committed and also rewritten by ``make size``, so the PMOS-cut patch would be overwritten, and a sizer with no solution would stop CI before sign-off.
+     - medium
+     - The committed design is a source that ``make`` never writes. ``make size`` writes ``build/size`` and prints the difference, and with no solution it gives its best point and the misses.
+     - still to come: the fault pmos_cut_thd and a sizer test on an impossible specification
+   * - R10
+     - The pd_spacing fault, set through the tiler's input, would be refused by its own rule check and crash, and a crash is no catch.
+     - medium
+     - The patch changes the photodiode drawing code, so a legal input draws an illegal spacing.
+     - still to come: the fault pd_spacing in ``signoff/photodiode.toml``
+   * - R11
+     - A ``.dc`` sweep gives no thermal noise coefficient, and one ``.noise`` per point would be 37,000 runs a table.
+     - medium
+     - The coefficient is computed from the swept quantities with the model's formula and checked once against ``.noise``.
+     - still to come: the table test at one point
+   * - S1
+     - Peaking, THD, bandwidth and stability are signed off with R_F at its 27 C value, because ngspice drops tc1 and tc2 and only the transimpedance is corrected. On the feasibility stand-in at ss_low_rc, R_F at 0.858 times nominal (its value at 85 C) raises the peaking from 2.97 to 4.03 dB dark and from 4.58 to 5.87 dB at 5 uA. At ff, R_F at 1.19 times nominal (-40 C) lowers the bandwidth from 463 to 375 MHz and raises Z from 19.4 to 23.2 kOhm.
+     - high
+     - Every bench that sees R_F must set it to its value at the corner's temperature, for example with a noiseless linear VCCS between ``in`` and ``out`` of conductance (1/k - 1)/R_F, where k is the temperature factor and R_F is measured in the same run.
+     - still to come: the ac, thd and step benches (``unbuilt:bench:ac``, ``unbuilt:bench:thd``, ``unbuilt:bench:step``)
+   * - S2
+     - The sizer accepts only points that meet every row with margin at every locked corner and every crossing, but a fixed R_F cannot hold 15 to 28 kOhm at every crossing and slow_cold peaks 17.5 dB. No point is ever accepted, and a best point that minimises the worst miss is pulled towards slow_cold, which lowers the stage gain and raises THD at the binding corners.
+     - medium
+     - The sizer accepts and ranks points on the five locked corners only, evaluates the crossings and prints their misses, uses them only to choose among accepted points, and falls back to the smallest normalised miss at the locked corners.
+     - still to come: the sizer search (``unbuilt:sizer:search``)
+
+The S1 figures come from ``signoff sim signoff/tia.toml ac --corner ss_low_rc --schematic --at idc=0,5u`` (and ``--corner ff``) on a copy of the feasibility stand-in, once as drawn (R_F of l = 3.5 um) and once with l scaled by 0.858 and 1.19.
