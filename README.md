@@ -46,3 +46,14 @@ In an array the sources join a met1 bus below the diffusion and the drains a met
 ## Sign-off
 
 `signoff/tia.limits.toml` is an exact copy of the locked specification, refreshed with `rsync -rl --exclude pending ../shared/lock/ .` whenever the lock changes. `signoff/fingers.toml` holds both arrays at every finger count from 1 to 32 (w = 1 um, L = 0.35 um) at the five corners of the specification. Its scaling rows take the drain current of the extracted 32-finger array over 32 times that of the one-finger array, at VGS = VDS = vdd/2, and hold it within 0.97 to 1.03.
+
+The worst scaling figures of `make signoff`, with R and C extracted, are these.
+
+| row | worst | corner | range over the five corners |
+|---|---|---|---|
+| nfet_scaling | 0.9914 | ff_hot | 0.9914 to 0.9979 |
+| pfet_scaling | 0.9740 | ff_hot | 0.9740 to 0.9919 |
+
+The PMOS row is the tighter one. On the schematic at ff_hot (`signoff sim signoff/fingers.toml scaling --corner ff_hot --schematic`) it reads 0.9892, because the one-finger array has an odd count, so its right dummy sits on the drain and its leakage adds to the drain current of a single finger. The rest comes from the extracted wiring. Doubling the source and drain buses to 0.8 um moved the extracted figure only from 0.9740 to 0.9746, so we keep 0.4 um.
+
+`signoff/tia.toml` lists `tia3` with no layout yet, so its rows stand in `signoff/pending` until the block and its benches exist.
