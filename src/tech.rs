@@ -7,17 +7,15 @@ use crate::error::{read_toml, InputError};
 
 /// Rules that the tiler reads; a technology file must give every one.
 pub const RULES: &[&str] = &[
-    "nwell.1", "diff/tap.1", "diff/tap.2", "diff/tap.3", "diff/tap.8", "diff/tap.10",
-    "poly.1a", "poly.1b", "poly.2", "poly.4", "poly.5", "poly.7", "poly.8",
+    "diff/tap.2", "diff/tap.3", "diff/tap.10", "poly.5", "poly.7", "poly.8",
     "licon.1", "licon.2", "licon.5a", "licon.5c", "licon.7", "licon.8", "licon.8a", "licon.9",
-    "licon.11", "licon.13", "licon.14", "licon.15", "npc.1",
-    "li.1", "li.3", "li.5", "ct.1", "ct.2", "m1.1", "m1.2", "m1.4", "m1.5", "m1.6",
-    "nsd.1", "nsd.5a", "psd.5a", "lvtn.1a", "lvtn.4b",
+    "licon.11", "licon.13", "licon.14", "licon.15", "li.3", "li.5", "ct.1", "ct.2",
+    "m1.2", "m1.4", "m1.5", "nsd.5a", "psd.5a", "lvtn.4b",
 ];
 
 pub const LAYERS: &[&str] = &[
-    "nwell", "diff", "tap", "poly", "licon", "npc", "li", "li_label", "mcon", "met1",
-    "met1_label", "met1_pin", "nsdm", "psdm", "lvtn",
+    "nwell", "diff", "tap", "poly", "licon", "npc", "li", "mcon", "met1",
+    "met1_label", "nsdm", "psdm", "lvtn",
 ];
 
 #[derive(Debug, Deserialize)]

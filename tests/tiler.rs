@@ -176,3 +176,10 @@ fn a_rebuilt_file_is_identical() {
     let _ = std::fs::remove_dir_all(&out);
 }
 
+
+#[test]
+fn a_technology_file_without_a_rule_is_refused() {
+    let error = Tech::load(&case("tech_missing_rule.toml")).expect_err("licon.14 is missing");
+    assert_eq!(error.key, "rule.\"licon.14\"", "{error}");
+    assert!(error.to_string().contains("tech_missing_rule.toml"), "{error}");
+}
