@@ -1,18 +1,12 @@
 # Tests for checks/layout_rules.py on tiler output and on broken copies of it
 
-import os
-import shutil
-import subprocess
-import sys
-import tempfile
 import unittest
-from pathlib import Path
 
 import klayout.db as db
 
-ROOT = Path(__file__).resolve().parent.parent
+from tiled import ROOT, TiledCase, run_script
+
 SCRIPT = ROOT / "checks" / "layout_rules.py"
-TILER = Path(os.environ.get("OCALINE_SIZER", ROOT / "target" / "release" / "ocaline-sizer"))
 FINGERS = range(1, 33)
 
 TAP = (65, 44)
@@ -22,28 +16,7 @@ PSDM = (94, 20)
 
 
 def run_check(*files):
-    result = subprocess.run(
-        [sys.executable, str(SCRIPT), *map(str, files)],
-        cwd=ROOT,
-        capture_output=True,
-        text=True,
-        timeout=120,
-    )
-    return result.returncode, result.stdout + result.stderr
-
-
-def tile(out):
-    if not TILER.exists() and "OCALINE_SIZER" not in os.environ:
-        subprocess.run(["cargo", "build", "--release"], cwd=ROOT, check=True, capture_output=True, timeout=600)
-    if not TILER.exists():
-        raise RuntimeError(f"tiler not found at {TILER}")
-    subprocess.run(
-        [str(TILER), "layout", "designs/fingers.toml", "--out", str(out)],
-        cwd=ROOT,
-        check=True,
-        capture_output=True,
-        timeout=120,
-    )
+    return run_script(SCRIPT, *files)
 
 
 class Cells:
@@ -64,16 +37,11 @@ class Cells:
         return path
 
 
-class LayoutRulesTest(unittest.TestCase):
+class LayoutRulesTest(TiledCase):
     @classmethod
     def setUpClass(cls):
-        cls.folder = Path(tempfile.mkdtemp(prefix="layout_rules_"))
-        cls.clean = cls.folder / "clean"
-        tile(cls.clean)
-
-    @classmethod
-    def tearDownClass(cls):
-        shutil.rmtree(cls.folder, ignore_errors=True)
+        super().setUpClass()
+        cls.clean = cls.cells
 
     def source(self, name):
         return self.clean / f"{name}.gds"

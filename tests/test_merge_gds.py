@@ -1,41 +1,20 @@
 # Tests for scripts/merge_gds.py on tiler output
 
 import shutil
-import subprocess
-import sys
-import tempfile
 import unittest
-from pathlib import Path
 
 import klayout.db as db
 
-from test_layout_rules import ROOT, tile
+from tiled import ROOT, TiledCase, run_script
 
 SCRIPT = ROOT / "scripts" / "merge_gds.py"
 
 
 def merge(output, *inputs):
-    result = subprocess.run(
-        [sys.executable, str(SCRIPT), str(output), *map(str, inputs)],
-        cwd=ROOT,
-        capture_output=True,
-        text=True,
-        timeout=120,
-    )
-    return result.returncode, result.stdout + result.stderr
+    return run_script(SCRIPT, output, *inputs)
 
 
-class MergeTest(unittest.TestCase):
-    @classmethod
-    def setUpClass(cls):
-        cls.folder = Path(tempfile.mkdtemp(prefix="merge-gds-"))
-        cls.cells = cls.folder / "cells"
-        tile(cls.cells)
-
-    @classmethod
-    def tearDownClass(cls):
-        shutil.rmtree(cls.folder, ignore_errors=True)
-
+class MergeTest(TiledCase):
     def test_every_array_and_ring_once(self):
         output = self.folder / "all.gds"
         files = sorted(self.cells.glob("*.gds"))
