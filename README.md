@@ -54,6 +54,6 @@ The worst scaling figures of `make signoff`, with R and C extracted, are these.
 | nfet_scaling | 0.9914 | ff_hot | 0.9914 to 0.9979 |
 | pfet_scaling | 0.9740 | ff_hot | 0.9740 to 0.9919 |
 
-The PMOS row is the tighter one. On the schematic at ff_hot (`signoff sim signoff/fingers.toml scaling --corner ff_hot --schematic`) it reads 0.9892, because the one-finger array has an odd count, so its right dummy sits on the drain and its leakage adds to the drain current of a single finger. The rest comes from the extracted wiring. Doubling the source and drain buses to 0.8 um moved the extracted figure only from 0.9740 to 0.9746, so we keep 0.4 um.
+The PMOS row is the tighter one. On the schematic at ff_hot (`signoff sim signoff/fingers.toml scaling --corner ff_hot --schematic`) it reads 0.9892, because the one-finger array has an odd count, so its right dummy sits on the drain and its leakage adds to the drain current of a single finger. The rest comes from the extracted wiring. A `make signoff` run with `bus_width = 0.8` in `tech/sky130.toml`, which doubles the source and drain buses, moved the extracted figure only from 0.9740 to 0.9746, so we keep 0.4 um.
 
 `signoff/tia.toml` lists `tia3` with no layout yet, so its rows stand in `signoff/pending` until the block and its benches exist.
