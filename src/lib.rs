@@ -1,7 +1,7 @@
+pub mod cells;
 pub mod design;
 pub mod error;
 pub mod gds;
 pub mod geom;
-pub mod layout;
 pub mod netlist;
 pub mod tech;

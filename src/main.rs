@@ -5,7 +5,8 @@ use clap::{Parser, Subcommand};
 
 use ocaline_sizer::design::Design;
 use ocaline_sizer::error::Error;
-use ocaline_sizer::{gds, layout, netlist};
+use ocaline_sizer::cells::finger_array;
+use ocaline_sizer::{gds, netlist};
 
 #[derive(Parser)]
 #[command(name = "ocaline-sizer", version, about = "Sizes, netlists and tiles shunt-feedback TIAs for SKY130")]
@@ -63,7 +64,7 @@ fn run_layout(path: &Path, out: &Path, root: &Path) -> Result<usize, Error> {
         .arrays
         .iter()
         .map(|array| {
-            let (cell, ring, _) = layout::draw_array(&design.tech, array);
+            let (cell, ring, _) = finger_array::layout(&design.tech, array);
             gds::library(&design.tech, &array.name, &[&cell, &ring])
         })
         .collect();
@@ -76,7 +77,7 @@ fn run_layout(path: &Path, out: &Path, root: &Path) -> Result<usize, Error> {
 
 fn run_netlist(path: &Path, out: &Path, root: &Path) -> Result<usize, Error> {
     let design = Design::load(path, root)?;
-    let texts: Vec<_> = design.arrays.iter().map(netlist::array).collect();
+    let texts: Vec<_> = design.arrays.iter().map(finger_array::schematic).collect();
     make_folder(out)?;
     for (array, text) in design.arrays.iter().zip(&texts) {
         netlist::save(text, &out.join(format!("{}.spice", array.name)))?;

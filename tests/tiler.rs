@@ -2,7 +2,7 @@ use std::path::PathBuf;
 use std::process::Command;
 
 use ocaline_sizer::design::{Array, Design};
-use ocaline_sizer::layout::draw_array;
+use ocaline_sizer::cells::finger_array;
 use ocaline_sizer::tech::Tech;
 
 fn root() -> PathBuf {
@@ -42,7 +42,7 @@ fn every_finger_count_builds_for_both_devices() {
     for device in ["nfet_01v8_lvt", "pfet_01v8_lvt"] {
         let mut last_width = 0;
         for nf in 1..=32 {
-            let (cell, ring, ports) = draw_array(&tech, &array(device, nf));
+            let (cell, ring, ports) = finger_array::layout(&tech, &array(device, nf));
             assert_eq!(gate_count(&cell), nf as usize + 2, "{device} nf={nf}");
             assert_eq!(cell.instances.len(), 1);
             assert_eq!(cell.instances[0].cell, ring.name);
@@ -77,7 +77,7 @@ fn the_edges_of_the_rules_build() {
     let names: Vec<_> = design.arrays.iter().map(|a| a.name.as_str()).collect();
     assert_eq!(names, ["nfet_edge_nf1", "nfet_edge_nf32", "pfet_edge_nf1", "pfet_edge_nf32"]);
     for array in &design.arrays {
-        let (cell, _, _) = draw_array(&design.tech, array);
+        let (cell, _, _) = finger_array::layout(&design.tech, array);
         assert_eq!(gate_count(&cell), array.nf as usize + 2);
     }
 }
@@ -145,7 +145,7 @@ fn a_garbled_or_missing_design_is_refused() {
 
 #[test]
 fn the_schematic_repeats_every_finger() {
-    let text = ocaline_sizer::netlist::array(&array("nfet_01v8_lvt", 3));
+    let text = finger_array::schematic(&array("nfet_01v8_lvt", 3));
     let devices: Vec<_> = text.lines().filter(|l| l.starts_with('X')).collect();
     assert_eq!(devices.len(), 5);
     assert!(!text.contains(" m="), "{text}");

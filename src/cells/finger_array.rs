@@ -1,4 +1,8 @@
-use crate::design::Array;
+use std::fmt::Write as _;
+
+use crate::cells::guard_ring;
+use crate::cells::Rules;
+use crate::design::{um, Array};
 use crate::geom::{cut_row, Cell, Instance, Rect};
 use crate::tech::{Polarity, Tech};
 
@@ -12,93 +16,12 @@ pub struct ArrayPorts {
     pub ring_outer: Rect,
 }
 
-/// Contact sizes and enclosures read once from the rules.
-struct Rules {
-    grid: i64,
-    licon: i64,
-    licon_space: i64,
-    licon_gate: i64,
-    diff_enclosure: i64,
-    diff_enclosure_end: i64,
-    tap_enclosure_end: i64,
-    poly_enclosure: i64,
-    poly_enclosure_end: i64,
-    npc_enclosure: i64,
-    npc_to_contact: i64,
-    poly_contact_to_diff: i64,
-    li_enclosure: i64,
-    li_space: i64,
-    mcon: i64,
-    mcon_space: i64,
-    met1_enclosure: i64,
-    met1_enclosure_end: i64,
-    met1_space: i64,
-    poly_endcap: i64,
-    diff_extension: i64,
-    poly_to_tap: i64,
-    diff_to_tap: i64,
-    implant_enclosure: i64,
-    lvtn_enclosure: i64,
-    nwell_tap_enclosure: i64,
-}
-
-impl Rules {
-    fn read(tech: &Tech, polarity: Polarity) -> Rules {
-        let r = |name| tech.rule(name);
-        // a poly contact next to p+ diffusion also keeps licon.9 from the psdm edge
-        let poly_contact_to_diff = match polarity {
-            Polarity::N => r("licon.14"),
-            Polarity::P => r("licon.14").max(r("psd.5a") + r("licon.9")),
-        };
-        let implant_enclosure = match polarity {
-            Polarity::N => r("nsd.5a"),
-            Polarity::P => r("psd.5a"),
-        };
-        Rules {
-            grid: tech.grid,
-            licon: r("licon.1"),
-            licon_space: r("licon.2"),
-            licon_gate: r("licon.11"),
-            diff_enclosure: r("licon.5a"),
-            diff_enclosure_end: r("licon.5c"),
-            tap_enclosure_end: r("licon.7"),
-            poly_enclosure: r("licon.8"),
-            poly_enclosure_end: r("licon.8a"),
-            npc_enclosure: r("licon.15"),
-            npc_to_contact: r("licon.13"),
-            poly_contact_to_diff,
-            li_enclosure: r("li.5"),
-            li_space: r("li.3"),
-            mcon: r("ct.1"),
-            mcon_space: r("ct.2"),
-            met1_enclosure: r("m1.4"),
-            met1_enclosure_end: r("m1.5"),
-            met1_space: r("m1.2"),
-            poly_endcap: r("poly.8"),
-            diff_extension: r("poly.7"),
-            poly_to_tap: r("poly.5"),
-            diff_to_tap: r("diff/tap.3"),
-            implant_enclosure,
-            lvtn_enclosure: r("lvtn.4b"),
-            nwell_tap_enclosure: r("diff/tap.10"),
-        }
-    }
-
-    fn up(&self, nm: i64) -> i64 {
-        (nm + self.grid - 1).div_euclid(self.grid) * self.grid
-    }
-
-    fn down(&self, nm: i64) -> i64 {
-        nm.div_euclid(self.grid) * self.grid
-    }
-}
-
 /// Draws a finger array and its guard ring: the array cell first, the ring cell second.
 ///
 /// Fingers run vertically over one diffusion strip. Between each pair of gates the
 /// diffusion is contacted to a met1 column; sources join a bus below the strip and
 /// drains a bus above it, where the drain columns pass over the gate strap.
-pub fn draw_array(tech: &Tech, array: &Array) -> (Cell, Cell, ArrayPorts) {
+pub fn layout(tech: &Tech, array: &Array) -> (Cell, Cell, ArrayPorts) {
     let rules = Rules::read(tech, array.device.polarity);
     let rg = &rules;
     let (w, l, nf) = (array.w, array.l, array.nf);
@@ -279,7 +202,7 @@ pub fn draw_array(tech: &Tech, array: &Array) -> (Cell, Cell, ArrayPorts) {
         ring_inner.width(),
         ring_inner.height()
     );
-    let ring = draw_ring(tech, &rules, &ring_name, ring_inner, array.device.polarity);
+    let ring = guard_ring::layout(tech, &rules, &ring_name, ring_inner, array.device.polarity);
     cell.instances.push(Instance { cell: ring_name, x: 0, y: 0 });
     let ring_outer = ring_inner.grow(tech.ring_width, tech.ring_width);
 
@@ -292,52 +215,24 @@ pub fn draw_array(tech: &Tech, array: &Array) -> (Cell, Cell, ArrayPorts) {
     (cell, ring, ports)
 }
 
-/// A tap ring around `inner`, contacted all round to met1: p+ in the substrate, or n+ in an n-well.
-fn draw_ring(tech: &Tech, rg: &Rules, name: &str, inner: Rect, polarity: Polarity) -> Cell {
-    let mut cell = Cell::new(name);
-    let width = tech.ring_width;
-    let outer = inner.grow(width, width);
-    let sides = [
-        Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
-        Rect::new(outer.x0, inner.y1, outer.x1, outer.y1),
-        Rect::new(outer.x0, inner.y0, inner.x0, inner.y1),
-        Rect::new(inner.x1, inner.y0, outer.x1, inner.y1),
-    ];
-    let implant = match polarity {
-        Polarity::N => "psdm",
-        Polarity::P => "nsdm",
-    };
-    for side in &sides {
-        cell.add("tap", *side);
-        cell.add("li", *side);
-        cell.add("met1", *side);
-        cell.add(implant, side.grow(rg.implant_enclosure, rg.implant_enclosure));
-    }
 
-    // cuts: full length on the horizontal sides, between those rows on the vertical ones
-    let across = |lo: i64, hi: i64, cut: i64| lo + rg.down((hi - lo - cut) / 2);
-    let mut cuts = |layer: &'static str, cut: i64, space: i64, end: i64| {
-        let side_edge = (width - cut) / 2;
-        for (y0, y1) in [(outer.y0, inner.y0), (inner.y1, outer.y1)] {
-            let y = across(y0, y1, cut);
-            for x in cut_row(outer.x0 + end, outer.x1 - end, cut, space, rg.grid) {
-                cell.add(layer, Rect::new(x, y, x + cut, y + cut));
-            }
-        }
-        let first = inner.y0 - side_edge + space;
-        let last = inner.y1 + side_edge - space;
-        for (x0, x1) in [(outer.x0, inner.x0), (inner.x1, outer.x1)] {
-            let x = across(x0, x1, cut);
-            for y in cut_row(first, last, cut, space, rg.grid) {
-                cell.add(layer, Rect::new(x, y, x + cut, y + cut));
-            }
-        }
-    };
-    cuts("licon", rg.licon, rg.licon_space, rg.tap_enclosure_end);
-    cuts("mcon", rg.mcon, rg.mcon_space, rg.met1_enclosure_end);
-
-    if polarity == Polarity::P {
-        cell.add("nwell", outer.grow(rg.nwell_tap_enclosure, rg.nwell_tap_enclosure));
+/// The schematic of one finger array: each finger and each dummy is its own device.
+///
+/// Region j of the strip lies between gate j and gate j + 1; even regions are the
+/// source and odd ones the drain. The dummies join the outer diffusion and their
+/// gates to the bulk, as the layout ties them to the ring.
+pub fn schematic(array: &Array) -> String {
+    let region = |j: i64| if j % 2 == 0 { "s" } else { "d" };
+    let model = &array.device.model;
+    let size = format!("w={} l={}", um(array.w), um(array.l));
+    let mut text = String::new();
+    let _ = writeln!(text, "* {} fingers of {}, {}", array.nf, array.device.name, size);
+    let _ = writeln!(text, ".subckt {} d g s b", array.name);
+    for k in 0..array.nf {
+        let _ = writeln!(text, "XM{} {} g {} b {model} {size}", k + 1, region(k + 1), region(k));
     }
-    cell
+    let _ = writeln!(text, "XDL {} b b b {model} {size}", region(0));
+    let _ = writeln!(text, "XDR {} b b b {model} {size}", region(array.nf));
+    let _ = writeln!(text, ".ends {}", array.name);
+    text
 }

@@ -1,0 +1,85 @@
+pub mod finger_array;
+pub mod guard_ring;
+
+use crate::tech::{Polarity, Tech};
+
+/// Contact sizes and enclosures read once from the rules.
+pub struct Rules {
+    pub(crate) grid: i64,
+    pub(crate) licon: i64,
+    pub(crate) licon_space: i64,
+    pub(crate) licon_gate: i64,
+    pub(crate) diff_enclosure: i64,
+    pub(crate) diff_enclosure_end: i64,
+    pub(crate) tap_enclosure_end: i64,
+    pub(crate) poly_enclosure: i64,
+    pub(crate) poly_enclosure_end: i64,
+    pub(crate) npc_enclosure: i64,
+    pub(crate) npc_to_contact: i64,
+    pub(crate) poly_contact_to_diff: i64,
+    pub(crate) li_enclosure: i64,
+    pub(crate) li_space: i64,
+    pub(crate) mcon: i64,
+    pub(crate) mcon_space: i64,
+    pub(crate) met1_enclosure: i64,
+    pub(crate) met1_enclosure_end: i64,
+    pub(crate) met1_space: i64,
+    pub(crate) poly_endcap: i64,
+    pub(crate) diff_extension: i64,
+    pub(crate) poly_to_tap: i64,
+    pub(crate) diff_to_tap: i64,
+    pub(crate) implant_enclosure: i64,
+    pub(crate) lvtn_enclosure: i64,
+    pub(crate) nwell_tap_enclosure: i64,
+}
+
+impl Rules {
+    pub(crate) fn read(tech: &Tech, polarity: Polarity) -> Rules {
+        let r = |name| tech.rule(name);
+        // a poly contact next to p+ diffusion also keeps licon.9 from the psdm edge
+        let poly_contact_to_diff = match polarity {
+            Polarity::N => r("licon.14"),
+            Polarity::P => r("licon.14").max(r("psd.5a") + r("licon.9")),
+        };
+        let implant_enclosure = match polarity {
+            Polarity::N => r("nsd.5a"),
+            Polarity::P => r("psd.5a"),
+        };
+        Rules {
+            grid: tech.grid,
+            licon: r("licon.1"),
+            licon_space: r("licon.2"),
+            licon_gate: r("licon.11"),
+            diff_enclosure: r("licon.5a"),
+            diff_enclosure_end: r("licon.5c"),
+            tap_enclosure_end: r("licon.7"),
+            poly_enclosure: r("licon.8"),
+            poly_enclosure_end: r("licon.8a"),
+            npc_enclosure: r("licon.15"),
+            npc_to_contact: r("licon.13"),
+            poly_contact_to_diff,
+            li_enclosure: r("li.5"),
+            li_space: r("li.3"),
+            mcon: r("ct.1"),
+            mcon_space: r("ct.2"),
+            met1_enclosure: r("m1.4"),
+            met1_enclosure_end: r("m1.5"),
+            met1_space: r("m1.2"),
+            poly_endcap: r("poly.8"),
+            diff_extension: r("poly.7"),
+            poly_to_tap: r("poly.5"),
+            diff_to_tap: r("diff/tap.3"),
+            implant_enclosure,
+            lvtn_enclosure: r("lvtn.4b"),
+            nwell_tap_enclosure: r("diff/tap.10"),
+        }
+    }
+
+    pub(crate) fn up(&self, nm: i64) -> i64 {
+        (nm + self.grid - 1).div_euclid(self.grid) * self.grid
+    }
+
+    pub(crate) fn down(&self, nm: i64) -> i64 {
+        nm.div_euclid(self.grid) * self.grid
+    }
+}
