@@ -72,39 +72,8 @@ impl Design {
                 )
             })?;
 
-            let length = |field: &str, value: f64| -> Result<i64, InputError> {
-                match to_nm(value) {
-                    Some(nm) if nm > 0 && nm % tech.grid == 0 => Ok(nm),
-                    _ => Err(InputError::new(
-                        path,
-                        key(field),
-                        format!("{value} um is not a positive length on the {} nm grid", tech.grid),
-                    )),
-                }
-            };
-            let w = length("w", entry.w)?;
-            let l = length("l", entry.l)?;
-
-            let w_min = tech.rule("diff/tap.2");
-            if w < w_min {
-                return Err(InputError::new(
-                    path,
-                    key("w"),
-                    format!("{} um is below the finger width of diff/tap.2, {} um", entry.w, um(w_min)),
-                ));
-            }
-            if l < device.l_min {
-                return Err(InputError::new(
-                    path,
-                    key("l"),
-                    format!(
-                        "{} um is below the least length of {}, {} um",
-                        entry.l,
-                        device.name,
-                        um(device.l_min)
-                    ),
-                ));
-            }
+            let w = length(path, &key("w"), entry.w, tech.grid, (tech.rule("diff/tap.2"), tech.w_max), "finger widths")?;
+            let l = length(path, &key("l"), entry.l, tech.grid, (device.l_min, tech.l_max), "gate lengths")?;
 
             if !valid_name(&entry.name) {
                 return Err(InputError::new(
@@ -143,6 +112,27 @@ impl Design {
             return Err(InputError::new(path, "array", "the design has no cells"));
         }
         Ok(Design { path: path.to_path_buf(), tech, arrays })
+    }
+}
+
+/// A width or length in um, checked against the tiler's domain before the grid, so
+/// that a huge value is refused at once rather than drawn.
+fn length(path: &Path, key: &str, value: f64, grid: i64, (least, most): (i64, i64), what: &str) -> Result<i64, InputError> {
+    let refuse = |message: String| Err(InputError::new(path, key, message));
+    if !value.is_finite() {
+        return refuse(format!("{value} is not a length in um"));
+    }
+    let nm = value * 1000.0;
+    if nm < least as f64 - 1e-6 || nm > most as f64 + 1e-6 {
+        return refuse(format!(
+            "{value} um is outside the {what} that the tiler draws, {} to {} um",
+            um(least),
+            um(most)
+        ));
+    }
+    match to_nm(value) {
+        Some(nm) if nm % grid == 0 => Ok(nm),
+        _ => refuse(format!("{value} um is not on the {grid} nm grid")),
     }
 }
 

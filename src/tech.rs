@@ -35,6 +35,8 @@ struct TilerFile {
     ring_width: f64,
     bus_width: f64,
     gate_pad: f64,
+    w_max: f64,
+    l_max: f64,
 }
 
 #[derive(Debug, Deserialize)]
@@ -71,6 +73,9 @@ pub struct Tech {
     pub ring_width: i64,
     pub bus_width: i64,
     pub gate_pad: i64,
+    /// widest finger and longest gate that the tiler draws, nm
+    pub w_max: i64,
+    pub l_max: i64,
     devices: BTreeMap<String, Device>,
 }
 
@@ -154,6 +159,11 @@ impl Tech {
         let ring_width = on_grid("tiler.ring_width", file.tiler.ring_width)?;
         let bus_width = on_grid("tiler.bus_width", file.tiler.bus_width)?;
         let gate_pad = on_grid("tiler.gate_pad", file.tiler.gate_pad)?;
+        let w_max = on_grid("tiler.w_max", file.tiler.w_max)?;
+        let l_max = on_grid("tiler.l_max", file.tiler.l_max)?;
+        if w_max < rules["diff/tap.2"] {
+            return Err(InputError::new(path, "tiler.w_max", "is below the finger width of diff/tap.2"));
+        }
 
         let mut devices = BTreeMap::new();
         for (name, device) in file.device {
@@ -170,6 +180,9 @@ impl Tech {
                 }
             };
             let l_min = on_grid(&format!("{key}.l_min"), device.l_min)?;
+            if l_min > l_max {
+                return Err(InputError::new(path, format!("{key}.l_min"), "is above tiler.l_max"));
+            }
             devices.insert(
                 name.clone(),
                 Device { name, model: device.model, polarity, l_min },
@@ -185,6 +198,8 @@ impl Tech {
             ring_width,
             bus_width,
             gate_pad,
+            w_max,
+            l_max,
             devices,
         })
     }

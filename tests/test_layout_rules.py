@@ -7,8 +7,6 @@ import klayout.db as db
 from tiled import ROOT, TiledCase, run_script
 
 SCRIPT = ROOT / "checks" / "layout_rules.py"
-FINGERS = range(1, 33)
-
 TAP = (65, 44)
 POLY = (66, 20)
 NSDM = (93, 44)
@@ -60,13 +58,13 @@ class LayoutRulesTest(TiledCase):
     # clean tiler output
 
     def test_clean_arrays_pass(self):
-        files = [self.source(f"{kind}_array_nf{nf}") for kind in ("nfet", "pfet") for nf in FINGERS]
+        files = sorted(self.cells.glob("*.gds"))
         code, output = run_check(*files)
         self.assertEqual(code, 0, output)
         for path in files:
             self.assertIn(f"layout_rules: pass {path.stem} ({path}): 1 arrays", output)
         self.assertNotIn("FAIL", output)
-        self.assertIn("layout_rules: pass, 64 files, 64 arrays checked", output)
+        self.assertIn("layout_rules: pass, 176 files, 176 arrays checked", output)
 
     def test_arrays_placed_in_a_new_top_cell_pass(self):
         cells = Cells(self.source("nfet_array_nf4"))
@@ -157,6 +155,14 @@ class LayoutRulesTest(TiledCase):
 
     def test_pmos_right_dummy_removed(self):
         self.remove_dummy("pfet_array_nf32", "right")
+
+    # the far corners of the tiler's domain
+
+    def test_widest_longest_nmos_ring_removed(self):
+        self.remove_ring("nfet_w10p0_l2p0_nf32", "no closed p+ guard ring")
+
+    def test_narrowest_pmos_at_an_odd_length_dummy_removed(self):
+        self.remove_dummy("pfet_w0p42_l0p685_nf1", "right")
 
     def test_one_broken_top_cell_among_clean_ones(self):
         cells = Cells(self.source("nfet_array_nf2"))

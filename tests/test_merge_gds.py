@@ -24,7 +24,15 @@ class MergeTest(TiledCase):
         layout.read(str(output))
         tops = sorted(cell.name for cell in layout.top_cells())
         self.assertEqual(tops, sorted(path.stem for path in files))
-        self.assertEqual(layout.cells(), 2 * len(files))
+
+        # arrays of the same outline share one ring cell
+        rings = set()
+        for path in files:
+            source = db.Layout()
+            source.read(str(path))
+            rings |= {cell.name for cell in source.each_cell() if cell.name != path.stem}
+        self.assertLess(len(rings), len(files))
+        self.assertEqual(layout.cells(), len(files) + len(rings))
 
         # shapes survive the merge
         source = db.Layout()

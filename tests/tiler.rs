@@ -75,7 +75,13 @@ fn every_finger_count_builds_for_both_devices() {
 fn the_edges_of_the_rules_build() {
     let design = Design::load(&case("limits.toml"), &root()).expect("limits.toml is legal");
     let names: Vec<_> = design.arrays.iter().map(|a| a.name.as_str()).collect();
-    assert_eq!(names, ["nfet_edge_nf1", "nfet_edge_nf32", "pfet_edge_nf1", "pfet_edge_nf32"]);
+    assert_eq!(
+        names,
+        [
+            "nfet_edge_nf1", "nfet_edge_nf32", "pfet_edge_nf1", "pfet_edge_nf32",
+            "nfet_top_nf1", "nfet_top_nf32", "pfet_top_nf1", "pfet_top_nf32",
+        ]
+    );
     for array in &design.arrays {
         let (cell, _, _) = finger_array::layout(&design.tech, array);
         assert_eq!(gate_count(&cell), array.nf as usize + 2);
@@ -122,6 +128,73 @@ fn a_length_below_the_device_minimum_is_refused() {
 #[test]
 fn a_width_below_the_rule_is_refused() {
     refused("narrow_w.toml", "array[0].w");
+}
+
+#[test]
+fn a_width_above_the_domain_is_refused() {
+    refused("wide_w.toml", "array[0].w");
+}
+
+#[test]
+fn a_length_above_the_domain_is_refused() {
+    refused("long_l.toml", "array[0].l");
+}
+
+#[test]
+fn a_huge_width_or_length_is_refused_at_once() {
+    refused("huge_w.toml", "array[0].w");
+    refused("huge_l.toml", "array[0].l");
+}
+
+#[test]
+fn a_width_that_is_not_a_number_is_refused() {
+    refused("nan_w.toml", "array[0].w");
+}
+
+#[test]
+fn a_width_or_length_off_the_grid_is_refused_not_rounded() {
+    refused("off_grid_w.toml", "array[0].w");
+    refused("off_grid_l.toml", "array[0].l");
+}
+
+#[test]
+fn odd_multiples_of_the_grid_draw_every_vertex_on_it() {
+    use gds21::{GdsElement, GdsLibrary};
+
+    let out = std::env::temp_dir().join(format!("ocaline-odd-grid-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&out);
+    let status = Command::new(env!("CARGO_BIN_EXE_ocaline-sizer"))
+        .args(["layout", case("odd_grid.toml").to_str().unwrap(), "--out", out.to_str().unwrap(), "--root"])
+        .arg(root())
+        .status()
+        .unwrap();
+    assert!(status.success());
+
+    let grid = tech().grid as i32;
+    let mut files = 0;
+    for entry in std::fs::read_dir(&out).unwrap() {
+        let path = entry.unwrap().path();
+        let library = GdsLibrary::open(&path).unwrap();
+        let mut vertices = 0;
+        for structure in &library.structs {
+            for element in &structure.elems {
+                let points = match element {
+                    GdsElement::GdsBoundary(b) => b.xy.clone(),
+                    GdsElement::GdsTextElem(t) => vec![t.xy.clone()],
+                    GdsElement::GdsStructRef(r) => vec![r.xy.clone()],
+                    other => panic!("{}: unexpected element {other:?}", path.display()),
+                };
+                for p in points {
+                    assert!(p.x % grid == 0 && p.y % grid == 0, "{}: {} off grid at ({}, {})", path.display(), structure.name, p.x, p.y);
+                    vertices += 1;
+                }
+            }
+        }
+        assert!(vertices > 100, "{}: only {vertices} vertices", path.display());
+        files += 1;
+    }
+    assert_eq!(files, 6);
+    let _ = std::fs::remove_dir_all(&out);
 }
 
 #[test]
@@ -182,4 +255,21 @@ fn a_technology_file_without_a_rule_is_refused() {
     let error = Tech::load(&case("tech_missing_rule.toml")).expect_err("licon.14 is missing");
     assert_eq!(error.key, "rule.\"licon.14\"", "{error}");
     assert!(error.to_string().contains("tech_missing_rule.toml"), "{error}");
+}
+
+#[test]
+fn the_fingers_sign_off_lists_every_array_of_the_design() {
+    let design = Design::load(&root().join("designs/fingers.toml"), &root()).unwrap();
+    let drawn: Vec<_> = design.arrays.iter().map(|a| a.name.clone()).collect();
+
+    let text = std::fs::read_to_string(root().join("signoff/fingers.toml")).unwrap();
+    let config: toml::Table = text.parse().unwrap();
+    let listed: Vec<String> = config["library"]["cells"]
+        .as_array()
+        .unwrap()
+        .iter()
+        .map(|cell| cell.as_str().unwrap().to_string())
+        .collect();
+    assert_eq!(listed, drawn);
+    assert_eq!(listed.len(), 176);
 }

@@ -32,7 +32,8 @@ pub fn layout(tech: &Tech, array: &Array) -> (Cell, Cell, ArrayPorts) {
     let end = rg.up(rg.diff_extension.max(rg.licon_gate + rg.licon + rg.diff_enclosure));
     let pitch = l + contact_gap;
     let gate_x = |k: i64| end + k * pitch;
-    let gate_centre = |k: i64| gate_x(k) + l / 2;
+    // an odd multiple of the grid in L would put a centred contact half a grid off
+    let gate_centre = |k: i64| gate_x(k) + rg.down(l / 2);
     let diff_x1 = gate_x(nf + 1) + l + end;
     let diff = Rect::new(0, 0, diff_x1, w);
     cell.add("diff", diff);
@@ -150,13 +151,13 @@ pub fn layout(tech: &Tech, array: &Array) -> (Cell, Cell, ArrayPorts) {
     let ring_bottom = rg.down(
         (-clearance)
             .min(dummy_poly_bottom - rg.poly_to_tap)
-            .min(dummy_contact.y0 - rg.poly_contact_to_diff)
+            .min(dummy_contact.y0 - rg.poly_contact_to_tap)
             .min(source_bus.y0 - rg.met1_space),
     );
     let ring_top = rg.up(
         (w + clearance)
             .max(strap.y1 + rg.poly_enclosure + rg.poly_to_tap)
-            .max(strap.y1 + rg.poly_contact_to_diff)
+            .max(strap.y1 + rg.poly_contact_to_tap)
             .max(drain_bus.y1 + rg.met1_space),
     );
     let ring_inner = Rect::new(-clearance, ring_bottom, diff_x1 + clearance, ring_top);
@@ -206,10 +207,11 @@ pub fn layout(tech: &Tech, array: &Array) -> (Cell, Cell, ArrayPorts) {
     cell.instances.push(Instance { cell: ring_name, x: 0, y: 0 });
     let ring_outer = ring_inner.grow(tech.ring_width, tech.ring_width);
 
-    cell.label("met1_label", "d", drain_bus.centre());
-    cell.label("met1_label", "g", gate_pads[0].centre());
-    cell.label("met1_label", "s", source_bus.centre());
-    cell.label("met1_label", "b", ((ring_outer.x0 + ring_outer.x1) / 2, ring_outer.y0 + tech.ring_width / 2));
+    let on_grid = |(x, y): (i64, i64)| (rg.down(x), rg.down(y));
+    cell.label("met1_label", "d", on_grid(drain_bus.centre()));
+    cell.label("met1_label", "g", on_grid(gate_pads[0].centre()));
+    cell.label("met1_label", "s", on_grid(source_bus.centre()));
+    cell.label("met1_label", "b", on_grid(((ring_outer.x0 + ring_outer.x1) / 2, ring_outer.y0 + tech.ring_width / 2)));
 
     let ports = ArrayPorts { drain: drain_bus, source: source_bus, gate: gate_pads, ring_inner, ring_outer };
     (cell, ring, ports)

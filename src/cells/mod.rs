@@ -17,6 +17,7 @@ pub struct Rules {
     pub(crate) npc_enclosure: i64,
     pub(crate) npc_to_contact: i64,
     pub(crate) poly_contact_to_diff: i64,
+    pub(crate) poly_contact_to_tap: i64,
     pub(crate) li_enclosure: i64,
     pub(crate) li_space: i64,
     pub(crate) mcon: i64,
@@ -36,10 +37,14 @@ pub struct Rules {
 impl Rules {
     pub(crate) fn read(tech: &Tech, polarity: Polarity) -> Rules {
         let r = |name| tech.rule(name);
-        // a poly contact next to p+ diffusion also keeps licon.9 from the psdm edge
-        let poly_contact_to_diff = match polarity {
-            Polarity::N => r("licon.14"),
-            Polarity::P => r("licon.14").max(r("psd.5a") + r("licon.9")),
+        // A poly contact keeps licon.14 from any diffusion or tap, and licon.9 from the
+        // psdm edge, which lies psd.5a outside p+. The array's own diffusion and its
+        // ring are of opposite types, so the two spacings differ.
+        let to_n_plus = r("licon.14");
+        let to_p_plus = r("licon.14").max(r("psd.5a") + r("licon.9"));
+        let (poly_contact_to_diff, poly_contact_to_tap) = match polarity {
+            Polarity::N => (to_n_plus, to_p_plus),
+            Polarity::P => (to_p_plus, to_n_plus),
         };
         let implant_enclosure = match polarity {
             Polarity::N => r("nsd.5a"),
@@ -58,6 +63,7 @@ impl Rules {
             npc_enclosure: r("licon.15"),
             npc_to_contact: r("licon.13"),
             poly_contact_to_diff,
+            poly_contact_to_tap,
             li_enclosure: r("li.5"),
             li_space: r("li.3"),
             mcon: r("ct.1"),

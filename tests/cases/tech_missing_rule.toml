@@ -51,6 +51,8 @@ lvtn = [125, 44]
 ring_width = 0.29
 bus_width = 0.4
 gate_pad = 0.35
+w_max = 10.0
+l_max = 2.0
 
 [device.nfet_01v8_lvt]
 model = "sky130_fd_pr__nfet_01v8_lvt"

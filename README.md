@@ -35,6 +35,17 @@ In an array the sources join a met1 bus below the diffusion and the drains a met
 
 `ocaline-sizer netlist` writes the matching schematic, one device for every finger and dummy.
 
+The tiler accepts the following arrays, and refuses anything else with an error that names the design file and the key. A width or length off the 5 nm grid is refused, not rounded.
+
+| key | accepted | set by |
+|---|---|---|
+| `device` | `nfet_01v8_lvt`, `pfet_01v8_lvt` | `[device.*]` in `tech/sky130.toml` |
+| `w` | 0.42 to 10 um on the 5 nm grid | diff/tap.2 and `tiler.w_max` |
+| `l` | 0.35 to 2 um on the 5 nm grid | the device's `l_min` and `tiler.l_max` |
+| `nf` | 1 to 32, or a list of counts | the tiler |
+
+Every array in that domain must be DRC-clean. `signoff/fingers.toml` holds a fixed sweep across it: four widths (0.42, 1.005, 5 and 10 um) crossed with four lengths (0.35, 0.685, 1 and 2 um) for both devices at 1, 2 and 32 fingers. It also holds the 16 arrays of a random draw that failed DRC at commit 7135820. Those arrays had vertices half a grid step off when L was an odd multiple of 5 nm, and NMOS arrays had gate contacts closer than 0.235 um to the p+ ring (licon.9 + psdm.5a).
+
 | target | writes |
 |---|---|
 | `make netlist` | `build/netlist/CELL.spice` |
@@ -45,7 +56,7 @@ In an array the sources join a met1 bus below the diffusion and the drains a met
 
 ## Sign-off
 
-`signoff/tia.limits.toml` is an exact copy of the locked specification, refreshed with `rsync -rl --exclude pending ../shared/lock/ .` whenever the lock changes. `signoff/fingers.toml` holds both arrays at every finger count from 1 to 32 (w = 1 um, L = 0.35 um) at the five corners of the specification. Its scaling rows take the drain current of the extracted 32-finger array over 32 times that of the one-finger array, at VGS = VDS = vdd/2, and hold it within 0.97 to 1.03.
+`signoff/tia.limits.toml` is an exact copy of the locked specification, refreshed with `rsync -rl --exclude pending ../shared/lock/ .` whenever the lock changes. `signoff/fingers.toml` holds both arrays at every finger count from 1 to 32 (w = 1 um, L = 0.35 um) and the sweep of the tiler's domain, 176 cells in all, at the five corners of the specification. Its scaling rows take the drain current of the extracted 32-finger array over 32 times that of the one-finger array, at VGS = VDS = vdd/2, and hold it within 0.97 to 1.03.
 
 The worst scaling figures of `make signoff`, with R and C extracted, are these.
 
