@@ -273,3 +273,27 @@ fn the_fingers_sign_off_lists_every_array_of_the_design() {
     assert_eq!(listed, drawn);
     assert_eq!(listed.len(), 176);
 }
+
+#[test]
+fn a_technology_file_with_a_domain_that_cannot_hold_is_refused() {
+    let text = std::fs::read_to_string(root().join("tech/sky130.toml")).unwrap();
+    let folder = std::env::temp_dir().join(format!("ocaline-domain-{}", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    let cases = [
+        ("w_max = 10.0", "w_max = 0.415", "tiler.w_max"),
+        ("l_max = 2.0", "l_max = 0.345", "device.nfet_01v8_lvt.l_min"),
+        ("l_max = 2.0\n", "", "l_max"),
+    ];
+    for (old, new, key) in cases {
+        assert!(text.contains(old));
+        let path = folder.join("sky130.toml");
+        std::fs::write(&path, text.replace(old, new)).unwrap();
+        let error = Tech::load(&path).expect_err(new);
+        assert_eq!(error.key, key, "{error}");
+    }
+    // exactly at the limits it still loads
+    let path = folder.join("sky130.toml");
+    std::fs::write(&path, text.replace("w_max = 10.0", "w_max = 0.42").replace("l_max = 2.0", "l_max = 0.35")).unwrap();
+    Tech::load(&path).expect("w_max at diff/tap.2 and l_max at l_min");
+    let _ = std::fs::remove_dir_all(&folder);
+}
