@@ -226,9 +226,4 @@ impl Tech {
     pub fn device_names(&self) -> Vec<&str> {
         self.devices.keys().map(String::as_str).collect()
     }
-
-    /// Rounds up to the manufacturing grid.
-    pub fn snap_up(&self, nm: i64) -> i64 {
-        (nm + self.grid - 1).div_euclid(self.grid) * self.grid
-    }
 }

@@ -88,6 +88,15 @@ fn the_edges_of_the_rules_build() {
     }
 }
 
+/// Runs the binary's `command` on a design, writing into `out`.
+fn run(command: &str, design: &std::path::Path, out: &std::path::Path) -> std::process::Output {
+    Command::new(env!("CARGO_BIN_EXE_ocaline-sizer"))
+        .args([command, design.to_str().unwrap(), "--out", out.to_str().unwrap(), "--root"])
+        .arg(root())
+        .output()
+        .unwrap()
+}
+
 fn refused(case_name: &str, key: &str) {
     let design = case(case_name);
     let error = Design::load(&design, &root()).expect_err(case_name);
@@ -97,11 +106,7 @@ fn refused(case_name: &str, key: &str) {
     let out = std::env::temp_dir().join(format!("ocaline-refused-{}-{case_name}", std::process::id()));
     let _ = std::fs::remove_dir_all(&out);
     for command in ["layout", "netlist"] {
-        let result = Command::new(env!("CARGO_BIN_EXE_ocaline-sizer"))
-            .args([command, design.to_str().unwrap(), "--out", out.to_str().unwrap(), "--root"])
-            .arg(root())
-            .output()
-            .unwrap();
+        let result = run(command, &design, &out);
         assert!(!result.status.success(), "{command} {case_name} succeeded");
         let stderr = String::from_utf8_lossy(&result.stderr);
         assert!(stderr.contains(&format!("key '{key}'")), "{command} {case_name}: {stderr}");
@@ -163,12 +168,7 @@ fn odd_multiples_of_the_grid_draw_every_vertex_on_it() {
 
     let out = std::env::temp_dir().join(format!("ocaline-odd-grid-{}", std::process::id()));
     let _ = std::fs::remove_dir_all(&out);
-    let status = Command::new(env!("CARGO_BIN_EXE_ocaline-sizer"))
-        .args(["layout", case("odd_grid.toml").to_str().unwrap(), "--out", out.to_str().unwrap(), "--root"])
-        .arg(root())
-        .status()
-        .unwrap();
-    assert!(status.success());
+    assert!(run("layout", &case("odd_grid.toml"), &out).status.success());
 
     let grid = tech().grid as i32;
     let mut files = 0;
@@ -237,12 +237,7 @@ fn a_rebuilt_file_is_identical() {
     let mut files = Vec::new();
     for pass in 0..2 {
         let folder = out.join(pass.to_string());
-        let status = Command::new(env!("CARGO_BIN_EXE_ocaline-sizer"))
-            .args(["layout", design.to_str().unwrap(), "--out", folder.to_str().unwrap(), "--root"])
-            .arg(root())
-            .status()
-            .unwrap();
-        assert!(status.success());
+        assert!(run("layout", &design, &folder).status.success());
         files.push(std::fs::read(folder.join("pfet_array_nf7.gds")).unwrap());
     }
     assert_eq!(files[0], files[1]);
