@@ -44,7 +44,7 @@ The tiler accepts the following arrays, and refuses anything else with an error 
 | `l` | 0.35 to 2 um on the 5 nm grid | the device's `l_min` and `tiler.l_max` |
 | `nf` | 1 to 32, or a list of counts | the tiler |
 
-Every array in that domain must be DRC-clean. `signoff/fingers.toml` holds a fixed sweep across it: four widths (0.42, 1.005, 5 and 10 um) crossed with four lengths (0.35, 0.685, 1 and 2 um) for both devices at 1, 2 and 32 fingers. It also holds the 16 arrays of a random draw that failed DRC at commit 7135820. Those arrays had vertices half a grid step off when L was an odd multiple of 5 nm, and NMOS arrays had gate contacts closer than 0.235 um to the p+ ring (licon.9 + psdm.5a).
+Every array in that domain must be DRC-clean. `signoff/fingers.toml` holds a fixed sweep across it: four widths (0.42, 1.005, 5 and 10 um) crossed with four lengths (0.35, 0.685, 1 and 2 um) for both devices at 1, 2 and 32 fingers. It also holds 16 arrays of a random draw that failed DRC in `signoff run --only drc,lvs` at commit 7135820. Those arrays had vertices half a grid step off when L was an odd multiple of 5 nm, and NMOS arrays had gate contacts closer than 0.235 um to the p+ ring (licon.9 + psdm.5a). Only these sampled arrays are shown clean, so a new width or length far from them is worth one `make signoff` run before it is used.
 
 | target | writes |
 |---|---|
