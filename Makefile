@@ -2,7 +2,7 @@
 
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIZER := target/release/ocaline-sizer
-DESIGNS := designs/fingers.toml
+DESIGNS := designs/fingers.toml designs/stage.toml
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs) $(wildcard src/*/*.rs)
 CONFIGS := signoff/fingers.toml signoff/tia.toml
 
@@ -23,15 +23,21 @@ $(SIZER): build/.deps $(SOURCES)
 netlist: $(SIZER) $(DESIGNS) tech/sky130.toml
 	for design in $(DESIGNS); do $(SIZER) netlist $$design --out build/netlist || exit 1; done
 
+# one folder of cell files a design, merged into build/gds/DESIGN.gds
 cells: $(SIZER) $(DESIGNS) tech/sky130.toml
 	rm -rf build/gds/cells
-	for design in $(DESIGNS); do $(SIZER) layout $$design --out build/gds/cells || exit 1; done
+	for design in $(DESIGNS); do \
+	    $(SIZER) layout $$design --out build/gds/cells/$$(basename $$design .toml) || exit 1; \
+	done
 
 gds: cells
-	$(PYTHON) scripts/merge_gds.py build/gds/fingers.gds build/gds/cells/*.gds
+	for design in $(DESIGNS); do \
+	    name=$$(basename $$design .toml); \
+	    $(PYTHON) scripts/merge_gds.py build/gds/$$name.gds build/gds/cells/$$name/*.gds || exit 1; \
+	done
 
 check-layout: gds
-	$(PYTHON) checks/layout_rules.py build/gds/*.gds build/gds/cells/*.gds
+	$(PYTHON) checks/layout_rules.py build/gds/*.gds build/gds/cells/*/*.gds
 
 # OPEN exits 0 only while every failing item is on signoff/pending
 signoff: netlist gds

@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 use serde::Deserialize;
 
 use crate::error::{read_toml, InputError};
-use crate::tech::{to_nm, Device, Tech};
+use crate::tech::{to_nm, Device, Polarity, Tech};
 
 pub const NF_MAX: i64 = 32;
 
@@ -13,6 +13,8 @@ struct DesignFile {
     kit: String,
     #[serde(default)]
     array: Vec<ArrayFile>,
+    #[serde(default)]
+    stage: Vec<StageFile>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -32,6 +34,26 @@ struct ArrayFile {
     nf: Count,
 }
 
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct StageFile {
+    name: String,
+    nmos: String,
+    pmos: String,
+    l: f64,
+    driver_n: FingersFile,
+    driver_p: FingersFile,
+    load_n: FingersFile,
+    load_p: FingersFile,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct FingersFile {
+    w: f64,
+    nf: i64,
+}
+
 /// One MOS finger array, lengths in nm.
 #[derive(Debug, Clone)]
 pub struct Array {
@@ -42,12 +64,29 @@ pub struct Array {
     pub nf: i64,
 }
 
+/// A self-biased inverter (the driver) and its diode-connected load inverter.
+#[derive(Debug, Clone)]
+pub struct Stage {
+    pub name: String,
+    pub driver_n: Array,
+    pub driver_p: Array,
+    pub load_n: Array,
+    pub load_p: Array,
+}
+
+impl Stage {
+    pub fn arrays(&self) -> [&Array; 4] {
+        [&self.driver_n, &self.driver_p, &self.load_n, &self.load_p]
+    }
+}
+
 /// A design file's cells, checked against the kit.
 #[derive(Debug)]
 pub struct Design {
     pub path: PathBuf,
     pub tech: Tech,
     pub arrays: Vec<Array>,
+    pub stages: Vec<Stage>,
 }
 
 impl Design {
@@ -55,33 +94,15 @@ impl Design {
     pub fn load(path: &Path, root: &Path) -> Result<Design, InputError> {
         let file: DesignFile = read_toml(path)?;
         let tech = Tech::for_kit(root, &file.kit, path)?;
+        let mut names = Names::default();
         let mut arrays = Vec::new();
 
         for (index, entry) in file.array.iter().enumerate() {
             let key = |field: &str| format!("array[{index}].{field}");
-            let device = tech.device(&entry.device).ok_or_else(|| {
-                InputError::new(
-                    path,
-                    key("device"),
-                    format!(
-                        "unknown device '{}' for kit {}: known are {}",
-                        entry.device,
-                        tech.kit,
-                        tech.device_names().join(", ")
-                    ),
-                )
-            })?;
-
-            let w = length(path, &key("w"), entry.w, tech.grid, (tech.rule("diff/tap.2"), tech.w_max), "finger widths")?;
-            let l = length(path, &key("l"), entry.l, tech.grid, (device.l_min, tech.l_max), "gate lengths")?;
-
-            if !valid_name(&entry.name) {
-                return Err(InputError::new(
-                    path,
-                    key("name"),
-                    format!("'{}' is not a cell name (letters, digits and _)", entry.name),
-                ));
-            }
+            let device = find_device(path, &tech, &key("device"), &entry.device, None)?;
+            let w = width(path, &tech, &key("w"), entry.w)?;
+            let l = gate_length(path, &tech, device, &key("l"), entry.l)?;
+            cell_name(path, &key("name"), &entry.name)?;
 
             let counts = match &entry.nf {
                 Count::One(nf) => vec![(entry.name.clone(), *nf)],
@@ -94,25 +115,107 @@ impl Design {
                     .collect(),
             };
             for (name, nf) in counts {
-                if !(1..=NF_MAX).contains(&nf) {
-                    return Err(InputError::new(
-                        path,
-                        key("nf"),
-                        format!("{nf} fingers is outside 1 to {NF_MAX}"),
-                    ));
-                }
-                if arrays.iter().any(|a: &Array| a.name == name) {
-                    return Err(InputError::new(path, key("name"), format!("cell {name} is given twice")));
-                }
+                finger_count(path, &key("nf"), nf)?;
+                names.claim(path, &key("name"), &name)?;
                 arrays.push(Array { name, device: device.clone(), w, l, nf });
             }
         }
 
-        if arrays.is_empty() {
+        let mut stages = Vec::new();
+        for (index, entry) in file.stage.iter().enumerate() {
+            let key = |field: &str| format!("stage[{index}].{field}");
+            cell_name(path, &key("name"), &entry.name)?;
+            names.claim(path, &key("name"), &entry.name)?;
+            let nmos = find_device(path, &tech, &key("nmos"), &entry.nmos, Some(Polarity::N))?;
+            let pmos = find_device(path, &tech, &key("pmos"), &entry.pmos, Some(Polarity::P))?;
+            // one length for all four arrays keeps their columns aligned
+            let l = gate_length(path, &tech, nmos, &key("l"), entry.l)?;
+            gate_length(path, &tech, pmos, &key("l"), entry.l)?;
+
+            let mut array = |part: &str, device: &Device, fingers: &FingersFile| -> Result<Array, InputError> {
+                let name = format!("{}_{part}", entry.name);
+                let w = width(path, &tech, &key(&format!("{part}.w")), fingers.w)?;
+                finger_count(path, &key(&format!("{part}.nf")), fingers.nf)?;
+                names.claim(path, &key("name"), &name)?;
+                Ok(Array { name, device: device.clone(), w, l, nf: fingers.nf })
+            };
+            stages.push(Stage {
+                name: entry.name.clone(),
+                driver_n: array("driver_n", nmos, &entry.driver_n)?,
+                driver_p: array("driver_p", pmos, &entry.driver_p)?,
+                load_n: array("load_n", nmos, &entry.load_n)?,
+                load_p: array("load_p", pmos, &entry.load_p)?,
+            });
+        }
+
+        if arrays.is_empty() && stages.is_empty() {
             return Err(InputError::new(path, "array", "the design has no cells"));
         }
-        Ok(Design { path: path.to_path_buf(), tech, arrays })
+        Ok(Design { path: path.to_path_buf(), tech, arrays, stages })
     }
+}
+
+/// Every cell name that a design draws, so that none is given twice.
+#[derive(Default)]
+struct Names(Vec<String>);
+
+impl Names {
+    fn claim(&mut self, path: &Path, key: &str, name: &str) -> Result<(), InputError> {
+        if self.0.iter().any(|taken| taken == name) {
+            return Err(InputError::new(path, key, format!("cell {name} is given twice")));
+        }
+        self.0.push(name.to_string());
+        Ok(())
+    }
+}
+
+fn find_device<'a>(
+    path: &Path,
+    tech: &'a Tech,
+    key: &str,
+    name: &str,
+    polarity: Option<Polarity>,
+) -> Result<&'a Device, InputError> {
+    let device = tech.device(name).ok_or_else(|| {
+        InputError::new(
+            path,
+            key,
+            format!("unknown device '{name}' for kit {}: known are {}", tech.kit, tech.device_names().join(", ")),
+        )
+    })?;
+    match polarity {
+        Some(wanted) if device.polarity != wanted => Err(InputError::new(
+            path,
+            key,
+            format!(
+                "{name} is not a {} device",
+                if wanted == Polarity::N { "n-channel" } else { "p-channel" }
+            ),
+        )),
+        _ => Ok(device),
+    }
+}
+
+fn width(path: &Path, tech: &Tech, key: &str, value: f64) -> Result<i64, InputError> {
+    length(path, key, value, tech.grid, (tech.rule("diff/tap.2"), tech.w_max), "finger widths")
+}
+
+fn gate_length(path: &Path, tech: &Tech, device: &Device, key: &str, value: f64) -> Result<i64, InputError> {
+    length(path, key, value, tech.grid, (device.l_min, tech.l_max), "gate lengths")
+}
+
+fn finger_count(path: &Path, key: &str, nf: i64) -> Result<(), InputError> {
+    if !(1..=NF_MAX).contains(&nf) {
+        return Err(InputError::new(path, key, format!("{nf} fingers is outside 1 to {NF_MAX}")));
+    }
+    Ok(())
+}
+
+fn cell_name(path: &Path, key: &str, name: &str) -> Result<(), InputError> {
+    if !valid_name(name) {
+        return Err(InputError::new(path, key, format!("'{name}' is not a cell name (letters, digits and _)")));
+    }
+    Ok(())
 }
 
 /// A width or length in um, checked against the tiler's domain before the grid, so

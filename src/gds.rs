@@ -1,6 +1,9 @@
 use std::path::Path;
 
-use gds21::{GdsBoundary, GdsDateTime, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
+use gds21::{
+    GdsBoundary, GdsDateTime, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef, GdsTextElem,
+    GdsUnits,
+};
 
 use crate::error::Error;
 use crate::geom::Cell;
@@ -27,6 +30,7 @@ pub fn library(tech: &Tech, name: &str, cells: &[&Cell]) -> GdsLibrary {
             structure.elems.push(GdsElement::GdsStructRef(GdsStructRef {
                 name: instance.cell.clone(),
                 xy: point(instance.x, instance.y),
+                strans: instance.mirrored.then(|| GdsStrans { reflected: true, ..Default::default() }),
                 ..Default::default()
             }));
         }

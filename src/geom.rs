@@ -36,6 +36,17 @@ impl Rect {
     pub fn union(&self, other: &Rect) -> Rect {
         Rect::new(self.x0.min(other.x0), self.y0.min(other.y0), self.x1.max(other.x1), self.y1.max(other.y1))
     }
+
+    /// Where this rectangle of a subcell lands when the subcell is placed as `instance`.
+    pub fn placed(&self, instance: &Instance) -> Rect {
+        let flip = if instance.mirrored { -1 } else { 1 };
+        Rect::new(
+            self.x0 + instance.x,
+            flip * self.y0 + instance.y,
+            self.x1 + instance.x,
+            flip * self.y1 + instance.y,
+        )
+    }
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -52,11 +63,13 @@ pub struct Label {
     pub y: i64,
 }
 
+/// A placed subcell, mirrored about its own x axis before the shift when `mirrored`.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Instance {
     pub cell: String,
     pub x: i64,
     pub y: i64,
+    pub mirrored: bool,
 }
 
 /// One layout cell: shapes, port labels and placed subcells.

@@ -5,7 +5,7 @@ use clap::{Parser, Subcommand};
 
 use ocaline_sizer::design::Design;
 use ocaline_sizer::error::Error;
-use ocaline_sizer::cells::finger_array;
+use ocaline_sizer::cells::{finger_array, stage};
 use ocaline_sizer::{gds, netlist};
 
 #[derive(Parser)]
@@ -60,27 +60,33 @@ fn make_folder(out: &Path) -> Result<(), Error> {
 
 fn run_layout(path: &Path, out: &Path, root: &Path) -> Result<usize, Error> {
     let design = Design::load(path, root)?;
-    let drawn: Vec<_> = design
+    let mut drawn: Vec<_> = design
         .arrays
         .iter()
         .map(|array| {
             let (cell, ring, _) = finger_array::layout(&design.tech, array);
-            gds::library(&design.tech, &array.name, &[&cell, &ring])
+            (array.name.clone(), gds::library(&design.tech, &array.name, &[&cell, &ring]))
         })
         .collect();
+    for stage in &design.stages {
+        let cells = stage::layout(&design.tech, stage);
+        let refs: Vec<_> = cells.iter().collect();
+        drawn.push((stage.name.clone(), gds::library(&design.tech, &stage.name, &refs)));
+    }
     make_folder(out)?;
-    for (array, library) in design.arrays.iter().zip(&drawn) {
-        gds::save(library, &out.join(format!("{}.gds", array.name)))?;
+    for (name, library) in &drawn {
+        gds::save(library, &out.join(format!("{name}.gds")))?;
     }
     Ok(drawn.len())
 }
 
 fn run_netlist(path: &Path, out: &Path, root: &Path) -> Result<usize, Error> {
     let design = Design::load(path, root)?;
-    let texts: Vec<_> = design.arrays.iter().map(finger_array::schematic).collect();
+    let mut texts: Vec<_> = design.arrays.iter().map(|a| (a.name.clone(), finger_array::schematic(a))).collect();
+    texts.extend(design.stages.iter().map(|s| (s.name.clone(), stage::schematic(s))));
     make_folder(out)?;
-    for (array, text) in design.arrays.iter().zip(&texts) {
-        netlist::save(text, &out.join(format!("{}.spice", array.name)))?;
+    for (name, text) in &texts {
+        netlist::save(text, &out.join(format!("{name}.spice")))?;
     }
     Ok(texts.len())
 }

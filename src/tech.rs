@@ -10,12 +10,13 @@ pub const RULES: &[&str] = &[
     "diff/tap.2", "diff/tap.3", "diff/tap.10", "poly.5", "poly.7", "poly.8",
     "licon.1", "licon.2", "licon.5a", "licon.5c", "licon.7", "licon.8", "licon.8a", "licon.9",
     "licon.11", "licon.13", "licon.14", "licon.15", "li.3", "li.5", "ct.1", "ct.2",
-    "m1.2", "m1.4", "m1.5", "nsd.5a", "psd.5a", "lvtn.4b",
+    "m1.2", "m1.4", "m1.5", "nsd.2", "nsd.5a", "psd.2", "psd.5a", "lvtn.4b",
+    "diff/tap.11", "via.1a", "via.2", "via.4a", "via.5a", "m2.1", "m2.2", "m2.4", "m2.5",
 ];
 
 pub const LAYERS: &[&str] = &[
     "nwell", "diff", "tap", "poly", "licon", "npc", "li", "mcon", "met1",
-    "met1_label", "nsdm", "psdm", "lvtn",
+    "met1_label", "nsdm", "psdm", "lvtn", "via", "met2",
 ];
 
 #[derive(Debug, Deserialize)]
@@ -163,6 +164,12 @@ impl Tech {
         let l_max = on_grid("tiler.l_max", file.tiler.l_max)?;
         if w_max < rules["diff/tap.2"] {
             return Err(InputError::new(path, "tiler.w_max", "is below the finger width of diff/tap.2"));
+        }
+        // the stage lands a via on each gate pad, whose height the contact rules set
+        let via = rules["via.1a"];
+        let pad_height = rules["licon.1"] + 2 * rules["m1.5"];
+        if gate_pad < via + 2 * rules["via.5a"] || pad_height < via + rules["via.4a"] + rules["via.5a"] {
+            return Err(InputError::new(path, "tiler.gate_pad", "leaves no room for a via within via.4a and via.5a"));
         }
 
         let mut devices = BTreeMap::new();

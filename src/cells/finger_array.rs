@@ -10,6 +10,8 @@ use crate::tech::{Polarity, Tech};
 #[derive(Debug, Clone)]
 pub struct ArrayPorts {
     pub drain: Rect,
+    /// centres of the drain columns, which meet the drain bus
+    pub drain_x: Vec<i64>,
     pub source: Rect,
     pub gate: Vec<Rect>,
     pub ring_inner: Rect,
@@ -204,7 +206,7 @@ pub fn layout(tech: &Tech, array: &Array) -> (Cell, Cell, ArrayPorts) {
         ring_inner.height()
     );
     let ring = guard_ring::layout(tech, &rules, &ring_name, ring_inner, array.device.polarity);
-    cell.instances.push(Instance { cell: ring_name, x: 0, y: 0 });
+    cell.instances.push(Instance { cell: ring_name, x: 0, y: 0, mirrored: false });
     let ring_outer = ring_inner.grow(tech.ring_width, tech.ring_width);
 
     let on_grid = |(x, y): (i64, i64)| (rg.down(x), rg.down(y));
@@ -213,7 +215,7 @@ pub fn layout(tech: &Tech, array: &Array) -> (Cell, Cell, ArrayPorts) {
     cell.label("met1_label", "s", on_grid(source_bus.centre()));
     cell.label("met1_label", "b", on_grid(((ring_outer.x0 + ring_outer.x1) / 2, ring_outer.y0 + tech.ring_width / 2)));
 
-    let ports = ArrayPorts { drain: drain_bus, source: source_bus, gate: gate_pads, ring_inner, ring_outer };
+    let ports = ArrayPorts { drain: drain_bus, drain_x: drains, source: source_bus, gate: gate_pads, ring_inner, ring_outer };
     (cell, ring, ports)
 }
 

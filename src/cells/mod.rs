@@ -1,5 +1,6 @@
 pub mod finger_array;
 pub mod guard_ring;
+pub mod stage;
 
 use crate::tech::{Polarity, Tech};
 

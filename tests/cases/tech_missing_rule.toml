@@ -16,6 +16,8 @@ met1_label = [68, 5]
 nsdm = [93, 44]
 psdm = [94, 20]
 lvtn = [125, 44]
+via = [68, 44]
+met2 = [69, 20]
 
 [rule]
 "diff/tap.2" = 0.42
