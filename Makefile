@@ -2,7 +2,7 @@
 
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIZER := target/release/ocaline-sizer
-DESIGNS := designs/fingers.toml designs/stage.toml
+DESIGNS := designs/fingers.toml designs/stage.toml designs/stage_sweep.toml
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs) $(wildcard src/*/*.rs)
 CONFIGS := signoff/fingers.toml signoff/tia.toml
 

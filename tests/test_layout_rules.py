@@ -4,7 +4,7 @@ import unittest
 
 import klayout.db as db
 
-from tiled import ROOT, TiledCase, run_script
+from tiled import ROOT, TiledCase, run_script, tile
 
 SCRIPT = ROOT / "checks" / "layout_rules.py"
 TAP = (65, 44)
@@ -219,6 +219,55 @@ class LayoutRulesTest(TiledCase):
         code, output = run_check()
         self.assertEqual(code, 2, output)
         self.assertIn("usage", output)
+
+
+class StageRulesTest(TiledCase):
+    """The stages of designs/stage.toml and designs/stage_sweep.toml, with broken copies."""
+
+    @classmethod
+    def setUpClass(cls):
+        super().setUpClass()
+        cls.stages = cls.folder / "stages"
+        tile(cls.stages, "designs/stage.toml")
+        tile(cls.stages, "designs/stage_sweep.toml")
+
+    def broken_stage(self, edit):
+        layout = db.Layout()
+        layout.read(str(self.stages / "stage.gds"))
+        edit(layout)
+        path = self.folder / f"{self.id().rsplit('.', 1)[-1]}.gds"
+        layout.write(str(path))
+        return path
+
+    def test_clean_stages_pass(self):
+        files = sorted(self.stages.glob("*.gds"))
+        self.assertEqual([path.stem for path in files], ["stage", "stage_max", "stage_min", "stage_mixed"])
+        code, output = run_check(*files)
+        self.assertEqual(code, 0, output)
+        for path in files:
+            self.assertIn(f"layout_rules: pass {path.stem} ({path}): 4 arrays", output)
+
+    def test_mirrored_pmos_ring_removed(self):
+        def edit(layout):
+            ring = layout.cell(layout.cell("stage_load_p").each_child_cell().__next__())
+            ring.shapes(layout.layer(*TAP)).clear()
+
+        code, output = run_check(self.broken_stage(edit))
+        self.assertEqual(code, 1, output)
+        self.assertIn("FAIL stage", output)
+        self.assertIn("no closed n+ guard ring", output)
+        self.assertNotIn("no closed p+ guard ring", output)
+
+    def test_driver_dummy_removed(self):
+        def edit(layout):
+            poly = layout.cell("stage_driver_n").shapes(layout.layer(*POLY))
+            leftmost = min(poly.each(), key=lambda shape: shape.bbox().left)
+            poly.erase(leftmost)
+
+        code, output = run_check(self.broken_stage(edit))
+        self.assertEqual(code, 1, output)
+        self.assertIn("no dummy finger at the left end", output)
+        self.assertNotIn("no dummy finger at the right end", output)
 
 
 if __name__ == "__main__":

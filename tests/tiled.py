@@ -23,13 +23,13 @@ def run_script(script, *arguments):
     return result.returncode, result.stdout + result.stderr
 
 
-def tile(out):
+def tile(out, design="designs/fingers.toml"):
     if not TILER.exists() and "OCALINE_SIZER" not in os.environ:
         subprocess.run(["cargo", "build", "--release"], cwd=ROOT, check=True, capture_output=True, timeout=600)
     if not TILER.exists():
         raise RuntimeError(f"tiler not found at {TILER}")
     subprocess.run(
-        [str(TILER), "layout", "designs/fingers.toml", "--out", str(out)],
+        [str(TILER), "layout", design, "--out", str(out)],
         cwd=ROOT,
         check=True,
         capture_output=True,

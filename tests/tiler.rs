@@ -2,7 +2,7 @@ use std::path::PathBuf;
 use std::process::Command;
 
 use ocaline_sizer::design::{Array, Design};
-use ocaline_sizer::cells::finger_array;
+use ocaline_sizer::cells::{finger_array, stage};
 use ocaline_sizer::tech::Tech;
 
 fn root() -> PathBuf {
@@ -267,6 +267,29 @@ fn the_fingers_sign_off_lists_every_array_of_the_design() {
         .collect();
     assert_eq!(listed, drawn);
     assert_eq!(listed.len(), 176);
+
+    // the stage sweep is listed cell by cell
+    let sweep = Design::load(&root().join("designs/stage_sweep.toml"), &root()).unwrap();
+    let stages: Vec<_> = sweep.stages.iter().map(|s| s.name.clone()).collect();
+    let extra: Vec<_> = config["cell"]
+        .as_array()
+        .unwrap()
+        .iter()
+        .map(|cell| cell["name"].as_str().unwrap().to_string())
+        .collect();
+    assert_eq!(extra, stages);
+}
+
+#[test]
+fn the_tia_sign_off_lists_the_stage_with_its_layout() {
+    let text = std::fs::read_to_string(root().join("signoff/tia.toml")).unwrap();
+    let config: toml::Table = text.parse().unwrap();
+    let cells = config["library"]["cells"].as_array().unwrap();
+    assert!(cells.iter().any(|c| c.as_str() == Some("stage")));
+    let stage = config["cell"].as_array().unwrap().iter().find(|c| c["name"].as_str() == Some("stage")).unwrap();
+    assert_eq!(stage["layout"].as_str(), Some("build/gds/{cell}.gds"));
+    let design = Design::load(&root().join("designs/stage.toml"), &root()).unwrap();
+    assert_eq!(design.stages[0].name, "stage");
 }
 
 #[test]
@@ -278,6 +301,8 @@ fn a_technology_file_with_a_domain_that_cannot_hold_is_refused() {
         ("w_max = 10.0", "w_max = 0.415", "tiler.w_max"),
         ("l_max = 2.0", "l_max = 0.345", "device.nfet_01v8_lvt.l_min"),
         ("l_max = 2.0\n", "", "l_max"),
+        ("gate_pad = 0.35", "gate_pad = 0.315", "tiler.gate_pad"),
+        ("\"m1.5\" = 0.06", "\"m1.5\" = 0.055", "tiler.gate_pad"),
     ];
     for (old, new, key) in cases {
         assert!(text.contains(old));
@@ -288,7 +313,139 @@ fn a_technology_file_with_a_domain_that_cannot_hold_is_refused() {
     }
     // exactly at the limits it still loads
     let path = folder.join("sky130.toml");
-    std::fs::write(&path, text.replace("w_max = 10.0", "w_max = 0.42").replace("l_max = 2.0", "l_max = 0.35")).unwrap();
-    Tech::load(&path).expect("w_max at diff/tap.2 and l_max at l_min");
+    let edges = text
+        .replace("w_max = 10.0", "w_max = 0.42")
+        .replace("l_max = 2.0", "l_max = 0.35")
+        .replace("gate_pad = 0.35", "gate_pad = 0.32");
+    std::fs::write(&path, edges).unwrap();
+    Tech::load(&path).expect("w_max at diff/tap.2, l_max at l_min and a gate pad just wide enough for a via");
     let _ = std::fs::remove_dir_all(&folder);
+}
+
+#[test]
+fn a_stage_with_a_device_of_the_wrong_polarity_is_refused() {
+    refused("stage_nmos_is_p.toml", "stage[0].nmos");
+    refused("stage_pmos_is_n.toml", "stage[0].pmos");
+}
+
+#[test]
+fn a_stage_outside_the_domain_is_refused() {
+    refused("stage_short_l.toml", "stage[0].l");
+    refused("stage_wide_w.toml", "stage[0].driver_p.w");
+    refused("stage_nf33.toml", "stage[0].load_n.nf");
+}
+
+#[test]
+fn a_stage_with_a_missing_or_unknown_key_is_refused() {
+    refused("stage_missing_load.toml", "load_p");
+    refused("stage_unknown_key.toml", "gain");
+}
+
+#[test]
+fn a_stage_array_named_like_another_cell_is_refused() {
+    refused("stage_name_clash.toml", "stage[0].name");
+}
+
+fn stages() -> Vec<(Tech, ocaline_sizer::design::Stage)> {
+    let mut all = Vec::new();
+    for file in ["designs/stage.toml", "designs/stage_sweep.toml"] {
+        let design = Design::load(&root().join(file), &root()).unwrap();
+        assert!(design.arrays.is_empty(), "{file}");
+        for stage in design.stages {
+            all.push((design.tech.clone(), stage));
+        }
+    }
+    all
+}
+
+#[test]
+fn a_stage_labels_its_ports_in_the_top_cell_only() {
+    for (tech, stage) in stages() {
+        let cells = stage::layout(&tech, &stage);
+        let top = &cells[0];
+        assert_eq!(top.name, stage.name);
+        let mut labels: Vec<_> = top.labels.iter().map(|l| (l.text.as_str(), l.layer)).collect();
+        labels.sort();
+        assert_eq!(
+            labels,
+            [("in", "met1_label"), ("out", "met1_label"), ("vdd", "met1_label"), ("vss", "met1_label")],
+            "{}",
+            stage.name
+        );
+        for cell in &cells[1..] {
+            assert!(cell.labels.is_empty(), "{}: {} keeps its labels", stage.name, cell.name);
+        }
+
+        // each port label sits on met1 of the top cell or of a placed subcell
+        for label in &top.labels {
+            let on_metal = top.on("met1").any(|r| r.x0 <= label.x && label.x <= r.x1 && r.y0 <= label.y && label.y <= r.y1)
+                || top.instances.iter().any(|instance| {
+                    let placed: Vec<_> = cells
+                        .iter()
+                        .filter(|c| c.name == instance.cell)
+                        .flat_map(|c| c.instances.iter().map(|ring| ring.cell.clone()).collect::<Vec<_>>())
+                        .collect();
+                    cells.iter().filter(|c| placed.contains(&c.name)).any(|ring| {
+                        ring.on("met1").map(|r| r.placed(instance)).any(|r| {
+                            r.x0 <= label.x && label.x <= r.x1 && r.y0 <= label.y && label.y <= r.y1
+                        })
+                    })
+                });
+            assert!(on_metal, "{}: label {} is not on met1", stage.name, label.text);
+        }
+    }
+}
+
+#[test]
+fn a_stage_mirrors_its_pmos_row_and_draws_every_cell_once() {
+    for (tech, stage) in stages() {
+        let cells = stage::layout(&tech, &stage);
+        let placed: Vec<_> = cells[0].instances.iter().map(|i| (i.cell.as_str(), i.mirrored)).collect();
+        let name = |part: &str| format!("{}_{part}", stage.name);
+        assert_eq!(
+            placed,
+            [
+                (name("driver_n").as_str(), false),
+                (name("driver_p").as_str(), true),
+                (name("load_n").as_str(), false),
+                (name("load_p").as_str(), true),
+            ]
+        );
+        let mut names: Vec<_> = cells.iter().map(|c| c.name.clone()).collect();
+        names.sort();
+        names.dedup();
+        assert_eq!(names.len(), cells.len(), "{}: a cell is drawn twice", stage.name);
+
+        for cell in &cells {
+            for shape in &cell.shapes {
+                let r = shape.rect;
+                assert!(r.width() > 0 && r.height() > 0, "{}: empty {:?}", cell.name, shape);
+                for v in [r.x0, r.y0, r.x1, r.y1] {
+                    assert_eq!(v % tech.grid, 0, "{}: {:?} off grid", cell.name, shape);
+                }
+            }
+        }
+    }
+}
+
+#[test]
+fn the_stage_schematic_joins_its_arrays() {
+    let (_, stage) = stages().remove(0);
+    let text = stage::schematic(&stage);
+    assert!(!text.contains(" m="), "{text}");
+    for array in stage.arrays() {
+        assert!(text.contains(&format!(".subckt {} d g s b\n", array.name)), "{text}");
+    }
+    let body: Vec<_> = text.lines().skip_while(|l| !l.starts_with(".subckt stage ")).collect();
+    assert_eq!(
+        body,
+        [
+            ".subckt stage in out vdd vss",
+            "Xdriver_n out in vss vss stage_driver_n",
+            "Xdriver_p out in vdd vdd stage_driver_p",
+            "Xload_n out out vss vss stage_load_n",
+            "Xload_p out out vdd vdd stage_load_p",
+            ".ends stage",
+        ]
+    );
 }

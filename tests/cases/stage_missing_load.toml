@@ -1,0 +1,11 @@
+# a stage whose load PMOS is not given
+kit = "sky130"
+
+[[stage]]
+name = "stage"
+nmos = "nfet_01v8_lvt"
+pmos = "pfet_01v8_lvt"
+l = 0.35
+driver_n = {w = 2.0, nf = 4}
+driver_p = {w = 4.0, nf = 4}
+load_n = {w = 1.75, nf = 2}

@@ -1,0 +1,19 @@
+# an array with the name of one of the stage's own arrays
+kit = "sky130"
+
+[[stage]]
+name = "stage"
+nmos = "nfet_01v8_lvt"
+pmos = "pfet_01v8_lvt"
+l = 0.35
+driver_n = {w = 2.0, nf = 4}
+driver_p = {w = 4.0, nf = 4}
+load_n = {w = 1.75, nf = 2}
+load_p = {w = 3.5, nf = 2}
+
+[[array]]
+name = "stage_driver_n"
+device = "nfet_01v8_lvt"
+w = 1.0
+l = 0.35
+nf = 2

@@ -1,0 +1,12 @@
+# an n-channel device given as the stage's PMOS
+kit = "sky130"
+
+[[stage]]
+name = "stage"
+nmos = "nfet_01v8_lvt"
+pmos = "nfet_01v8_lvt"
+l = 0.35
+driver_n = {w = 2.0, nf = 4}
+driver_p = {w = 4.0, nf = 4}
+load_n = {w = 1.75, nf = 2}
+load_p = {w = 3.5, nf = 2}
