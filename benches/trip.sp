@@ -23,5 +23,14 @@ echo "idd_ua = $&idd_ua"
 ac lin 1 1k 1k
 let gain = mag(v(out))
 echo "gain = $&gain"
+let edge = gain / sqrt(2)
+set edge = $&edge
+
+* the input is driven ideally, so the one pole left is that of the output node
+ac dec 40 1meg 100g
+let response = mag(v(out))
+meas ac pole when response=$edge fall=1
+let pole_mhz = pole / 1e6
+echo "pole_mhz = $&pole_mhz"
 .endc
 .end

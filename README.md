@@ -24,34 +24,51 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means a block is signed of
 
 ## Layout
 
-The tiler reads a design file (`designs/*.toml`) and the kit's rules (`tech/sky130.toml`), and draws each cell into its own GDS file under `build/gds/cells/`. `make gds` merges them into one file per design.
+The tiler reads a design file (`designs/*.toml`) and the kit's rules (`tech/sky130.toml`), and draws each cell into its own GDS file under `build/gds/cells/DESIGN/`. `make gds` merges each design's files into `build/gds/DESIGN.gds`.
 
 | cell | contents |
 |---|---|
 | `nfet_array`, `pfet_array` | nf fingers of `nfet_01v8_lvt` or `pfet_01v8_lvt` with shared source and drain, one dummy finger at each end tied to the ring, inside a guard ring |
 | `guard_ring` | a p+ tap ring in the substrate around NMOS, or an n+ tap ring in an n-well around PMOS, contacted all round to met1 |
+| `stage` | a self-biased inverter (the driver) and its diode-connected load inverter, four arrays in their rings, with ports `in`, `out`, `vdd` and `vss` |
 
 In an array the sources join a met1 bus below the diffusion and the drains a met1 bus above it. The gates are strapped in poly and li above the diffusion, with a met1 pad over each source column. The ports are `d`, `g`, `s` and `b` (the ring), labelled on met1.
 
 `ocaline-sizer netlist` writes the matching schematic, one device for every finger and dummy.
 
+A stage places its NMOS arrays below a routing channel and its PMOS arrays above it, mirrored, so that every gate strap and drain bus faces the channel. The driver's two arrays share one column and the load's share the next, and their gate and drain columns line up. Each gate and drain rises on met2 to one of two met1 tracks in the channel, `out` below and `in` above, which carry the port labels. Every source bus is joined on met1 to its own ring, and the rings of a row are joined along the channel to make the `vss` and `vdd` rails. The two PMOS n-wells are filled into one. The design file gives one gate length for the whole stage and the finger width and count of each array.
+
+```toml
+[[stage]]
+name = "stage"
+nmos = "nfet_01v8_lvt"
+pmos = "pfet_01v8_lvt"
+l = 0.35
+driver_n = {w = 2.0, nf = 4}
+driver_p = {w = 4.0, nf = 4}
+load_n = {w = 1.75, nf = 2}
+load_p = {w = 3.5, nf = 2}
+```
+
+`designs/stage.toml` holds the feasibility sizing (driver 8/16 um, load 3.5/7 um, L = 0.35 um), and `designs/stage_sweep.toml` three stages at the edges of the domain.
+
 The tiler accepts the following arrays, and refuses anything else with an error that names the design file and the key. A width or length off the 5 nm grid is refused, not rounded.
 
 | key | accepted | set by |
 |---|---|---|
-| `device` | `nfet_01v8_lvt`, `pfet_01v8_lvt` | `[device.*]` in `tech/sky130.toml` |
+| `device`, `nmos`, `pmos` | `nfet_01v8_lvt`, `pfet_01v8_lvt`, of the right channel type in a stage | `[device.*]` in `tech/sky130.toml` |
 | `w` | 0.42 to 10 um on the 5 nm grid | diff/tap.2 and `tiler.w_max` |
 | `l` | 0.35 to 2 um on the 5 nm grid | the device's `l_min` and `tiler.l_max` |
-| `nf` | 1 to 32, or a list of counts | the tiler |
+| `nf` | 1 to 32, or a list of counts for an array | the tiler |
 
-Every array in that domain must be DRC-clean. `signoff/fingers.toml` holds a fixed sweep across it: four widths (0.42, 1.005, 5 and 10 um) crossed with four lengths (0.35, 0.685, 1 and 2 um) for both devices at 1, 2 and 32 fingers. It also holds 16 arrays of a random draw that failed DRC in `signoff run --only drc,lvs` at commit 7135820. Those arrays had vertices half a grid step off when L was an odd multiple of 5 nm, and NMOS arrays had gate contacts closer than 0.235 um to the p+ ring (licon.9 + psdm.5a). Only these sampled arrays are shown clean, so a new width or length far from them is worth one `make signoff` run before it is used.
+Every array in that domain must be DRC-clean. `signoff/fingers.toml` holds a fixed sweep across it: four widths (0.42, 1.005, 5 and 10 um) crossed with four lengths (0.35, 0.685, 1 and 2 um) for both devices at 1, 2 and 32 fingers. It also holds 16 arrays of a random draw that failed DRC in `signoff run --only drc,lvs` at commit 7135820. Those arrays had vertices half a grid step off when L was an odd multiple of 5 nm, and NMOS arrays had gate contacts closer than 0.235 um to the p+ ring (licon.9 + psdm.5a). The same configuration holds three stages: one with a single 0.42 um finger in every array, one at L = 0.685 um with unequal counts and widths in each column, and one at L = 2 um with 10 um fingers and 32 in the driver. Only these sampled arrays and stages are shown clean, so a new width or length far from them is worth one `make signoff` run before it is used.
 
 | target | writes |
 |---|---|
 | `make netlist` | `build/netlist/CELL.spice` |
-| `make cells` | `build/gds/cells/CELL.gds` |
-| `make gds` | `build/gds/fingers.gds` |
-| `make check-layout` | passes, or names each array without a closed guard ring or a dummy finger at either end |
+| `make cells` | `build/gds/cells/DESIGN/CELL.gds` |
+| `make gds` | `build/gds/DESIGN.gds` for `fingers`, `stage` and `stage_sweep` |
+| `make check-layout` | passes, or names each array without a closed guard ring or a dummy finger at either end, in every merged and every cell file |
 | `make signoff` | `build/signoff/NAME/report.json` for `signoff/fingers.toml` and `signoff/tia.toml` |
 
 ## Sign-off
@@ -67,4 +84,11 @@ The worst scaling figures of `make signoff`, with R and C extracted, are these.
 
 The PMOS row is the tighter one. On the schematic at ff_hot (`signoff sim signoff/fingers.toml scaling --corner ff_hot --schematic`) it reads 0.9892, because the one-finger array has an odd count, so its right dummy sits on the drain and its leakage adds to the drain current of a single finger. The rest comes from the extracted wiring. A `make signoff` run with `bus_width = 0.8` in `tech/sky130.toml`, which doubles the source and drain buses, moved the extracted figure only from 0.9740 to 0.9746, so we keep 0.4 um.
 
-`signoff/tia.toml` lists `tia3` with no layout yet, so its rows stand in `signoff/pending` until the block and its benches exist.
+`signoff/tia.toml` lists `tia3` with no layout yet, so its rows stand in `signoff/pending` until the block and its benches exist. It also lists `stage`, which goes through DRC, LVS and RC extraction, and two rows of our own on the extracted stage from `benches/trip.sp`. The bench sweeps the input to find where the output equals it, then holds the input there and takes the gain at 1 kHz. A gain of 2.4 gives the plan's loop 52 degrees of phase margin and 1.9 dB of peaking, and below 1.6 the loop gain of three stages leaves Z under 0.8 R_F, which the low end of R_F cannot carry into the window.
+
+| row | limit | worst | corner | range over the five corners |
+|---|---|---|---|---|
+| stage_trip_point | 550 to 800 mV | 723.6 mV | ff_hot | 647.9 to 723.6 mV |
+| stage_gain | 1.6 to 2.4 | 1.861 | ff_hot | 1.861 to 2.007 |
+
+These come from `make signoff`. `signoff sim signoff/tia.toml trip --corner tt` gives 669.7 mV and a gain of 2.001 on the extracted stage, and the same with `--schematic` gives 669.8 mV and 2.011. The bench also prints the pole of the output node with the input driven ideally, 2.83 GHz extracted against 5.26 GHz on the schematic at tt. The stage's output node therefore carries about 1.86 times the schematic's capacitance, because the schematic has no drain junctions and no wiring.
