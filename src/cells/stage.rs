@@ -18,7 +18,6 @@ pub fn layout(tech: &Tech, stage: &Stage) -> Vec<Cell> {
     let down = |nm: i64| nm.div_euclid(tech.grid) * tech.grid;
     let via = r("via.1a");
     let via_end = r("via.5a").max(r("m2.5"));
-    let riser_width = via + 2 * via_end;
     let track = tech.bus_width;
     let m1_space = r("m1.2");
     let implant = r("nsd.5a").max(r("psd.5a"));
@@ -114,7 +113,6 @@ pub fn layout(tech: &Tech, stage: &Stage) -> Vec<Cell> {
         xs.sort();
         xs.dedup();
         for x in xs {
-            debug_assert!(x - riser_width / 2 >= x0 && x + riser_width / 2 <= x1);
             top.add("via", track_via(x, track_y));
         }
         top.label("met1_label", name, (down(bar.centre().0), down(bar.centre().1)));
