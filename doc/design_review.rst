@@ -51,7 +51,7 @@ The plan was reviewed twice before the block existed. The first review worked co
      - The schematic has no drain junctions and extraction adds about 15 % to each stage node, so 2.0 dB at ss becomes about 2.5 dB. A stage gain of 2.4 gives 52 degrees, not 60.
      - medium
      - The numbers were corrected. The tables carry the drawn ad, as, pd and ps, and the sizer adds the tiler's wiring and keeps its own peaking under 1.2 dB.
-     - The extracted ``stage`` shows that 15 % is low: its output pole is 2.83 GHz against 5.26 GHz on the schematic at tt (``signoff sim signoff/tia.toml trip --corner tt``, with and without ``--schematic``), so its own output node carries 1.86 times the schematic's capacitance. The sizer's agreement with ngspice on the extracted block is still to come.
+     - The extracted ``stage`` puts the 15 % in doubt. Its output pole is 2.92 GHz against 5.26 GHz on the schematic at tt (``signoff sim signoff/tia.toml trip --corner tt``, with and without ``--schematic``), so its own output node carries about 1.8 times the schematic's capacitance. In ``tia3`` that node also carries the next stage's input, so the rise there is smaller. Still to come: the sizer's agreement with ngspice on the extracted block.
    * - R9
      - ``designs/tia3.toml`` was committed and also rewritten by ``make size``, so the PMOS-cut patch would be overwritten, and a sizer with no solution would stop CI before sign-off.
      - medium

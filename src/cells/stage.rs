@@ -100,18 +100,17 @@ pub fn layout(tech: &Tech, stage: &Stage) -> Vec<Cell> {
         }
     }
 
-    // tracks, each spanning the columns it serves, with a via under every riser
-    let driver_span = (driver_x + outer(&driver_n).x0, driver_right);
-    let load_right = load_x + outer(&load_n).x1.max(outer(&load_p).x1);
-    for (net, track_y, (x0, x1), name) in [
-        (Net::Out, out_track_y, (driver_span.0, load_right), "out"),
-        (Net::In, in_track_y, driver_span, "in"),
+    // tracks, each only as long as its risers need, to keep the nodes small
+    for (net, track_y, name) in [
+        (Net::Out, out_track_y, "out"),
+        (Net::In, in_track_y, "in"),
     ] {
-        let bar = Rect::new(x0, track_y, x1, track_y + track);
-        top.add("met1", bar);
         let mut xs: Vec<i64> = risers.iter().filter(|(_, n)| *n == net).map(|(x, _)| *x).collect();
         xs.sort();
         xs.dedup();
+        let half = via / 2 + via_end;
+        let bar = Rect::new(xs[0] - half, track_y, xs[xs.len() - 1] + half, track_y + track);
+        top.add("met1", bar);
         for x in xs {
             top.add("via", track_via(x, track_y));
         }

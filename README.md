@@ -91,4 +91,4 @@ The PMOS row is the tighter one. On the schematic at ff_hot (`signoff sim signof
 | stage_trip_point | 550 to 800 mV | 723.6 mV | ff_hot | 647.9 to 723.6 mV |
 | stage_gain | 1.6 to 2.4 | 1.861 | ff_hot | 1.861 to 2.007 |
 
-These come from `make signoff`. `signoff sim signoff/tia.toml trip --corner tt` gives 669.7 mV and a gain of 2.001 on the extracted stage, and the same with `--schematic` gives 669.8 mV and 2.011. The bench also prints the pole of the output node with the input driven ideally, 2.83 GHz extracted against 5.26 GHz on the schematic at tt. The stage's output node therefore carries about 1.86 times the schematic's capacitance, because the schematic has no drain junctions and no wiring.
+These come from `make signoff`. `signoff sim signoff/tia.toml trip --corner tt` gives 669.7 mV and a gain of 2.001 on the extracted stage, and the same with `--schematic` gives 669.8 mV and 2.011. The bench also prints the pole of the output node with the input driven ideally, 2.92 GHz extracted against 5.26 GHz on the schematic at tt. The stage's output node therefore carries about 1.8 times the schematic's capacitance, because the schematic has no drain junctions and no wiring.
