@@ -73,7 +73,7 @@ Every array in that domain must be DRC-clean. `signoff/fingers.toml` holds a fix
 
 ## Sign-off
 
-`signoff/tia.limits.toml` is an exact copy of the locked specification, refreshed with `rsync -rl --exclude pending ../shared/lock/ .` whenever the lock changes. `signoff/fingers.toml` holds both arrays at every finger count from 1 to 32 (w = 1 um, L = 0.35 um) and the sweep of the tiler's domain, 176 cells in all, at the five corners of the specification. Its scaling rows take the drain current of the extracted 32-finger array over 32 times that of the one-finger array, at VGS = VDS = vdd/2, and hold it within 0.97 to 1.03.
+`signoff/tia.limits.toml` is an exact copy of the locked specification, refreshed with `rsync -rl --exclude pending ../shared/lock/ .` whenever the lock changes. `signoff/fingers.toml` holds both arrays at every finger count from 1 to 32 (w = 1 um, L = 0.35 um) and the sweep of the tiler's domain, 176 arrays in all, and the three stages of `designs/stage_sweep.toml`, at the five corners of the specification. Its scaling rows take the drain current of the extracted 32-finger array over 32 times that of the one-finger array, at VGS = VDS = vdd/2, and hold it within 0.97 to 1.03.
 
 The worst scaling figures of `make signoff`, with R and C extracted, are these.
 
