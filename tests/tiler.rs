@@ -376,21 +376,17 @@ fn a_stage_labels_its_ports_in_the_top_cell_only() {
             assert!(cell.labels.is_empty(), "{}: {} keeps its labels", stage.name, cell.name);
         }
 
-        // each port label sits on met1 of the top cell or of a placed subcell
+        // each port label sits on met1 of the top cell or of a placed ring
+        let mut metal: Vec<_> = top.on("met1").copied().collect();
+        for instance in &top.instances {
+            let array = cells.iter().find(|c| c.name == instance.cell).unwrap();
+            for ring in &array.instances {
+                let ring = cells.iter().find(|c| c.name == ring.cell).unwrap();
+                metal.extend(ring.on("met1").map(|r| r.placed(instance)));
+            }
+        }
         for label in &top.labels {
-            let on_metal = top.on("met1").any(|r| r.x0 <= label.x && label.x <= r.x1 && r.y0 <= label.y && label.y <= r.y1)
-                || top.instances.iter().any(|instance| {
-                    let placed: Vec<_> = cells
-                        .iter()
-                        .filter(|c| c.name == instance.cell)
-                        .flat_map(|c| c.instances.iter().map(|ring| ring.cell.clone()).collect::<Vec<_>>())
-                        .collect();
-                    cells.iter().filter(|c| placed.contains(&c.name)).any(|ring| {
-                        ring.on("met1").map(|r| r.placed(instance)).any(|r| {
-                            r.x0 <= label.x && label.x <= r.x1 && r.y0 <= label.y && label.y <= r.y1
-                        })
-                    })
-                });
+            let on_metal = metal.iter().any(|r| r.x0 <= label.x && label.x <= r.x1 && r.y0 <= label.y && label.y <= r.y1);
             assert!(on_metal, "{}: label {} is not on met1", stage.name, label.text);
         }
     }
