@@ -104,6 +104,16 @@ impl Cell {
     }
 }
 
+/// The nearest multiple of `grid` at or above `nm`.
+pub fn snap_up(nm: i64, grid: i64) -> i64 {
+    (nm + grid - 1).div_euclid(grid) * grid
+}
+
+/// The nearest multiple of `grid` at or below `nm`.
+pub fn snap_down(nm: i64, grid: i64) -> i64 {
+    nm.div_euclid(grid) * grid
+}
+
 /// Positions of `count` cuts of size `cut` and spacing `space`, centred in [lo, hi].
 pub fn cut_row(lo: i64, hi: i64, cut: i64, space: i64, grid: i64) -> Vec<i64> {
     let length = hi - lo;
@@ -112,6 +122,6 @@ pub fn cut_row(lo: i64, hi: i64, cut: i64, space: i64, grid: i64) -> Vec<i64> {
     }
     let count = (length - cut) / (cut + space) + 1;
     let span = count * cut + (count - 1) * space;
-    let start = lo + ((length - span) / 2).div_euclid(grid) * grid;
+    let start = lo + snap_down((length - span) / 2, grid);
     (0..count).map(|i| start + i * (cut + space)).collect()
 }

@@ -2,6 +2,7 @@ pub mod finger_array;
 pub mod guard_ring;
 pub mod stage;
 
+use crate::geom::{snap_down, snap_up};
 use crate::tech::{Polarity, Tech};
 
 /// Contact sizes and enclosures read once from the rules.
@@ -83,10 +84,10 @@ impl Rules {
     }
 
     pub(crate) fn up(&self, nm: i64) -> i64 {
-        (nm + self.grid - 1).div_euclid(self.grid) * self.grid
+        snap_up(nm, self.grid)
     }
 
     pub(crate) fn down(&self, nm: i64) -> i64 {
-        nm.div_euclid(self.grid) * self.grid
+        snap_down(nm, self.grid)
     }
 }

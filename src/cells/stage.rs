@@ -2,7 +2,7 @@ use std::fmt::Write as _;
 
 use crate::cells::finger_array::{self, ArrayPorts};
 use crate::design::Stage;
-use crate::geom::{Cell, Instance, Rect};
+use crate::geom::{snap_down, snap_up, Cell, Instance, Rect};
 use crate::tech::Tech;
 
 /// Draws a stage: the top cell first, then each array cell and each ring cell once.
@@ -14,8 +14,8 @@ use crate::tech::Tech;
 /// ring, which carries the rail.
 pub fn layout(tech: &Tech, stage: &Stage) -> Vec<Cell> {
     let r = |name| tech.rule(name);
-    let up = |nm: i64| (nm + tech.grid - 1).div_euclid(tech.grid) * tech.grid;
-    let down = |nm: i64| nm.div_euclid(tech.grid) * tech.grid;
+    let up = |nm: i64| snap_up(nm, tech.grid);
+    let down = |nm: i64| snap_down(nm, tech.grid);
     let via = r("via.1a");
     let via_end = r("via.5a").max(r("m2.5"));
     let track = tech.bus_width;
