@@ -5,10 +5,13 @@ SIZER := target/release/ocaline-sizer
 DESIGNS := designs/fingers.toml designs/stage.toml designs/stage_sweep.toml
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs) $(wildcard src/*/*.rs)
 CONFIGS := signoff/fingers.toml signoff/tia.toml
+# every locked corner and every crossing
+CORNERS := signoff/tia_crossings.toml
+JOBS ?= $(shell nproc)
 
-.PHONY: all deps cells gds netlist check-layout signoff test clean
+.PHONY: all deps tables cells gds netlist check-layout signoff test clean
 
-all: netlist gds check-layout signoff
+all: tables netlist gds check-layout signoff
 
 deps: build/.deps
 
@@ -18,6 +21,17 @@ build/.deps: scripts/install_deps.sh
 
 $(SIZER): build/.deps $(SOURCES)
 	cargo build --release --locked
+	@touch $@
+
+# one ngspice run a corner, each on one thread, side by side over the cores
+tables: build/tables/.done
+
+build/tables/.done: $(SIZER) benches/gmid/sweep.sp $(CORNERS) signoff/tia.limits.toml tech/sky130.toml
+	rm -rf build/tables
+	@mkdir -p build/tables
+	start=$$(date +%s); \
+	$(SIZER) corners $(CORNERS) | xargs -P $(JOBS) -I{} $(SIZER) table {} --corners $(CORNERS) --out build/tables || exit 1; \
+	echo "tables: $$(ls build/tables/*.csv | wc -l) tables in $$(( $$(date +%s) - start )) s on $(JOBS) jobs"
 	@touch $@
 
 netlist: $(SIZER) $(DESIGNS) tech/sky130.toml
@@ -56,4 +70,4 @@ test: deps
 	$(MAKE) all
 
 clean:
-	rm -rf build/gds build/netlist build/signoff
+	rm -rf build/gds build/netlist build/signoff build/tables

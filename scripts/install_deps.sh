@@ -26,4 +26,8 @@ for tool in cargo signoff ngspice magic netgen; do
         exit 1
     fi
 done
+if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/sky130A" ]; then
+    echo "install_deps: PDK_ROOT does not name a folder that holds sky130A" >&2
+    exit 1
+fi
 echo "install_deps: every tool is present"

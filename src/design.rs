@@ -183,6 +183,9 @@ fn find_device<'a>(
             format!("unknown device '{name}' for kit {}: known are {}", tech.kit, tech.device_names().join(", ")),
         )
     })?;
+    if !device.drawn {
+        return Err(InputError::new(path, key, format!("{name} is tabled but the tiler does not draw it")));
+    }
     match polarity {
         Some(wanted) if device.polarity != wanted => Err(InputError::new(
             path,

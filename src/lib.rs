@@ -1,7 +1,9 @@
 pub mod cells;
+pub mod corners;
 pub mod design;
 pub mod error;
 pub mod gds;
 pub mod geom;
+pub mod gmid;
 pub mod netlist;
 pub mod tech;

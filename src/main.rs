@@ -3,9 +3,12 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
-use ocaline_sizer::design::Design;
-use ocaline_sizer::error::Error;
 use ocaline_sizer::cells::{finger_array, stage};
+use ocaline_sizer::corners::CornerSet;
+use ocaline_sizer::design::Design;
+use ocaline_sizer::error::{Error, InputError};
+use ocaline_sizer::gmid::{self, NoiseModel, Table};
+use ocaline_sizer::tech::Tech;
 use ocaline_sizer::{gds, netlist};
 
 #[derive(Parser)]
@@ -34,6 +37,57 @@ enum Command {
         #[arg(long, default_value = ".")]
         root: PathBuf,
     },
+    /// Print the corner names of a signoff limits or configuration file
+    Corners {
+        file: PathBuf,
+        #[arg(long, default_value = ".")]
+        root: PathBuf,
+    },
+    /// Sweep every tabled device at one corner in ngspice and write its gm/ID tables
+    Table {
+        corner: String,
+        #[arg(long, default_value = "signoff/tia_crossings.toml")]
+        corners: PathBuf,
+        #[arg(long, default_value = "benches/gmid/sweep.sp")]
+        deck: PathBuf,
+        #[arg(long, default_value = "build/tables")]
+        out: PathBuf,
+        #[arg(long, default_value = ".")]
+        root: PathBuf,
+    },
+    /// Print a device's figures at one bias point, from its table
+    Gmid {
+        device: String,
+        #[arg(long)]
+        corner: String,
+        /// gate length, um
+        #[arg(long)]
+        l: f64,
+        /// gate-source voltage, V (source-gate for a PMOS)
+        #[arg(long)]
+        vgs: f64,
+        /// drain-source voltage, V (source-drain for a PMOS)
+        #[arg(long)]
+        vds: f64,
+        #[arg(long, default_value = "sky130")]
+        kit: String,
+        #[arg(long, default_value = "build/tables")]
+        tables: PathBuf,
+        #[arg(long, default_value = ".")]
+        root: PathBuf,
+    },
+    /// Print the trip point of each stage of a design, from the tables
+    Trip {
+        design: PathBuf,
+        #[arg(long)]
+        corner: String,
+        #[arg(long, default_value = "signoff/tia_crossings.toml")]
+        corners: PathBuf,
+        #[arg(long, default_value = "build/tables")]
+        tables: PathBuf,
+        #[arg(long, default_value = ".")]
+        root: PathBuf,
+    },
 }
 
 fn main() -> ExitCode {
@@ -41,8 +95,15 @@ fn main() -> ExitCode {
     let result = match &cli.command {
         Command::Layout { design, out, root } => run_layout(design, out, root),
         Command::Netlist { design, out, root } => run_netlist(design, out, root),
+        Command::Corners { file, root } => run_corners(file, root),
+        Command::Table { corner, corners, deck, out, root } => run_table(corner, corners, deck, out, root),
+        Command::Gmid { device, corner, l, vgs, vds, kit, tables, root } => {
+            run_gmid(device, corner, (*l, *vgs, *vds), kit, tables, root)
+        }
+        Command::Trip { design, corner, corners, tables, root } => run_trip(design, corner, corners, tables, root),
     };
     match result {
+        Ok(0) => ExitCode::SUCCESS,
         Ok(count) => {
             eprintln!("ocaline-sizer: wrote {count} files");
             ExitCode::SUCCESS
@@ -89,4 +150,135 @@ fn run_netlist(path: &Path, out: &Path, root: &Path) -> Result<usize, Error> {
         netlist::save(text, &out.join(format!("{name}.spice")))?;
     }
     Ok(texts.len())
+}
+
+fn run_corners(file: &Path, root: &Path) -> Result<usize, Error> {
+    let set = CornerSet::load(file, root)?;
+    for name in set.names() {
+        println!("{name}");
+    }
+    Ok(0)
+}
+
+fn run_table(corner: &str, corners: &Path, deck: &Path, out: &Path, root: &Path) -> Result<usize, Error> {
+    let set = CornerSet::load(corners, root)?;
+    let tech = Tech::for_kit(root, &set.kit, corners)?;
+    let found = set.find(corner).ok_or_else(|| {
+        InputError::new(corners, "corner", format!("no corner '{corner}': known are {}", set.names().join(", ")))
+    })?;
+    let pdk_root = std::env::var_os("PDK_ROOT")
+        .map(PathBuf::from)
+        .ok_or_else(|| InputError::new(corners, "", "PDK_ROOT is not set, so the kit's models cannot be found"))?;
+    let models = pdk_root.join("sky130A/libs.tech/combined/continuous/models_fet.spice");
+    let deck_text = std::fs::read_to_string(deck).map_err(|e| Error::Io(deck.to_path_buf(), e))?;
+
+    // the run folder holds the deck, the corner's models and the drawn junctions
+    let run = out.join("run").join(corner);
+    if run.exists() {
+        std::fs::remove_dir_all(&run).map_err(|e| Error::Io(run.clone(), e))?;
+    }
+    make_folder(&run)?;
+    let write = |name: &str, text: &str| std::fs::write(run.join(name), text).map_err(|e| Error::Io(run.join(name), e));
+    write("sweep.sp", &deck_text)?;
+    write("corner.spice", &found.model_header(&pdk_root))?;
+    write(".spiceinit", "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")?;
+    let mut geometry = String::from("* finger width and drawn junctions of each tabled device, um\n");
+    for name in tech.device_names() {
+        let device = tech.device(name).expect("listed");
+        let junction = finger_array::junction(&tech, device.polarity, device.table_w);
+        geometry.push_str(&format!(
+            ".param {name}_w={} {name}_ad={a:.6} {name}_as={a:.6} {name}_pd={p:.6} {name}_ps={p:.6}\n",
+            device.table_w as f64 / 1000.0,
+            a = junction.area,
+            p = junction.perimeter,
+        ));
+    }
+    write("geometry.spice", &geometry)?;
+
+    let log = run.join("sweep.log");
+    let log_file = std::fs::File::create(&log).map_err(|e| Error::Io(log.clone(), e))?;
+    let status = std::process::Command::new("ngspice")
+        .args(["-b", "sweep.sp"])
+        .current_dir(&run)
+        .env("OMP_NUM_THREADS", "1")
+        .stdout(log_file.try_clone().map_err(|e| Error::Io(log.clone(), e))?)
+        .stderr(log_file)
+        .status()
+        .map_err(|e| InputError::new(deck, "", format!("cannot run ngspice: {e}")))?;
+    let log_text = std::fs::read_to_string(&log).map_err(|e| Error::Io(log.clone(), e))?;
+    let error_line = log_text.lines().find(|l| l.to_ascii_lowercase().contains("error"));
+    if !status.success() || error_line.is_some() {
+        return Err(InputError::new(
+            &log,
+            "",
+            format!("ngspice failed on {} at {corner}: {}", deck.display(), error_line.unwrap_or("non-zero exit")),
+        )
+        .into());
+    }
+
+    let mut written = 0;
+    for name in tech.device_names() {
+        let device = tech.device(name).expect("listed");
+        let noise = NoiseModel::read(&models, &device.model)?;
+        let prefix = format!("{name}_");
+        let mut files: Vec<PathBuf> = std::fs::read_dir(&run)
+            .map_err(|e| Error::Io(run.clone(), e))?
+            .filter_map(|entry| entry.ok().map(|e| e.path()))
+            .filter(|p| {
+                let file = p.file_name().and_then(|f| f.to_str()).unwrap_or("");
+                file.starts_with(&prefix) && file.ends_with(".dat")
+            })
+            .collect();
+        files.sort();
+        if files.is_empty() {
+            return Err(InputError::new(deck, "", format!("the deck wrote no sweep of {name}")).into());
+        }
+        let table = Table::collect(&files, name, corner, &noise)?;
+        let comments = [
+            format!("gm/ID table of {name} at {corner}, written by ocaline-sizer table from {}", deck.display()),
+            format!("noise formula of tnoiMod 1 with rnoia {} and rnoib {}", noise.rnoia, noise.rnoib),
+        ];
+        table.save(&out.join(Table::file_name(name, corner)), &comments)?;
+        for file in &files {
+            std::fs::remove_file(file).map_err(|e| Error::Io(file.clone(), e))?;
+        }
+        written += 1;
+    }
+    Ok(written)
+}
+
+fn run_gmid(device: &str, corner: &str, (l, vgs, vds): (f64, f64, f64), kit: &str, tables: &Path, root: &Path) -> Result<usize, Error> {
+    let tech = Tech::for_kit(root, kit, Path::new("--kit"))?;
+    let found = tech.device(device).ok_or_else(|| {
+        InputError::new(Path::new("--device"), "device", format!("unknown device '{device}' for kit {kit}: known are {}", tech.device_names().join(", ")))
+    })?;
+    let table = Table::load(tables, found, corner)?;
+    print!("{}", table.at(l, vgs, vds)?.report());
+    Ok(0)
+}
+
+fn run_trip(path: &Path, corner: &str, corners: &Path, tables: &Path, root: &Path) -> Result<usize, Error> {
+    let design = Design::load(path, root)?;
+    let set = CornerSet::load(corners, root)?;
+    let found = set.find(corner).ok_or_else(|| {
+        InputError::new(corners, "corner", format!("no corner '{corner}': known are {}", set.names().join(", ")))
+    })?;
+    if design.stages.is_empty() {
+        return Err(InputError::new(path, "stage", "the design has no stage").into());
+    }
+    for stage in &design.stages {
+        let nmos = Table::load(tables, &stage.driver_n.device, corner)?;
+        let pmos = Table::load(tables, &stage.driver_p.device, corner)?;
+        let width = |a: &ocaline_sizer::design::Array| (a.w * a.nf) as f64 / 1000.0;
+        let trip = gmid::trip_point(
+            &nmos,
+            width(&stage.driver_n) + width(&stage.load_n),
+            &pmos,
+            width(&stage.driver_p) + width(&stage.load_p),
+            stage.driver_n.l as f64 / 1000.0,
+            found.vdd,
+        )?;
+        println!("{}.trip_mv = {:.3}", stage.name, trip * 1000.0);
+    }
+    Ok(0)
 }

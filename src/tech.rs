@@ -46,6 +46,13 @@ struct DeviceFile {
     model: String,
     polarity: String,
     l_min: f64,
+    table_w: f64,
+    #[serde(default = "drawn_by_default")]
+    drawn: bool,
+}
+
+fn drawn_by_default() -> bool {
+    true
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -61,6 +68,10 @@ pub struct Device {
     pub polarity: Polarity,
     /// least drawn gate length, nm
     pub l_min: i64,
+    /// finger width at which the gm/ID tables are swept, nm
+    pub table_w: i64,
+    /// false for a device that is tabled but that the tiler does not draw
+    pub drawn: bool,
 }
 
 /// Layers, rules and devices of one kit, with every length in nm.
@@ -190,9 +201,13 @@ impl Tech {
             if l_min > l_max {
                 return Err(InputError::new(path, format!("{key}.l_min"), "is above tiler.l_max"));
             }
+            let table_w = on_grid(&format!("{key}.table_w"), device.table_w)?;
+            if table_w < rules["diff/tap.2"] || table_w > w_max {
+                return Err(InputError::new(path, format!("{key}.table_w"), "is outside diff/tap.2 to tiler.w_max"));
+            }
             devices.insert(
                 name.clone(),
-                Device { name, model: device.model, polarity, l_min },
+                Device { name, model: device.model, polarity, l_min, table_w, drawn: device.drawn },
             );
         }
 

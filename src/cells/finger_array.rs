@@ -18,6 +18,22 @@ pub struct ArrayPorts {
     pub ring_outer: Rect,
 }
 
+/// Drain or source junction of one finger, in um2 and um.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Junction {
+    pub area: f64,
+    pub perimeter: f64,
+}
+
+/// The junction that one finger of width `w` (nm) owns in the array: half of each
+/// diffusion region between two gates, which it shares with its neighbour. The
+/// perimeter counts the gate edge, as the kit's models (permod = 1) expect.
+pub fn junction(tech: &Tech, polarity: Polarity, w: i64) -> Junction {
+    let gap = Rules::read(tech, polarity).contact_gap() as f64 / 1000.0;
+    let w = w as f64 / 1000.0;
+    Junction { area: w * gap / 2.0, perimeter: w + gap }
+}
+
 /// Draws a finger array and its guard ring: the array cell first, the ring cell second.
 ///
 /// Fingers run vertically over one diffusion strip. Between each pair of gates the
@@ -30,7 +46,7 @@ pub fn layout(tech: &Tech, array: &Array) -> (Cell, Cell, ArrayPorts) {
     let mut cell = Cell::new(&array.name);
 
     // x of each gate, dummies at 0 and nf + 1
-    let contact_gap = rg.licon + 2 * rg.licon_gate;
+    let contact_gap = rg.contact_gap();
     let end = rg.up(rg.diff_extension.max(rg.licon_gate + rg.licon + rg.diff_enclosure));
     let pitch = l + contact_gap;
     let gate_x = |k: i64| end + k * pitch;

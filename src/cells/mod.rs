@@ -83,6 +83,11 @@ impl Rules {
         }
     }
 
+    /// Length of a contacted diffusion region between two gates.
+    pub(crate) fn contact_gap(&self) -> i64 {
+        self.licon + 2 * self.licon_gate
+    }
+
     pub(crate) fn up(&self, nm: i64) -> i64 {
         snap_up(nm, self.grid)
     }

@@ -60,8 +60,10 @@ l_max = 2.0
 model = "sky130_fd_pr__nfet_01v8_lvt"
 polarity = "n"
 l_min = 0.35
+table_w = 2.0
 
 [device.pfet_01v8_lvt]
 model = "sky130_fd_pr__pfet_01v8_lvt"
 polarity = "p"
 l_min = 0.35
+table_w = 4.0

@@ -1,0 +1,525 @@
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use crate::error::InputError;
+use crate::tech::{Device, Tech};
+
+/// Table columns in file order. Per-width figures are per um of finger width.
+pub const COLUMNS: &[&str] = &[
+    "l_um", "vgs_v", "vds_v", "id_w_a_per_um", "gm_id_per_v", "gds_id_per_v", "gmbs_id_per_v",
+    "vdseff_v", "cgg_f_per_um", "cgd_f_per_um", "cdd_f_per_um", "gamma",
+];
+
+/// Columns that ngspice writes for each instance of the sweep.
+const SWEPT: &[&str] = &[
+    "vgs", "vds", "l_um", "w_um", "id", "gm", "gds", "gmbs", "vdseff", "cgg", "cgd", "cdd", "cgso",
+    "cgdo", "cgbo", "capbd",
+];
+
+/// Two grid values closer than this, in V or um, are the same point.
+const SAME: f64 = 1e-9;
+
+/// The small-signal figures of one bias point. VGS and VDS are magnitudes, so for a
+/// PMOS they are VSG and VSD.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Point {
+    pub id_w: f64,
+    pub gm_id: f64,
+    pub gds_id: f64,
+    pub gmbs_id: f64,
+    pub vdseff: f64,
+    pub cgg_w: f64,
+    pub cgd_w: f64,
+    pub cdd_w: f64,
+    /// channel thermal noise over 4kT gm
+    pub gamma: f64,
+}
+
+impl Point {
+    fn from_slice(v: &[f64]) -> Point {
+        Point {
+            id_w: v[0],
+            gm_id: v[1],
+            gds_id: v[2],
+            gmbs_id: v[3],
+            vdseff: v[4],
+            cgg_w: v[5],
+            cgd_w: v[6],
+            cdd_w: v[7],
+            gamma: v[8],
+        }
+    }
+
+    fn values(&self) -> [f64; 9] {
+        [self.id_w, self.gm_id, self.gds_id, self.gmbs_id, self.vdseff, self.cgg_w, self.cgd_w, self.cdd_w, self.gamma]
+    }
+
+    /// Every figure as `name = value`, in the table's units.
+    pub fn report(&self) -> String {
+        let names = &COLUMNS[3..];
+        names.iter().zip(self.values()).map(|(n, v)| format!("{n} = {v:.10e}\n")).collect()
+    }
+}
+
+/// The kit's thermal noise parameters of one device (BSIM4 tnoiMod 1).
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct NoiseModel {
+    pub rnoia: f64,
+    pub rnoib: f64,
+}
+
+impl NoiseModel {
+    /// gamma = S_id / (4kT gm), from the model's holistic formula
+    /// S_id = 4kT Vdseff / Id ((beta (gm + gmbs) + gds)^2 - theta^2 (gm + gmbs + gds)^2),
+    /// written per unit of Id. ngspice reports no EsatL, so beta and theta keep their
+    /// low-field values rnoia and rnoib; the (Vgsteff / EsatL)^2 terms that raise them in
+    /// strong inversion are left out.
+    pub fn gamma(&self, gm_id: f64, gmbs_id: f64, gds_id: f64, vdseff: f64) -> f64 {
+        let beta = self.rnoia;
+        let theta = self.rnoib.min(0.9).min(0.9 * beta);
+        let conducting = beta * (gm_id + gmbs_id) + gds_id;
+        let correlated = theta * (gm_id + gmbs_id + gds_id);
+        (conducting * conducting - correlated * correlated) * vdseff / gm_id
+    }
+
+    /// Reads rnoia and rnoib from a device's subcircuit in the kit's model file. Every
+    /// bin must give the same values and tnoimod = 1, the formula that `gamma` follows.
+    pub fn read(models: &Path, model: &str) -> Result<NoiseModel, InputError> {
+        let text = std::fs::read_to_string(models).map_err(|e| InputError::new(models, "", format!("cannot read: {e}")))?;
+        let mut inside = false;
+        let mut found: BTreeMap<&str, Vec<f64>> = BTreeMap::new();
+        for line in text.lines() {
+            let lower = line.trim().to_ascii_lowercase();
+            if lower.starts_with(".subckt") {
+                inside = lower.split_whitespace().nth(1) == Some(&model.to_ascii_lowercase());
+                continue;
+            }
+            if !inside {
+                continue;
+            }
+            if lower.starts_with(".ends") {
+                break;
+            }
+            let tokens: Vec<&str> = line.split_whitespace().collect();
+            for (i, token) in tokens.iter().enumerate() {
+                let key = token.to_ascii_lowercase();
+                let name = match key.as_str() {
+                    "rnoia" => "rnoia",
+                    "rnoib" => "rnoib",
+                    "tnoimod" => "tnoimod",
+                    _ => continue,
+                };
+                if tokens.get(i + 1) != Some(&"=") {
+                    continue;
+                }
+                let value = tokens.get(i + 2).and_then(|v| v.parse::<f64>().ok()).ok_or_else(|| {
+                    InputError::new(models, format!("{model}.{name}"), format!("'{}' is not a number", tokens.get(i + 2).unwrap_or(&"")))
+                })?;
+                found.entry(name).or_default().push(value);
+            }
+        }
+        let one = |name: &str| -> Result<f64, InputError> {
+            let values = found.get(name).filter(|v| !v.is_empty()).ok_or_else(|| {
+                InputError::new(models, format!("{model}.{name}"), "not found in the device's subcircuit")
+            })?;
+            if values.iter().any(|v| *v != values[0]) {
+                return Err(InputError::new(models, format!("{model}.{name}"), "differs between the model's bins"));
+            }
+            Ok(values[0])
+        };
+        if one("tnoimod")? != 1.0 {
+            return Err(InputError::new(models, format!("{model}.tnoimod"), "is not 1, the noise formula that the tables follow"));
+        }
+        Ok(NoiseModel { rnoia: one("rnoia")?, rnoib: one("rnoib")? })
+    }
+}
+
+/// One device at one corner: figures over a full grid of L, VGS and VDS.
+#[derive(Debug, Clone)]
+pub struct Table {
+    pub path: PathBuf,
+    pub device: String,
+    pub corner: String,
+    pub finger_w_um: f64,
+    pub l: Vec<f64>,
+    pub vgs: Vec<f64>,
+    pub vds: Vec<f64>,
+    /// indexed [l][vgs][vds]
+    points: Vec<Point>,
+}
+
+/// Where a value falls on an axis: one index, or two with the weight of the second.
+enum Place {
+    At(usize),
+    Between(usize, f64),
+}
+
+fn place(path: &Path, axis: &[f64], value: f64, name: &str, unit: &str) -> Result<Place, InputError> {
+    if !value.is_finite() {
+        return Err(InputError::new(path, name, format!("{value} is not a number")));
+    }
+    let (first, last) = (axis[0], axis[axis.len() - 1]);
+    if value < first - SAME || value > last + SAME {
+        return Err(InputError::new(
+            path,
+            name,
+            format!("{value} {unit} is outside the table, {first} to {last} {unit}; the tables are not extrapolated"),
+        ));
+    }
+    if let Some(i) = axis.iter().position(|a| (a - value).abs() <= SAME) {
+        return Ok(Place::At(i));
+    }
+    let upper = axis.iter().position(|a| *a > value).expect("inside the axis");
+    let t = (value - axis[upper - 1]) / (axis[upper] - axis[upper - 1]);
+    Ok(Place::Between(upper - 1, t))
+}
+
+fn weights(place: &Place) -> Vec<(usize, f64)> {
+    match *place {
+        Place::At(i) => vec![(i, 1.0)],
+        Place::Between(i, t) => vec![(i, 1.0 - t), (i + 1, t)],
+    }
+}
+
+impl Table {
+    pub fn file_name(device: &str, corner: &str) -> String {
+        format!("{device}_{corner}.csv")
+    }
+
+    /// Reads the table of `device` at `corner` from `folder`.
+    pub fn load(folder: &Path, device: &Device, corner: &str) -> Result<Table, InputError> {
+        let path = folder.join(Table::file_name(&device.name, corner));
+        let table = Table::read(&path)?;
+        if table.device != device.name || table.corner != corner {
+            return Err(InputError::new(
+                &path,
+                "device",
+                format!("holds {} at {}, not {} at {corner}", table.device, table.corner, device.name),
+            ));
+        }
+        Ok(table)
+    }
+
+    pub fn read(path: &Path) -> Result<Table, InputError> {
+        let text = std::fs::read_to_string(path).map_err(|e| InputError::new(path, "", format!("cannot read: {e}")))?;
+        let mut about = BTreeMap::new();
+        let mut header = None;
+        let mut rows: Vec<(usize, Vec<f64>)> = Vec::new();
+        for (index, line) in text.lines().enumerate() {
+            let number = index + 1;
+            let line = line.trim();
+            if line.is_empty() {
+                continue;
+            }
+            if let Some(comment) = line.strip_prefix('#') {
+                if let Some((key, value)) = comment.split_once('=') {
+                    about.insert(key.trim().to_string(), value.trim().to_string());
+                }
+                continue;
+            }
+            if header.is_none() {
+                let names: Vec<&str> = line.split(',').map(str::trim).collect();
+                if names != COLUMNS {
+                    return Err(InputError::new(
+                        path,
+                        format!("line {number}"),
+                        format!("the columns are '{line}', not '{}'", COLUMNS.join(",")),
+                    ));
+                }
+                header = Some(number);
+                continue;
+            }
+            let fields: Vec<&str> = line.split(',').map(str::trim).collect();
+            if fields.len() != COLUMNS.len() {
+                return Err(InputError::new(
+                    path,
+                    format!("line {number}"),
+                    format!("has {} fields, not {}", fields.len(), COLUMNS.len()),
+                ));
+            }
+            let mut values = Vec::with_capacity(fields.len());
+            for (field, column) in fields.iter().zip(COLUMNS) {
+                match field.parse::<f64>() {
+                    Ok(v) if v.is_finite() => values.push(v),
+                    _ => {
+                        return Err(InputError::new(path, format!("line {number}"), format!("{column} '{field}' is not a number")))
+                    }
+                }
+            }
+            if values[3] <= 0.0 {
+                return Err(InputError::new(path, format!("line {number}"), "id_w_a_per_um must be positive"));
+            }
+            rows.push((number, values));
+        }
+        if header.is_none() {
+            return Err(InputError::new(path, "", "has no header line"));
+        }
+        let field = |key: &str| -> Result<String, InputError> {
+            about.get(key).cloned().ok_or_else(|| InputError::new(path, key, "missing from the comment lines"))
+        };
+        let device = field("device")?;
+        let corner = field("corner")?;
+        let finger_w_um = field("finger_w_um")?
+            .parse::<f64>()
+            .ok()
+            .filter(|w| w.is_finite() && *w > 0.0)
+            .ok_or_else(|| InputError::new(path, "finger_w_um", "is not a positive width in um"))?;
+
+        // axes in file order, which must be ascending and complete
+        let axis = |column: usize| -> Vec<f64> {
+            let mut values: Vec<f64> = Vec::new();
+            for (_, row) in &rows {
+                if !values.iter().any(|v| (v - row[column]).abs() <= SAME) {
+                    values.push(row[column]);
+                }
+            }
+            values.sort_by(f64::total_cmp);
+            values
+        };
+        let (l, vgs, vds) = (axis(0), axis(1), axis(2));
+        if l.len() < 2 || vgs.len() < 2 || vds.len() < 2 {
+            return Err(InputError::new(path, "", "needs at least two values of each of L, VGS and VDS"));
+        }
+        let expected = l.len() * vgs.len() * vds.len();
+        if rows.len() != expected {
+            return Err(InputError::new(
+                path,
+                "",
+                format!("has {} rows where a full grid of {} L x {} VGS x {} VDS has {expected}", rows.len(), l.len(), vgs.len(), vds.len()),
+            ));
+        }
+        let mut points = Vec::with_capacity(expected);
+        for (k, (number, row)) in rows.iter().enumerate() {
+            let (il, ig, id) = (k / (vgs.len() * vds.len()), k / vds.len() % vgs.len(), k % vds.len());
+            let on_grid = (row[0] - l[il]).abs() <= SAME && (row[1] - vgs[ig]).abs() <= SAME && (row[2] - vds[id]).abs() <= SAME;
+            if !on_grid {
+                return Err(InputError::new(
+                    path,
+                    format!("line {number}"),
+                    format!("expected L {} VGS {} VDS {}: rows go by L, then VGS, then VDS, each rising", l[il], vgs[ig], vds[id]),
+                ));
+            }
+            points.push(Point::from_slice(&row[3..]));
+        }
+        Ok(Table { path: path.to_path_buf(), device, corner, finger_w_um, l, vgs, vds, points })
+    }
+
+    fn point(&self, il: usize, ig: usize, id: usize) -> &Point {
+        &self.points[(il * self.vgs.len() + ig) * self.vds.len() + id]
+    }
+
+    /// Figures at (L in um, VGS, VDS), linear in each of the three, except the current
+    /// density, which spans decades and is interpolated as its logarithm. A grid point
+    /// returns its row exactly; a point outside the grid is refused.
+    pub fn at(&self, l: f64, vgs: f64, vds: f64) -> Result<Point, InputError> {
+        let pl = place(&self.path, &self.l, l, "l", "um")?;
+        let pg = place(&self.path, &self.vgs, vgs, "vgs", "V")?;
+        let pd = place(&self.path, &self.vds, vds, "vds", "V")?;
+        let mut terms = Vec::new();
+        for (il, wl) in weights(&pl) {
+            for (ig, wg) in weights(&pg) {
+                for (id, wd) in weights(&pd) {
+                    terms.push((self.point(il, ig, id), wl * wg * wd));
+                }
+            }
+        }
+        if let [(point, _)] = terms.as_slice() {
+            return Ok(**point);
+        }
+        let mut sum = [0.0; 9];
+        for (point, weight) in &terms {
+            let values = point.values();
+            sum[0] += weight * values[0].ln();
+            for k in 1..9 {
+                sum[k] += weight * values[k];
+            }
+        }
+        sum[0] = sum[0].exp();
+        Ok(Point::from_slice(&sum))
+    }
+
+    /// Drain current in A of `width_um` of this device at (L, VGS, VDS).
+    pub fn current(&self, width_um: f64, l: f64, vgs: f64, vds: f64) -> Result<f64, InputError> {
+        Ok(width_um * self.at(l, vgs, vds)?.id_w)
+    }
+
+    /// Writes the table through a temporary file and a rename.
+    pub fn save(&self, path: &Path, comments: &[String]) -> Result<(), InputError> {
+        let mut text = String::new();
+        for comment in comments {
+            text.push_str(&format!("# {comment}\n"));
+        }
+        text.push_str(&format!("# device = {}\n# corner = {}\n# finger_w_um = {}\n", self.device, self.corner, self.finger_w_um));
+        text.push_str(&COLUMNS.join(","));
+        text.push('\n');
+        for (il, l) in self.l.iter().enumerate() {
+            for (ig, vgs) in self.vgs.iter().enumerate() {
+                for (id, vds) in self.vds.iter().enumerate() {
+                    let p = self.point(il, ig, id);
+                    text.push_str(&format!("{l},{vgs},{vds}"));
+                    for v in p.values() {
+                        text.push_str(&format!(",{v:.9e}"));
+                    }
+                    text.push('\n');
+                }
+            }
+        }
+        let temporary = path.with_extension("csv.partial");
+        std::fs::write(&temporary, text).map_err(|e| InputError::new(&temporary, "", format!("cannot write: {e}")))?;
+        std::fs::rename(&temporary, path).map_err(|e| InputError::new(path, "", format!("cannot write: {e}")))
+    }
+
+    /// Builds the table of one device from the files that ngspice wrote for it, one a
+    /// gate length, with the columns of `SWEPT`.
+    pub fn collect(files: &[PathBuf], device: &str, corner: &str, noise: &NoiseModel) -> Result<Table, InputError> {
+        let mut by_length: Vec<(f64, f64, Vec<(f64, f64, Point)>)> = Vec::new();
+        for file in files {
+            let (w, l, rows) = swept(file, noise)?;
+            if by_length.iter().any(|(other, _, _)| (other - l).abs() <= SAME) {
+                return Err(InputError::new(file, "l_um", format!("L = {l} um is swept twice")));
+            }
+            by_length.push((l, w, rows));
+        }
+        by_length.sort_by(|a, b| a.0.total_cmp(&b.0));
+        let Some((_, finger_w, first)) = by_length.first() else {
+            return Err(InputError::new(Path::new(device), "", "ngspice wrote no sweep for this device"));
+        };
+        let finger_w = *finger_w;
+        let mut vgs: Vec<f64> = first.iter().map(|r| r.0).collect();
+        let mut vds: Vec<f64> = first.iter().map(|r| r.1).collect();
+        for axis in [&mut vgs, &mut vds] {
+            axis.sort_by(f64::total_cmp);
+            axis.dedup_by(|a, b| (*a - *b).abs() <= SAME);
+        }
+        let mut points = Vec::new();
+        for (l, w, rows) in &by_length {
+            if (w - finger_w).abs() > SAME {
+                return Err(InputError::new(Path::new(device), "w_um", format!("L = {l} um was swept at {w} um, not {finger_w} um")));
+            }
+            let mut grid: Vec<Option<Point>> = vec![None; vgs.len() * vds.len()];
+            for (g, d, point) in rows {
+                let ig = vgs.iter().position(|v| (v - g).abs() <= SAME);
+                let id = vds.iter().position(|v| (v - d).abs() <= SAME);
+                match (ig, id) {
+                    (Some(ig), Some(id)) => grid[ig * vds.len() + id] = Some(*point),
+                    _ => return Err(InputError::new(Path::new(device), "", format!("L = {l} um has a point off the grid of the others"))),
+                }
+            }
+            for slot in grid {
+                points.push(slot.ok_or_else(|| {
+                    InputError::new(Path::new(device), "", format!("L = {l} um misses points of the VGS x VDS grid"))
+                })?);
+            }
+        }
+        Ok(Table {
+            path: PathBuf::from(Table::file_name(device, corner)),
+            device: device.to_string(),
+            corner: corner.to_string(),
+            finger_w_um: finger_w,
+            l: by_length.iter().map(|b| b.0).collect(),
+            vgs,
+            vds,
+            points,
+        })
+    }
+}
+
+/// One instance's sweep as ngspice's wrdata wrote it: the finger width, L and the
+/// figures at each (VGS, VDS).
+fn swept(file: &Path, noise: &NoiseModel) -> Result<(f64, f64, Vec<(f64, f64, Point)>), InputError> {
+    let text = std::fs::read_to_string(file).map_err(|e| InputError::new(file, "", format!("cannot read: {e}")))?;
+    let mut lines = text.lines().enumerate().filter(|(_, l)| !l.trim().is_empty());
+    let (_, header) = lines.next().ok_or_else(|| InputError::new(file, "", "is empty"))?;
+    let names: Vec<&str> = header.split_whitespace().collect();
+    let mut index = BTreeMap::new();
+    for wanted in SWEPT {
+        let at = names
+            .iter()
+            .position(|n| n == wanted)
+            .ok_or_else(|| InputError::new(file, *wanted, "column missing from ngspice's output"))?;
+        index.insert(*wanted, at);
+    }
+    let mut rows = Vec::new();
+    let (mut width, mut length) = (None, None);
+    for (number, line) in lines {
+        let fields: Vec<f64> = line
+            .split_whitespace()
+            .map(|f| f.parse::<f64>().ok().filter(|v| v.is_finite()))
+            .collect::<Option<Vec<_>>>()
+            .filter(|f| f.len() == names.len())
+            .ok_or_else(|| InputError::new(file, format!("line {}", number + 1), "is not a row of numbers"))?;
+        let v = |name: &str| fields[index[name]];
+        let (w, l) = (v("w_um"), v("l_um"));
+        if *width.get_or_insert(w) != w || *length.get_or_insert(l) != l {
+            return Err(InputError::new(file, format!("line {}", number + 1), "changes W or L within one instance"));
+        }
+        let id = v("id").abs();
+        if id <= 0.0 || w <= 0.0 {
+            return Err(InputError::new(file, format!("line {}", number + 1), "has no drain current"));
+        }
+        let (gm, gds, gmbs) = (v("gm"), v("gds"), v("gmbs"));
+        let point = Point {
+            id_w: id / w,
+            gm_id: gm / id,
+            gds_id: gds / id,
+            gmbs_id: gmbs / id,
+            vdseff: v("vdseff"),
+            cgg_w: (v("cgg") + v("cgso") + v("cgdo") + v("cgbo")) / w,
+            cgd_w: (v("cgdo") - v("cgd")) / w,
+            cdd_w: (v("cdd") + v("cgdo") + v("capbd")) / w,
+            gamma: noise.gamma(gm / id, gmbs / id, gds / id, v("vdseff")),
+        };
+        // ngspice writes the sweep values with float noise; the grid is on 0.1 mV
+        let round = |x: f64| (x * 1e4).round() / 1e4;
+        rows.push((round(v("vgs")), round(v("vds")), point));
+    }
+    match (width, length) {
+        (Some(w), Some(l)) => Ok((w, (l * 1e4).round() / 1e4, rows)),
+        _ => Err(InputError::new(file, "", "has no rows")),
+    }
+}
+
+/// The input voltage at which an inverter's output equals its input, from the tables:
+/// `n_width` um of NMOS and `p_width` um of PMOS, all at VGS = VDS, sharing one supply.
+/// A diode-connected load of the same devices adds to the widths, because at that point
+/// it carries the same bias.
+pub fn trip_point(nmos: &Table, n_width: f64, pmos: &Table, p_width: f64, l: f64, vdd: f64) -> Result<f64, InputError> {
+    let low = nmos.vgs[0].max(nmos.vds[0]).max(vdd - pmos.vgs[pmos.vgs.len() - 1]).max(vdd - pmos.vds[pmos.vds.len() - 1]);
+    let high = nmos.vgs[nmos.vgs.len() - 1]
+        .min(nmos.vds[nmos.vds.len() - 1])
+        .min(vdd - pmos.vgs[0])
+        .min(vdd - pmos.vds[0]);
+    if low >= high {
+        return Err(InputError::new(&nmos.path, "vdd", format!("{vdd} V leaves no input range inside both tables")));
+    }
+    let excess = |v: f64| -> Result<f64, InputError> {
+        Ok(nmos.current(n_width, l, v, v)? - pmos.current(p_width, l, vdd - v, vdd - v)?)
+    };
+    let (mut below, mut above) = (low, high);
+    if excess(below)? > 0.0 || excess(above)? < 0.0 {
+        return Err(InputError::new(
+            &nmos.path,
+            "vdd",
+            format!("the NMOS and PMOS currents do not cross between {low} and {high} V"),
+        ));
+    }
+    for _ in 0..60 {
+        let middle = 0.5 * (below + above);
+        if excess(middle)? > 0.0 {
+            above = middle;
+        } else {
+            below = middle;
+        }
+    }
+    Ok(0.5 * (below + above))
+}
+
+/// The tables of every device that a kit tabulates, at one corner.
+pub fn load_all(folder: &Path, tech: &Tech, corner: &str) -> Result<BTreeMap<String, Table>, InputError> {
+    let mut tables = BTreeMap::new();
+    for name in tech.device_names() {
+        let device = tech.device(name).expect("listed");
+        tables.insert(name.to_string(), Table::load(folder, device, corner)?);
+    }
+    Ok(tables)
+}
