@@ -9,9 +9,9 @@ CONFIGS := signoff/fingers.toml signoff/tia.toml
 CORNERS := signoff/tia_crossings.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps tables cells gds netlist check-layout signoff test clean
+.PHONY: all deps tables check-tables cells gds netlist check-layout signoff test clean
 
-all: tables netlist gds check-layout signoff
+all: tables netlist gds check-tables check-layout signoff
 
 deps: build/.deps
 
@@ -33,6 +33,10 @@ build/tables/.done: $(SIZER) benches/gmid/sweep.sp $(CORNERS) signoff/tia.limits
 	$(SIZER) corners $(CORNERS) | xargs -P $(JOBS) -I{} $(SIZER) table {} --corners $(CORNERS) --out build/tables || exit 1; \
 	echo "tables: $$(ls build/tables/*.csv | wc -l) tables in $$(( $$(date +%s) - start )) s on $(JOBS) jobs"
 	@touch $@
+
+# the tables against single-device simulations and the stage's trip point
+check-tables: tables netlist
+	$(PYTHON) checks/gmid_compare.py --corner tt
 
 netlist: $(SIZER) $(DESIGNS) tech/sky130.toml
 	for design in $(DESIGNS); do $(SIZER) netlist $$design --out build/netlist || exit 1; done

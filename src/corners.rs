@@ -186,7 +186,7 @@ impl Corner {
         for file in files {
             text.push_str(&format!(".include {}\n", library.join(file).display()));
         }
-        text.push_str(&format!(".temp {}\n", self.temp));
+        text.push_str(&format!(".temp {}\n.param vdd={}\n", self.temp, self.vdd));
         text
     }
 }

@@ -198,11 +198,11 @@ impl Tech {
                 }
             };
             let l_min = on_grid(&format!("{key}.l_min"), device.l_min)?;
-            if l_min > l_max {
+            if device.drawn && l_min > l_max {
                 return Err(InputError::new(path, format!("{key}.l_min"), "is above tiler.l_max"));
             }
             let table_w = on_grid(&format!("{key}.table_w"), device.table_w)?;
-            if table_w < rules["diff/tap.2"] || table_w > w_max {
+            if table_w < rules["diff/tap.2"] || (device.drawn && table_w > w_max) {
                 return Err(InputError::new(path, format!("{key}.table_w"), "is outside diff/tap.2 to tiler.w_max"));
             }
             devices.insert(

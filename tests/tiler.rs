@@ -303,6 +303,8 @@ fn a_technology_file_with_a_domain_that_cannot_hold_is_refused() {
         ("l_max = 2.0\n", "", "l_max"),
         ("gate_pad = 0.35", "gate_pad = 0.315", "tiler.gate_pad"),
         ("\"m1.5\" = 0.06", "\"m1.5\" = 0.055", "tiler.gate_pad"),
+        ("table_w = 4.0", "table_w = 0.415", "device.pfet_01v8_lvt.table_w"),
+        ("table_w = 4.0", "table_w = 10.005", "device.pfet_01v8_lvt.table_w"),
     ];
     for (old, new, key) in cases {
         assert!(text.contains(old));
@@ -316,7 +318,9 @@ fn a_technology_file_with_a_domain_that_cannot_hold_is_refused() {
     let edges = text
         .replace("w_max = 10.0", "w_max = 0.42")
         .replace("l_max = 2.0", "l_max = 0.35")
-        .replace("gate_pad = 0.35", "gate_pad = 0.32");
+        .replace("gate_pad = 0.35", "gate_pad = 0.32")
+        .replace("table_w = 2.0", "table_w = 0.42")
+        .replace("table_w = 4.0", "table_w = 0.42");
     std::fs::write(&path, edges).unwrap();
     Tech::load(&path).expect("w_max at diff/tap.2, l_max at l_min and a gate pad just wide enough for a via");
     let _ = std::fs::remove_dir_all(&folder);
