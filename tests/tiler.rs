@@ -333,6 +333,11 @@ fn a_stage_with_a_device_of_the_wrong_polarity_is_refused() {
 }
 
 #[test]
+fn a_stage_of_a_device_that_the_tiler_does_not_draw_is_refused() {
+    refused("stage_undrawn_nmos.toml", "stage[0].nmos");
+}
+
+#[test]
 fn a_stage_outside_the_domain_is_refused() {
     refused("stage_short_l.toml", "stage[0].l");
     refused("stage_wide_w.toml", "stage[0].driver_p.w");

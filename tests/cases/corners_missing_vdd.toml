@@ -1,0 +1,6 @@
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+temp = 27

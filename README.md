@@ -6,7 +6,7 @@ ocaline-sizer sizes shunt-feedback transimpedance amplifiers for SKY130 at 1.2 V
 
 | command | what it does |
 |---|---|
-| `make` | builds every netlist and layout that exists, runs the layout rule check and signs everything off |
+| `make` | builds the gm/ID tables and every netlist and layout that exists, checks the tables and the layouts, and signs everything off |
 | `make test` | runs the Rust and Python tests, then `make` from a clean build folder |
 
 `make` and `make test` first install what is missing (`scripts/install_deps.sh`), then build the Rust binary in release mode.
@@ -21,6 +21,48 @@ ocaline-sizer sizes shunt-feedback transimpedance amplifiers for SKY130 at 1.2 V
 | ngspice, Magic, Netgen | called by `signoff` |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means a block is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make` prints.
+
+## gm/ID tables
+
+The sizer reads its transistors from tables that ngspice builds from the kit's models. `make tables` runs `benches/gmid/sweep.sp` once for each corner of `signoff/tia_crossings.toml`, which includes the five locked corners and adds the seven crossings, so 12 runs in all, side by side over the cores and one ngspice thread each. `ocaline-sizer table CORNER` writes the run's model includes (the same files of the kit's combined library that signoff loads for that corner) and the drawn junctions into `build/tables/run/CORNER/`, runs the deck there, and writes `build/tables/DEVICE_CORNER.csv`. Each run loads the models once and sweeps every device in one nested `.dc`, with one instance for each gate length.
+
+| device | L (um) | VGS (V) | VDS (V) | finger width | rows | size |
+|---|---|---|---|---|---|---|
+| `nfet_01v8_lvt` | 0.35, 0.5, 0.75, 1, 1.5, 2 | 0 to 1.275 | 0.025 to 1.275 | 2 um | 15,912 | 2.4 MB |
+| `pfet_01v8_lvt` | 0.35, 0.5, 0.75, 1, 1.5, 2 | 0 to 1.275 | 0.025 to 1.275 | 4 um | 15,912 | 2.4 MB |
+| `nfet_03v3_nvt` | 0.5, 0.6, 0.75, 0.9 | 0 to 3.3 | 0.025 to 3.3 | 2 um | 70,224 | 10.6 MB |
+
+Both voltages step by 25 mV. For the PMOS they are VSG and VSD. VDS starts one step above zero, because at 0 V the drain current vanishes and gds/ID has no value. The kit models `nfet_03v3_nvt` only for L from 0.5 to 0.908 um, so its table stops at 0.9 um. Each instance carries the junction that one finger owns in the tiler's arrays, half of each contacted region between two gates: with the 0.28 um region of licon.1 and licon.11, AD = AS = 0.14 w um2 and PD = PS = w + 0.28 um. The finger widths are `table_w` in `tech/sky130.toml`, where `nfet_03v3_nvt` is marked as a device the tiler does not draw.
+
+| column | unit | from the ngspice operating point |
+|---|---|---|
+| `l_um`, `vgs_v`, `vds_v` | um, V | the grid |
+| `id_w_a_per_um` | A/um | id / w |
+| `gm_id_per_v`, `gds_id_per_v`, `gmbs_id_per_v` | 1/V | gm, gds and gmbs over id |
+| `vdseff_v` | V | vdseff |
+| `cgg_f_per_um` | F/um | (cgg + cgso + cgdo + cgbo) / w, everything that the gate sees |
+| `cgd_f_per_um` | F/um | (cgdo - cgd) / w |
+| `cdd_f_per_um` | F/um | (cdd + cgdo + capbd) / w, with the drain junction |
+| `gamma` | | channel thermal noise over 4kT gm |
+
+`gamma` follows the kit's noise model (BSIM4 tnoiMod = 1), S_id = 4kT (Vdseff / Id) ((beta (gm + gmbs) + gds)^2 - theta^2 (gm + gmbs + gds)^2), with rnoia and rnoib read from the kit's model file for beta and theta. In the model both rise with (Vgsteff / EsatL)^2 times tnoia L and tnoib L, but ngspice does not report EsatL, so the table keeps their low-field values. That holds near the inverter's trip point and fails in strong inversion, as the comparisons below show.
+
+`ocaline-sizer gmid DEVICE --corner C --l L --vgs V --vds V` prints every figure at one point, and `ocaline-sizer trip DESIGN --corner C` prints each stage's trip point, where the NMOS and PMOS currents (driver and load together) are equal at VIN = VOUT. Figures are linear in L, VGS and VDS between grid points, except the current density, which is interpolated as its logarithm. A grid point returns its row exactly, and a point outside the table is refused, never extrapolated.
+
+`make check-tables` (`checks/gmid_compare.py`) compares the tables at tt with a separate ngspice run of single devices (`benches/gmid/point.sp`) at points between the grid lines, and the trip point of `designs/stage.toml` with an `.op` of its schematic with the input tied to the output (`benches/gmid/trip.sp`). ID/W and gm/ID come from `.op`, the three capacitances from the gate and drain currents of a 10 MHz `.ac`, and the noise coefficient from `.noise` at 100 MHz. These are its figures in `make check-tables` at commit 510e335.
+
+| point | L, VGS, VDS | ID/W | gm/ID | cgg | cgd | cdd | gamma |
+|---|---|---|---|---|---|---|---|
+| `nfet_01v8_lvt` | 0.5, 0.6625, 0.6375 | -0.45 % | +0.19 % | +0.35 % | -0.05 % | -0.01 % | -1.05 % |
+| `pfet_01v8_lvt` | 0.5, 0.6125, 0.5625 | -0.19 % | +0.10 % | +0.31 % | -1.93 % | -0.04 % | +0.88 % |
+| `nfet_03v3_nvt` | 0.75, 0.1125, 1.0125 | -0.40 % | +0.21 % | +0.18 % | -0.07 % | +0.01 % | -1.07 % |
+| `nfet_01v8_lvt_strong` | 0.35, 1.1875, 0.8875 | -0.04 % | +0.04 % | +1.51 % | -0.63 % | -0.03 % | -39.6 %, listed miss |
+| `nfet_01v8_lvt_long_strong` | 2, 1.1875, 0.8875 | -0.03 % | +0.03 % | +0.50 % | -0.32 % | -0.04 % | -81.2 %, listed miss |
+| `nfet_03v3_nvt_overdrive` | 0.75, 0.6125, 1.0125 | -0.03 % | +0.05 % | +0.54 % | -0.31 % | +0.02 % | -38.9 %, listed miss |
+| `nfet_03v3_nvt_strong` | 0.6, 1.2125, 1.6375 | -0.01 % | +0.01 % | +0.69 % | -0.38 % | +0.07 % | -77.7 %, listed miss |
+| limit | | 1 % | 1 % | 5 % | 5 % | 5 % | 10 % |
+
+The trip point of the feasibility stage reads 669.22 mV from the tables and 669.76 mV from `.op`, within the 10 mV limit. A listed miss prints its figures and does not fail the check, and it stands in `signoff/pending` under `unbuilt:gmid:second_simulation`.
 
 ## Layout
 
@@ -65,6 +107,8 @@ Every array in that domain must be DRC-clean. `signoff/fingers.toml` holds a fix
 
 | target | writes |
 |---|---|
+| `make tables` | `build/tables/DEVICE_CORNER.csv` for every tabled device at every corner and crossing |
+| `make check-tables` | passes, or names each table figure that differs from its single-device simulation by more than its limit |
 | `make netlist` | `build/netlist/CELL.spice` |
 | `make cells` | `build/gds/cells/DESIGN/CELL.gds` |
 | `make gds` | `build/gds/DESIGN.gds` for `fingers`, `stage` and `stage_sweep` |
