@@ -52,6 +52,13 @@ impl CornerSet {
         self.corners.iter().find(|c| c.name == name)
     }
 
+    /// The corner called `name`, or an error against `path`, the file the set was read from.
+    pub fn corner(&self, path: &Path, name: &str) -> Result<&Corner, InputError> {
+        self.find(name).ok_or_else(|| {
+            InputError::new(path, "corner", format!("no corner '{name}': known are {}", self.names().join(", ")))
+        })
+    }
+
     pub fn names(&self) -> Vec<&str> {
         self.corners.iter().map(|c| c.name.as_str()).collect()
     }

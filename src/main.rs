@@ -163,9 +163,7 @@ fn run_corners(file: &Path, root: &Path) -> Result<usize, Error> {
 fn run_table(corner: &str, corners: &Path, deck: &Path, out: &Path, root: &Path) -> Result<usize, Error> {
     let set = CornerSet::load(corners, root)?;
     let tech = Tech::for_kit(root, &set.kit, corners)?;
-    let found = set.find(corner).ok_or_else(|| {
-        InputError::new(corners, "corner", format!("no corner '{corner}': known are {}", set.names().join(", ")))
-    })?;
+    let found = set.corner(corners, corner)?;
     let pdk_root = std::env::var_os("PDK_ROOT")
         .map(PathBuf::from)
         .ok_or_else(|| InputError::new(corners, "", "PDK_ROOT is not set, so the kit's models cannot be found"))?;
@@ -260,9 +258,7 @@ fn run_gmid(device: &str, corner: &str, (l, vgs, vds): (f64, f64, f64), kit: &st
 fn run_trip(path: &Path, corner: &str, corners: &Path, tables: &Path, root: &Path) -> Result<usize, Error> {
     let design = Design::load(path, root)?;
     let set = CornerSet::load(corners, root)?;
-    let found = set.find(corner).ok_or_else(|| {
-        InputError::new(corners, "corner", format!("no corner '{corner}': known are {}", set.names().join(", ")))
-    })?;
+    let found = set.corner(corners, corner)?;
     if design.stages.is_empty() {
         return Err(InputError::new(path, "stage", "the design has no stage").into());
     }
