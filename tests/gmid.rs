@@ -3,19 +3,10 @@ use std::path::{Path, PathBuf};
 use ocaline_sizer::corners::{CornerSet, Spread};
 use ocaline_sizer::error::InputError;
 use ocaline_sizer::gmid::{self, NoiseModel, Point, Table};
-use ocaline_sizer::tech::Tech;
 
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
+mod common;
 
-fn case(name: &str) -> PathBuf {
-    root().join("tests/cases").join(name)
-}
-
-fn tech() -> Tech {
-    Tech::load(&root().join("tech/sky130.toml")).expect("tech/sky130.toml loads")
-}
+use common::{case, root, tech};
 
 fn nmos() -> Table {
     Table::read(&case("gmid_nmos.csv")).expect("gmid_nmos.csv reads")

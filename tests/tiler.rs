@@ -1,21 +1,12 @@
-use std::path::PathBuf;
 use std::process::Command;
 
 use ocaline_sizer::design::{Array, Design};
 use ocaline_sizer::cells::{finger_array, stage};
 use ocaline_sizer::tech::Tech;
 
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
+mod common;
 
-fn case(name: &str) -> PathBuf {
-    root().join("tests/cases").join(name)
-}
-
-fn tech() -> Tech {
-    Tech::load(&root().join("tech/sky130.toml")).expect("tech/sky130.toml loads")
-}
+use common::{case, root, tech};
 
 fn array(device: &str, nf: i64) -> Array {
     let tech = tech();
