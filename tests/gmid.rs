@@ -689,3 +689,18 @@ fn a_corner_missing_from_the_set_is_refused_before_any_run() {
     assert!(!out.join("run").exists(), "nothing is written for a corner that does not exist");
     let _ = std::fs::remove_dir_all(&out);
 }
+
+#[test]
+fn an_excerpt_of_a_real_table_returns_its_rows_and_refuses_its_edges() {
+    let table = Table::read(&case("gmid_excerpt_nfet_tt.csv")).expect("the excerpt reads");
+    assert_eq!((table.l.len(), table.vgs.len(), table.vds.len()), (2, 3, 3));
+    let point = table.at(0.35, 0.6, 0.625).unwrap();
+    assert_eq!(point.id_w, 2.765057671e-6);
+    assert_eq!(point.gm_id, 1.722412893e1);
+
+    // the stage's bias lies inside; one step past any edge does not
+    table.at(0.425, 0.6125, 0.6375).expect("a point inside the excerpt");
+    for (l, vgs, vds, key) in [(0.345, 0.6, 0.6, "l"), (0.5, 0.575, 0.6, "vgs"), (0.5, 0.6, 0.675, "vds")] {
+        refused(table.at(l, vgs, vds).expect_err(key), key, "gmid_excerpt_nfet_tt.csv");
+    }
+}
