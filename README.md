@@ -24,7 +24,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means a block is signed of
 
 ## gm/ID tables
 
-The sizer reads its transistors from tables that ngspice builds from the kit's models. `make tables` runs `benches/gmid/sweep.sp` once for each corner of `signoff/tia_crossings.toml`, which includes the five locked corners and adds the seven crossings, so 12 runs in all, side by side over the cores and one ngspice thread each. `ocaline-sizer table CORNER` writes the run's model includes (the same files of the kit's combined library that signoff loads for that corner) and the drawn junctions into `build/tables/run/CORNER/`, runs the deck there, and writes `build/tables/DEVICE_CORNER.csv`. Each run loads the models once and sweeps every device in one nested `.dc`, with one instance for each gate length.
+The sizer reads its transistors from tables that ngspice builds from the kit's models. `make tables` runs `benches/gmid/sweep.sp` once for each corner of `signoff/tia_crossings.toml`, which includes the five locked corners and adds the seven crossings, so 12 runs in all, side by side over the cores and one ngspice thread each. `ocaline-sizer table CORNER` writes the run's model includes (the same files of the kit's combined library that signoff loads for that corner) and the drawn junctions into `build/tables/run/CORNER/`, runs the deck there, and writes `build/tables/DEVICE_CORNER.csv`. Each run loads the models once and sweeps every device in one nested `.dc`, with one instance for each gate length. From a clean tree `make tables` took 10 s on this machine's 8 cores and 30 s on two (`.ci/run` of commit 27a1a30 under `taskset -c 0,1`).
 
 | device | L (um) | VGS (V) | VDS (V) | finger width | rows | size |
 |---|---|---|---|---|---|---|
