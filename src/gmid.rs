@@ -401,7 +401,15 @@ impl Table {
                 let ig = vgs.iter().position(|v| (v - g).abs() <= SAME);
                 let id = vds.iter().position(|v| (v - d).abs() <= SAME);
                 match (ig, id) {
-                    (Some(ig), Some(id)) => grid[ig * vds.len() + id] = Some(*point),
+                    (Some(ig), Some(id)) => {
+                        if grid[ig * vds.len() + id].replace(*point).is_some() {
+                            return Err(InputError::new(
+                                Path::new(device),
+                                "",
+                                format!("L = {l} um gives VGS {g} V, VDS {d} V twice"),
+                            ));
+                        }
+                    }
                     _ => return Err(InputError::new(Path::new(device), "", format!("L = {l} um has a point off the grid of the others"))),
                 }
             }

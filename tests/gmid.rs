@@ -536,6 +536,13 @@ fn two_sweeps_at_one_length_are_refused() {
     refused(error, "l_um", "gmid_sweep_l0p5_rerun.txt");
 }
 
+#[test]
+fn a_sweep_that_gives_one_point_twice_is_refused() {
+    let files = [case("gmid_sweep_l0p5.txt"), case("gmid_sweep_l1_repeated.txt")];
+    let error = Table::collect(&files, "pfet_01v8_lvt", "ss", &sweep_noise()).unwrap_err();
+    assert!(error.message.contains("twice"), "{error}");
+}
+
 // signoff corners
 
 #[test]
