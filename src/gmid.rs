@@ -50,7 +50,8 @@ impl Point {
         }
     }
 
-    fn values(&self) -> [f64; 9] {
+    /// The figures in the order of COLUMNS after L, VGS and VDS.
+    pub fn values(&self) -> [f64; 9] {
         [self.id_w, self.gm_id, self.gds_id, self.gmbs_id, self.vdseff, self.cgg_w, self.cgd_w, self.cdd_w, self.gamma]
     }
 
@@ -85,37 +86,12 @@ impl NoiseModel {
     /// Reads rnoia and rnoib from a device's subcircuit in the kit's model file. Every
     /// bin must give the same values and tnoimod = 1, the formula that `gamma` follows.
     pub fn read(models: &Path, model: &str) -> Result<NoiseModel, InputError> {
-        let text = std::fs::read_to_string(models).map_err(|e| InputError::new(models, "", format!("cannot read: {e}")))?;
-        let mut inside = false;
         let mut found: BTreeMap<&str, Vec<f64>> = BTreeMap::new();
-        for line in text.lines() {
-            let lower = line.trim().to_ascii_lowercase();
-            if lower.starts_with(".subckt") {
-                inside = lower.split_whitespace().nth(1) == Some(&model.to_ascii_lowercase());
-                continue;
-            }
-            if !inside {
-                continue;
-            }
-            if lower.starts_with(".ends") {
-                break;
-            }
-            let tokens: Vec<&str> = line.split_whitespace().collect();
-            for (i, token) in tokens.iter().enumerate() {
-                let key = token.to_ascii_lowercase();
-                let name = match key.as_str() {
-                    "rnoia" => "rnoia",
-                    "rnoib" => "rnoib",
-                    "tnoimod" => "tnoimod",
-                    _ => continue,
-                };
-                if tokens.get(i + 1) != Some(&"=") {
-                    continue;
+        for card in model_cards(models, model)? {
+            for (name, value) in card {
+                if let Some(name) = ["rnoia", "rnoib", "tnoimod"].into_iter().find(|n| *n == name) {
+                    found.entry(name).or_default().push(value);
                 }
-                let value = tokens.get(i + 2).and_then(|v| v.parse::<f64>().ok()).ok_or_else(|| {
-                    InputError::new(models, format!("{model}.{name}"), format!("'{}' is not a number", tokens.get(i + 2).unwrap_or(&"")))
-                })?;
-                found.entry(name).or_default().push(value);
             }
         }
         let one = |name: &str| -> Result<f64, InputError> {
@@ -134,6 +110,124 @@ impl NoiseModel {
     }
 }
 
+/// The `name = value` pairs of each `.model` card inside a device's subcircuit in the
+/// kit's model file, with the names in lower case. A value that is not a number fails.
+fn model_cards(models: &Path, model: &str) -> Result<Vec<Vec<(String, f64)>>, InputError> {
+    let text = std::fs::read_to_string(models).map_err(|e| InputError::new(models, "", format!("cannot read: {e}")))?;
+    let mut inside = false;
+    let mut seen = false;
+    let mut cards: Vec<Vec<(String, f64)>> = Vec::new();
+    for line in text.lines() {
+        let lower = line.trim().to_ascii_lowercase();
+        if lower.starts_with(".subckt") {
+            inside = lower.split_whitespace().nth(1) == Some(&model.to_ascii_lowercase());
+            seen |= inside;
+            continue;
+        }
+        if !inside {
+            continue;
+        }
+        if lower.starts_with(".ends") {
+            break;
+        }
+        if lower.starts_with(".model") {
+            cards.push(Vec::new());
+        }
+        let Some(card) = cards.last_mut() else { continue };
+        let tokens: Vec<&str> = lower.split_whitespace().collect();
+        for (i, token) in tokens.iter().enumerate() {
+            if tokens.get(i + 1) != Some(&"=") {
+                continue;
+            }
+            let value = tokens.get(i + 2).copied().unwrap_or("");
+            if let Ok(number) = value.parse::<f64>() {
+                card.push((token.to_string(), number));
+            } else if ["rnoia", "rnoib", "tnoimod", "lmin", "lmax", "wmin", "wmax"].contains(token) {
+                return Err(InputError::new(models, format!("{model}.{token}"), format!("'{value}' is not a number")));
+            }
+        }
+    }
+    if !seen {
+        return Err(InputError::new(models, model, "no subcircuit of this name in the model file"));
+    }
+    Ok(cards)
+}
+
+/// The length bins, [lmin, lmax) in nm, of the kit's model cards for a device at one
+/// finger width `w` in nm, sorted by length.
+pub fn length_bins(models: &Path, model: &str, w: i64) -> Result<Vec<(i64, i64)>, InputError> {
+    let mut bins = Vec::new();
+    for card in model_cards(models, model)? {
+        let get = |name: &str| {
+            card.iter().find(|(n, _)| n == name).map(|(_, v)| (v * 1e9).round() as i64).ok_or_else(|| {
+                InputError::new(models, format!("{model}.{name}"), "missing from one of the device's model cards")
+            })
+        };
+        let (lmin, lmax, wmin, wmax) = (get("lmin")?, get("lmax")?, get("wmin")?, get("wmax")?);
+        if wmin <= w && w < wmax && !bins.contains(&(lmin, lmax)) {
+            bins.push((lmin, lmax));
+        }
+    }
+    bins.sort();
+    if bins.is_empty() {
+        return Err(InputError::new(models, model, format!("no model card holds a finger width of {} um", w as f64 / 1000.0)));
+    }
+    Ok(bins)
+}
+
+/// The gate lengths in nm at which a device is tabled: from its l_min to its
+/// table_l_max, `table_steps` even steps of 1/L across each of the kit's length bins,
+/// from the bin's lower edge to one grid step below its upper edge, so that both sides
+/// of every edge are tabled. A length the kit does not model is refused.
+pub fn table_lengths(device: &Device, bins: &[(i64, i64)], grid: i64, models: &Path) -> Result<Vec<i64>, InputError> {
+    let (first, last) = (device.l_min, device.table_l_max);
+    let unmodelled = |l: i64| {
+        InputError::new(
+            models,
+            format!("{}.lmin", device.model),
+            format!("no model card of {} holds L = {} um", device.model, l as f64 / 1000.0),
+        )
+    };
+    let mut lengths = Vec::new();
+    let mut start = first;
+    while start <= last {
+        let (_, edge) = *bins.iter().find(|(lmin, lmax)| *lmin <= start && start < *lmax).ok_or_else(|| unmodelled(start))?;
+        let top = if edge <= last { edge - grid } else { last };
+        let steps = if top > start { device.table_steps } else { 0 };
+        for k in 0..=steps {
+            let reciprocal = 1.0 / start as f64 + (1.0 / top as f64 - 1.0 / start as f64) * k as f64 / steps.max(1) as f64;
+            let l = ((1.0 / reciprocal) / grid as f64).round() as i64 * grid;
+            if lengths.last() != Some(&l) {
+                lengths.push(l);
+            }
+        }
+        start = edge;
+    }
+    Ok(lengths)
+}
+
+/// The sweep's instances of one device, one for each tabled length, each a finger of
+/// the tabled width with the junction that it owns in the tiler's arrays. They are
+/// named x{device}_{k} from k = 1, on the nodes {device}_d and {device}_g, with every
+/// value written out as a number: ngspice chooses another length bin near an edge
+/// when the width is given as an expression. `.csparam {device}_count` gives the deck
+/// their number.
+pub fn instances(device: &Device, lengths: &[i64], junction: (f64, f64)) -> String {
+    let name = &device.name;
+    let (area, perimeter) = junction;
+    let mut text = format!("* {name}: {} lengths\n.csparam {name}_count = {}\n", lengths.len(), lengths.len());
+    for (k, l) in lengths.iter().enumerate() {
+        text.push_str(&format!(
+            "x{name}_{} {name}_d {name}_g 0 0 {} l={} w={} ad={area:.6} as={area:.6} pd={perimeter:.6} ps={perimeter:.6}\n",
+            k + 1,
+            device.model,
+            *l as f64 / 1000.0,
+            device.table_w as f64 / 1000.0,
+        ));
+    }
+    text
+}
+
 /// One device at one corner: figures over a full grid of L, VGS and VDS.
 #[derive(Debug, Clone)]
 pub struct Table {
@@ -146,6 +240,9 @@ pub struct Table {
     pub vds: Vec<f64>,
     /// indexed [l][vgs][vds]
     points: Vec<Point>,
+    /// for a table just collected from ngspice: its noise runs, and how many gave nan
+    pub noise_runs: usize,
+    pub noise_unscaled: usize,
 }
 
 /// Where a value falls on an axis: one index, or two with the weight of the second.
@@ -178,6 +275,18 @@ fn weights(place: &Place) -> Vec<(usize, f64)> {
     match *place {
         Place::At(i) => vec![(i, 1.0)],
         Place::Between(i, t) => vec![(i, 1.0 - t), (i + 1, t)],
+    }
+}
+
+/// The weight of the longer of two tabled lengths at `l`, taken in 1/L: within one of
+/// the kit's length bins the model's parameters are linear in 1/L.
+fn reciprocal(axis: &[f64], place: Place, l: f64) -> Place {
+    match place {
+        Place::Between(i, _) => {
+            let (short, long) = (axis[i], axis[i + 1]);
+            Place::Between(i, (1.0 / short - 1.0 / l) / (1.0 / short - 1.0 / long))
+        }
+        at => at,
     }
 }
 
@@ -301,18 +410,18 @@ impl Table {
             }
             points.push(Point::from_slice(&row[3..]));
         }
-        Ok(Table { path: path.to_path_buf(), device, corner, finger_w_um, l, vgs, vds, points })
+        Ok(Table { path: path.to_path_buf(), device, corner, finger_w_um, l, vgs, vds, points, noise_runs: 0, noise_unscaled: 0 })
     }
 
     fn point(&self, il: usize, ig: usize, id: usize) -> &Point {
         &self.points[(il * self.vgs.len() + ig) * self.vds.len() + id]
     }
 
-    /// Figures at (L in um, VGS, VDS), linear in each of the three, except the current
+    /// Figures at (L in um, VGS, VDS), linear in 1/L, VGS and VDS, except the current
     /// density, which spans decades and is interpolated as its logarithm. A grid point
     /// returns its row exactly; a point outside the grid is refused.
     pub fn at(&self, l: f64, vgs: f64, vds: f64) -> Result<Point, InputError> {
-        let pl = place(&self.path, &self.l, l, "l", "um")?;
+        let pl = reciprocal(&self.l, place(&self.path, &self.l, l, "l", "um")?, l);
         let pg = place(&self.path, &self.vgs, vgs, "vgs", "V")?;
         let pd = place(&self.path, &self.vds, vds, "vds", "V")?;
         let mut terms = Vec::new();
@@ -370,8 +479,17 @@ impl Table {
     }
 
     /// Builds the table of one device from the files that ngspice wrote for it, one a
-    /// gate length, with the columns of `SWEPT`.
-    pub fn collect(files: &[PathBuf], device: &str, corner: &str, noise: &NoiseModel) -> Result<Table, InputError> {
+    /// gate length: the sweeps with the columns of `SWEPT`, and the noise runs at a
+    /// coarse grid of bias points with those of `NOISE`. `temp` is the corner's
+    /// temperature in C.
+    pub fn collect(
+        files: &[PathBuf],
+        noise_files: &[PathBuf],
+        device: &str,
+        corner: &str,
+        noise: &NoiseModel,
+        temp: f64,
+    ) -> Result<Table, InputError> {
         let mut by_length: Vec<(f64, f64, Vec<(f64, f64, Point)>)> = Vec::new();
         for file in files {
             let (w, l, rows) = swept(file, noise)?;
@@ -391,7 +509,16 @@ impl Table {
             axis.sort_by(f64::total_cmp);
             axis.dedup_by(|a, b| (*a - *b).abs() <= SAME);
         }
+        let mut runs: Vec<(f64, PathBuf, Vec<(f64, f64, f64)>)> = Vec::new();
+        for file in noise_files {
+            let (l, rows) = noise_runs(file)?;
+            if runs.iter().any(|(other, _, _)| (other - l).abs() <= SAME) {
+                return Err(InputError::new(file, "l_um", format!("L = {l} um has noise runs twice")));
+            }
+            runs.push((l, file.clone(), rows));
+        }
         let mut points = Vec::new();
+        let mut unscaled = 0;
         for (l, w, rows) in &by_length {
             if (w - finger_w).abs() > SAME {
                 return Err(InputError::new(Path::new(device), "w_um", format!("L = {l} um was swept at {w} um, not {finger_w} um")));
@@ -413,11 +540,21 @@ impl Table {
                     _ => return Err(InputError::new(Path::new(device), "", format!("L = {l} um has a point off the grid of the others"))),
                 }
             }
-            for slot in grid {
-                points.push(slot.ok_or_else(|| {
-                    InputError::new(Path::new(device), "", format!("L = {l} um misses points of the VGS x VDS grid"))
-                })?);
-            }
+            let mut grid = grid
+                .into_iter()
+                .map(|slot| {
+                    slot.ok_or_else(|| InputError::new(Path::new(device), "", format!("L = {l} um misses points of the VGS x VDS grid")))
+                })
+                .collect::<Result<Vec<Point>, InputError>>()?;
+            let (_, file, run) = runs
+                .iter()
+                .find(|(other, _, _)| (other - l).abs() <= SAME)
+                .ok_or_else(|| InputError::new(Path::new(device), "", format!("L = {l} um has no noise runs")))?;
+            unscaled += scale_noise(&mut grid, &vgs, &vds, *w, temp, run, file)?;
+            points.extend(grid);
+        }
+        if let Some((l, file, _)) = runs.iter().find(|(l, _, _)| !by_length.iter().any(|b| (b.0 - l).abs() <= SAME)) {
+            return Err(InputError::new(file, "l_um", format!("L = {l} um has noise runs but no sweep")));
         }
         Ok(Table {
             path: PathBuf::from(Table::file_name(device, corner)),
@@ -428,8 +565,123 @@ impl Table {
             vgs,
             vds,
             points,
+            noise_runs: runs.iter().map(|r| r.2.len()).sum(),
+            noise_unscaled: unscaled,
         })
     }
+}
+
+/// Columns that ngspice writes for each instance's noise runs.
+const NOISE: &[&str] = &["vgs", "vds", "l_um", "sid"];
+
+const BOLTZMANN: f64 = 1.380649e-23;
+
+/// One instance's noise runs as ngspice's wrdata appended them, a header before each
+/// row: L, and (VGS, VDS, S_id in A^2/Hz) at each run, S_id NaN where ngspice gave nan.
+fn noise_runs(file: &Path) -> Result<(f64, Vec<(f64, f64, f64)>), InputError> {
+    let text = std::fs::read_to_string(file).map_err(|e| InputError::new(file, "", format!("cannot read: {e}")))?;
+    let mut lines = text.lines().enumerate().filter(|(_, l)| !l.trim().is_empty());
+    let (_, header) = lines.next().ok_or_else(|| InputError::new(file, "", "is empty"))?;
+    let names: Vec<&str> = header.split_whitespace().collect();
+    let mut index = BTreeMap::new();
+    for wanted in NOISE {
+        let at = names
+            .iter()
+            .position(|n| n == wanted)
+            .ok_or_else(|| InputError::new(file, *wanted, "column missing from ngspice's output"))?;
+        index.insert(*wanted, at);
+    }
+    let mut rows = Vec::new();
+    let mut length = None;
+    for (number, line) in lines {
+        if line.trim() == header.trim() {
+            continue;
+        }
+        // ngspice writes nan where its noise model fails; that is kept for S_id alone
+        let fields: Vec<f64> = line
+            .split_whitespace()
+            .enumerate()
+            .map(|(i, f)| match f.parse::<f64>() {
+                Ok(v) if v.is_finite() => Some(v),
+                _ if i == index["sid"] && f.trim_start_matches('-').eq_ignore_ascii_case("nan") => Some(f64::NAN),
+                _ => None,
+            })
+            .collect::<Option<Vec<_>>>()
+            .filter(|f| f.len() == names.len())
+            .ok_or_else(|| InputError::new(file, format!("line {}", number + 1), "is neither the header nor a row of numbers"))?;
+        let v = |name: &str| fields[index[name]];
+        let l = (v("l_um") * 1e4).round() / 1e4;
+        if *length.get_or_insert(l) != l {
+            return Err(InputError::new(file, format!("line {}", number + 1), "changes L within one instance"));
+        }
+        let sid = v("sid");
+        if sid.is_finite() && sid <= 0.0 {
+            return Err(InputError::new(file, format!("line {}", number + 1), "has no channel noise"));
+        }
+        let round = |x: f64| (x * 1e4).round() / 1e4;
+        rows.push((round(v("vgs")), round(v("vds")), sid));
+    }
+    match length {
+        Some(l) => Ok((l, rows)),
+        None => Err(InputError::new(file, "", "has no rows")),
+    }
+}
+
+/// Scales the formula's noise coefficient at one length to what ngspice's `.noise`
+/// gave at a coarse grid of bias points, each on the sweep's grid: at those points the
+/// table holds ngspice's figure, and between them the formula times the ratio,
+/// bilinear in VGS and VDS. Where ngspice gave nan the ratio is 1, so the formula
+/// stands alone. The coarse grid must be full and reach the sweep's edges. Returns the
+/// number of runs that gave nan.
+fn scale_noise(grid: &mut [Point], vgs: &[f64], vds: &[f64], w: f64, temp: f64, run: &[(f64, f64, f64)], file: &Path) -> Result<usize, InputError> {
+    let axis = |pick: fn(&(f64, f64, f64)) -> f64| {
+        let mut values: Vec<f64> = run.iter().map(pick).collect();
+        values.sort_by(f64::total_cmp);
+        values.dedup_by(|a, b| (*a - *b).abs() <= SAME);
+        values
+    };
+    let (coarse_g, coarse_d) = (axis(|r| r.0), axis(|r| r.1));
+    let reaches = |coarse: &[f64], fine: &[f64]| {
+        coarse.len() >= 2 && (coarse[0] - fine[0]).abs() <= SAME && (coarse[coarse.len() - 1] - fine[fine.len() - 1]).abs() <= SAME
+    };
+    if !reaches(&coarse_g, vgs) || !reaches(&coarse_d, vds) {
+        return Err(InputError::new(file, "", "the noise runs do not reach the edges of the sweep's VGS and VDS"));
+    }
+    let fine = |axis: &[f64], value: f64| axis.iter().position(|a| (a - value).abs() <= SAME);
+    let kt4 = 4.0 * BOLTZMANN * (temp + 273.15);
+    let mut ratio: Vec<Option<f64>> = vec![None; coarse_g.len() * coarse_d.len()];
+    for (g, d, sid) in run {
+        let (Some(ig), Some(id)) = (fine(vgs, *g), fine(vds, *d)) else {
+            return Err(InputError::new(file, "", format!("the noise run at VGS {g} V, VDS {d} V is off the sweep's grid")));
+        };
+        let point = &grid[ig * vds.len() + id];
+        let gm = point.gm_id * point.id_w * w;
+        let formula = point.gamma;
+        if gm <= 0.0 || formula <= 0.0 || !formula.is_finite() {
+            return Err(InputError::new(file, "", format!("at VGS {g} V, VDS {d} V the formula gives no noise coefficient to scale")));
+        }
+        let slot = &mut ratio[fine(&coarse_g, *g).expect("on its axis") * coarse_d.len() + fine(&coarse_d, *d).expect("on its axis")];
+        let scale = if sid.is_nan() { 1.0 } else { sid / (kt4 * gm) / formula };
+        if slot.replace(scale).is_some() {
+            return Err(InputError::new(file, "", format!("the noise run at VGS {g} V, VDS {d} V is given twice")));
+        }
+    }
+    let ratio = ratio
+        .into_iter()
+        .collect::<Option<Vec<f64>>>()
+        .ok_or_else(|| InputError::new(file, "", "the noise runs do not fill their VGS x VDS grid"))?;
+    for (ig, g) in vgs.iter().enumerate() {
+        for (id, d) in vds.iter().enumerate() {
+            let mut r = 0.0;
+            for (jg, wg) in weights(&place(file, &coarse_g, *g, "vgs", "V")?) {
+                for (jd, wd) in weights(&place(file, &coarse_d, *d, "vds", "V")?) {
+                    r += wg * wd * ratio[jg * coarse_d.len() + jd];
+                }
+            }
+            grid[ig * vds.len() + id].gamma *= r;
+        }
+    }
+    Ok(run.iter().filter(|r| r.2.is_nan()).count())
 }
 
 /// One instance's sweep as ngspice's wrdata wrote it: the finger width, L and the

@@ -55,20 +55,23 @@ enum Command {
         #[arg(long, default_value = ".")]
         root: PathBuf,
     },
-    /// Print a device's figures at one bias point, from its table
+    /// Print a device's figures at one bias point, or at each point of a file, from its table
     Gmid {
         device: String,
         #[arg(long)]
         corner: String,
         /// gate length, um
-        #[arg(long)]
-        l: f64,
+        #[arg(long, required_unless_present = "points", conflicts_with = "points")]
+        l: Option<f64>,
         /// gate-source voltage, V (source-gate for a PMOS)
-        #[arg(long)]
-        vgs: f64,
+        #[arg(long, required_unless_present = "points", conflicts_with = "points")]
+        vgs: Option<f64>,
         /// drain-source voltage, V (source-drain for a PMOS)
+        #[arg(long, required_unless_present = "points", conflicts_with = "points")]
+        vds: Option<f64>,
+        /// a file of points, one `L VGS VDS` a line; prints one CSV row of figures each
         #[arg(long)]
-        vds: f64,
+        points: Option<PathBuf>,
         #[arg(long, default_value = "sky130")]
         kit: String,
         #[arg(long, default_value = "build/tables")]
@@ -97,8 +100,12 @@ fn main() -> ExitCode {
         Command::Netlist { design, out, root } => run_netlist(design, out, root),
         Command::Corners { file, root } => run_corners(file, root),
         Command::Table { corner, corners, deck, out, root } => run_table(corner, corners, deck, out, root),
-        Command::Gmid { device, corner, l, vgs, vds, kit, tables, root } => {
-            run_gmid(device, corner, (*l, *vgs, *vds), kit, tables, root)
+        Command::Gmid { device, corner, l, vgs, vds, points, kit, tables, root } => {
+            let bias = match (l, vgs, vds) {
+                (Some(l), Some(vgs), Some(vds)) => Some((*l, *vgs, *vds)),
+                _ => None,
+            };
+            run_gmid(device, corner, bias, points.as_deref(), kit, tables, root)
         }
         Command::Trip { design, corner, corners, tables, root } => run_trip(design, corner, corners, tables, root),
     };
@@ -180,18 +187,15 @@ fn run_table(corner: &str, corners: &Path, deck: &Path, out: &Path, root: &Path)
     write("sweep.sp", &deck_text)?;
     write("corner.spice", &found.model_header(&pdk_root))?;
     write(".spiceinit", "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")?;
-    let mut geometry = String::from("* finger width and drawn junctions of each tabled device, um\n");
+    let mut instances = String::from("* one finger of each tabled device at each tabled length, um, written by ocaline-sizer table\n");
     for name in tech.device_names() {
         let device = tech.device(name).expect("listed");
+        let bins = gmid::length_bins(&models, &device.model, device.table_w)?;
+        let lengths = gmid::table_lengths(device, &bins, tech.grid, &models)?;
         let junction = finger_array::junction(&tech, device.polarity, device.table_w);
-        geometry.push_str(&format!(
-            ".param {name}_w={} {name}_ad={a:.6} {name}_as={a:.6} {name}_pd={p:.6} {name}_ps={p:.6}\n",
-            device.table_w as f64 / 1000.0,
-            a = junction.area,
-            p = junction.perimeter,
-        ));
+        instances.push_str(&gmid::instances(device, &lengths, (junction.area, junction.perimeter)));
     }
-    write("geometry.spice", &geometry)?;
+    write("devices.spice", &instances)?;
 
     let log = run.join("sweep.log");
     let log_file = std::fs::File::create(&log).map_err(|e| Error::Io(log.clone(), e))?;
@@ -218,26 +222,25 @@ fn run_table(corner: &str, corners: &Path, deck: &Path, out: &Path, root: &Path)
     for name in tech.device_names() {
         let device = tech.device(name).expect("listed");
         let noise = NoiseModel::read(&models, &device.model)?;
-        let prefix = format!("{name}_");
-        let mut files: Vec<PathBuf> = std::fs::read_dir(&run)
-            .map_err(|e| Error::Io(run.clone(), e))?
-            .filter_map(|entry| entry.ok().map(|e| e.path()))
-            .filter(|p| {
-                let file = p.file_name().and_then(|f| f.to_str()).unwrap_or("");
-                file.starts_with(&prefix) && file.ends_with(".dat")
-            })
-            .collect();
-        files.sort();
-        if files.is_empty() {
-            return Err(InputError::new(deck, "", format!("the deck wrote no sweep of {name}")).into());
+        let sweeps = outputs(&run, &format!("{name}_"))?;
+        let noises = outputs(&run, &format!("noise_{name}_"))?;
+        if sweeps.is_empty() || noises.is_empty() {
+            return Err(InputError::new(deck, "", format!("the deck wrote no sweep or no noise runs of {name}")).into());
         }
-        let table = Table::collect(&files, name, corner, &noise)?;
+        let table = Table::collect(&sweeps, &noises, name, corner, &noise, found.temp)?;
         let comments = [
             format!("gm/ID table of {name} at {corner}, written by ocaline-sizer table from {}", deck.display()),
-            format!("noise formula of tnoiMod 1 with rnoia {} and rnoib {}", noise.rnoia, noise.rnoib),
+            format!(
+                "gamma: the noise formula of tnoiMod 1 with rnoia {} and rnoib {}, scaled at each length to ngspice .noise at a coarse grid of bias points",
+                noise.rnoia, noise.rnoib
+            ),
+            format!(
+                "gamma: {} of the {} noise runs gave nan, and there the formula stands unscaled",
+                table.noise_unscaled, table.noise_runs
+            ),
         ];
         table.save(&out.join(Table::file_name(name, corner)), &comments)?;
-        for file in &files {
+        for file in sweeps.iter().chain(&noises) {
             std::fs::remove_file(file).map_err(|e| Error::Io(file.clone(), e))?;
         }
         written += 1;
@@ -245,13 +248,61 @@ fn run_table(corner: &str, corners: &Path, deck: &Path, out: &Path, root: &Path)
     Ok(written)
 }
 
-fn run_gmid(device: &str, corner: &str, (l, vgs, vds): (f64, f64, f64), kit: &str, tables: &Path, root: &Path) -> Result<usize, Error> {
+/// The .dat files that ngspice wrote in `run` whose names start with `prefix` and go
+/// on with an instance number.
+fn outputs(run: &Path, prefix: &str) -> Result<Vec<PathBuf>, Error> {
+    let mut files: Vec<PathBuf> = std::fs::read_dir(run)
+        .map_err(|e| Error::Io(run.to_path_buf(), e))?
+        .filter_map(|entry| entry.ok().map(|e| e.path()))
+        .filter(|p| {
+            let file = p.file_name().and_then(|f| f.to_str()).unwrap_or("");
+            file.strip_prefix(prefix)
+                .and_then(|rest| rest.strip_suffix(".dat"))
+                .is_some_and(|k| !k.is_empty() && k.bytes().all(|b| b.is_ascii_digit()))
+        })
+        .collect();
+    files.sort();
+    Ok(files)
+}
+
+fn run_gmid(
+    device: &str,
+    corner: &str,
+    bias: Option<(f64, f64, f64)>,
+    points: Option<&Path>,
+    kit: &str,
+    tables: &Path,
+    root: &Path,
+) -> Result<usize, Error> {
     let tech = Tech::for_kit(root, kit, Path::new("--kit"))?;
     let found = tech.device(device).ok_or_else(|| {
         InputError::new(Path::new("--device"), "device", format!("unknown device '{device}' for kit {kit}: known are {}", tech.device_names().join(", ")))
     })?;
     let table = Table::load(tables, found, corner)?;
-    print!("{}", table.at(l, vgs, vds)?.report());
+    match (bias, points) {
+        (Some((l, vgs, vds)), _) => print!("{}", table.at(l, vgs, vds)?.report()),
+        (None, Some(path)) => {
+            // every point is looked up before anything is printed
+            let text = std::fs::read_to_string(path).map_err(|e| Error::Io(path.to_path_buf(), e))?;
+            let mut rows = vec![gmid::COLUMNS.join(",")];
+            for (index, line) in text.lines().enumerate() {
+                if line.trim().is_empty() || line.trim_start().starts_with('#') {
+                    continue;
+                }
+                let values: Vec<f64> = line.split_whitespace().filter_map(|v| v.parse::<f64>().ok()).collect();
+                if values.len() != 3 || line.split_whitespace().count() != 3 {
+                    return Err(InputError::new(path, format!("line {}", index + 1), "is not three numbers, L VGS VDS").into());
+                }
+                let point = table.at(values[0], values[1], values[2]).map_err(|e| {
+                    InputError::new(path, format!("line {}", index + 1), format!("{} {}", e.key, e.message))
+                })?;
+                let figures: Vec<String> = point.values().iter().map(|v| format!("{v:.10e}")).collect();
+                rows.push(format!("{},{},{},{}", values[0], values[1], values[2], figures.join(",")));
+            }
+            println!("{}", rows.join("\n"));
+        }
+        (None, None) => return Err(InputError::new(Path::new("--points"), "", "give --l, --vgs and --vds, or --points").into()),
+    }
     Ok(0)
 }
 

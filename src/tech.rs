@@ -14,6 +14,9 @@ pub const RULES: &[&str] = &[
     "diff/tap.11", "via.1a", "via.2", "via.4a", "via.5a", "m2.1", "m2.2", "m2.4", "m2.5",
 ];
 
+/// The most steps of 1/L that a table takes across one length bin.
+pub const MAX_TABLE_STEPS: u32 = 50;
+
 pub const LAYERS: &[&str] = &[
     "nwell", "diff", "tap", "poly", "licon", "npc", "li", "mcon", "met1",
     "met1_label", "nsdm", "psdm", "lvtn", "via", "met2",
@@ -47,6 +50,8 @@ struct DeviceFile {
     polarity: String,
     l_min: f64,
     table_w: f64,
+    table_l_max: f64,
+    table_steps: u32,
     #[serde(default = "drawn_by_default")]
     drawn: bool,
 }
@@ -70,6 +75,10 @@ pub struct Device {
     pub l_min: i64,
     /// finger width at which the gm/ID tables are swept, nm
     pub table_w: i64,
+    /// the tables run from l_min to table_l_max, nm
+    pub table_l_max: i64,
+    /// steps of 1/L that the tables take across each of the kit's length bins
+    pub table_steps: u32,
     /// false for a device that is tabled but that the tiler does not draw
     pub drawn: bool,
 }
@@ -205,9 +214,29 @@ impl Tech {
             if table_w < rules["diff/tap.2"] || (device.drawn && table_w > w_max) {
                 return Err(InputError::new(path, format!("{key}.table_w"), "is outside diff/tap.2 to tiler.w_max"));
             }
+            let table_l_max = on_grid(&format!("{key}.table_l_max"), device.table_l_max)?;
+            if table_l_max <= l_min || (device.drawn && table_l_max > l_max) {
+                return Err(InputError::new(path, format!("{key}.table_l_max"), "is outside l_min to tiler.l_max"));
+            }
+            if !(1..=MAX_TABLE_STEPS).contains(&device.table_steps) {
+                return Err(InputError::new(
+                    path,
+                    format!("{key}.table_steps"),
+                    format!("{} is not a count of steps from 1 to {MAX_TABLE_STEPS}", device.table_steps),
+                ));
+            }
             devices.insert(
                 name.clone(),
-                Device { name, model: device.model, polarity, l_min, table_w, drawn: device.drawn },
+                Device {
+                    name,
+                    model: device.model,
+                    polarity,
+                    l_min,
+                    table_w,
+                    table_l_max,
+                    table_steps: device.table_steps,
+                    drawn: device.drawn,
+                },
             );
         }
 

@@ -206,21 +206,29 @@ fn between_vds_steps_the_current_is_geometric_and_the_rest_linear() {
 }
 
 #[test]
-fn between_lengths_the_current_is_geometric_and_the_rest_linear() {
+fn between_lengths_the_current_is_geometric_and_the_rest_linear_in_one_over_l() {
     let table = nmos();
     let short = table.at(0.5, 0.25, 0.25).unwrap();
     let long = table.at(1.0, 0.25, 0.25).unwrap();
-    let middle = table.at(0.75, 0.25, 0.25).unwrap();
-    close(middle.id_w, (short.id_w * long.id_w).sqrt(), "id_w");
-    close(middle.id_w, 0.5f64.sqrt() * 1e-6, "id_w");
-    close(middle.gm_id, 20.5, "gm_id");
-    close(middle.cgg_w, 1.5e-15, "cgg_w");
-    close(middle.cdd_w, 7e-16, "cdd_w");
+
+    // L = 2/3 um lies halfway between 0.5 and 1 um in 1/L
+    let halfway = table.at(2.0 / 3.0, 0.25, 0.25).unwrap();
+    close(halfway.id_w, (short.id_w * long.id_w).sqrt(), "id_w");
+    close(halfway.id_w, 0.5f64.sqrt() * 1e-6, "id_w");
+    close(halfway.gm_id, 20.5, "gm_id");
+    close(halfway.cgg_w, 1.5e-15, "cgg_w");
+    close(halfway.cdd_w, 7e-16, "cdd_w");
+
+    // L = 0.75 um is two thirds of the way in 1/L, not half
+    let three_quarters = table.at(0.75, 0.25, 0.25).unwrap();
+    close(three_quarters.id_w, 1e-6 * 0.5f64.powf(2.0 / 3.0), "id_w");
+    close(three_quarters.gm_id, 20.0 + 2.0 / 3.0, "gm_id");
+    close(three_quarters.cgg_w, 1e-15 * (1.0 + 2.0 / 3.0), "cgg_w");
 }
 
 #[test]
 fn the_centre_of_a_cell_averages_its_eight_corners() {
-    let middle = nmos().at(0.75, 0.375, 0.375).unwrap();
+    let middle = nmos().at(2.0 / 3.0, 0.375, 0.375).unwrap();
 
     // the current grows by separate factors along each axis, so its log mean splits
     close(middle.id_w, 1e-6 * (2.0 * 1.25 * 0.5f64).sqrt(), "id_w");
@@ -440,8 +448,15 @@ fn a_model_with_another_noise_formula_is_refused() {
 #[test]
 fn a_model_that_is_not_in_the_file_is_refused() {
     let error = NoiseModel::read(&case("gmid_models.spice"), "sky130_fd_pr__nfet_absent").unwrap_err();
+    assert!(error.message.contains("no subcircuit"), "{error}");
+    refused(error, "sky130_fd_pr__nfet_absent", "gmid_models.spice");
+}
+
+#[test]
+fn a_subcircuit_without_noise_parameters_is_refused() {
+    let error = NoiseModel::read(&case("gmid_bins.spice"), "sky130_fd_pr__nfet_binned").unwrap_err();
     assert!(error.message.contains("not found"), "{error}");
-    refused(error, "sky130_fd_pr__nfet_absent.tnoimod", "gmid_models.spice");
+    refused(error, "sky130_fd_pr__nfet_binned.tnoimod", "gmid_bins.spice");
 }
 
 #[test]
@@ -451,16 +466,134 @@ fn a_missing_model_file_is_refused() {
     refused(error, "", "gmid_no_such_models.spice");
 }
 
+// tabled lengths from the kit's bins
+
+fn binned(table_l_max: i64, table_steps: u32) -> ocaline_sizer::tech::Device {
+    let mut device = tech().device("nfet_01v8_lvt").unwrap().clone();
+    device.model = "sky130_fd_pr__nfet_binned".to_string();
+    device.table_l_max = table_l_max;
+    device.table_steps = table_steps;
+    device
+}
+
+#[test]
+fn the_bins_of_one_finger_width_are_read_in_order_of_length() {
+    let models = case("gmid_bins.spice");
+    assert_eq!(gmid::length_bins(&models, "sky130_fd_pr__nfet_binned", 2000).unwrap(), [(350, 500), (500, 1000), (1000, 4000)]);
+    assert_eq!(gmid::length_bins(&models, "sky130_fd_pr__nfet_binned", 4000).unwrap(), [(350, 4000)]);
+
+    // wmin belongs to its bin and wmax to the next
+    assert_eq!(gmid::length_bins(&models, "sky130_fd_pr__nfet_binned", 1000).unwrap().len(), 3);
+    assert_eq!(gmid::length_bins(&models, "sky130_fd_pr__nfet_binned", 3000).unwrap(), [(350, 4000)]);
+}
+
+#[test]
+fn a_width_outside_every_bin_or_a_card_without_limits_is_refused() {
+    let models = case("gmid_bins.spice");
+    let error = gmid::length_bins(&models, "sky130_fd_pr__nfet_binned", 995).unwrap_err();
+    assert!(error.message.contains("0.995 um"), "{error}");
+    refused(error, "sky130_fd_pr__nfet_binned", "gmid_bins.spice");
+
+    let error = gmid::length_bins(&models, "sky130_fd_pr__nfet_open", 2000).unwrap_err();
+    refused(error, "sky130_fd_pr__nfet_open.wmin", "gmid_bins.spice");
+
+    let error = gmid::length_bins(&models, "sky130_fd_pr__nfet_expression", 2000).unwrap_err();
+    assert!(error.message.contains("{lmin_corner}"), "{error}");
+    refused(error, "sky130_fd_pr__nfet_expression.lmin", "gmid_bins.spice");
+}
+
+#[test]
+fn each_bin_is_tabled_in_even_steps_of_one_over_l_up_to_one_grid_step_below_its_edge() {
+    let models = case("gmid_bins.spice");
+    let bins = [(350, 500), (500, 1000), (1000, 4000)];
+
+    // two steps across each bin: 1/L of 0.35 and 0.495 um has its mean at 0.41 um, and
+    // that of 1 and 2 um at 1.3333, which rounds to 1.335 on the 5 nm grid
+    let lengths = gmid::table_lengths(&binned(2000, 2), &bins, 5, &models).unwrap();
+    assert_eq!(lengths, [350, 410, 495, 500, 665, 995, 1000, 1335, 2000]);
+    for pair in [(495, 500), (995, 1000)] {
+        let at = lengths.iter().position(|l| *l == pair.0).unwrap();
+        assert_eq!(lengths[at + 1], pair.1, "both sides of the edge at {} nm", pair.1);
+    }
+
+    // a last length on an edge stands alone beyond the length below it
+    let to_edge = gmid::table_lengths(&binned(1000, 1), &bins, 5, &models).unwrap();
+    assert_eq!(to_edge, [350, 495, 500, 995, 1000]);
+
+    // one step a bin takes its two ends
+    let one = gmid::table_lengths(&binned(900, 1), &bins, 5, &models).unwrap();
+    assert_eq!(one, [350, 495, 500, 900]);
+}
+
+#[test]
+fn a_length_that_no_bin_holds_is_refused() {
+    let models = case("gmid_bins.spice");
+    let error = gmid::table_lengths(&binned(2000, 2), &[(350, 500), (600, 4000)], 5, &models).unwrap_err();
+    assert!(error.message.contains("L = 0.5 um"), "{error}");
+    refused(error, "sky130_fd_pr__nfet_binned.lmin", "gmid_bins.spice");
+
+    let error = gmid::table_lengths(&binned(5000, 2), &[(350, 500), (500, 4000)], 5, &models).unwrap_err();
+    assert!(error.message.contains("L = 4 um"), "{error}");
+}
+
+#[test]
+fn the_kit_s_bins_give_both_sides_of_every_edge_of_the_tabled_devices() {
+    let Some(pdk) = std::env::var_os("PDK_ROOT") else {
+        panic!("PDK_ROOT is not set, so the kit's bins cannot be read");
+    };
+    let models = PathBuf::from(pdk).join("sky130A/libs.tech/combined/continuous/models_fet.spice");
+    let tech = tech();
+    let expected: [(&str, &[i64]); 3] = [
+        ("nfet_01v8_lvt", &[500, 1000, 2000]),
+        ("pfet_01v8_lvt", &[500, 1000, 1500, 2000]),
+        ("nfet_03v3_nvt", &[600]),
+    ];
+    for (name, edges) in expected {
+        let device = tech.device(name).unwrap();
+        let bins = gmid::length_bins(&models, &device.model, device.table_w).unwrap();
+        let lengths = gmid::table_lengths(device, &bins, tech.grid, &models).unwrap();
+        assert_eq!(lengths[0], device.l_min, "{name}");
+        assert_eq!(*lengths.last().unwrap(), device.table_l_max, "{name}");
+        for edge in edges {
+            assert!(lengths.contains(edge) && lengths.contains(&(edge - 5)), "{name}: both sides of {edge} nm");
+        }
+        let per_bin = (device.table_steps + 1) as usize;
+        assert_eq!(lengths.len(), per_bin * (edges.len() + 1) - if edges.last() == Some(&device.table_l_max) { per_bin - 1 } else { 0 }, "{name}");
+    }
+}
+
+#[test]
+fn the_sweep_s_instances_carry_their_values_as_numbers() {
+    let device = tech().device("pfet_01v8_lvt").unwrap().clone();
+    let text = gmid::instances(&device, &[350, 2000], (0.56, 4.28));
+    assert_eq!(
+        text,
+        "* pfet_01v8_lvt: 2 lengths\n.csparam pfet_01v8_lvt_count = 2\n\
+         xpfet_01v8_lvt_1 pfet_01v8_lvt_d pfet_01v8_lvt_g 0 0 sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 ad=0.560000 as=0.560000 pd=4.280000 ps=4.280000\n\
+         xpfet_01v8_lvt_2 pfet_01v8_lvt_d pfet_01v8_lvt_g 0 0 sky130_fd_pr__pfet_01v8_lvt l=2 w=4 ad=0.560000 as=0.560000 pd=4.280000 ps=4.280000\n"
+    );
+    assert!(!text.contains('{'));
+}
+
 // tables from ngspice output
 
 fn sweep_noise() -> NoiseModel {
     NoiseModel { rnoia: 0.912, rnoib: 0.26 }
 }
 
+/// The noise runs that go with the two hand-made sweeps.
+fn runs() -> [PathBuf; 2] {
+    [case("gmid_noise_l0p5.txt"), case("gmid_noise_l1.txt")]
+}
+
+fn collected(files: &[PathBuf], noise_files: &[PathBuf]) -> Result<Table, InputError> {
+    Table::collect(files, noise_files, "pfet_01v8_lvt", "ss", &sweep_noise(), 27.0)
+}
+
 #[test]
 fn collected_sweeps_build_the_grid_sorted_by_length() {
     let files = [case("gmid_sweep_l1.txt"), case("gmid_sweep_l0p5.txt")];
-    let table = Table::collect(&files, "pfet_01v8_lvt", "ss", &sweep_noise()).unwrap();
+    let table = collected(&files, &runs()).unwrap();
     assert_eq!(table.device, "pfet_01v8_lvt");
     assert_eq!(table.corner, "ss");
     assert_eq!(table.path, Path::new("pfet_01v8_lvt_ss.csv"));
@@ -489,8 +622,7 @@ fn collected_sweeps_build_the_grid_sorted_by_length() {
 #[test]
 fn collected_figures_are_per_um_of_finger_width() {
     let files = [case("gmid_sweep_l0p5.txt"), case("gmid_sweep_l1.txt")];
-    let noise = sweep_noise();
-    let table = Table::collect(&files, "pfet_01v8_lvt", "ss", &noise).unwrap();
+    let table = collected(&files, &runs()).unwrap();
 
     // the last row of each file, as written
     let cases = [
@@ -509,7 +641,6 @@ fn collected_figures_are_per_um_of_finger_width() {
         close(point.cgg_w, (cgg + cgso + cgdo + cgbo) / w, "cgg_w");
         close(point.cgd_w, (cgdo - cgd) / w, "cgd_w");
         close(point.cdd_w, (cdd + cgdo + capbd) / w, "cdd_w");
-        close(point.gamma, noise.gamma(gm / magnitude, gmbs / magnitude, gds / magnitude, vdseff), "gamma");
     }
 
     // the same figures worked out for L 0.5
@@ -524,14 +655,14 @@ fn collected_figures_are_per_um_of_finger_width() {
 #[test]
 fn a_sweep_with_a_value_that_is_not_a_number_is_refused() {
     let files = [case("gmid_sweep_garbled.txt"), case("gmid_sweep_l1.txt")];
-    let error = Table::collect(&files, "pfet_01v8_lvt", "ss", &sweep_noise()).unwrap_err();
+    let error = collected(&files, &runs()).unwrap_err();
     refused(error, "line 4", "gmid_sweep_garbled.txt");
 }
 
 #[test]
 fn two_sweeps_at_one_length_are_refused() {
     let files = [case("gmid_sweep_l0p5.txt"), case("gmid_sweep_l0p5_rerun.txt")];
-    let error = Table::collect(&files, "pfet_01v8_lvt", "ss", &sweep_noise()).unwrap_err();
+    let error = collected(&files, &runs()).unwrap_err();
     assert!(error.message.contains("swept twice"), "{error}");
     refused(error, "l_um", "gmid_sweep_l0p5_rerun.txt");
 }
@@ -539,8 +670,101 @@ fn two_sweeps_at_one_length_are_refused() {
 #[test]
 fn a_sweep_that_gives_one_point_twice_is_refused() {
     let files = [case("gmid_sweep_l0p5.txt"), case("gmid_sweep_l1_repeated.txt")];
-    let error = Table::collect(&files, "pfet_01v8_lvt", "ss", &sweep_noise()).unwrap_err();
+    let error = collected(&files, &runs()).unwrap_err();
     assert!(error.message.contains("twice"), "{error}");
+}
+
+// the noise coefficient scaled to ngspice's noise runs
+
+const FOUR_KT_27C: f64 = 4.0 * 1.380649e-23 * 300.15;
+
+#[test]
+fn at_each_noise_run_the_table_holds_ngspice_s_coefficient() {
+    let files = [case("gmid_sweep_l0p5.txt"), case("gmid_sweep_l1.txt")];
+    let table = collected(&files, &runs()).unwrap();
+    assert_eq!((table.noise_runs, table.noise_unscaled), (8, 0));
+
+    // S_id over 4kT gm, with gm from the sweep: 4e-5 S at L 0.5, VGS 0.2, VDS 0.2, and so on
+    let cases = [
+        ((0.5, 0.2, 0.2), 7.0e-25, 4.0e-5),
+        ((0.5, 0.2, 0.4), 9.0e-25, 4.6e-5),
+        ((0.5, 0.3, 0.2), 2.4e-24, 1.2e-4),
+        ((0.5, 0.3, 0.4), 3.5e-24, 1.4e-4),
+        ((1.0, 0.2, 0.2), 3.5e-25, 2.0e-5),
+        ((1.0, 0.3, 0.4), 1.75e-24, 7.0e-5),
+    ];
+    for ((l, vgs, vds), sid, gm) in cases {
+        let gamma = table.at(l, vgs, vds).unwrap().gamma;
+        close(gamma, sid / (FOUR_KT_27C * gm), &format!("gamma at L {l} VGS {vgs} VDS {vds}"));
+    }
+
+    // the first by hand: 7e-25 / (1.6576e-20 x 4e-5) = 1.0557
+    let first = table.at(0.5, 0.2, 0.2).unwrap().gamma;
+    assert!((first - 1.0557).abs() < 1e-4, "{first}");
+}
+
+#[test]
+fn between_noise_runs_the_formula_is_scaled_by_the_mean_ratio() {
+    // the sweeps add VGS 0.25 between the runs at 0.2 and 0.3
+    let files = [case("gmid_sweep_l0p5_fine.txt"), case("gmid_sweep_l1_fine.txt")];
+    let table = collected(&files, &runs()).unwrap();
+    assert_eq!(table.vgs, [0.2, 0.25, 0.3]);
+    let noise = sweep_noise();
+    let formula = |id: f64, gm: f64, gds: f64, gmbs: f64, vdseff: f64| noise.gamma(gm / id, gmbs / id, gds / id, vdseff);
+
+    // the ratio of ngspice's figure to the formula at the two runs of L 1, VDS 0.2
+    let low = 3.5e-25 / (FOUR_KT_27C * 2.0e-5) / formula(1.0e-6, 2.0e-5, 2.0e-6, 4.0e-6, 0.05);
+    let high = 1.2e-24 / (FOUR_KT_27C * 6.0e-5) / formula(4.0e-6, 6.0e-5, 6.0e-6, 1.2e-5, 0.09);
+    assert!((low - high).abs() > 0.05, "the two ratios must differ for the mean to show: {low} {high}");
+
+    // VGS 0.25 is a row of the sweep with its own figures, scaled by the mean of the two
+    let middle = table.at(1.0, 0.25, 0.2).unwrap();
+    close(middle.gamma, formula(2.0e-6, 4.0e-5, 4.0e-6, 8.0e-6, 0.07) * 0.5 * (low + high), "gamma between runs");
+}
+
+#[test]
+fn where_ngspice_gives_nan_the_formula_stands_unscaled() {
+    let files = [case("gmid_sweep_l0p5.txt"), case("gmid_sweep_l1.txt")];
+    let table = collected(&files, &[case("gmid_noise_l0p5.txt"), case("gmid_noise_l1_nan.txt")]).unwrap();
+    assert_eq!((table.noise_runs, table.noise_unscaled), (8, 1));
+    let noise = sweep_noise();
+    let nan_point = table.at(1.0, 0.3, 0.2).unwrap();
+    close(nan_point.gamma, noise.gamma(6.0e-5 / 4.0e-6, 1.2e-5 / 4.0e-6, 6.0e-6 / 4.0e-6, 0.09), "gamma at the nan run");
+    let scaled_point = table.at(1.0, 0.3, 0.4).unwrap();
+    close(scaled_point.gamma, 1.75e-24 / (FOUR_KT_27C * 7.0e-5), "gamma beside it");
+}
+
+#[test]
+fn noise_runs_off_the_grid_short_of_its_edges_or_twice_are_refused() {
+    let files = [case("gmid_sweep_l0p5.txt"), case("gmid_sweep_l1.txt")];
+    let cases = [
+        ("gmid_noise_l1_off_grid.txt", "off the sweep's grid"),
+        ("gmid_noise_l1_short.txt", "do not reach the edges"),
+        ("gmid_noise_l1_twice.txt", "given twice"),
+    ];
+    for (name, words) in cases {
+        let error = collected(&files, &[case("gmid_noise_l0p5.txt"), case(name)]).unwrap_err();
+        assert!(error.message.contains(words), "{name}: {error}");
+        refused(error, "", name);
+    }
+}
+
+#[test]
+fn a_garbled_noise_run_is_refused_on_its_line() {
+    let files = [case("gmid_sweep_l0p5.txt"), case("gmid_sweep_l1.txt")];
+    let error = collected(&files, &[case("gmid_noise_l0p5.txt"), case("gmid_noise_l1_garbled.txt")]).unwrap_err();
+    refused(error, "line 8", "gmid_noise_l1_garbled.txt");
+}
+
+#[test]
+fn a_length_without_noise_runs_or_runs_without_a_sweep_are_refused() {
+    let files = [case("gmid_sweep_l0p5.txt"), case("gmid_sweep_l1.txt")];
+    let error = collected(&files, &[case("gmid_noise_l0p5.txt")]).unwrap_err();
+    assert!(error.message.contains("L = 1 um has no noise runs"), "{error}");
+
+    let error = collected(&files, &[case("gmid_noise_l0p5.txt"), case("gmid_noise_l1.txt"), case("gmid_noise_l2.txt")]).unwrap_err();
+    assert!(error.message.contains("no sweep"), "{error}");
+    refused(error, "l_um", "gmid_noise_l2.txt");
 }
 
 // signoff corners

@@ -290,8 +290,12 @@ fn a_technology_file_with_a_domain_that_cannot_hold_is_refused() {
     std::fs::create_dir_all(&folder).unwrap();
     let cases = [
         ("w_max = 10.0", "w_max = 0.415", "tiler.w_max"),
-        ("l_max = 2.0", "l_max = 0.345", "device.nfet_01v8_lvt.l_min"),
-        ("l_max = 2.0\n", "", "l_max"),
+        ("\nl_max = 2.0", "\nl_max = 0.345", "device.nfet_01v8_lvt.l_min"),
+        ("\nl_max = 2.0\n", "\n", "l_max"),
+        ("\nl_max = 2.0", "\nl_max = 1.995", "device.nfet_01v8_lvt.table_l_max"),
+        ("l_min = 0.35\ntable_w = 4.0\ntable_l_max = 2.0", "l_min = 0.35\ntable_w = 4.0\ntable_l_max = 0.35", "device.pfet_01v8_lvt.table_l_max"),
+        ("table_steps = 5\ndrawn", "table_steps = 0\ndrawn", "device.nfet_03v3_nvt.table_steps"),
+        ("table_steps = 5\ndrawn", "table_steps = 51\ndrawn", "device.nfet_03v3_nvt.table_steps"),
         ("gate_pad = 0.35", "gate_pad = 0.315", "tiler.gate_pad"),
         ("\"m1.5\" = 0.06", "\"m1.5\" = 0.055", "tiler.gate_pad"),
         ("table_w = 4.0", "table_w = 0.415", "device.pfet_01v8_lvt.table_w"),
@@ -308,12 +312,13 @@ fn a_technology_file_with_a_domain_that_cannot_hold_is_refused() {
     let path = folder.join("sky130.toml");
     let edges = text
         .replace("w_max = 10.0", "w_max = 0.42")
-        .replace("l_max = 2.0", "l_max = 0.35")
+        .replace("l_max = 2.0", "l_max = 0.355")
+        .replace("table_steps = 5\ndrawn", "table_steps = 50\ndrawn")
         .replace("gate_pad = 0.35", "gate_pad = 0.32")
         .replace("table_w = 2.0", "table_w = 0.42")
         .replace("table_w = 4.0", "table_w = 0.42");
     std::fs::write(&path, edges).unwrap();
-    Tech::load(&path).expect("w_max at diff/tap.2, l_max at l_min and a gate pad just wide enough for a via");
+    Tech::load(&path).expect("w_max at diff/tap.2, tables one grid step long, 50 steps a bin and a gate pad just wide enough for a via");
     let _ = std::fs::remove_dir_all(&folder);
 }
 

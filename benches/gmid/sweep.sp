@@ -1,34 +1,32 @@
 gm/ID sweep of nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt at one corner
 
-* models and temperature of the corner, and the drawn junctions, from ocaline-sizer table
+* The corner's models and temperature, and one instance for each tabled length of
+* each device, x{device}_{k} on the nodes {device}_d and {device}_g, with the count in
+* {device}_count. ocaline-sizer table writes both files.
 .include corner.spice
-.include geometry.spice
+.include devices.spice
 
-* 1.8 V devices; the PMOS sees the same magnitudes below ground
-vgs g 0 0
+* 1.8 V devices. The PMOS sees the same magnitudes below ground. A zero-volt source
+* in each drain carries the device's drain current.
+vgs g 0 dc 0 ac 1
 vds d 0 0
-egp gp 0 g 0 -1
-edp dp 0 d 0 -1
-xnfet_01v8_lvt_l0p35 d g 0 0 sky130_fd_pr__nfet_01v8_lvt l=0.35 w={nfet_01v8_lvt_w} ad={nfet_01v8_lvt_ad} as={nfet_01v8_lvt_as} pd={nfet_01v8_lvt_pd} ps={nfet_01v8_lvt_ps}
-xnfet_01v8_lvt_l0p5 d g 0 0 sky130_fd_pr__nfet_01v8_lvt l=0.5 w={nfet_01v8_lvt_w} ad={nfet_01v8_lvt_ad} as={nfet_01v8_lvt_as} pd={nfet_01v8_lvt_pd} ps={nfet_01v8_lvt_ps}
-xnfet_01v8_lvt_l0p75 d g 0 0 sky130_fd_pr__nfet_01v8_lvt l=0.75 w={nfet_01v8_lvt_w} ad={nfet_01v8_lvt_ad} as={nfet_01v8_lvt_as} pd={nfet_01v8_lvt_pd} ps={nfet_01v8_lvt_ps}
-xnfet_01v8_lvt_l1p0 d g 0 0 sky130_fd_pr__nfet_01v8_lvt l=1.0 w={nfet_01v8_lvt_w} ad={nfet_01v8_lvt_ad} as={nfet_01v8_lvt_as} pd={nfet_01v8_lvt_pd} ps={nfet_01v8_lvt_ps}
-xnfet_01v8_lvt_l1p5 d g 0 0 sky130_fd_pr__nfet_01v8_lvt l=1.5 w={nfet_01v8_lvt_w} ad={nfet_01v8_lvt_ad} as={nfet_01v8_lvt_as} pd={nfet_01v8_lvt_pd} ps={nfet_01v8_lvt_ps}
-xnfet_01v8_lvt_l2p0 d g 0 0 sky130_fd_pr__nfet_01v8_lvt l=2.0 w={nfet_01v8_lvt_w} ad={nfet_01v8_lvt_ad} as={nfet_01v8_lvt_as} pd={nfet_01v8_lvt_pd} ps={nfet_01v8_lvt_ps}
-xpfet_01v8_lvt_l0p35 dp gp 0 0 sky130_fd_pr__pfet_01v8_lvt l=0.35 w={pfet_01v8_lvt_w} ad={pfet_01v8_lvt_ad} as={pfet_01v8_lvt_as} pd={pfet_01v8_lvt_pd} ps={pfet_01v8_lvt_ps}
-xpfet_01v8_lvt_l0p5 dp gp 0 0 sky130_fd_pr__pfet_01v8_lvt l=0.5 w={pfet_01v8_lvt_w} ad={pfet_01v8_lvt_ad} as={pfet_01v8_lvt_as} pd={pfet_01v8_lvt_pd} ps={pfet_01v8_lvt_ps}
-xpfet_01v8_lvt_l0p75 dp gp 0 0 sky130_fd_pr__pfet_01v8_lvt l=0.75 w={pfet_01v8_lvt_w} ad={pfet_01v8_lvt_ad} as={pfet_01v8_lvt_as} pd={pfet_01v8_lvt_pd} ps={pfet_01v8_lvt_ps}
-xpfet_01v8_lvt_l1p0 dp gp 0 0 sky130_fd_pr__pfet_01v8_lvt l=1.0 w={pfet_01v8_lvt_w} ad={pfet_01v8_lvt_ad} as={pfet_01v8_lvt_as} pd={pfet_01v8_lvt_pd} ps={pfet_01v8_lvt_ps}
-xpfet_01v8_lvt_l1p5 dp gp 0 0 sky130_fd_pr__pfet_01v8_lvt l=1.5 w={pfet_01v8_lvt_w} ad={pfet_01v8_lvt_ad} as={pfet_01v8_lvt_as} pd={pfet_01v8_lvt_pd} ps={pfet_01v8_lvt_ps}
-xpfet_01v8_lvt_l2p0 dp gp 0 0 sky130_fd_pr__pfet_01v8_lvt l=2.0 w={pfet_01v8_lvt_w} ad={pfet_01v8_lvt_ad} as={pfet_01v8_lvt_as} pd={pfet_01v8_lvt_pd} ps={pfet_01v8_lvt_ps}
+vng g nfet_01v8_lvt_g 0
+vnd d nfet_01v8_lvt_d 0
+epg pfet_01v8_lvt_g 0 g 0 -1
+epd pd 0 d 0 -1
+vpd pd pfet_01v8_lvt_d 0
 
-* 3.3 V device; the kit models it for L of 0.5 to 0.908 um only
-vgs3 g3 0 0
+* 3.3 V device
+vgs3 g3 0 dc 0 ac 1
 vds3 d3 0 0
-xnfet_03v3_nvt_l0p5 d3 g3 0 0 sky130_fd_pr__nfet_03v3_nvt l=0.5 w={nfet_03v3_nvt_w} ad={nfet_03v3_nvt_ad} as={nfet_03v3_nvt_as} pd={nfet_03v3_nvt_pd} ps={nfet_03v3_nvt_ps}
-xnfet_03v3_nvt_l0p6 d3 g3 0 0 sky130_fd_pr__nfet_03v3_nvt l=0.6 w={nfet_03v3_nvt_w} ad={nfet_03v3_nvt_ad} as={nfet_03v3_nvt_as} pd={nfet_03v3_nvt_pd} ps={nfet_03v3_nvt_ps}
-xnfet_03v3_nvt_l0p75 d3 g3 0 0 sky130_fd_pr__nfet_03v3_nvt l=0.75 w={nfet_03v3_nvt_w} ad={nfet_03v3_nvt_ad} as={nfet_03v3_nvt_as} pd={nfet_03v3_nvt_pd} ps={nfet_03v3_nvt_ps}
-xnfet_03v3_nvt_l0p9 d3 g3 0 0 sky130_fd_pr__nfet_03v3_nvt l=0.9 w={nfet_03v3_nvt_w} ad={nfet_03v3_nvt_ad} as={nfet_03v3_nvt_as} pd={nfet_03v3_nvt_pd} ps={nfet_03v3_nvt_ps}
+vhg g3 nfet_03v3_nvt_g 0
+vhd d3 nfet_03v3_nvt_d 0
+
+* Every drain current summed onto one node through 1 ohm, so that the channel noise
+* of each instance reaches it unscaled: its drain and gate are held by sources.
+hn n1 0 vnd 1
+hp n2 n1 vpd 1
+hh nout n2 vhd 1
 
 .control
 set wr_singlescale
@@ -37,16 +35,15 @@ option numdgt=10
 
 * VDS starts one step up: at 0 V the current vanishes and gds/ID has no value
 save v(g) v(d) v(g3) v(d3)
-foreach dev nfet_01v8_lvt pfet_01v8_lvt
-  foreach len l0p35 l0p5 l0p75 l1p0 l1p5 l2p0
+foreach dev nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt
+  let k = 1
+  let n = {$dev}_count
+  while k <= n
+    set i = "$&k"
     foreach q id gm gds gmbs vdseff cgg cgd cdd cgso cgdo cgbo capbd
-      save @m.x{$dev}_{$len}.msky130_fd_pr__{$dev}[{$q}]
+      save @m.x{$dev}_{$i}.msky130_fd_pr__{$dev}[{$q}]
     end
-  end
-end
-foreach len l0p5 l0p6 l0p75 l0p9
-  foreach q id gm gds gmbs vdseff cgg cgd cdd cgso cgdo cgbo capbd
-    save @m.xnfet_03v3_nvt_{$len}.msky130_fd_pr__nfet_03v3_nvt[{$q}]
+    let k = k + 1
   end
 end
 
@@ -54,26 +51,82 @@ dc vds 0.025 1.275 0.025 vgs 0 1.275 0.025
 let vgs = v(g)
 let vds = v(d)
 foreach dev nfet_01v8_lvt pfet_01v8_lvt
-  foreach len l0p35 l0p5 l0p75 l1p0 l1p5 l2p0
+  let k = 1
+  let n = {$dev}_count
+  while k <= n
+    set i = "$&k"
     foreach q id gm gds gmbs vdseff cgg cgd cdd cgso cgdo cgbo capbd l w
-      let {$q} = 0 * vgs + @m.x{$dev}_{$len}.msky130_fd_pr__{$dev}[{$q}]
+      let {$q} = 0 * vgs + @m.x{$dev}_{$i}.msky130_fd_pr__{$dev}[{$q}]
     end
     let l_um = l * 1e6
     let w_um = w * 1e6
-    wrdata {$dev}_{$len}.dat vgs vds l_um w_um id gm gds gmbs vdseff cgg cgd cdd cgso cgdo cgbo capbd
+    wrdata {$dev}_{$i}.dat vgs vds l_um w_um id gm gds gmbs vdseff cgg cgd cdd cgso cgdo cgbo capbd
+    let k = k + 1
   end
 end
 
 dc vds3 0.025 3.3 0.025 vgs3 0 3.3 0.025
 let vgs = v(g3)
 let vds = v(d3)
-foreach len l0p5 l0p6 l0p75 l0p9
+set dev = nfet_03v3_nvt
+let k = 1
+let n = {$dev}_count
+while k <= n
+  set i = "$&k"
   foreach q id gm gds gmbs vdseff cgg cgd cdd cgso cgdo cgbo capbd l w
-    let {$q} = 0 * vgs + @m.xnfet_03v3_nvt_{$len}.msky130_fd_pr__nfet_03v3_nvt[{$q}]
+    let {$q} = 0 * vgs + @m.x{$dev}_{$i}.msky130_fd_pr__{$dev}[{$q}]
   end
   let l_um = l * 1e6
   let w_um = w * 1e6
-  wrdata nfet_03v3_nvt_{$len}.dat vgs vds l_um w_um id gm gds gmbs vdseff cgg cgd cdd cgso cgdo cgbo capbd
+  wrdata {$dev}_{$i}.dat vgs vds l_um w_um id gm gds gmbs vdseff cgg cgd cdd cgso cgdo cgbo capbd
+  let k = k + 1
+end
+
+* Channel noise at a coarse grid of bias points, far above the flicker corner. Each
+* point lies on the sweep's grid; ocaline-sizer table scales the noise formula by
+* what these runs give. The noise vectors are kept only once the saves above are gone.
+delete all
+set appendwrite
+foreach vg 0 0.15 0.3 0.45 0.6 0.75 0.9 1.05 1.2 1.275
+  foreach vd 0.025 0.1 0.25 0.5 0.75 1 1.275
+    alter vgs dc = $vg
+    alter vds dc = $vd
+    noise v(nout) vgs lin 1 100meg 100meg 1
+    let vgs = $vg
+    let vds = $vd
+    foreach dev nfet_01v8_lvt pfet_01v8_lvt
+      let k = 1
+      let n = {$dev}_count
+      while k <= n
+        set i = "$&k"
+        let l_um = @m.x{$dev}_{$i}.msky130_fd_pr__{$dev}[l] * 1e6
+        let sid = onoise.m.x{$dev}_{$i}.msky130_fd_pr__{$dev}.id^2
+        wrdata noise_{$dev}_{$i}.dat vgs vds l_um sid
+        let k = k + 1
+      end
+    end
+    destroy all
+  end
+end
+foreach vg 0 0.3 0.6 0.9 1.2 1.5 1.8 2.1 2.4 2.7 3 3.3
+  foreach vd 0.025 0.15 0.5 1 1.5 2 2.5 3.3
+    alter vgs3 dc = $vg
+    alter vds3 dc = $vd
+    noise v(nout) vgs3 lin 1 100meg 100meg 1
+    let vgs = $vg
+    let vds = $vd
+    set dev = nfet_03v3_nvt
+    let k = 1
+    let n = {$dev}_count
+    while k <= n
+      set i = "$&k"
+      let l_um = @m.x{$dev}_{$i}.msky130_fd_pr__{$dev}[l] * 1e6
+      let sid = onoise.m.x{$dev}_{$i}.msky130_fd_pr__{$dev}.id^2
+      wrdata noise_{$dev}_{$i}.dat vgs vds l_um sid
+      let k = k + 1
+    end
+    destroy all
+  end
 end
 .endc
 .end

@@ -61,9 +61,13 @@ model = "sky130_fd_pr__nfet_01v8_lvt"
 polarity = "n"
 l_min = 0.35
 table_w = 2.0
+table_l_max = 2.0
+table_steps = 5
 
 [device.pfet_01v8_lvt]
 model = "sky130_fd_pr__pfet_01v8_lvt"
 polarity = "p"
 l_min = 0.35
 table_w = 4.0
+table_l_max = 2.0
+table_steps = 5
