@@ -246,6 +246,7 @@ pub struct Table {
 }
 
 /// Where a value falls on an axis: one index, or two with the weight of the second.
+#[derive(Clone, Copy)]
 enum Place {
     At(usize),
     Between(usize, f64),
@@ -276,6 +277,12 @@ fn weights(place: &Place) -> Vec<(usize, f64)> {
         Place::At(i) => vec![(i, 1.0)],
         Place::Between(i, t) => vec![(i, 1.0 - t), (i + 1, t)],
     }
+}
+
+/// The cubic through (0, y0) and (step, y1) with slopes d0 and d1 there, at t x step.
+fn hermite(y0: f64, y1: f64, d0: f64, d1: f64, step: f64, t: f64) -> f64 {
+    let (t2, t3) = (t * t, t * t * t);
+    (2.0 * t3 - 3.0 * t2 + 1.0) * y0 + (t3 - 2.0 * t2 + t) * step * d0 + (3.0 * t2 - 2.0 * t3) * y1 + (t3 - t2) * step * d1
 }
 
 /// The weight of the longer of two tabled lengths at `l`, taken in 1/L: within one of
@@ -418,8 +425,10 @@ impl Table {
     }
 
     /// Figures at (L in um, VGS, VDS), linear in 1/L, VGS and VDS, except the current
-    /// density, which spans decades and is interpolated as its logarithm. A grid point
-    /// returns its row exactly; a point outside the grid is refused.
+    /// density. That is a cubic between grid lines with the tabled slopes at both ends:
+    /// along VDS the current with gds, and along VGS its logarithm with gm/ID, since it
+    /// spans decades there. Along 1/L it is geometric. A grid point returns its row
+    /// exactly; a point outside the grid is refused.
     pub fn at(&self, l: f64, vgs: f64, vds: f64) -> Result<Point, InputError> {
         let pl = reciprocal(&self.l, place(&self.path, &self.l, l, "l", "um")?, l);
         let pg = place(&self.path, &self.vgs, vgs, "vgs", "V")?;
@@ -438,12 +447,39 @@ impl Table {
         let mut sum = [0.0; 9];
         for (point, weight) in &terms {
             let values = point.values();
-            sum[0] += weight * values[0].ln();
             for k in 1..9 {
                 sum[k] += weight * values[k];
             }
         }
-        sum[0] = sum[0].exp();
+
+        // the current from its slopes: along VDS with gds, along VGS as its logarithm
+        // with gm/ID, then geometric along 1/L
+        let mut log_current = 0.0;
+        for (il, wl) in weights(&pl) {
+            let at_gate = |ig: usize| -> (f64, f64) {
+                match pd {
+                    Place::At(id) => {
+                        let point = self.point(il, ig, id);
+                        (point.id_w, point.gm_id)
+                    }
+                    Place::Between(id, t) => {
+                        let (low, high) = (self.point(il, ig, id), self.point(il, ig, id + 1));
+                        let step = self.vds[id + 1] - self.vds[id];
+                        let current = hermite(low.id_w, high.id_w, low.gds_id * low.id_w, high.gds_id * high.id_w, step, t);
+                        (current, low.gm_id + t * (high.gm_id - low.gm_id))
+                    }
+                }
+            };
+            let log_at_l = match pg {
+                Place::At(ig) => at_gate(ig).0.ln(),
+                Place::Between(ig, t) => {
+                    let ((low, low_slope), (high, high_slope)) = (at_gate(ig), at_gate(ig + 1));
+                    hermite(low.ln(), high.ln(), low_slope, high_slope, self.vgs[ig + 1] - self.vgs[ig], t)
+                }
+            };
+            log_current += wl * log_at_l;
+        }
+        sum[0] = log_current.exp();
         Ok(Point::from_slice(&sum))
     }
 
@@ -684,8 +720,8 @@ fn scale_noise(grid: &mut [Point], vgs: &[f64], vds: &[f64], w: f64, temp: f64, 
     Ok(run.iter().filter(|r| r.2.is_nan()).count())
 }
 
-/// One instance's sweep as ngspice's wrdata wrote it: the finger width, L and the
-/// figures at each (VGS, VDS).
+/// One instance's sweep as ngspice's wrdata appended it, a header before each part:
+/// the finger width, L and the figures at each (VGS, VDS).
 fn swept(file: &Path, noise: &NoiseModel) -> Result<(f64, f64, Vec<(f64, f64, Point)>), InputError> {
     let text = std::fs::read_to_string(file).map_err(|e| InputError::new(file, "", format!("cannot read: {e}")))?;
     let mut lines = text.lines().enumerate().filter(|(_, l)| !l.trim().is_empty());
@@ -702,6 +738,10 @@ fn swept(file: &Path, noise: &NoiseModel) -> Result<(f64, f64, Vec<(f64, f64, Po
     let mut rows = Vec::new();
     let (mut width, mut length) = (None, None);
     for (number, line) in lines {
+        // each part of the sweep appends its own header
+        if line.trim() == header.trim() {
+            continue;
+        }
         let fields: Vec<f64> = line
             .split_whitespace()
             .map(|f| f.parse::<f64>().ok().filter(|v| v.is_finite()))

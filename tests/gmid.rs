@@ -174,35 +174,43 @@ fn a_point_that_is_not_a_number_is_refused() {
 }
 
 #[test]
-fn between_vgs_steps_the_current_is_geometric_and_the_rest_linear() {
+fn between_vgs_steps_the_log_current_follows_its_tabled_slopes() {
     let table = nmos();
-    let below = table.at(0.5, 0.25, 0.25).unwrap();
-    let above = table.at(0.5, 0.5, 0.25).unwrap();
-
     let middle = table.at(0.5, 0.375, 0.25).unwrap();
-    close(middle.id_w, (below.id_w * above.id_w).sqrt(), "id_w");
-    close(middle.id_w, 2f64.sqrt() * 1e-6, "id_w");
+
+    // halfway up a cubic with slopes 20 and 12 per V over 0.25 V: the mean of the ends
+    // plus 0.25 (20 - 12) / 8 = 0.25
+    close(middle.id_w, 2f64.sqrt() * 1e-6 * 0.25f64.exp(), "id_w");
     close(middle.gm_id, 16.0, "gm_id");
     close(middle.gds_id, 2.125, "gds_id");
     close(middle.cgg_w, 1.125e-15, "cgg_w");
 
-    // a quarter of the way up
+    // a quarter of the way up: 0.84375 and 0.15625 of the ends' logarithms, and
+    // 0.25 (0.140625 x 20 - 0.046875 x 12) = 0.5625 from the slopes
     let quarter = table.at(0.5, 0.3125, 0.25).unwrap();
-    close(quarter.id_w, 2f64.powf(0.25) * 1e-6, "id_w");
+    close(quarter.id_w, 1e-6 * (0.15625 * 2f64.ln() + 0.5625).exp(), "id_w");
     close(quarter.gm_id, 18.0, "gm_id");
 }
 
 #[test]
-fn between_vds_steps_the_current_is_geometric_and_the_rest_linear() {
+fn between_vds_steps_the_current_follows_its_tabled_slopes() {
     let table = nmos();
-    let below = table.at(0.5, 0.25, 0.25).unwrap();
-    let above = table.at(0.5, 0.25, 0.5).unwrap();
     let middle = table.at(0.5, 0.25, 0.375).unwrap();
-    close(middle.id_w, (below.id_w * above.id_w).sqrt(), "id_w");
-    close(middle.id_w, 1.25f64.sqrt() * 1e-6, "id_w");
+
+    // the mean of 1 and 1.25 uA/um plus 0.25 (2 - 1.875 uA/um/V) / 8 from gds
+    close(middle.id_w, 1.125e-6 + 0.25 * 0.125e-6 / 8.0, "id_w");
     close(middle.gds_id, 1.75, "gds_id");
     close(middle.vdseff, 0.05, "vdseff");
     close(middle.gamma, 1.05, "gamma");
+}
+
+#[test]
+fn a_current_that_its_slopes_describe_is_found_exactly_between_grid_lines() {
+    let table = Table::read(&case("gmid_exponential_nmos.csv")).unwrap();
+    let exact = |l: f64, vgs: f64, vds: f64| 1e-6 * (0.5 / l) * (20.0 * (vgs - 0.25)).exp() * vds / 0.25;
+    for (l, vgs, vds) in [(0.5, 0.375, 0.375), (0.5, 0.3125, 0.7), (1.0, 0.6, 0.3), (1.0, 0.74, 0.26)] {
+        close(table.at(l, vgs, vds).unwrap().id_w, exact(l, vgs, vds), &format!("id_w at L {l} VGS {vgs} VDS {vds}"));
+    }
 }
 
 #[test]
@@ -229,11 +237,13 @@ fn between_lengths_the_current_is_geometric_and_the_rest_linear_in_one_over_l() 
 #[test]
 fn the_centre_of_a_cell_averages_its_eight_corners() {
     let middle = nmos().at(2.0 / 3.0, 0.375, 0.375).unwrap();
-
-    // the current grows by separate factors along each axis, so its log mean splits
-    close(middle.id_w, 1e-6 * (2.0 * 1.25 * 0.5f64).sqrt(), "id_w");
     close(middle.gm_id, (20.0 + 20.5 + 12.0 + 12.5 + 21.0 + 21.5 + 13.0 + 13.5) / 8.0, "gm_id");
     close(middle.gm_id, 16.75, "gm_id");
+    close(middle.cgg_w, (1.0 + 1.125 + 1.25 + 1.375 + 2.0 + 2.125 + 2.25 + 2.375) * 1e-15 / 8.0, "cgg_w");
+
+    // in the exponential table the current is the formula's, halfway in 1/L geometric
+    let exponential = Table::read(&case("gmid_exponential_nmos.csv")).unwrap().at(2.0 / 3.0, 0.375, 0.375).unwrap();
+    close(exponential.id_w, 1e-6 * 0.5f64.sqrt() * 2.5f64.exp() * 1.5, "id_w");
 }
 
 // faulty tables
@@ -361,16 +371,20 @@ fn matched_devices_trip_at_half_the_supply() {
 
 #[test]
 fn a_wider_nmos_lowers_the_trip_point_and_a_wider_pmos_raises_it() {
-    let (nmos, pmos) = (nmos(), pmos());
+    let nmos = Table::read(&case("gmid_exponential_nmos.csv")).unwrap();
+    let pmos = Table::read(&case("gmid_exponential_pmos.csv")).unwrap();
     let strong_n = gmid::trip_point(&nmos, 2.0, &pmos, 1.0, 0.5, 1.0).unwrap();
     let strong_p = gmid::trip_point(&nmos, 1.0, &pmos, 2.0, 0.5, 1.0).unwrap();
     assert!(strong_n < 0.5 && strong_p > 0.5, "{strong_n} {strong_p}");
+    close(strong_p, 1.0 - strong_n, "the mirror of the trip point");
 
-    // Along VGS = VDS, ln ID/W rises by ln 2.5 over the lower cell and ln 2.4 over the
-    // upper one, so 2 ID(v) = ID(1 - v) puts v a fraction ln 3 / ln 6 up the lower cell.
-    let expected = 0.25 + 0.25 * 3f64.ln() / 6f64.ln();
-    assert!((strong_n - expected).abs() < 1e-6, "{strong_n}, expected {expected}");
-    assert!((strong_p - (1.0 - expected)).abs() < 1e-6, "{strong_p}, expected {}", 1.0 - expected);
+    // both tables read exp(20 v) v exactly, so 2 exp(20 v) v = exp(20 (1 - v)) (1 - v)
+    let v = strong_n;
+    let balance = (2.0f64.ln() + 20.0 * v + v.ln()) - (20.0 * (1.0 - v) + (1.0 - v).ln());
+    assert!(balance.abs() < 1e-9, "{v}: {balance}");
+
+    // by hand, v = (20 - ln 2 + ln((1 - v) / v)) / 40 from v = 0.5 gives 0.4827, then 0.4844
+    assert!((v - 0.4844).abs() < 5e-4, "{v}");
 }
 
 #[test]
@@ -910,6 +924,41 @@ fn a_lookup_without_its_table_is_refused() {
     let tables = case("").display().to_string();
     let (ok, text) = sizer(&["gmid", "nfet_01v8_lvt", "--corner", "ss", "--tables", &tables, "--l", "0.5", "--vgs", "0.6", "--vds", "0.6"]);
     assert!(!ok && text.contains("nfet_01v8_lvt_ss.csv") && text.contains("cannot read"), "{text}");
+}
+
+fn lookups(tag: &str, points: &str) -> (bool, String, String) {
+    let folder = scratch(tag);
+    std::fs::copy(case("gmid_nmos.csv"), folder.join("nfet_01v8_lvt_tt.csv")).unwrap();
+    std::fs::write(folder.join("points.txt"), points).unwrap();
+    let output = std::process::Command::new(env!("CARGO_BIN_EXE_ocaline-sizer"))
+        .args(["gmid", "nfet_01v8_lvt", "--corner", "tt", "--tables", &folder.display().to_string()])
+        .args(["--points", &folder.join("points.txt").display().to_string()])
+        .current_dir(root())
+        .output()
+        .expect("the binary runs");
+    let _ = std::fs::remove_dir_all(&folder);
+    (output.status.success(), String::from_utf8_lossy(&output.stdout).into_owned(), String::from_utf8_lossy(&output.stderr).into_owned())
+}
+
+#[test]
+fn a_file_of_points_gives_one_row_of_figures_each() {
+    let (ok, out, err) = lookups("points", "# L VGS VDS\n0.5 0.25 0.25\n\n1 0.75 0.75\n");
+    assert!(ok, "{err}");
+    let lines: Vec<&str> = out.lines().collect();
+    assert_eq!(lines[0], gmid::COLUMNS.join(","));
+    assert_eq!(lines.len(), 3);
+    let last: Vec<f64> = lines[2].split(',').map(|f| f.parse().unwrap()).collect();
+    assert_eq!(&last[..4], &[1.0, 0.75, 0.75, 3e-6]);
+    assert_eq!(last[11], 1.2);
+}
+
+#[test]
+fn a_file_with_a_bad_point_prints_nothing_and_names_the_line() {
+    for (points, words) in [("0.5 0.25 0.25\n0.5 0.25\n", "line 2"), ("0.5 0.25 0.25\n0.5 0.25 0.8\n", "line 2"), ("0.5 x 0.25\n", "line 1")] {
+        let (ok, out, err) = lookups("bad-points", points);
+        assert!(!ok && err.contains(words) && err.contains("points.txt"), "{points}: {err}");
+        assert!(out.is_empty(), "{points}: nothing half-written: {out}");
+    }
 }
 
 #[test]

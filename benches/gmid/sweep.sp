@@ -33,7 +33,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
-* VDS starts one step up: at 0 V the current vanishes and gds/ID has no value
+* VDS starts at 5 mV: at 0 V the current vanishes and gds/ID has no value
 save v(g) v(d) v(g3) v(d3)
 foreach dev nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt
   let k = 1
@@ -47,48 +47,55 @@ foreach dev nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt
   end
 end
 
-dc vds 0.025 1.275 0.025 vgs 0 1.275 0.025
-let vgs = v(g)
-let vds = v(d)
-foreach dev nfet_01v8_lvt pfet_01v8_lvt
-  let k = 1
-  let n = {$dev}_count
-  while k <= n
-    set i = "$&k"
-    foreach q id gm gds gmbs vdseff cgg cgd cdd cgso cgdo cgbo capbd l w
-      let {$q} = 0 * vgs + @m.x{$dev}_{$i}.msky130_fd_pr__{$dev}[{$q}]
+* The 1.8 V devices and then the 3.3 V device, each in two parts of VDS. Near zero the
+* charges move within a few kT/q, so VDS steps by 5 mV there, up to 0.2 V for the 1.8 V
+* devices and 0.1 V for the 3.3 V one. Every part appends to each instance's file.
+set appendwrite
+foreach part 1 2 3 4
+  if $part = 1
+    dc vds 0.005 0.2 0.005 vgs 0 1.275 0.025
+  end
+  if $part = 2
+    dc vds 0.225 1.275 0.025 vgs 0 1.275 0.025
+  end
+  if $part = 3
+    dc vds3 0.005 0.1 0.005 vgs3 0 3.3 0.025
+  end
+  if $part = 4
+    dc vds3 0.125 3.3 0.025 vgs3 0 3.3 0.025
+  end
+  if $part <= 2
+    set devices = ( nfet_01v8_lvt pfet_01v8_lvt )
+    let vgs = v(g)
+    let vds = v(d)
+  else
+    set devices = ( nfet_03v3_nvt )
+    let vgs = v(g3)
+    let vds = v(d3)
+  end
+  foreach dev $devices
+    let k = 1
+    let n = {$dev}_count
+    while k <= n
+      set i = "$&k"
+      foreach q id gm gds gmbs vdseff cgg cgd cdd cgso cgdo cgbo capbd l w
+        let {$q} = 0 * vgs + @m.x{$dev}_{$i}.msky130_fd_pr__{$dev}[{$q}]
+      end
+      let l_um = l * 1e6
+      let w_um = w * 1e6
+      wrdata {$dev}_{$i}.dat vgs vds l_um w_um id gm gds gmbs vdseff cgg cgd cdd cgso cgdo cgbo capbd
+      let k = k + 1
     end
-    let l_um = l * 1e6
-    let w_um = w * 1e6
-    wrdata {$dev}_{$i}.dat vgs vds l_um w_um id gm gds gmbs vdseff cgg cgd cdd cgso cgdo cgbo capbd
-    let k = k + 1
   end
-end
-
-dc vds3 0.025 3.3 0.025 vgs3 0 3.3 0.025
-let vgs = v(g3)
-let vds = v(d3)
-set dev = nfet_03v3_nvt
-let k = 1
-let n = {$dev}_count
-while k <= n
-  set i = "$&k"
-  foreach q id gm gds gmbs vdseff cgg cgd cdd cgso cgdo cgbo capbd l w
-    let {$q} = 0 * vgs + @m.x{$dev}_{$i}.msky130_fd_pr__{$dev}[{$q}]
-  end
-  let l_um = l * 1e6
-  let w_um = w * 1e6
-  wrdata {$dev}_{$i}.dat vgs vds l_um w_um id gm gds gmbs vdseff cgg cgd cdd cgso cgdo cgbo capbd
-  let k = k + 1
+  destroy all
 end
 
 * Channel noise at a coarse grid of bias points, far above the flicker corner. Each
 * point lies on the sweep's grid; ocaline-sizer table scales the noise formula by
 * what these runs give. The noise vectors are kept only once the saves above are gone.
 delete all
-set appendwrite
 foreach vg 0 0.15 0.3 0.45 0.6 0.75 0.9 1.05 1.2 1.275
-  foreach vd 0.025 0.1 0.25 0.5 0.75 1 1.275
+  foreach vd 0.005 0.1 0.25 0.5 0.75 1 1.275
     alter vgs dc = $vg
     alter vds dc = $vd
     noise v(nout) vgs lin 1 100meg 100meg 1
@@ -109,7 +116,7 @@ foreach vg 0 0.15 0.3 0.45 0.6 0.75 0.9 1.05 1.2 1.275
   end
 end
 foreach vg 0 0.3 0.6 0.9 1.2 1.5 1.8 2.1 2.4 2.7 3 3.3
-  foreach vd 0.025 0.15 0.5 1 1.5 2 2.5 3.3
+  foreach vd 0.005 0.15 0.5 1 1.5 2 2.5 3.3
     alter vgs3 dc = $vg
     alter vds3 dc = $vd
     noise v(nout) vgs3 lin 1 100meg 100meg 1
