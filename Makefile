@@ -9,9 +9,9 @@ CONFIGS := signoff/fingers.toml signoff/tia.toml
 CORNERS := signoff/tia_crossings.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps tables check-tables cells gds netlist check-layout signoff test clean
+.PHONY: all deps tables check-tables check-lengths cells gds netlist check-layout signoff test clean
 
-all: tables netlist gds check-tables check-layout signoff
+all: tables netlist gds check-tables check-lengths check-layout signoff
 
 deps: build/.deps
 
@@ -36,7 +36,11 @@ build/tables/.done: $(SIZER) benches/gmid/sweep.sp $(CORNERS) signoff/tia.limits
 
 # the tables against single-device simulations and the stage's trip point
 check-tables: tables netlist
-	$(PYTHON) checks/gmid_compare.py --corner tt
+	$(PYTHON) checks/gmid_compare.py --corner tt --corner ss --corner ff
+
+# the tables against ngspice at every 5 nm of L between their tabled lengths
+check-lengths: tables
+	$(PYTHON) checks/gmid_lengths.py --corner tt --corner ss --corner ff
 
 netlist: $(SIZER) $(DESIGNS) tech/sky130.toml
 	for design in $(DESIGNS); do $(SIZER) netlist $$design --out build/netlist || exit 1; done
@@ -74,4 +78,4 @@ test: deps
 	$(MAKE) all
 
 clean:
-	rm -rf build/gds build/netlist build/signoff build/tables
+	rm -rf build/gds build/netlist build/signoff build/tables build/gmid_check build/gmid_lengths

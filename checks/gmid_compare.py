@@ -171,7 +171,7 @@ def judge(label, figure, table, simulated, limit, miss=None):
     error = relative_error(table, simulated)
     inside = abs(error) <= limit
     if inside:
-        verdict = "pass" if miss is None else "pass (listed miss now passes: drop it)"
+        verdict = "pass" if miss is None else "pass (a listed miss, inside its limit here)"
     else:
         verdict = "FAIL" if miss is None else f"listed miss: {miss}"
     line = f"{label:28s} {figure:6s} table {table:.5g} ngspice {simulated:.5g} error {100 * error:+.2f} % (limit {100 * limit:g} %) {verdict}"

@@ -50,7 +50,7 @@ class JudgeTest(unittest.TestCase):
         self.assertIn("listed miss: strong inversion", line)
         failed, line = compare.judge("nfet_01v8_lvt_strong", "gamma", 1.7, 1.7, 0.10, "strong inversion")
         self.assertFalse(failed)
-        self.assertIn("drop it", line)
+        self.assertIn("inside its limit here", line)
 
     def test_without_its_miss_the_same_figure_fails(self):
         self.assertTrue(compare.judge("nfet_01v8_lvt_strong", "gamma", 1.0, 1.7, 0.10)[0])
@@ -76,7 +76,7 @@ class PointsTest(unittest.TestCase):
         self.assertEqual(len(names), len(set(names)))
         self.assertTrue({"nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt"} <= {p["device"] for p in points})
         misses = {p["name"]: p["miss"] for p in points if p["miss"]}
-        self.assertEqual(set(misses), {"pfet_01v8_lvt_l0p6_strong"})
+        self.assertEqual(set(misses), {"pfet_01v8_lvt_l0p6_strong", "nfet_03v3_nvt_high_vds"})
 
     def test_a_bad_point_fails_naming_its_key(self):
         good = "[[point]]\n" + POINT.format(name="n_one", device="nfet_01v8_lvt")
