@@ -9,6 +9,9 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from gmid_lengths import CheckError, read_instances
+
 DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt")
 POLARITY = {"nfet_01v8_lvt": 1, "pfet_01v8_lvt": -1, "nfet_03v3_nvt": 1}
 
@@ -21,10 +24,6 @@ POINT_KEYS = {"name", "device", "l", "vgs", "vds", "miss"}
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 NAME = re.compile(r"^[a-z][a-z0-9_]*$")
-
-
-class CheckError(Exception):
-    pass
 
 
 def parse_figures(text, source):
@@ -84,27 +83,9 @@ def load_points(path):
 
 
 def read_geometry(path):
-    """The finger that the tables were swept at, from the first instance of each device
-    in the table run's devices.spice: every parameter but L, as written there."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise CheckError(f"{path}: {error}") from None
-    geometry = {}
-    for line in lines:
-        tokens = line.split()
-        if len(tokens) < 6 or not tokens[0].lower().startswith("x"):
-            continue
-        device = tokens[5].removeprefix("sky130_fd_pr__")
-        if device in DEVICES and device not in geometry:
-            parameters = [t for t in tokens[6:] if "=" in t and not t.startswith("l=")]
-            if not any(t.startswith("w=") for t in parameters):
-                raise CheckError(f"{path}: the instance {tokens[0]} gives no w")
-            geometry[device] = " ".join(parameters)
-    missing = [d for d in DEVICES if d not in geometry]
-    if missing:
-        raise CheckError(f"{path}: no instance of {', '.join(missing)}")
-    return geometry
+    """The finger that the tables were swept at: every parameter of each device's first
+    instance in the table run's devices.spice but L, as written there."""
+    return read_instances(path)[1]
 
 
 def point_deck(points, geometry):

@@ -51,7 +51,7 @@ The plan was reviewed twice before the block existed. The first review worked co
      - The schematic has no drain junctions and extraction adds about 15 % to each stage node, so 2.0 dB at ss becomes about 2.5 dB. A stage gain of 2.4 gives 52 degrees, not 60.
      - medium
      - The numbers were corrected. The tables carry the drawn ad, as, pd and ps, and the sizer adds the tiler's wiring and keeps its own peaking under 1.2 dB.
-     - The extracted ``stage`` puts the 15 % in doubt. Its output pole is 2.92 GHz against 5.26 GHz on the schematic at tt (``signoff sim signoff/tia.toml trip --corner tt``, with and without ``--schematic``), so its own output node carries about 1.8 times the schematic's capacitance. In ``tia3`` that node also carries the next stage's input, so the rise there is smaller. The gm/ID tables now carry the junction that each finger owns in the tiler's arrays, and their drain capacitance matches a single-device ``.ac`` within 0.1 % (``make check-tables``). Still to come: the sizer's agreement with ngspice on the extracted block.
+     - The extracted ``stage`` puts the 15 % in doubt. Its output pole is 2.92 GHz against 5.26 GHz on the schematic at tt (``signoff sim signoff/tia.toml trip --corner tt``, with and without ``--schematic``), so its own output node carries about 1.8 times the schematic's capacitance. In ``tia3`` that node also carries the next stage's input, so the rise there is smaller. The gm/ID tables now carry the junction that each finger owns in the tiler's arrays, and their drain capacitance matches a single-device ``.ac`` within 0.4 % at tt, ss and ff (``make check-tables``). Still to come: the sizer's agreement with ngspice on the extracted block.
    * - R9
      - ``designs/tia3.toml`` was committed and also rewritten by ``make size``, so the PMOS-cut patch would be overwritten, and a sizer with no solution would stop CI before sign-off.
      - medium
@@ -66,7 +66,7 @@ The plan was reviewed twice before the block existed. The first review worked co
      - A ``.dc`` sweep gives no thermal noise coefficient, and one ``.noise`` per point would be 37,000 runs a table.
      - medium
      - The coefficient is computed from the swept quantities with the model's formula and checked once against ``.noise``.
-     - ``make check-tables`` (``checks/gmid_compare.py``) compares the tabled coefficient with ``.noise`` of single devices at tt. Near the trip point it agrees within 1.1 %. ngspice reports no EsatL, so the table leaves out the formula's velocity-saturation term, and in strong inversion it reads 39 to 81 % low. Those points are listed misses and stand in ``signoff/pending`` (``unbuilt:gmid:second_simulation``).
+     - ngspice reports no EsatL, so the formula alone read 39 to 81 % low in strong inversion, and an EsatL taken from vdsat was worse. The third attempt holds. Each corner run also runs ``.noise`` at a coarse grid of bias points, and the table scales the formula to it. ``make check-tables`` now finds the coefficient within 7.4 % at tt, ss and ff, and the four strong-inversion points within 0.55 %. Where ngspice's noise model gives nan, in the linear region of ``nfet_03v3_nvt`` at high VGS, the formula stands alone (``unbuilt:gmid:second_simulation``).
    * - S1
      - Peaking, THD, bandwidth and stability are signed off with R_F at its 27 C value, because ngspice drops tc1 and tc2 and only the transimpedance is corrected. On the feasibility stand-in at ss_low_rc, R_F at 0.858 times nominal (its value at 85 C) raises the peaking from 2.97 to 4.03 dB dark and from 4.58 to 5.87 dB at 5 uA. At ff, R_F at 1.19 times nominal (-40 C) lowers the bandwidth from 463 to 375 MHz and raises Z from 19.4 to 23.2 kOhm.
      - high

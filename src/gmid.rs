@@ -607,6 +607,26 @@ impl Table {
     }
 }
 
+/// The data lines of a file that ngspice's wrdata wrote, with their line numbers, the
+/// number of columns and the column of each wanted name. A header repeated by an
+/// appended part is dropped.
+fn data_lines(file: &Path, wanted: &[&'static str]) -> Result<(Vec<(usize, String)>, usize, BTreeMap<&'static str, usize>), InputError> {
+    let text = std::fs::read_to_string(file).map_err(|e| InputError::new(file, "", format!("cannot read: {e}")))?;
+    let mut lines = text.lines().enumerate().filter(|(_, l)| !l.trim().is_empty());
+    let (_, header) = lines.next().ok_or_else(|| InputError::new(file, "", "is empty"))?;
+    let names: Vec<&str> = header.split_whitespace().collect();
+    let mut index = BTreeMap::new();
+    for name in wanted {
+        let at = names
+            .iter()
+            .position(|n| n == name)
+            .ok_or_else(|| InputError::new(file, *name, "column missing from ngspice's output"))?;
+        index.insert(*name, at);
+    }
+    let rows = lines.filter(|(_, l)| l.trim() != header.trim()).map(|(n, l)| (n + 1, l.to_string())).collect();
+    Ok((rows, names.len(), index))
+}
+
 /// Columns that ngspice writes for each instance's noise runs.
 const NOISE: &[&str] = &["vgs", "vds", "l_um", "sid"];
 
@@ -615,24 +635,10 @@ const BOLTZMANN: f64 = 1.380649e-23;
 /// One instance's noise runs as ngspice's wrdata appended them, a header before each
 /// row: L, and (VGS, VDS, S_id in A^2/Hz) at each run, S_id NaN where ngspice gave nan.
 fn noise_runs(file: &Path) -> Result<(f64, Vec<(f64, f64, f64)>), InputError> {
-    let text = std::fs::read_to_string(file).map_err(|e| InputError::new(file, "", format!("cannot read: {e}")))?;
-    let mut lines = text.lines().enumerate().filter(|(_, l)| !l.trim().is_empty());
-    let (_, header) = lines.next().ok_or_else(|| InputError::new(file, "", "is empty"))?;
-    let names: Vec<&str> = header.split_whitespace().collect();
-    let mut index = BTreeMap::new();
-    for wanted in NOISE {
-        let at = names
-            .iter()
-            .position(|n| n == wanted)
-            .ok_or_else(|| InputError::new(file, *wanted, "column missing from ngspice's output"))?;
-        index.insert(*wanted, at);
-    }
+    let (lines, width, index) = data_lines(file, NOISE)?;
     let mut rows = Vec::new();
     let mut length = None;
     for (number, line) in lines {
-        if line.trim() == header.trim() {
-            continue;
-        }
         // ngspice writes nan where its noise model fails; that is kept for S_id alone
         let fields: Vec<f64> = line
             .split_whitespace()
@@ -643,16 +649,16 @@ fn noise_runs(file: &Path) -> Result<(f64, Vec<(f64, f64, f64)>), InputError> {
                 _ => None,
             })
             .collect::<Option<Vec<_>>>()
-            .filter(|f| f.len() == names.len())
-            .ok_or_else(|| InputError::new(file, format!("line {}", number + 1), "is neither the header nor a row of numbers"))?;
+            .filter(|f| f.len() == width)
+            .ok_or_else(|| InputError::new(file, format!("line {number}"), "is neither the header nor a row of numbers"))?;
         let v = |name: &str| fields[index[name]];
         let l = (v("l_um") * 1e4).round() / 1e4;
         if *length.get_or_insert(l) != l {
-            return Err(InputError::new(file, format!("line {}", number + 1), "changes L within one instance"));
+            return Err(InputError::new(file, format!("line {number}"), "changes L within one instance"));
         }
         let sid = v("sid");
         if sid.is_finite() && sid <= 0.0 {
-            return Err(InputError::new(file, format!("line {}", number + 1), "has no channel noise"));
+            return Err(InputError::new(file, format!("line {number}"), "has no channel noise"));
         }
         let round = |x: f64| (x * 1e4).round() / 1e4;
         rows.push((round(v("vgs")), round(v("vds")), sid));
@@ -723,39 +729,24 @@ fn scale_noise(grid: &mut [Point], vgs: &[f64], vds: &[f64], w: f64, temp: f64, 
 /// One instance's sweep as ngspice's wrdata appended it, a header before each part:
 /// the finger width, L and the figures at each (VGS, VDS).
 fn swept(file: &Path, noise: &NoiseModel) -> Result<(f64, f64, Vec<(f64, f64, Point)>), InputError> {
-    let text = std::fs::read_to_string(file).map_err(|e| InputError::new(file, "", format!("cannot read: {e}")))?;
-    let mut lines = text.lines().enumerate().filter(|(_, l)| !l.trim().is_empty());
-    let (_, header) = lines.next().ok_or_else(|| InputError::new(file, "", "is empty"))?;
-    let names: Vec<&str> = header.split_whitespace().collect();
-    let mut index = BTreeMap::new();
-    for wanted in SWEPT {
-        let at = names
-            .iter()
-            .position(|n| n == wanted)
-            .ok_or_else(|| InputError::new(file, *wanted, "column missing from ngspice's output"))?;
-        index.insert(*wanted, at);
-    }
+    let (lines, columns, index) = data_lines(file, SWEPT)?;
     let mut rows = Vec::new();
     let (mut width, mut length) = (None, None);
     for (number, line) in lines {
-        // each part of the sweep appends its own header
-        if line.trim() == header.trim() {
-            continue;
-        }
         let fields: Vec<f64> = line
             .split_whitespace()
             .map(|f| f.parse::<f64>().ok().filter(|v| v.is_finite()))
             .collect::<Option<Vec<_>>>()
-            .filter(|f| f.len() == names.len())
-            .ok_or_else(|| InputError::new(file, format!("line {}", number + 1), "is not a row of numbers"))?;
+            .filter(|f| f.len() == columns)
+            .ok_or_else(|| InputError::new(file, format!("line {number}"), "is not a row of numbers"))?;
         let v = |name: &str| fields[index[name]];
         let (w, l) = (v("w_um"), v("l_um"));
         if *width.get_or_insert(w) != w || *length.get_or_insert(l) != l {
-            return Err(InputError::new(file, format!("line {}", number + 1), "changes W or L within one instance"));
+            return Err(InputError::new(file, format!("line {number}"), "changes W or L within one instance"));
         }
         let id = v("id").abs();
         if id <= 0.0 || w <= 0.0 {
-            return Err(InputError::new(file, format!("line {}", number + 1), "has no drain current"));
+            return Err(InputError::new(file, format!("line {number}"), "has no drain current"));
         }
         let (gm, gds, gmbs) = (v("gm"), v("gds"), v("gmbs"));
         let point = Point {

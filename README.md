@@ -24,15 +24,31 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means a block is signed of
 
 ## gm/ID tables
 
-The sizer reads its transistors from tables that ngspice builds from the kit's models. `make tables` runs `benches/gmid/sweep.sp` once for each corner of `signoff/tia_crossings.toml`, which includes the five locked corners and adds the seven crossings, so 12 runs in all, side by side over the cores and one ngspice thread each. `ocaline-sizer table CORNER` writes the run's model includes (the same files of the kit's combined library that signoff loads for that corner) and the drawn junctions into `build/tables/run/CORNER/`, runs the deck there, and writes `build/tables/DEVICE_CORNER.csv`. Each run loads the models once and sweeps every device in one nested `.dc`, with one instance for each gate length. From a clean tree `make tables` took 10 s on this machine's 8 cores and 30 s on two (`.ci/run` of commit 27a1a30 under `taskset -c 0,1`).
+The sizer reads its transistors from tables that ngspice builds from the kit's models. `make tables` runs `benches/gmid/sweep.sp` once for each corner of `signoff/tia_crossings.toml`, which includes the five locked corners and adds the seven crossings, so 12 runs in all, side by side over the cores and one ngspice thread each. `ocaline-sizer table CORNER` writes the run's model includes (the same files of the kit's combined library that signoff loads for that corner) and one instance for each tabled length of each device into `build/tables/run/CORNER/`, runs the deck there, and writes `build/tables/DEVICE_CORNER.csv`. Each run loads the models once, sweeps every device in nested `.dc` sweeps and then runs the noise analyses below. On a clean clone under `taskset -c 0,1`, `make tables` took 27 s on two cores at commit 086091b and 181 s at commit 81c3f20, which tables more lengths, VDS values and noise runs.
 
 | device | L (um) | VGS (V) | VDS (V) | finger width | rows | size |
 |---|---|---|---|---|---|---|
-| `nfet_01v8_lvt` | 0.35, 0.5, 0.75, 1, 1.5, 2 | 0 to 1.275 | 0.025 to 1.275 | 2 um | 15,912 | 2.4 MB |
-| `pfet_01v8_lvt` | 0.35, 0.5, 0.75, 1, 1.5, 2 | 0 to 1.275 | 0.025 to 1.275 | 4 um | 15,912 | 2.4 MB |
-| `nfet_03v3_nvt` | 0.5, 0.6, 0.75, 0.9 | 0 to 3.3 | 0.025 to 3.3 | 2 um | 70,224 | 10.6 MB |
+| `nfet_01v8_lvt` | 19 lengths, 0.35 to 2 | 0 to 1.275 | 0.005 to 1.275 | 2 um | 82,004 | 12 MB |
+| `pfet_01v8_lvt` | 25 lengths, 0.35 to 2 | 0 to 1.275 | 0.005 to 1.275 | 4 um | 107,900 | 16 MB |
+| `nfet_03v3_nvt` | 12 lengths, 0.5 to 0.9 | 0 to 3.3 | 0.005 to 3.3 | 2 um | 236,208 | 36 MB |
 
-Both voltages step by 25 mV. For the PMOS they are VSG and VSD. VDS starts one step above zero, because at 0 V the drain current vanishes and gds/ID has no value. The kit models `nfet_03v3_nvt` only for L from 0.5 to 0.908 um, so its table stops at 0.9 um. Each instance carries the junction that one finger owns in the tiler's arrays, half of each contacted region between two gates: with the 0.28 um region of licon.1 and licon.11, AD = AS = 0.14 w um2 and PD = PS = w + 0.28 um. The finger widths are `table_w` in `tech/sky130.toml`, where `nfet_03v3_nvt` is marked as a device the tiler does not draw.
+VGS steps by 25 mV. VDS steps by 5 mV up to 0.2 V (0.1 V for `nfet_03v3_nvt`) and by 25 mV above, because near zero the charges move within a few kT/q. For the PMOS both are VSG and VSD. At VDS = 0 the drain current vanishes and gds/ID has no value, so VDS starts at 5 mV. The kit models `nfet_03v3_nvt` only for L from 0.5 to 0.908 um, so its table stops at 0.9 um. Each instance carries the junction that one finger owns in the tiler's arrays, half of each contacted region between two gates: with the 0.28 um region of licon.1 and licon.11, AD = AS = 0.14 w um2 and PD = PS = w + 0.28 um. The finger widths are `table_w` in `tech/sky130.toml`, where `nfet_03v3_nvt` is marked as a device the tiler does not draw.
+
+### Tabled lengths
+
+The kit's models are binned in L. Within a bin every parameter is linear in 1/L, but at a bin edge the figures jump by a few percent. So `ocaline-sizer table` reads the bins of each device at its finger width from the kit's model file, and tables each bin in `table_steps` (5) even steps of 1/L, from the bin's lower edge to one 5 nm grid step below its upper edge. Both sides of every edge are then tabled, and no drawable length lies between them. The lookup is linear in 1/L between tabled lengths.
+
+| device | bin edges inside the table (um) | tabled lengths (um) |
+|---|---|---|
+| `nfet_01v8_lvt` | 0.5, 1, 2 | 0.35 0.37 0.395 0.425 0.455 0.495, 0.5 0.555 0.625 0.715 0.83 0.995, 1 1.11 1.25 1.425 1.665 1.995, 2 |
+| `pfet_01v8_lvt` | 0.5, 1, 1.5, 2 | 0.35 0.37 0.395 0.425 0.455 0.495, 0.5 0.555 0.625 0.715 0.83 0.995, 1 1.07 1.155 1.25 1.36 1.495, 1.5 1.58 1.665 1.76 1.87 1.995, 2 |
+| `nfet_03v3_nvt` | 0.6 | 0.5 0.515 0.535 0.555 0.575 0.595, 0.6 0.645 0.69 0.75 0.82 0.9 |
+
+A scan of every length at 5 nm steps, made in a scratch folder before the length check below was written, found the first tables' six lengths several percent off between them, read linearly in L or in 1/L, and most of all just past the edge at 0.5 um. Four steps a bin still left the PMOS current below 0.1 V of VGS just over 1 % off, so we took five. `make check-lengths` now holds the tables to their limits at every drawable length.
+
+The instance lines give every value as a number. In a run of one finger at L = 0.5 um at ss, the instance written with `w={2}` took the model card of the 0.25 to 0.5 um bin, and the same line with `w=2` that of the 0.5 to 1 um bin (ngspice's `show`). The netlister and Magic's extraction write numbers, so the tables must too.
+
+### Columns and lookup
 
 | column | unit | from the ngspice operating point |
 |---|---|---|
@@ -45,24 +61,35 @@ Both voltages step by 25 mV. For the PMOS they are VSG and VSD. VDS starts one s
 | `cdd_f_per_um` | F/um | (cdd + cgdo + capbd) / w, with the drain junction |
 | `gamma` | | channel thermal noise over 4kT gm |
 
-`gamma` follows the kit's noise model (BSIM4 tnoiMod = 1), S_id = 4kT (Vdseff / Id) ((beta (gm + gmbs) + gds)^2 - theta^2 (gm + gmbs + gds)^2), with rnoia and rnoib read from the kit's model file for beta and theta. In the model both rise with (Vgsteff / EsatL)^2 times tnoia L and tnoib L, but ngspice does not report EsatL, so the table keeps their low-field values. That holds near the inverter's trip point and fails in strong inversion, as the comparisons below show.
+`ocaline-sizer gmid DEVICE --corner C --l L --vgs V --vds V` prints every figure at one point, and `--points FILE` prints a CSV row for each `L VGS VDS` line of a file. `ocaline-sizer trip DESIGN --corner C` prints each stage's trip point, where the NMOS and PMOS currents (driver and load together) are equal at VIN = VOUT. Between grid points every figure is linear in 1/L, VGS and VDS, except the current density. That is a cubic with the tabled slopes at both ends of each step: along VDS the current itself with gds, and along VGS its logarithm with gm/ID, since it spans decades there. Along 1/L it is geometric. A grid point returns its row exactly, and a point outside the table is refused, never extrapolated. A query between a bin's last length and the next edge (0.4951 to 0.4999 um, say) reads across the jump, but no drawn gate has such a length.
 
-`ocaline-sizer gmid DEVICE --corner C --l L --vgs V --vds V` prints every figure at one point, and `ocaline-sizer trip DESIGN --corner C` prints each stage's trip point, where the NMOS and PMOS currents (driver and load together) are equal at VIN = VOUT. Figures are linear in L, VGS and VDS between grid points, except the current density, which is interpolated as its logarithm. A grid point returns its row exactly, and a point outside the table is refused, never extrapolated.
+The tabled gm and gds are the model's own, taken inside its source and drain resistances (the kit's rsh with nrs = nrd = 0.14/w). Deep in the linear region the slope of the tabled current is lower. In the tt table of commit 81c3f20 at L = 0.35 um and 35 mV of VDS, gm/ID reads 1.43 and 1.36 at 1.2 and 1.225 V of VGS, while ln ID rises by 1.32 per V between them. So gm/ID is interpolated linearly, and not taken as the slope of the cubic through ln ID, which would carry that difference into gm/ID.
 
-`make check-tables` (`checks/gmid_compare.py`) compares the tables at tt with a separate ngspice run of single devices (`benches/gmid/point.sp`) at points between the grid lines, and the trip point of `designs/stage.toml` with an `.op` of its schematic with the input tied to the output (`benches/gmid/trip.sp`). ID/W and gm/ID come from `.op`, the three capacitances from the gate and drain currents of a 10 MHz `.ac`, and the noise coefficient from `.noise` at 100 MHz. These are its figures in `make check-tables` at commit 510e335.
+### Noise coefficient
 
-| point | L, VGS, VDS | ID/W | gm/ID | cgg | cgd | cdd | gamma |
-|---|---|---|---|---|---|---|---|
-| `nfet_01v8_lvt` | 0.5, 0.6625, 0.6375 | -0.45 % | +0.19 % | +0.35 % | -0.05 % | -0.01 % | -1.05 % |
-| `pfet_01v8_lvt` | 0.5, 0.6125, 0.5625 | -0.19 % | +0.10 % | +0.31 % | -1.93 % | -0.04 % | +0.88 % |
-| `nfet_03v3_nvt` | 0.75, 0.1125, 1.0125 | -0.40 % | +0.21 % | +0.18 % | -0.07 % | +0.01 % | -1.07 % |
-| `nfet_01v8_lvt_strong` | 0.35, 1.1875, 0.8875 | -0.04 % | +0.04 % | +1.51 % | -0.63 % | -0.03 % | -39.6 %, listed miss |
-| `nfet_01v8_lvt_long_strong` | 2, 1.1875, 0.8875 | -0.03 % | +0.03 % | +0.50 % | -0.32 % | -0.04 % | -81.2 %, listed miss |
-| `nfet_03v3_nvt_overdrive` | 0.75, 0.6125, 1.0125 | -0.03 % | +0.05 % | +0.54 % | -0.31 % | +0.02 % | -38.9 %, listed miss |
-| `nfet_03v3_nvt_strong` | 0.6, 1.2125, 1.6375 | -0.01 % | +0.01 % | +0.69 % | -0.38 % | +0.07 % | -77.7 %, listed miss |
-| limit | | 1 % | 1 % | 5 % | 5 % | 5 % | 10 % |
+`gamma` starts from the kit's noise model (BSIM4 tnoiMod = 1), S_id = 4kT (Vdseff / Id) ((beta (gm + gmbs) + gds)^2 - theta^2 (gm + gmbs + gds)^2), with rnoia and rnoib read from the kit's model file for beta and theta. In the model both rise with (Vgsteff / EsatL)^2 times tnoia L and tnoib L, but ngspice does not report EsatL, and an estimate of EsatL from vdsat was up to 36 times too high. So the same corner run also runs `.noise` at 100 MHz at a coarse grid of bias points on the sweep's grid (10 VGS by 7 VDS for the 1.8 V devices and 12 by 8 for the 3.3 V one), with every instance's drain current summed onto one output. At those points the table holds ngspice's coefficient, and between them the formula times the ratio of the two, bilinear in VGS and VDS. In the linear region at high VGS ngspice's noise model gives nan for `nfet_03v3_nvt` (205 of its 1,152 runs at tt), and there the formula stands unscaled. Each table's comment lines give that count.
 
-The trip point of the feasibility stage reads 669.22 mV from the tables and 669.76 mV from `.op`, within the 10 mV limit. A listed miss prints its figures and does not fail the check, and it stands in `signoff/pending` under `unbuilt:gmid:second_simulation`.
+### Second simulations
+
+`make check-tables` (`checks/gmid_compare.py`) compares the tables at tt, ss and ff with a separate ngspice run of single devices at the points of `benches/gmid/points.toml`, and the trip point of `designs/stage.toml` with an `.op` of its schematic with the input tied to the output (`benches/gmid/trip.sp`). The points lie between the grid lines in VGS and VDS, and 12 of the 20 also between tabled lengths, at least one in each length bin. ID/W and gm/ID come from `.op`, the three capacitances from the gate and drain currents of a 10 MHz `.ac`, and the noise coefficient from `.noise` at 100 MHz. These are the worst figures of `make check-tables` at commit 81c3f20, over the three corners.
+
+| figure | limit | worst at a tabled length | worst between lengths |
+|---|---|---|---|
+| ID/W | 1 % | +0.02 % | -0.43 % (ss, `nfet_01v8_lvt_l1p8`) |
+| gm/ID | 1 % | +0.28 % | +0.30 % (ff, `nfet_01v8_lvt_l1p8`) |
+| cgg | 5 % | +1.94 % | +1.11 % (ff, `pfet_01v8_lvt_l0p6_strong`) |
+| cgd | 5 % | -1.93 % | -3.12 % (ff, `pfet_01v8_lvt_l0p41`) |
+| cdd | 5 % | +0.14 % | +0.31 % (ss, `pfet_01v8_lvt_l0p6_strong`) |
+| gamma | 10 % | +7.39 % (ff, `nfet_03v3_nvt`) | +4.88 % (ff, `nfet_01v8_lvt_l1p8`) |
+
+The four strong-inversion points, whose noise coefficient read 39 to 81 % low before the `.noise` scaling, now agree within 0.55 %. The trip point of the feasibility stage reads 669.14 mV from the tables and 669.76 mV from `.op` at tt, 647.21 against 647.89 mV at ss and 689.57 against 690.12 mV at ff, within the 10 mV limit. Two points are listed misses, which print their figures and do not fail the check:
+
+| point | figure | tt | ss | ff | why |
+|---|---|---|---|---|---|
+| `pfet_01v8_lvt_l0p6_strong` (0.6 um, 0.9125 V, 0.3125 V) | cgd | -6.57 % | -4.98 % | -9.18 % | in the linear region the op's cgdo - cgd reads below the gate current of `.ac`, by the same amount at the tabled L = 0.625 um and on the grid, and at 100 kHz as at 10 MHz |
+| `nfet_03v3_nvt_high_vds` (0.5 um, 0.0125 V, 3.2875 V) | gm/ID | +1.00 % | +0.55 % | +2.52 % | gm/ID of the native device bends within one 25 mV step of VGS |
+
+`make check-lengths` (`checks/gmid_lengths.py`) sweeps every length on the 5 nm grid between the tabled ones, 687 in all, at tt, ss and ff, at every VGS halfway between grid lines and at ten VDS values (eleven for the 3.3 V device) between grid lines, from 7.5 mV up. It compares ID/W and gm/ID (1 %) and the three capacitances (5 %) with `ocaline-sizer gmid --points`. At commit 81c3f20 every figure held its limit at all three corners. The worst were ID/W +0.69 % (ff, `pfet_01v8_lvt`, L = 0.59 um), gm/ID +0.57 % (ff, `nfet_01v8_lvt`) and cgd +4.28 % (ff, `pfet_01v8_lvt` at 7.5 mV of VDS). The one listed miss is gm/ID of `nfet_03v3_nvt` below 0.2 V of VGS, where 53 of the 6,072 points miss at tt and 301 at ff, by up to 2.8 %. It misses in the same way at tabled lengths, so it comes from the VGS grid.
 
 ## Layout
 
@@ -109,6 +136,7 @@ Every array in that domain must be DRC-clean. `signoff/fingers.toml` holds a fix
 |---|---|
 | `make tables` | `build/tables/DEVICE_CORNER.csv` for every tabled device at every corner and crossing |
 | `make check-tables` | passes, or names each table figure that differs from its single-device simulation by more than its limit |
+| `make check-lengths` | passes, or names each device and figure that misses its limit at some length between the tabled ones |
 | `make netlist` | `build/netlist/CELL.spice` |
 | `make cells` | `build/gds/cells/DESIGN/CELL.gds` |
 | `make gds` | `build/gds/DESIGN.gds` for `fingers`, `stage` and `stage_sweep` |
