@@ -159,6 +159,15 @@ def judge(label, figure, table, simulated, limit, miss=None):
     return (not inside and miss is None), line
 
 
+def judge_trip(stage, tabled, simulated):
+    """(failed, line) for the trip point in mV from the tables against ngspice's .op."""
+    difference = tabled - simulated
+    bad = abs(difference) > TRIP_LIMIT_MV
+    line = (f"{stage:28s} trip   table {tabled:.2f} mV ngspice .op {simulated:.2f} mV "
+            f"difference {difference:+.2f} mV (limit {TRIP_LIMIT_MV:g} mV) {'FAIL' if bad else 'pass'}")
+    return bad, line
+
+
 def run(command, cwd=None):
     result = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
     output = result.stdout + result.stderr
@@ -217,11 +226,9 @@ def compare(args, corner, points):
     predicted = parse_figures(run([args.sizer, "trip", args.design, "--corner", corner, "--tables", args.tables]),
                               "ocaline-sizer trip")
     tabled = need(predicted, f"{args.stage}.trip_mv", "ocaline-sizer trip")
-    difference = tabled - trip
-    bad = abs(difference) > TRIP_LIMIT_MV
+    bad, line = judge_trip(args.stage, tabled, trip)
     failed += bad
-    print(f"{corner:3s} {args.stage:28s} trip   table {tabled:.2f} mV ngspice .op {trip:.2f} mV "
-          f"difference {difference:+.2f} mV (limit {TRIP_LIMIT_MV:g} mV) {'FAIL' if bad else 'pass'}")
+    print(f"{corner:3s} {line}")
     return failed
 
 

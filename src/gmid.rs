@@ -465,8 +465,11 @@ impl Table {
                     Place::Between(id, t) => {
                         let (low, high) = (self.point(il, ig, id), self.point(il, ig, id + 1));
                         let step = self.vds[id + 1] - self.vds[id];
-                        let current = hermite(low.id_w, high.id_w, low.gds_id * low.id_w, high.gds_id * high.id_w, step, t);
-                        (current, low.gm_id + t * (high.gm_id - low.gm_id))
+                        let cubic = hermite(low.id_w, high.id_w, low.gds_id * low.id_w, high.gds_id * high.id_w, step, t);
+                        // slopes far from the step between the ends can bend the cubic
+                        // below zero, where its logarithm has no value
+                        let linear = low.id_w + t * (high.id_w - low.id_w);
+                        (if cubic > 0.0 { cubic } else { linear }, low.gm_id + t * (high.gm_id - low.gm_id))
                     }
                 }
             };

@@ -205,6 +205,17 @@ fn between_vds_steps_the_current_follows_its_tabled_slopes() {
 }
 
 #[test]
+fn a_cubic_that_bends_below_zero_gives_way_to_the_straight_line() {
+    let table = Table::read(&case("gmid_bent_slope.csv")).unwrap();
+
+    // at a tenth of the step the cubic reads 0.972 - 2.025 + 0.035 - 0.004 uA/um
+    let near = table.at(0.5, 0.25, 0.275).unwrap();
+    close(near.id_w, 1e-6 + 0.1 * 0.25e-6, "id_w");
+    let far = table.at(0.5, 0.25, 0.45).unwrap();
+    assert!(far.id_w > 0.0 && far.id_w.is_finite(), "{}", far.id_w);
+}
+
+#[test]
 fn a_current_that_its_slopes_describe_is_found_exactly_between_grid_lines() {
     let table = Table::read(&case("gmid_exponential_nmos.csv")).unwrap();
     let exact = |l: f64, vgs: f64, vds: f64| 1e-6 * (0.5 / l) * (20.0 * (vgs - 0.25)).exp() * vds / 0.25;

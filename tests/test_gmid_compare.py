@@ -40,6 +40,20 @@ class JudgeTest(unittest.TestCase):
             failed, line = compare.judge("nfet_01v8_lvt", "gm_id", table, 100.0, 0.01)
             self.assertTrue(failed, line)
 
+    def test_every_limit_holds_just_inside_and_fails_just_past_on_either_side(self):
+        for figure, limit in compare.LIMITS.items():
+            for sign in (1, -1):
+                inside = 100.0 * (1 + sign * (limit - 1e-4))
+                past = 100.0 * (1 + sign * (limit + 1e-4))
+                self.assertFalse(compare.judge("pfet_01v8_lvt", figure, inside, 100.0, limit)[0], (figure, sign))
+                self.assertTrue(compare.judge("pfet_01v8_lvt", figure, past, 100.0, limit)[0], (figure, sign))
+        self.assertEqual((compare.LIMITS["cgd_w"], compare.LIMITS["gamma"]), (0.05, 0.10))
+
+    def test_the_trip_point_holds_within_ten_millivolts_either_way(self):
+        for tabled, failed in ((669.76 + 9.99, False), (669.76 - 9.99, False), (669.76 + 10.01, True), (669.76 - 10.01, True)):
+            self.assertEqual(compare.judge_trip("stage", tabled, 669.76)[0], failed, tabled)
+        self.assertIn("FAIL", compare.judge_trip("stage", 700.0, 669.76)[1])
+
     def test_a_factor_of_two_fails_in_both_orders(self):
         self.assertTrue(compare.judge("pfet_01v8_lvt", "cgg_w", 2.0, 1.0, 0.05)[0])
         self.assertTrue(compare.judge("pfet_01v8_lvt", "cgg_w", 1.0, 2.0, 0.05)[0])
