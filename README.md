@@ -63,7 +63,7 @@ The instance lines give every value as a number. In a run of one finger at L = 0
 
 `ocaline-sizer gmid DEVICE --corner C --l L --vgs V --vds V` prints every figure at one point, and `--points FILE` prints a CSV row for each `L VGS VDS` line of a file. `ocaline-sizer trip DESIGN --corner C` prints each stage's trip point, where the NMOS and PMOS currents (driver and load together) are equal at VIN = VOUT. Between grid points every figure is linear in 1/L, VGS and VDS, except the current density. That is a cubic with the tabled slopes at both ends of each step: along VDS the current itself with gds, and along VGS its logarithm with gm/ID, since it spans decades there. Along 1/L it is geometric. A grid point returns its row exactly, and a point outside the table is refused, never extrapolated. A query between a bin's last length and the next edge (0.4951 to 0.4999 um, say) reads across the jump, but no drawn gate has such a length.
 
-The tabled gm and gds are the model's own, taken inside its source and drain resistances (the kit's rsh with nrs = nrd = 0.14/w). Deep in the linear region the slope of the tabled current is lower. In the tt table of commit 81c3f20 at L = 0.35 um and 35 mV of VDS, gm/ID reads 1.43 and 1.36 at 1.2 and 1.225 V of VGS, while ln ID rises by 1.32 per V between them. So gm/ID is interpolated linearly, and not taken as the slope of the cubic through ln ID, which would carry that difference into gm/ID.
+The tabled gm and gds are the model's own, taken inside its source and drain resistances (the kit's rsh with nrs = nrd = 0.14/w). Deep in the linear region the slope of the tabled current is lower. In the tt table of commit e204c5d at L = 0.35 um and 35 mV of VDS, gm/ID reads 1.43 and 1.36 at 1.2 and 1.225 V of VGS, while ln ID rises by 1.32 per V between them. So gm/ID is interpolated linearly, and not taken as the slope of the cubic through ln ID, which would carry that difference into gm/ID.
 
 ### Noise coefficient
 
@@ -71,7 +71,7 @@ The tabled gm and gds are the model's own, taken inside its source and drain res
 
 ### Second simulations
 
-`make check-tables` (`checks/gmid_compare.py`) compares the tables at tt, ss and ff with a separate ngspice run of single devices at the points of `benches/gmid/points.toml`, and the trip point of `designs/stage.toml` with an `.op` of its schematic with the input tied to the output (`benches/gmid/trip.sp`). The points lie between the grid lines in VGS and VDS, and 12 of the 20 also between tabled lengths, at least one in each length bin. ID/W and gm/ID come from `.op`, the three capacitances from the gate and drain currents of a 10 MHz `.ac`, and the noise coefficient from `.noise` at 100 MHz. These are the worst figures of `make check-tables` at commit 81c3f20, over the three corners.
+`make check-tables` (`checks/gmid_compare.py`) compares the tables at tt, ss and ff with a separate ngspice run of single devices at the points of `benches/gmid/points.toml`, and the trip point of `designs/stage.toml` with an `.op` of its schematic with the input tied to the output (`benches/gmid/trip.sp`). The points lie between the grid lines in VGS and VDS, and 12 of the 20 also between tabled lengths, at least one in each length bin. ID/W and gm/ID come from `.op`, the three capacitances from the gate and drain currents of a 10 MHz `.ac`, and the noise coefficient from `.noise` at 100 MHz. These are the worst figures of `make check-tables` in `.ci/run` of commit e204c5d, over the three corners.
 
 | figure | limit | worst at a tabled length | worst between lengths |
 |---|---|---|---|
@@ -89,7 +89,7 @@ The four strong-inversion points, whose noise coefficient read 39 to 81 % low be
 | `pfet_01v8_lvt_l0p6_strong` (0.6 um, 0.9125 V, 0.3125 V) | cgd | -6.57 % | -4.98 % | -9.18 % | in the linear region the op's cgdo - cgd reads below the gate current of `.ac`, by the same amount at the tabled L = 0.625 um and on the grid, and at 100 kHz as at 10 MHz |
 | `nfet_03v3_nvt_high_vds` (0.5 um, 0.0125 V, 3.2875 V) | gm/ID | +1.00 % | +0.55 % | +2.52 % | gm/ID of the native device bends within one 25 mV step of VGS |
 
-`make check-lengths` (`checks/gmid_lengths.py`) sweeps every length on the 5 nm grid between the tabled ones, 687 in all, at tt, ss and ff, at every VGS halfway between grid lines and at ten VDS values (eleven for the 3.3 V device) between grid lines, from 7.5 mV up. It compares ID/W and gm/ID (1 %) and the three capacitances (5 %) with `ocaline-sizer gmid --points`. At commit 81c3f20 every figure held its limit at all three corners. The worst were ID/W +0.69 % (ff, `pfet_01v8_lvt`, L = 0.59 um), gm/ID +0.57 % (ff, `nfet_01v8_lvt`) and cgd +4.28 % (ff, `pfet_01v8_lvt` at 7.5 mV of VDS). The one listed miss is gm/ID of `nfet_03v3_nvt` below 0.2 V of VGS, where 53 of the 6,072 points miss at tt and 301 at ff, by up to 2.8 %. It misses in the same way at tabled lengths, so it comes from the VGS grid.
+`make check-lengths` (`checks/gmid_lengths.py`) sweeps every length on the 5 nm grid between the tabled ones, 687 in all, at tt, ss and ff, at every VGS halfway between grid lines and at ten VDS values (eleven for the 3.3 V device) between grid lines, from 7.5 mV up. It compares ID/W and gm/ID (1 %) and the three capacitances (5 %) with `ocaline-sizer gmid --points`. In `.ci/run` of commit e204c5d every figure held its limit at all three corners. The worst were ID/W +0.69 % (ff, `pfet_01v8_lvt`, L = 0.59 um), gm/ID +0.57 % (ff, `nfet_01v8_lvt`) and cgd +4.28 % (ff, `pfet_01v8_lvt` at 7.5 mV of VDS). The one listed miss is gm/ID of `nfet_03v3_nvt` below 0.2 V of VGS, where 53 of the 6,072 points miss at tt and 301 at ff, by up to 2.8 %. It misses in the same way at tabled lengths, so it comes from the VGS grid.
 
 ## Layout
 
