@@ -67,11 +67,11 @@ The tabled gm and gds are the model's own, taken inside its source and drain res
 
 ### Noise coefficient
 
-`gamma` starts from the kit's noise model (BSIM4 tnoiMod = 1), S_id = 4kT (Vdseff / Id) ((beta (gm + gmbs) + gds)^2 - theta^2 (gm + gmbs + gds)^2), with rnoia and rnoib read from the kit's model file for beta and theta. In the model both rise with (Vgsteff / EsatL)^2 times tnoia L and tnoib L, but ngspice does not report EsatL, and an estimate of EsatL from vdsat was up to 36 times too high. So the same corner run also runs `.noise` at 100 MHz at a coarse grid of bias points on the sweep's grid (10 VGS by 7 VDS for the 1.8 V devices and 12 by 8 for the 3.3 V one), with every instance's drain current summed onto one output. At those points the table holds ngspice's coefficient, and between them the formula times the ratio of the two, bilinear in VGS and VDS. In the linear region at high VGS ngspice's noise model gives nan for `nfet_03v3_nvt` (205 of its 1,152 runs at tt), and there the formula stands unscaled. Each table's comment lines give that count.
+`gamma` starts from the kit's noise model (BSIM4 tnoiMod = 1), S_id = 4kT (Vdseff / Id) ((beta (gm + gmbs) + gds)^2 - theta^2 (gm + gmbs + gds)^2), with rnoia and rnoib read from the kit's model file for beta and theta. In the model both rise with (Vgsteff / EsatL)^2 times tnoia L and tnoib L, but ngspice does not report EsatL, and in an earlier attempt an EsatL taken from vdsat was worse still. So the same corner run also runs `.noise` at 100 MHz at a coarse grid of bias points on the sweep's grid (10 VGS by 7 VDS for the 1.8 V devices and 12 by 8 for the 3.3 V one), with every instance's drain current summed onto one output. At those points the table holds ngspice's coefficient, and between them the formula times the ratio of the two, bilinear in VGS and VDS. In the linear region at high VGS ngspice's noise model gives nan for `nfet_03v3_nvt` (205 of its 1,152 runs at tt), and there the formula stands unscaled. Each table's comment lines give that count.
 
 ### Second simulations
 
-`make check-tables` (`checks/gmid_compare.py`) compares the tables at tt, ss and ff with a separate ngspice run of single devices at the points of `benches/gmid/points.toml`, and the trip point of `designs/stage.toml` with an `.op` of its schematic with the input tied to the output (`benches/gmid/trip.sp`). The points lie between the grid lines in VGS and VDS, and 12 of the 20 also between tabled lengths, at least one in each length bin. ID/W and gm/ID come from `.op`, the three capacitances from the gate and drain currents of a 10 MHz `.ac`, and the noise coefficient from `.noise` at 100 MHz. These are the worst figures of `make check-tables` in `.ci/run` of commit e204c5d, over the three corners.
+`make check-tables` (`checks/gmid_compare.py`) compares the tables at tt, ss and ff with a separate ngspice run of single devices at the points of `benches/gmid/points.toml`, and the trip point of `designs/stage.toml` with an `.op` of its schematic with the input tied to the output (`benches/gmid/trip.sp`). The points lie between the grid lines in VGS and VDS, and 12 of the 20 also between tabled lengths: at least one in each length bin of the 1.8 V devices, and one for `nfet_03v3_nvt`. ID/W and gm/ID come from `.op`, the three capacitances from the gate and drain currents of a 10 MHz `.ac`, and the noise coefficient from `.noise` at 100 MHz. These are the worst figures of `make check-tables` in `.ci/run` of commit e204c5d, over the three corners.
 
 | figure | limit | worst at a tabled length | worst between lengths |
 |---|---|---|---|
@@ -82,7 +82,7 @@ The tabled gm and gds are the model's own, taken inside its source and drain res
 | cdd | 5 % | +0.14 % | +0.31 % (ss, `pfet_01v8_lvt_l0p6_strong`) |
 | gamma | 10 % | +7.39 % (ff, `nfet_03v3_nvt`) | +4.88 % (ff, `nfet_01v8_lvt_l1p8`) |
 
-The four strong-inversion points, whose noise coefficient read 39 to 81 % low before the `.noise` scaling, now agree within 0.55 %. The trip point of the feasibility stage reads 669.14 mV from the tables and 669.76 mV from `.op` at tt, 647.21 against 647.89 mV at ss and 689.57 against 690.12 mV at ff, within the 10 mV limit. Two points are listed misses, which print their figures and do not fail the check:
+The four strong-inversion points, whose noise coefficient read 39 to 81 % low at tt before the `.noise` scaling (`make check-tables` at commit 510e335), now agree within 0.55 %. The trip point of the feasibility stage reads 669.14 mV from the tables and 669.76 mV from `.op` at tt, 647.21 against 647.89 mV at ss and 689.57 against 690.12 mV at ff, within the 10 mV limit. Two points are listed misses, which print their figures and do not fail the check:
 
 | point | figure | tt | ss | ff | why |
 |---|---|---|---|---|---|
