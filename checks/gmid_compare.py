@@ -4,21 +4,19 @@ import argparse
 import math
 import re
 import shutil
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from gmid_lengths import CheckError, read_instances
+import gmid_lengths
+from gmid_lengths import DEVICES, CheckError, read_instances, run
 
-DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt")
 POLARITY = {"nfet_01v8_lvt": 1, "pfet_01v8_lvt": -1, "nfet_03v3_nvt": 1}
 
-# relative error allowed, and the table column that holds each figure
-LIMITS = {"id_w": 0.01, "gm_id": 0.01, "cgg_w": 0.05, "cgd_w": 0.05, "cdd_w": 0.05, "gamma": 0.10}
-COLUMNS = {"id_w": "id_w_a_per_um", "gm_id": "gm_id_per_v", "cgg_w": "cgg_f_per_um", "cgd_w": "cgd_f_per_um",
-           "cdd_w": "cdd_f_per_um", "gamma": "gamma"}
+# the length check's limits and columns, and the noise coefficient, which it does not sweep
+LIMITS = {**gmid_lengths.LIMITS, "gamma": 0.10}
+COLUMNS = {**gmid_lengths.COLUMNS, "gamma": "gamma"}
 TRIP_LIMIT_MV = 10.0
 POINT_KEYS = {"name", "device", "l", "vgs", "vds", "miss"}
 
@@ -166,14 +164,6 @@ def judge_trip(stage, tabled, simulated):
     line = (f"{stage:28s} trip   table {tabled:.2f} mV ngspice .op {simulated:.2f} mV "
             f"difference {difference:+.2f} mV (limit {TRIP_LIMIT_MV:g} mV) {'FAIL' if bad else 'pass'}")
     return bad, line
-
-
-def run(command, cwd=None):
-    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    if result.returncode != 0:
-        raise CheckError(f"{' '.join(map(str, command))} failed:\n{output.strip()}")
-    return output
 
 
 def ngspice(folder, deck):
