@@ -63,11 +63,11 @@ The instance lines give every value as a number. In a run of one finger at L = 0
 
 `ocaline-sizer gmid DEVICE --corner C --l L --vgs V --vds V` prints every figure at one point, and `--points FILE` prints a CSV row for each `L VGS VDS` line of a file. `ocaline-sizer trip DESIGN --corner C` prints each stage's trip point, where the NMOS and PMOS currents (driver and load together) are equal at VIN = VOUT. Between grid points every figure is linear in 1/L, VGS and VDS, except the current density. That is a cubic with the tabled slopes at both ends of each step: along VDS the current itself with gds, and along VGS its logarithm with gm/ID, since it spans decades there. Along 1/L it is geometric. A grid point returns its row exactly, and a point outside the table is refused, never extrapolated. A query between a bin's last length and the next edge (0.4951 to 0.4999 um, say) reads across the jump, but no drawn gate has such a length.
 
-The tabled gm and gds are the model's own, taken inside its source and drain resistances (the kit's rsh with nrs = nrd = 0.14/w). Deep in the linear region the slope of the tabled current is lower. In the tt table of commit e204c5d at L = 0.35 um and 35 mV of VDS, gm/ID reads 1.43 and 1.36 at 1.2 and 1.225 V of VGS, while ln ID rises by 1.32 per V between them. So gm/ID is interpolated linearly, and not taken as the slope of the cubic through ln ID, which would carry that difference into gm/ID.
+The tabled gm and gds are the model's own, taken inside its source and drain resistances (the kit's rsh with nrs = nrd = 0.14/w). Deep in the linear region the slope of the tabled current is lower. In the tt table that `make tables` wrote in `.ci/run` of commit e204c5d, at L = 0.35 um and 35 mV of VDS, gm/ID reads 1.43 and 1.36 at 1.2 and 1.225 V of VGS, while ln ID rises by 1.32 per V between them. So gm/ID is interpolated linearly, and not taken as the slope of the cubic through ln ID, which would carry that difference into gm/ID.
 
 ### Noise coefficient
 
-`gamma` starts from the kit's noise model (BSIM4 tnoiMod = 1), S_id = 4kT (Vdseff / Id) ((beta (gm + gmbs) + gds)^2 - theta^2 (gm + gmbs + gds)^2), with rnoia and rnoib read from the kit's model file for beta and theta. In the model both rise with (Vgsteff / EsatL)^2 times tnoia L and tnoib L, but ngspice does not report EsatL, and in an earlier attempt an EsatL taken from vdsat was worse still. So the same corner run also runs `.noise` at 100 MHz at a coarse grid of bias points on the sweep's grid (10 VGS by 7 VDS for the 1.8 V devices and 12 by 8 for the 3.3 V one), with every instance's drain current summed onto one output. At those points the table holds ngspice's coefficient, and between them the formula times the ratio of the two, bilinear in VGS and VDS. In the linear region at high VGS ngspice's noise model gives nan for `nfet_03v3_nvt` (205 of its 1,152 runs at tt), and there the formula stands unscaled. Each table's comment lines give that count.
+`gamma` starts from the kit's noise model (BSIM4 tnoiMod = 1), S_id = 4kT (Vdseff / Id) ((beta (gm + gmbs) + gds)^2 - theta^2 (gm + gmbs + gds)^2), with rnoia and rnoib read from the kit's model file for beta and theta. In the model both rise with (Vgsteff / EsatL)^2 times tnoia L and tnoib L, but ngspice does not report EsatL, and in an earlier attempt an EsatL taken from vdsat was worse still. So the same corner run also runs `.noise` at 100 MHz at a coarse grid of bias points on the sweep's grid (10 VGS by 7 VDS for the 1.8 V devices and 12 by 8 for the 3.3 V one), with every instance's drain current summed onto one output. At those points the table holds ngspice's coefficient, and between them the formula times the ratio of the two, bilinear in VGS and VDS. In the linear region at high VGS ngspice's noise model gives nan for `nfet_03v3_nvt` (205 of its 1,152 runs at tt in that run's table), and there the formula stands unscaled. Each table's comment lines give that count.
 
 ### Second simulations
 
