@@ -19,6 +19,11 @@ if ! "$python" -c 'import klayout.db' 2>/dev/null; then
     "$python" -m pip install --quiet 'klayout==0.30.12'
 fi
 
+# sympy for checks/derive_tia.py, pinned
+if ! "$python" -c 'import sympy' 2>/dev/null; then
+    "$python" -m pip install --quiet 'sympy==1.14.0'
+fi
+
 # tools that come with the machine and cannot be installed from a registry
 for tool in cargo signoff ngspice magic netgen; do
     if ! command -v "$tool" >/dev/null; then
