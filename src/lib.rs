@@ -5,5 +5,6 @@ pub mod error;
 pub mod gds;
 pub mod geom;
 pub mod gmid;
+pub mod model;
 pub mod netlist;
 pub mod tech;

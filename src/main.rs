@@ -8,6 +8,7 @@ use ocaline_sizer::corners::CornerSet;
 use ocaline_sizer::design::Design;
 use ocaline_sizer::error::{Error, InputError};
 use ocaline_sizer::gmid::{self, NoiseModel, Table};
+use ocaline_sizer::model::{self, ModelFile};
 use ocaline_sizer::tech::Tech;
 use ocaline_sizer::{gds, netlist};
 
@@ -79,6 +80,16 @@ enum Command {
         #[arg(long, default_value = ".")]
         root: PathBuf,
     },
+    /// Print the small-signal model of a resistor-feedback stage and an inverter chain
+    Model {
+        file: PathBuf,
+        /// print JSON for other programs
+        #[arg(long)]
+        json: bool,
+        /// also give Z(j omega) at this frequency, Hz (repeatable)
+        #[arg(long = "at")]
+        at: Vec<f64>,
+    },
     /// Print the trip point of each stage of a design, from the tables
     Trip {
         design: PathBuf,
@@ -108,6 +119,7 @@ fn main() -> ExitCode {
             run_gmid(device, corner, bias, points.as_deref(), kit, tables, root)
         }
         Command::Trip { design, corner, corners, tables, root } => run_trip(design, corner, corners, tables, root),
+        Command::Model { file, json, at } => run_model(file, *json, at),
     };
     match result {
         Ok(0) => ExitCode::SUCCESS,
@@ -326,6 +338,25 @@ fn run_trip(path: &Path, corner: &str, corners: &Path, tables: &Path, root: &Pat
             found.vdd,
         )?;
         println!("{}.trip_mv = {:.3}", stage.name, trip * 1000.0);
+    }
+    Ok(0)
+}
+
+fn run_model(path: &Path, json: bool, frequencies: &[f64]) -> Result<usize, Error> {
+    if let Some(bad) = frequencies.iter().find(|f| !(f.is_finite() && **f > 0.0)) {
+        return Err(InputError::new(Path::new("--at"), "", format!("a frequency must be above zero, not {bad}")).into());
+    }
+    let file = ModelFile::load(path)?;
+    let failed = |section: &str, e: model::ModelError| InputError::new(path, section, e.to_string());
+    let stage = file.stage.as_ref().map(|s| (s, s.figures()));
+    let chain = match &file.chain {
+        Some(c) => Some(c.figures(frequencies).map_err(|e| failed("chain", e))?),
+        None => None,
+    };
+    if json {
+        print!("{}", model::json(path, stage.as_ref().map(|(p, f)| (*p, f)), chain.as_ref(), frequencies));
+    } else {
+        print!("{}", model::report(stage.as_ref().map(|(_, f)| f), chain.as_ref()));
     }
     Ok(0)
 }

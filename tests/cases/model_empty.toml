@@ -1,0 +1,1 @@
+# neither a stage nor a chain

@@ -1,0 +1,3 @@
+[stage]
+gm = 4e-3
+r_d = "two kOhm
