@@ -5,13 +5,14 @@ SIZER := target/release/ocaline-sizer
 DESIGNS := designs/fingers.toml designs/stage.toml designs/stage_sweep.toml
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs) $(wildcard src/*/*.rs)
 CONFIGS := signoff/fingers.toml signoff/tia.toml
+MODEL_POINTS := $(wildcard benches/model/*.toml)
 # every locked corner and every crossing
 CORNERS := signoff/tia_crossings.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps tables check-tables check-lengths cells gds netlist check-layout signoff test clean
+.PHONY: all deps tables check-tables check-lengths check-model cells gds netlist check-layout signoff test clean
 
-all: tables netlist gds check-tables check-lengths check-layout signoff
+all: tables netlist gds check-model check-tables check-lengths check-layout signoff
 
 deps: build/.deps
 
@@ -41,6 +42,11 @@ check-tables: tables netlist
 # the tables against ngspice at every 5 nm of L between their tabled lengths
 check-lengths: tables
 	$(PYTHON) checks/gmid_lengths.py --corner tt --corner ss --corner ff
+
+# the model against its sympy derivation and against ngspice .ac of the same linear circuits
+check-model: $(SIZER)
+	$(PYTHON) checks/derive_tia.py --sizer $(SIZER) $(MODEL_POINTS)
+	$(PYTHON) checks/model_ac.py --sizer $(SIZER) --out build/model_ac $(MODEL_POINTS)
 
 netlist: $(SIZER) $(DESIGNS) tech/sky130.toml
 	for design in $(DESIGNS); do $(SIZER) netlist $$design --out build/netlist || exit 1; done
@@ -78,4 +84,4 @@ test: deps
 	$(MAKE) all
 
 clean:
-	rm -rf build/gds build/netlist build/signoff build/tables build/gmid_check build/gmid_lengths
+	rm -rf build/gds build/netlist build/signoff build/tables build/gmid_check build/gmid_lengths build/model_ac
