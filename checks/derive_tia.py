@@ -2,12 +2,10 @@
 """The resistor-feedback stage derived from its node equations, and ocaline-sizer model against it."""
 import argparse
 import functools
-import json
 import math
-import subprocess
 import sys
-import tomllib
 from collections import namedtuple
+from pathlib import Path
 
 import numpy as np
 import sympy as sp
@@ -16,15 +14,16 @@ from sympy.physics.units.definitions.dimension_definitions import (capacitance, 
                                                                    impedance, time, voltage)
 from sympy.physics.units.systems.si import SI, dimsys_SI
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_ac
+from model_ac import CheckError
+
 STAGE_LIMIT = 1e-9
 CHAIN_DC_LIMIT = 1e-9
 CHAIN_POLE_LIMIT = 1e-6
 DIGITS = 30
 
-STAGE_KEYS = ("gm", "r_d", "r_f", "c_d", "c_l")
 STAGE_FIGURES = ("z0", "z_dc", "omega_n", "q", "damping", "r_in", "r_out", "voltage_gain")
-CHAIN_KEYS = ("r_f", "c_f", "c_in", "c_load")
-CHAIN_STAGE_KEYS = ("gm", "gds", "c_out")
 
 g_m, R_D, R_F, C_D, C_L = sp.symbols("g_m R_D R_F C_D C_L", positive=True)
 s = sp.Symbol("s")
@@ -53,10 +52,6 @@ DIMENSION_NAMES = ((impedance, "an impedance"), (conductance, "an admittance"), 
                    (units.Dimension(1), "dimensionless"))
 
 Row = namedtuple("Row", "name value reference error limit problem")
-
-
-class CheckError(Exception):
-    pass
 
 
 def stand_in(symbol, dimension):
@@ -227,85 +222,22 @@ def show_dimensions():
     return failed
 
 
-def number(table, key, where, source, minimum=None, default=None):
-    """A finite number from a parameter table, at least minimum when one is given."""
-    if key not in table:
-        if default is not None:
-            return default
-        raise CheckError(f"{source}: {where} gives no {key}")
-    value = table[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise CheckError(f"{source}: {where} {key} = {value!r} is not a finite number")
-    if minimum is not None and value < minimum:
-        raise CheckError(f"{source}: {where} {key} = {value!r} is below {minimum:g}")
-    return float(value)
-
-
-def stage_parameters(parameters, source):
-    table = parameters["stage"]
-    if not isinstance(table, dict):
-        raise CheckError(f"{source}: [stage] is not a table")
-    values = {key: number(table, key, "[stage]", source) for key in STAGE_KEYS}
-    nonpositive = [key for key, value in values.items() if value <= 0]
-    if nonpositive:
-        raise CheckError(f"{source}: [stage] {', '.join(nonpositive)} must be above 0")
-    return values
-
-
-def chain_parameters(parameters, source):
-    table = parameters["chain"]
-    if not isinstance(table, dict):
-        raise CheckError(f"{source}: [chain] is not a table")
-    values = {key: number(table, key, "[chain]", source, minimum=0.0) for key in CHAIN_KEYS}
-    if values["r_f"] <= 0:
-        raise CheckError(f"{source}: [chain] r_f must be above 0")
-    stages = table.get("stage")
-    if not isinstance(stages, list) or not stages or not all(isinstance(stage, dict) for stage in stages):
-        raise CheckError(f"{source}: [chain] gives no [[chain.stage]] tables")
-    values["stages"] = []
-    for k, stage in enumerate(stages, start=1):
-        where = f"[[chain.stage]] {k}"
-        found = {key: number(stage, key, where, source) for key in CHAIN_STAGE_KEYS}
-        found["c_miller"] = number(stage, "c_miller", where, source, minimum=0.0, default=0.0)
-        if found["c_out"] <= 0:
-            raise CheckError(f"{source}: {where} c_out must be above 0")
-        values["stages"].append(found)
-    return values
-
-
 def read_parameters(path):
-    try:
-        with open(path, "rb") as stream:
-            parameters = tomllib.load(stream)
-    except OSError as error:
-        raise CheckError(f"{path}: {error.strerror or error}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CheckError(f"{path}: not TOML ({error})") from None
-    if "stage" not in parameters and "chain" not in parameters:
-        raise CheckError(f"{path}: gives neither [stage] nor [chain]")
-    return parameters
-
-
-def parse_json(text, source):
-    try:
-        figures = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise CheckError(f"{source}: the JSON is garbled ({error})") from None
-    if not isinstance(figures, dict):
-        raise CheckError(f"{source}: the JSON is not one object")
-    return figures
-
-
-def run_model(sizer, path):
-    command = [str(sizer), "model", str(path), "--json"]
-    source = " ".join(command)
-    try:
-        result = subprocess.run(command, capture_output=True, text=True)
-    except OSError as error:
-        raise CheckError(f"{source}: {error}") from None
-    if result.returncode != 0:
-        raise CheckError(f"{source} failed:\n{result.stderr.strip()}")
-    return parse_json(result.stdout, source)
+    """The sections of one parameter file as model_ac reads them. The closed forms also need
+    every element of the stage above 0 and no negative capacitance in the chain."""
+    sections = model_ac.read_parameters(path)
+    if "stage" in sections:
+        for key in model_ac.STAGE_KEYS:
+            model_ac.positive(sections["stage"], key, path, "[stage]")
+    if "chain" in sections:
+        chain = sections["chain"]
+        for key in ("c_f", "c_in", "c_load"):
+            model_ac.nonnegative(chain, key, path, "[chain]")
+        for index, stage in enumerate(chain["stages"], start=1):
+            where = f"[[chain.stage]] {index}"
+            model_ac.positive(stage, "c_out", path, where)
+            model_ac.nonnegative(stage, "c_miller", path, where)
+    return sections
 
 
 def exact(value):
@@ -435,15 +367,15 @@ def pole_rows(figures, section, references, limit):
 
 
 def compare(figures, parameters, source):
-    """Rows of every compared figure of one parameter file."""
+    """Rows of every compared figure of one parameter file, from the sections of read_parameters."""
     rows = []
     if "stage" in parameters:
-        reference = stage_reference(stage_parameters(parameters, source))
+        reference = stage_reference(parameters["stage"])
         for key in STAGE_FIGURES:
             rows.append(judge(f"stage.{key}", *reported(figures, "stage", key), reference[key], STAGE_LIMIT))
         rows += pole_rows(figures, "stage", reference["poles"], STAGE_LIMIT)
     if "chain" in parameters:
-        reference = chain_reference(chain_parameters(parameters, source), source)
+        reference = chain_reference(parameters["chain"], source)
         for key in ("z_dc", "z0"):
             rows.append(judge(f"chain.{key}", *reported(figures, "chain", key), reference[key], CHAIN_DC_LIMIT))
         rows += pole_rows(figures, "chain", reference["poles"], CHAIN_POLE_LIMIT)
@@ -481,7 +413,7 @@ def main(argv=None):
         failed += show_dimensions()
         for path in args.files:
             parameters = read_parameters(path)
-            rows = compare(run_model(args.sizer, path), parameters, path)
+            rows = compare(model_ac.run_model(args.sizer, path), parameters, path)
             print_table(path, rows)
             failed += [f"{path} {row.name}: {row.problem}" for row in rows if row.problem]
             compared += [(path, row) for row in rows if row.error is not None]

@@ -12,6 +12,10 @@ import time
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from gmid_compare import parse_figures
+from gmid_lengths import CheckError
+
 SPOT_HZ = 1e6
 MAGNITUDE_LIMIT = 0.001
 NOISE_LIMIT = 0.01
@@ -38,10 +42,6 @@ FIGURE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)")
 FAILED = re.compile(r"^\s*meas\s+\w+\s+(\S+)\s.*failed!", re.IGNORECASE)
 
 
-class CheckError(Exception):
-    pass
-
-
 # parameter file
 
 def number(table, key, source, where):
@@ -57,6 +57,13 @@ def positive(table, key, source, where):
     value = number(table, key, source, where)
     if value <= 0:
         raise CheckError(f"{source}: {where} {key} = {value:g} is not above 0")
+    return value
+
+
+def nonnegative(table, key, source, where):
+    value = number(table, key, source, where)
+    if value < 0:
+        raise CheckError(f"{source}: {where} {key} = {value:g} is below 0")
     return value
 
 
@@ -85,10 +92,11 @@ def read_chain(table, source):
     chain["stages"] = []
     for index, entry in enumerate(entries, start=1):
         where = f"[[chain.stage]] {index}"
+        if not isinstance(entry, dict):
+            raise CheckError(f"{source}: {where} is not a table")
         stage = {key: number(entry, key, source, where) for key in CHAIN_STAGE_KEYS}
         positive(entry, "gds", source, where)
-        if stage["noise"] < 0:
-            raise CheckError(f"{source}: {where} noise = {stage['noise']:g} is below 0")
+        nonnegative(entry, "noise", source, where)
         stage["c_miller"] = number(entry, "c_miller", source, where) if "c_miller" in entry else 0.0
         chain["stages"].append(stage)
     return chain
@@ -223,24 +231,17 @@ def chain_deck(title, chain, measures, noise=True):
 
 def parse_output(text, names, source):
     """The value of each name that ngspice printed as `name = number`."""
-    found = {}
-    for line in text.splitlines():
+    lines = text.splitlines()
+    for line in lines:
         failed = FAILED.match(line)
         if failed and failed.group(1).lower() in names:
             raise CheckError(f"{source}: the measure {failed.group(1).lower()} failed")
-        match = FIGURE.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        name, printed = match.groups()
-        try:
-            value = float(printed)
-        except ValueError:
-            raise CheckError(f"{source}: {name} = {printed} is not a number") from None
-        if not math.isfinite(value):
-            raise CheckError(f"{source}: {name} = {printed} is not finite")
-        if name in found:
-            raise CheckError(f"{source}: {name} is printed twice")
-        found[name] = value
+
+    # parse_figures takes lines of a name and a value alone, and a max measure prints its
+    # frequency after the value, so each line asked for is cut to its name and value.
+    matches = [FIGURE.match(line) for line in lines]
+    printed = [f"{match.group(1)} = {match.group(2)}" for match in matches if match and match.group(1) in names]
+    found = parse_figures("\n".join(printed), source)
     missing = [name for name in names if name not in found]
     if missing:
         raise CheckError(f"{source}: ngspice printed no {', '.join(missing)}")
@@ -283,7 +284,7 @@ def run_sizer(sizer, arguments):
     try:
         result = subprocess.run(command, capture_output=True, text=True)
     except OSError as error:
-        raise CheckError(f"{sizer}: {error.strerror or error}") from None
+        raise CheckError(f"{' '.join(command)}: {error.strerror or error}") from None
     if result.returncode != 0:
         raise CheckError(f"{' '.join(command)} failed:\n{result.stderr.strip()}")
     return result.stdout
@@ -297,6 +298,12 @@ def parse_model(text, source):
     if not isinstance(data, dict):
         raise CheckError(f"{source}: the JSON is not one object")
     return data
+
+
+def run_model(sizer, path, at=()):
+    """The parsed JSON of ocaline-sizer model for one parameter file, with the response at each frequency in at."""
+    options = [argument for frequency in at for argument in ("--at", repr(frequency))]
+    return parse_model(run_sizer(sizer, ["model", str(path), "--json", *options]), f"ocaline-sizer model {path}")
 
 
 def field(data, path, source):
@@ -443,7 +450,7 @@ def check_file(args, path):
     """The comparisons of one parameter file, and a message for each section that could not be checked."""
     parameters = read_parameters(path)
     source = f"ocaline-sizer model {path}"
-    plain = parse_model(run_sizer(args.sizer, ["model", str(path), "--json"]), source)
+    plain = run_model(args.sizer, path)
     frequencies, problems = [SPOT_HZ], []
     for section in list(parameters):
         try:
@@ -453,8 +460,7 @@ def check_file(args, path):
             problems.append(str(error))
             del parameters[section]
 
-    at = [argument for frequency in frequencies for argument in ("--at", repr(frequency))]
-    model = parse_model(run_sizer(args.sizer, ["model", str(path), "--json", *at]), source)
+    model = run_model(args.sizer, path, frequencies)
     rows = []
     for section, values in parameters.items():
         try:

@@ -22,6 +22,7 @@ spec.loader.exec_module(derive)
 
 ONE_STAGE = ROOT / "tests" / "cases" / "derive_one_stage.toml"
 PARAMETERS = tomllib.loads(ONE_STAGE.read_text())
+SECTIONS = derive.read_parameters(ONE_STAGE)
 
 
 def stage_figures(gm, r_d, r_f, c_d, c_l):
@@ -129,7 +130,7 @@ class DimensionTest(unittest.TestCase):
 
 class CompareTest(unittest.TestCase):
     def test_the_closed_forms_pass(self):
-        rows = derive.compare(figures(), PARAMETERS, "case")
+        rows = derive.compare(figures(), SECTIONS, "case")
         self.assertEqual(failing(rows), [])
         self.assertEqual(len(rows), 10 + 2 + 2)
         self.assertLess(max(abs(row.error) for row in rows), 1e-12)
@@ -140,14 +141,14 @@ class CompareTest(unittest.TestCase):
                                      (1 + 0.9e-9, []), (1 - 0.9e-9, [])):
                 made = figures()
                 made["stage"][key] *= factor
-                self.assertEqual(failing(derive.compare(made, PARAMETERS, "case")), expected, (key, factor))
+                self.assertEqual(failing(derive.compare(made, SECTIONS, "case")), expected, (key, factor))
 
     def test_just_past_each_pole_limit_fails_and_just_inside_passes(self):
         for section, limit in (("stage", 1e-9), ("chain", 1e-6)):
             for factor, fails in ((1 + 1.1 * limit, True), (1 + 0.9 * limit, False)):
                 made = figures()
                 made[section]["poles"][0] = [x * factor for x in made[section]["poles"][0]]
-                names = failing(derive.compare(made, PARAMETERS, "case"))
+                names = failing(derive.compare(made, SECTIONS, "case"))
                 self.assertEqual(len(names), 1 if fails else 0, (section, factor))
                 self.assertTrue(all(name.startswith(f"{section}.pole") for name in names), names)
 
@@ -155,13 +156,13 @@ class CompareTest(unittest.TestCase):
         made = figures()
         made["stage"]["poles"].reverse()
         made["chain"]["poles"].reverse()
-        self.assertEqual(failing(derive.compare(made, PARAMETERS, "case")), [])
+        self.assertEqual(failing(derive.compare(made, SECTIONS, "case")), [])
 
     def test_a_missing_figure_fails(self):
         for section, key in (("stage", "omega_n"), ("chain", "z_dc"), ("stage", "poles"), ("chain", "poles")):
             made = figures()
             del made[section][key]
-            rows = [row for row in derive.compare(made, PARAMETERS, "case") if row.problem]
+            rows = [row for row in derive.compare(made, SECTIONS, "case") if row.problem]
             self.assertEqual(len(rows), 1, key)
             self.assertIn(key, rows[0].name)
             self.assertEqual(rows[0].problem, "missing from the JSON")
@@ -169,31 +170,37 @@ class CompareTest(unittest.TestCase):
     def test_a_missing_section_fails_each_figure(self):
         made = figures()
         del made["chain"]
-        self.assertEqual(failing(derive.compare(made, PARAMETERS, "case")), ["chain.z_dc", "chain.z0", "chain.poles"])
+        self.assertEqual(failing(derive.compare(made, SECTIONS, "case")), ["chain.z_dc", "chain.z0", "chain.poles"])
 
     def test_a_value_that_is_not_a_finite_number_fails(self):
         for value in (math.nan, math.inf, "1.0", None, True):
             made = figures()
             made["stage"]["q"] = value
-            self.assertEqual(failing(derive.compare(made, PARAMETERS, "case")), ["stage.q"], value)
+            self.assertEqual(failing(derive.compare(made, SECTIONS, "case")), ["stage.q"], value)
         for poles in ([[1.0, math.nan], [1.0, 0.0]], [[1.0, 0.0]], [1.0, 2.0], "poles"):
             made = figures()
             made["stage"]["poles"] = poles
-            self.assertEqual(failing(derive.compare(made, PARAMETERS, "case")), ["stage.poles"], poles)
+            self.assertEqual(failing(derive.compare(made, SECTIONS, "case")), ["stage.poles"], poles)
 
     def test_a_missing_or_bad_parameter_names_the_file_and_key(self):
-        for section, key in (("stage", "r_d"), ("chain", "c_in")):
-            parameters = tomllib.loads(ONE_STAGE.read_text())
-            del parameters[section][key]
-            with self.assertRaisesRegex(derive.CheckError, f"^case.toml: \\[{section}\\] gives no {key}$"):
-                derive.compare(figures(), parameters, "case.toml")
-        parameters = tomllib.loads(ONE_STAGE.read_text())
-        del parameters["chain"]["stage"][0]["gds"]
-        with self.assertRaisesRegex(derive.CheckError, r"case.toml: \[\[chain.stage\]\] 1 gives no gds"):
-            derive.compare(figures(), parameters, "case.toml")
-        parameters["stage"]["c_l"] = 0.0
-        with self.assertRaisesRegex(derive.CheckError, "case.toml: \\[stage\\] c_l must be above 0"):
-            derive.compare(figures(), parameters, "case.toml")
+        cases = (("r_d = 1.5e3\n", "", r"\[stage\] has no r_d"),
+                 ("c_in = 300e-15\n", "", r"\[chain\] has no c_in"),
+                 ("gds = 1e-3\n", "", r"\[\[chain.stage\]\] 1 has no gds"),
+                 ("c_l = 80e-15", "c_l = 0.0", r"\[stage\] c_l = 0 is not above 0"),
+                 ("gm = 10e-3", "gm = -10e-3", r"\[stage\] gm = -0.01 is not above 0"),
+                 ("c_d = 150e-15", "c_d = 0.0", r"\[stage\] c_d = 0 is not above 0"),
+                 ("c_f = 20e-15", "c_f = -20e-15", r"\[chain\] c_f = -2e-14 is below 0"),
+                 ("c_load = 50e-15", "c_load = -50e-15", r"\[chain\] c_load = -5e-14 is below 0"),
+                 ("c_out = 80e-15", "c_out = 0.0", r"\[\[chain.stage\]\] 1 c_out = 0 is not above 0"),
+                 ("c_miller = 4e-15", "c_miller = -4e-15", r"\[\[chain.stage\]\] 1 c_miller = -4e-15 is below 0"))
+        text = ONE_STAGE.read_text()
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "case.toml"
+            for old, new, message in cases:
+                self.assertIn(old, text)
+                path.write_text(text.replace(old, new, 1))
+                with self.assertRaisesRegex(derive.CheckError, f"^{path}: {message}$"):
+                    derive.read_parameters(path)
 
     def test_the_chain_reference_holds_for_three_stages(self):
         # three equal stages without capacitors between nodes: Z(0) by hand
@@ -278,7 +285,7 @@ class MainTest(unittest.TestCase):
         for text in ('{"stage": {"z0": 1.0', "", "[1, 2]"):
             status, out, err = self.run_main(text)
             self.assertEqual(status, 2, text)
-            self.assertIn(f"model {ONE_STAGE} --json", err)
+            self.assertIn(f"ocaline-sizer model {ONE_STAGE}", err)
             self.assertIn("JSON", err)
 
     def test_a_missing_parameter_file_fails_naming_it(self):

@@ -248,6 +248,13 @@ class ParameterTest(unittest.TestCase):
             model_ac.read_parameters(path)
         self.assertEqual(str(caught.exception), f"{path}: [[chain.stage]] 2 has no gds")
 
+    def test_a_stage_that_is_not_a_table_fails(self):
+        table = {"r_f": 20e3, "c_f": 0.0, "c_in": 300e-15, "c_load": 0.0, "temperature": 27.0,
+                 "band": [1e3, 1e6], "stage": [1.0]}
+        with self.assertRaises(model_ac.CheckError) as caught:
+            model_ac.read_chain(table, "case.toml")
+        self.assertEqual(str(caught.exception), "case.toml: [[chain.stage]] 1 is not a table")
+
     def test_the_miller_capacitance_defaults_to_zero(self):
         chain = model_ac.read_parameters(ONE_STAGE_FILE)["chain"]
         self.assertEqual(chain["stages"][0]["c_miller"], 0.0)
