@@ -8,6 +8,7 @@ ocaline-sizer sizes shunt-feedback transimpedance amplifiers for SKY130 at 1.2 V
 |---|---|
 | `make` | builds the gm/ID tables and every netlist and layout that exists, checks the tables and the layouts, and signs everything off |
 | `make test` | runs the Rust and Python tests, then `make` from a clean build folder |
+| `make check-model` | compares the small-signal model with its sympy derivation and with ngspice |
 
 `make` and `make test` first install what is missing (`scripts/install_deps.sh`), then build the Rust binary in release mode.
 
@@ -18,6 +19,7 @@ ocaline-sizer sizes shunt-feedback transimpedance amplifiers for SKY130 at 1.2 V
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the benches at every corner |
 | Rust (cargo) | the `ocaline-sizer` binary |
 | KLayout's Python module, in `$PYTHON_EXE` | `scripts/merge_gds.py` and `checks/layout_rules.py` |
+| sympy 1.14.0, in `$PYTHON_EXE` | `checks/derive_tia.py` |
 | ngspice, Magic, Netgen | called by `signoff` |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means a block is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make` prints.
@@ -90,6 +92,71 @@ The four strong-inversion points, whose noise coefficient read 39 to 81 % low at
 | `nfet_03v3_nvt_high_vds` (0.5 um, 0.0125 V, 3.2875 V) | gm/ID | +1.00 % | +0.55 % | +2.52 % | gm/ID of the native device bends within one 25 mV step of VGS |
 
 `make check-lengths` (`checks/gmid_lengths.py`) sweeps every length on the 5 nm grid between the tabled ones, 687 in all, at tt, ss and ff, at every VGS halfway between grid lines and at ten VDS values (eleven for the 3.3 V device) between grid lines, from 7.5 mV up. It compares ID/W and gm/ID (1 %) and the three capacitances (5 %) with `ocaline-sizer gmid --points`. In `.ci/run` of commit e204c5d every figure held its limit at all three corners. The worst were ID/W +0.69 % (ff, `pfet_01v8_lvt`, L = 0.59 um), gm/ID +0.57 % (ff, `nfet_01v8_lvt`) and cgd +4.28 % (ff, `pfet_01v8_lvt` at 7.5 mV of VDS). The one listed miss is gm/ID of `nfet_03v3_nvt` below 0.2 V of VGS, where 53 of the 6,072 points miss at tt and 301 at ff, by up to 2.8 %. It misses in the same way at tabled lengths, so it comes from the VGS grid.
+
+## Small-signal model
+
+The sizer predicts each sizing from a linear model before ngspice sees it. `ocaline-sizer model FILE` prints the model of a parameter file, `--json` prints the same figures for other programs, and `--at HZ` (repeatable) adds Z(j omega) at the frequencies given. A file holds a resistor-feedback stage, an inverter chain or both, every value in SI units. The three files in `benches/model/` are the points that `make check-model` compares.
+
+| section | key | meaning |
+|---|---|---|
+| `[stage]` | `gm`, `r_d`, `r_f`, `c_d`, `c_l` | a common-source stage with load R_D, feedback R_F, C_D at the input and C_L at the output |
+| `[chain]` | `r_f`, `c_f` | feedback from the last output to `in` (C_F may be 0) |
+| | `c_in`, `c_load` | capacitance from `in` and from `out` to ground |
+| | `temperature`, `band` | C, and [f_low, f_high] in Hz for the input-referred noise |
+| `[[chain.stage]]` | `gm`, `gds` | transconductance from the node before, and conductance to ground (the diode load's gm included) |
+| | `c_out`, `c_miller` | capacitance to ground, and from the node before (optional) |
+| | `noise` | channel noise current density over 4kT, the sum of gamma gm over the stage's devices |
+
+The chain needs an odd stage count, from 1 to 9, so that it inverts, and every node needs some capacitance to ground. A bad value is refused with the file and key (`chain.stage[1].c_out`, say).
+
+### Resistor-feedback stage
+
+The stage is the one of the 5 GHz Optical Front End thesis, section 3.2.4. With the photocurrent I flowing into `in`, Z(s) = V(out)/I = -Z0/(s^2/omega_n^2 + s/(Q omega_n) + 1), where
+
+- Z0 = R_D (g_m R_F - 1)/(1 + g_m R_D)
+- omega_n^2 = (1 + g_m R_D)/(R_F R_D C_D C_L)
+- 1/(Q omega_n) = (R_D C_L + (R_F + R_D) C_D)/(1 + g_m R_D)
+- R_in = (R_F + R_D)/(1 + g_m R_D), and R_out = R_D/(1 + g_m R_D) with the input open
+- the voltage gain with `in` driven by a voltage source, G = -R_D (g_m R_F - 1)/(R_F + R_D), which equals R_T/R_in with R_T = Z(0) = -Z0
+
+The thesis prints three of these differently. Its output node equation (3.58) divides V(out) by R_D + sC_L, which adds an impedance to an admittance, where V(out) (1/R_D + sC_L) is meant. Its damping term after equation 3.61 is printed upside down, so it has the dimension of a frequency where 1/(Q omega_n) must be a time. It also gives R_T and G without their minus sign. Z0 is kept here as the thesis's magnitude, and `z_dc` carries the sign. The bandwidth, peak and poles follow from omega_n and Q in closed form, and a pole pair damped less than 0.5 is flagged.
+
+### Inverter chain
+
+Node 0 is `in` and node k the output of stage k. Each stage draws gm v(k-1) out of node k, and R_F with C_F closes the loop from the last node. The chain's first estimate is A, the product of the stage gains gm/gds, with f_3dB = (1 + A)/(2 pi R_F C_in). Its figures come from the node matrices G + sC:
+
+- Z(j omega) from a complex solve at each frequency, and Z(0) from G alone
+- the closed-loop poles, the roots of det(G + sC), from the characteristic polynomial of -C^-1 G (Faddeev and LeVerrier, scaled to the poles' geometric mean) and Aberth and Ehrlich's root iteration
+- the damping ratio -Re(p)/|p| of every pole, and a flag when any is below 0.5 or in the right half-plane
+- the bandwidth, where |Z| first falls 3 dB below |Z(0)|, and the peaking, from a search over frequency
+- a second-order fit at the dominant pole pair, omega_n^2 = p1 p2 and omega_n/Q = -(p1 + p2). The pair is the two poles of least magnitude, except that a lone real pole below a complex pair leaves the complex pair as the dominant one
+- the input-referred noise in A rms, the integral over the band of each source's output density over |Z(j omega)|^2, as ngspice's `inoise_total` has it. R_F adds 4kT/R_F between `in` and `out`, and stage k adds 4kT times its `noise` at node k
+
+A chain of one stage is the resistor-feedback stage, and a Rust test holds the two within 1e-9. In a scratch copy of `benches/model/thesis_stage.toml` with the stage gain raised from 2.2 to 2.4, the model gave 1.63 dB of peaking and 501 MHz, where the plan's estimate from the loop gain alone was 1.9 dB near 500 MHz.
+
+| point (`ocaline-sizer model benches/model/FILE`, commit 2a96e9d) | Z0 (kOhm) | bandwidth (MHz) | peaking (dB) | least damping | input noise (nA) |
+|---|---|---|---|---|---|
+| `thesis_stage.toml`, three equal stages of gain 2.2 | 20.06 | 407.2 | 0.16 | 0.619 | 12.28 |
+| `tia3_cf.toml`, unequal stages, Miller capacitances, C_F = 25 fF, 85 C | 20.41 | 208.3 | 0 | 0.523 | 13.68 |
+| `peaking.toml`, three equal stages of gain 3, -40 C | 21.18 | 1046.4 | 4.42 | 0.303 (flagged) | 10.29 |
+
+### Second computations
+
+`make check-model` runs two checks on the files of `benches/model/`.
+
+- `checks/derive_tia.py` writes the stage's node equations again in sympy, derives every expression above, and shows with units the two dimension faults of the thesis. It then compares the stage's figures and poles from `ocaline-sizer model --json` within a relative error of 1e-9, the chain's Z(0) (an exact sympy solve) within 1e-9, and the chain's poles with numpy's eigenvalues of -C^-1 G within 1e-6.
+- `checks/model_ac.py` runs ngspice `.ac` of the same linear circuits (VCCS, R and C) and compares |Z| at 1 MHz, at the model's bandwidth and at its peak within 0.1 %, and the greatest |Z| of a fine sweep around the peak with the model's peaking. For each chain it also runs `.noise`, with a noiseless 1/gds on each node and each stage's noise from a resistor whose current a CCCS copies into the node, and compares `inoise_total` with the model's within 1 %. ngspice's decade sweep never reaches the stop frequency, so the last piece of the band runs as a short linear sweep.
+
+| check, in `make check-model` of `.ci/run` at commit ddd8a04 | figures | limit | worst |
+|---|---|---|---|
+| sympy, stage figures and poles | 10 a file | 1e-9 | 2.5e-16 (`z_dc`, `peaking.toml`) |
+| sympy and numpy, chain Z(0) and poles | 6 a file | 1e-9 and 1e-6 | 1.5e-15 (a pole, `tia3_cf.toml`) |
+| ngspice `.ac`, \|Z\| and peaking | 36 | 0.1 % | below 5e-7, the printed resolution |
+| ngspice `.noise`, input noise | 3 | 1 % | -0.17 % (`tia3_cf.toml`) |
+
+In a scratch run of the same `tia3_cf.toml` deck with 1000 points a decade in place of 100, the noise error fell to -0.018 %, so the rest comes from ngspice's own integration.
+
+Two Rust tests also hold the chain to hand calculations. Z(0) of an equal chain is -(A R_F - 1/g_ds)/(1 + A), and the noise of R_F alone below the poles is 4kT/R_F over the band, times (A g_ds R_F/(A g_ds R_F - 1))^2 because the loop gain is finite. Both agree within 1e-12 and 1e-6.
 
 ## Layout
 
