@@ -543,26 +543,42 @@ impl std::error::Error for ModelError {}
 
 pub type Matrix = Vec<Vec<f64>>;
 
-/// Gaussian elimination with partial pivoting, None when singular.
-pub fn solve(mut a: Vec<Vec<Complex64>>, mut b: Vec<Complex64>) -> Option<Vec<Complex64>> {
-    let n = b.len();
+/// Forward elimination with partial pivoting, carrying `b` along. Gives the sign of the
+/// row exchanges, or None when the matrix is singular.
+fn eliminate(a: &mut [Vec<Complex64>], b: &mut [Complex64]) -> Option<f64> {
+    let n = a.len();
+    let mut sign = 1.0;
     for column in 0..n {
         let pivot = (column..n).max_by(|&i, &j| a[i][column].norm().total_cmp(&a[j][column].norm()))?;
         if a[pivot][column].norm() == 0.0 {
             return None;
         }
-        a.swap(column, pivot);
-        b.swap(column, pivot);
+        if pivot != column {
+            a.swap(column, pivot);
+            if !b.is_empty() {
+                b.swap(column, pivot);
+            }
+            sign = -sign;
+        }
         for row in column + 1..n {
             let factor = a[row][column] / a[column][column];
             for k in column..n {
                 let above = a[column][k];
                 a[row][k] -= factor * above;
             }
-            let above = b[column];
-            b[row] -= factor * above;
+            if !b.is_empty() {
+                let above = b[column];
+                b[row] -= factor * above;
+            }
         }
     }
+    Some(sign)
+}
+
+/// Gaussian elimination with partial pivoting, None when singular.
+pub fn solve(mut a: Vec<Vec<Complex64>>, mut b: Vec<Complex64>) -> Option<Vec<Complex64>> {
+    let n = b.len();
+    eliminate(&mut a, &mut b)?;
     let mut x = vec![Complex64::new(0.0, 0.0); n];
     for row in (0..n).rev() {
         let known: Complex64 = (row + 1..n).map(|k| a[row][k] * x[k]).sum();
@@ -572,27 +588,10 @@ pub fn solve(mut a: Vec<Vec<Complex64>>, mut b: Vec<Complex64>) -> Option<Vec<Co
 }
 
 pub fn determinant(mut a: Vec<Vec<Complex64>>) -> Complex64 {
-    let n = a.len();
-    let mut product = Complex64::new(1.0, 0.0);
-    for column in 0..n {
-        let pivot = (column..n).max_by(|&i, &j| a[i][column].norm().total_cmp(&a[j][column].norm())).expect("square");
-        if a[pivot][column].norm() == 0.0 {
-            return Complex64::new(0.0, 0.0);
-        }
-        if pivot != column {
-            a.swap(column, pivot);
-            product = -product;
-        }
-        product *= a[column][column];
-        for row in column + 1..n {
-            let factor = a[row][column] / a[column][column];
-            for k in column..n {
-                let above = a[column][k];
-                a[row][k] -= factor * above;
-            }
-        }
+    match eliminate(&mut a, &mut []) {
+        Some(sign) => (0..a.len()).fold(Complex64::new(sign, 0.0), |product, k| product * a[k][k]),
+        None => Complex64::new(0.0, 0.0),
     }
-    product
 }
 
 /// Coefficients of det(lambda I - A), lowest power first and monic, by Faddeev and LeVerrier.
