@@ -292,6 +292,18 @@ def run(command, cwd=None, env=None):
     return output
 
 
+def run_sizer(sizer, arguments):
+    """The sizer's standard output; a failure gives its standard error alone."""
+    command = [str(sizer), *arguments]
+    try:
+        result = subprocess.run(command, capture_output=True, text=True)
+    except OSError as error:
+        raise CheckError(f"{' '.join(command)}: {error.strerror or error}") from None
+    if result.returncode != 0:
+        raise CheckError(f"{' '.join(command)} failed:\n{result.stderr.strip()}")
+    return result.stdout
+
+
 def ngspice(command, folder, deck_name):
     env = dict(os.environ, OMP_NUM_THREADS="1")
     output = run([command, "-b", deck_name], cwd=folder, env=env)
@@ -351,15 +363,10 @@ def check_device(args, corner, folder, device, lengths, parameters):
 
     points_file = folder / f"{device}.points"
     points_file.write_text("".join(f"{l:g} {vgs:.4f} {vds:.4f}\n" for l, vgs, vds in points))
-    query = [args.sizer, "gmid", device, "--corner", corner, "--tables", args.tables, "--points", str(points_file)]
-    try:
-        result = subprocess.run(query, capture_output=True, text=True)
-    except OSError as error:
-        raise CheckError(f"{' '.join(query)}: {error}") from None
-    if result.returncode != 0:
-        raise CheckError(f"{' '.join(query)} failed:\n{result.stderr.strip()}")
-    (folder / f"{device}.csv").write_text(result.stdout)
-    table = parse_lookup(result.stdout, points, f"ocaline-sizer gmid {device} at {corner}")
+    lookup = run_sizer(args.sizer, ["gmid", device, "--corner", corner, "--tables", args.tables,
+                                    "--points", str(points_file)])
+    (folder / f"{device}.csv").write_text(lookup)
+    table = parse_lookup(lookup, points, f"ocaline-sizer gmid {device} at {corner}")
     return points, table, {figure: np.concatenate(values) for figure, values in simulated.items()}
 
 

@@ -14,7 +14,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from gmid_compare import parse_figures
-from gmid_lengths import CheckError
+from gmid_lengths import CheckError, run_sizer
 
 SPOT_HZ = 1e6
 MAGNITUDE_LIMIT = 0.001
@@ -278,17 +278,6 @@ def prepare_folder(folder, deck_name, text):
 
 
 # sizer
-
-def run_sizer(sizer, arguments):
-    command = [str(sizer), *arguments]
-    try:
-        result = subprocess.run(command, capture_output=True, text=True)
-    except OSError as error:
-        raise CheckError(f"{' '.join(command)}: {error.strerror or error}") from None
-    if result.returncode != 0:
-        raise CheckError(f"{' '.join(command)} failed:\n{result.stderr.strip()}")
-    return result.stdout
-
 
 def parse_model(text, source):
     try:
