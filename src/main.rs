@@ -44,6 +44,14 @@ enum Command {
         #[arg(long, default_value = ".")]
         root: PathBuf,
     },
+    /// Print the model includes, temperature and supply of one corner, for a bench
+    Models {
+        corner: String,
+        #[arg(long, default_value = "signoff/tia_crossings.toml")]
+        corners: PathBuf,
+        #[arg(long, default_value = ".")]
+        root: PathBuf,
+    },
     /// Sweep every tabled device at one corner in ngspice and write its gm/ID tables
     Table {
         corner: String,
@@ -110,6 +118,7 @@ fn main() -> ExitCode {
         Command::Layout { design, out, root } => run_layout(design, out, root),
         Command::Netlist { design, out, root } => run_netlist(design, out, root),
         Command::Corners { file, root } => run_corners(file, root),
+        Command::Models { corner, corners, root } => run_models(corner, corners, root),
         Command::Table { corner, corners, deck, out, root } => run_table(corner, corners, deck, out, root),
         Command::Gmid { device, corner, l, vgs, vds, points, kit, tables, root } => {
             let bias = match (l, vgs, vds) {
@@ -162,8 +171,7 @@ fn run_layout(path: &Path, out: &Path, root: &Path) -> Result<usize, Error> {
 
 fn run_netlist(path: &Path, out: &Path, root: &Path) -> Result<usize, Error> {
     let design = Design::load(path, root)?;
-    let mut texts: Vec<_> = design.arrays.iter().map(|a| (a.name.clone(), finger_array::schematic(a))).collect();
-    texts.extend(design.stages.iter().map(|s| (s.name.clone(), stage::schematic(s))));
+    let texts = netlist::design_netlists(&design);
     make_folder(out)?;
     for (name, text) in &texts {
         netlist::save(text, &out.join(format!("{name}.spice")))?;
@@ -179,13 +187,23 @@ fn run_corners(file: &Path, root: &Path) -> Result<usize, Error> {
     Ok(0)
 }
 
+fn run_models(corner: &str, corners: &Path, root: &Path) -> Result<usize, Error> {
+    let set = CornerSet::load(corners, root)?;
+    print!("{}", set.corner(corners, corner)?.model_header(&pdk_root(corners)?));
+    Ok(0)
+}
+
+fn pdk_root(file: &Path) -> Result<PathBuf, Error> {
+    Ok(std::env::var_os("PDK_ROOT")
+        .map(PathBuf::from)
+        .ok_or_else(|| InputError::new(file, "", "PDK_ROOT is not set, so the kit's models cannot be found"))?)
+}
+
 fn run_table(corner: &str, corners: &Path, deck: &Path, out: &Path, root: &Path) -> Result<usize, Error> {
     let set = CornerSet::load(corners, root)?;
     let tech = Tech::for_kit(root, &set.kit, corners)?;
     let found = set.corner(corners, corner)?;
-    let pdk_root = std::env::var_os("PDK_ROOT")
-        .map(PathBuf::from)
-        .ok_or_else(|| InputError::new(corners, "", "PDK_ROOT is not set, so the kit's models cannot be found"))?;
+    let pdk_root = pdk_root(corners)?;
     let models = pdk_root.join("sky130A/libs.tech/combined/continuous/models_fet.spice");
     let deck_text = std::fs::read_to_string(deck).map_err(|e| Error::Io(deck.to_path_buf(), e))?;
 
