@@ -7,6 +7,9 @@ use crate::tech::{to_nm, Device, Polarity, Tech};
 
 pub const NF_MAX: i64 = 32;
 
+/// The longest inverter chain that a TIA may hold.
+pub const CHAIN_MAX: usize = 9;
+
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 struct DesignFile {
@@ -15,6 +18,10 @@ struct DesignFile {
     array: Vec<ArrayFile>,
     #[serde(default)]
     stage: Vec<StageFile>,
+    #[serde(default)]
+    tia: Vec<TiaFile>,
+    #[serde(default)]
+    common_source: Vec<CommonSourceFile>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -54,6 +61,41 @@ struct FingersFile {
     nf: i64,
 }
 
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct TiaFile {
+    name: String,
+    stages: Vec<String>,
+    rf: StringFile,
+    cf: Option<MimFile>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct CommonSourceFile {
+    name: String,
+    device: String,
+    l: f64,
+    driver: FingersFile,
+    rd: StringFile,
+    rf: StringFile,
+    cf: Option<MimFile>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct StringFile {
+    segments: i64,
+    l: f64,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct MimFile {
+    w: f64,
+    l: f64,
+}
+
 /// One MOS finger array, lengths in nm.
 #[derive(Debug, Clone)]
 pub struct Array {
@@ -80,6 +122,43 @@ impl Stage {
     }
 }
 
+/// Equal resistor segments in series, lengths in nm.
+#[derive(Debug, Clone)]
+pub struct ResistorString {
+    pub name: String,
+    pub model: String,
+    pub segments: i64,
+    pub l: i64,
+}
+
+/// One MIM capacitor, lengths in nm.
+#[derive(Debug, Clone)]
+pub struct MimCapacitor {
+    pub name: String,
+    pub model: String,
+    pub w: i64,
+    pub l: i64,
+}
+
+/// An odd chain of inverter stages with R_F, and C_F if given, from `out` back to `in`.
+#[derive(Debug, Clone)]
+pub struct Tia {
+    pub name: String,
+    pub stages: Vec<Stage>,
+    pub rf: ResistorString,
+    pub cf: Option<MimCapacitor>,
+}
+
+/// An NMOS common-source stage with a resistor load R_D and shunt feedback R_F, C_F.
+#[derive(Debug, Clone)]
+pub struct CommonSource {
+    pub name: String,
+    pub driver: Array,
+    pub rd: ResistorString,
+    pub rf: ResistorString,
+    pub cf: Option<MimCapacitor>,
+}
+
 /// A design file's cells, checked against the kit.
 #[derive(Debug)]
 pub struct Design {
@@ -87,6 +166,8 @@ pub struct Design {
     pub tech: Tech,
     pub arrays: Vec<Array>,
     pub stages: Vec<Stage>,
+    pub tias: Vec<Tia>,
+    pub common_sources: Vec<CommonSource>,
 }
 
 impl Design {
@@ -148,10 +229,77 @@ impl Design {
             });
         }
 
-        if arrays.is_empty() && stages.is_empty() {
+        let mut tias = Vec::new();
+        for (index, entry) in file.tia.iter().enumerate() {
+            let key = |field: &str| format!("tia[{index}].{field}");
+            cell_name(path, &key("name"), &entry.name)?;
+            names.claim(path, &key("name"), &entry.name)?;
+
+            let count = entry.stages.len();
+            if count % 2 == 0 || count > CHAIN_MAX {
+                return Err(InputError::new(
+                    path,
+                    key("stages"),
+                    format!("{count} stages: the chain must invert, so it takes an odd count from 1 to {CHAIN_MAX}"),
+                ));
+            }
+            let mut chain = Vec::new();
+            for (position, wanted) in entry.stages.iter().enumerate() {
+                let stage = stages.iter().find(|stage| &stage.name == wanted).ok_or_else(|| {
+                    InputError::new(
+                        path,
+                        format!("tia[{index}].stages[{position}]"),
+                        format!("no [[stage]] of this file is named '{wanted}'"),
+                    )
+                })?;
+                chain.push(stage.clone());
+            }
+
+            let rf = resistor_string(path, &tech, &key("rf"), &format!("{}_rf", entry.name), &entry.rf)?;
+            names.claim(path, &key("name"), &rf.name)?;
+            let cf = match &entry.cf {
+                Some(cf) => {
+                    let cf = mim_capacitor(path, &tech, &key("cf"), &format!("{}_cf", entry.name), cf)?;
+                    names.claim(path, &key("name"), &cf.name)?;
+                    Some(cf)
+                }
+                None => None,
+            };
+            tias.push(Tia { name: entry.name.clone(), stages: chain, rf, cf });
+        }
+
+        let mut common_sources = Vec::new();
+        for (index, entry) in file.common_source.iter().enumerate() {
+            let key = |field: &str| format!("common_source[{index}].{field}");
+            cell_name(path, &key("name"), &entry.name)?;
+            names.claim(path, &key("name"), &entry.name)?;
+            let device = find_device(path, &tech, &key("device"), &entry.device, Some(Polarity::N))?;
+            let l = gate_length(path, &tech, device, &key("l"), entry.l)?;
+
+            let w = width(path, &tech, &key("driver.w"), entry.driver.w)?;
+            finger_count(path, &key("driver.nf"), entry.driver.nf)?;
+            let driver = Array { name: format!("{}_driver", entry.name), device: device.clone(), w, l, nf: entry.driver.nf };
+            names.claim(path, &key("name"), &driver.name)?;
+
+            let rd = resistor_string(path, &tech, &key("rd"), &format!("{}_rd", entry.name), &entry.rd)?;
+            names.claim(path, &key("name"), &rd.name)?;
+            let rf = resistor_string(path, &tech, &key("rf"), &format!("{}_rf", entry.name), &entry.rf)?;
+            names.claim(path, &key("name"), &rf.name)?;
+            let cf = match &entry.cf {
+                Some(cf) => {
+                    let cf = mim_capacitor(path, &tech, &key("cf"), &format!("{}_cf", entry.name), cf)?;
+                    names.claim(path, &key("name"), &cf.name)?;
+                    Some(cf)
+                }
+                None => None,
+            };
+            common_sources.push(CommonSource { name: entry.name.clone(), driver, rd, rf, cf });
+        }
+
+        if arrays.is_empty() && stages.is_empty() && tias.is_empty() && common_sources.is_empty() {
             return Err(InputError::new(path, "array", "the design has no cells"));
         }
-        Ok(Design { path: path.to_path_buf(), tech, arrays, stages })
+        Ok(Design { path: path.to_path_buf(), tech, arrays, stages, tias, common_sources })
     }
 }
 
@@ -191,8 +339,8 @@ fn find_device<'a>(
             path,
             key,
             format!(
-                "{name} is not a {} device",
-                if wanted == Polarity::N { "n-channel" } else { "p-channel" }
+                "{name} is not {} device",
+                if wanted == Polarity::N { "an n-channel" } else { "a p-channel" }
             ),
         )),
         _ => Ok(device),
@@ -212,6 +360,34 @@ fn finger_count(path: &Path, key: &str, nf: i64) -> Result<(), InputError> {
         return Err(InputError::new(path, key, format!("{nf} fingers is outside 1 to {NF_MAX}")));
     }
     Ok(())
+}
+
+fn resistor_string(path: &Path, tech: &Tech, key: &str, name: &str, entry: &StringFile) -> Result<ResistorString, InputError> {
+    let resistor = tech
+        .resistor
+        .as_ref()
+        .ok_or_else(|| InputError::new(path, key, format!("kit {} lists no resistor", tech.kit)))?;
+    if !(1..=resistor.segments_max).contains(&entry.segments) {
+        return Err(InputError::new(
+            path,
+            format!("{key}.segments"),
+            format!("{} segments is outside 1 to {}", entry.segments, resistor.segments_max),
+        ));
+    }
+    let domain = (resistor.segment_l_min, resistor.segment_l_max);
+    let l = length(path, &format!("{key}.l"), entry.l, tech.grid, domain, "segment lengths")?;
+    Ok(ResistorString { name: name.to_string(), model: resistor.model.clone(), segments: entry.segments, l })
+}
+
+fn mim_capacitor(path: &Path, tech: &Tech, key: &str, name: &str, entry: &MimFile) -> Result<MimCapacitor, InputError> {
+    let capacitor = tech
+        .capacitor
+        .as_ref()
+        .ok_or_else(|| InputError::new(path, key, format!("kit {} lists no capacitor", tech.kit)))?;
+    let domain = (capacitor.side_min, capacitor.side_max);
+    let w = length(path, &format!("{key}.w"), entry.w, tech.grid, domain, "capacitor sides")?;
+    let l = length(path, &format!("{key}.l"), entry.l, tech.grid, domain, "capacitor sides")?;
+    Ok(MimCapacitor { name: name.to_string(), model: capacitor.model.clone(), w, l })
 }
 
 fn cell_name(path: &Path, key: &str, name: &str) -> Result<(), InputError> {

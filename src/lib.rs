@@ -7,4 +7,7 @@ pub mod geom;
 pub mod gmid;
 pub mod model;
 pub mod netlist;
+pub mod passives;
+pub mod sizer;
+pub mod spec;
 pub mod tech;

@@ -9,6 +9,8 @@ use ocaline_sizer::design::Design;
 use ocaline_sizer::error::{Error, InputError};
 use ocaline_sizer::gmid::{self, NoiseModel, Table};
 use ocaline_sizer::model::{self, ModelFile};
+use ocaline_sizer::sizer;
+use ocaline_sizer::spec::Spec;
 use ocaline_sizer::tech::Tech;
 use ocaline_sizer::{gds, netlist};
 
@@ -98,6 +100,21 @@ enum Command {
         #[arg(long = "at")]
         at: Vec<f64>,
     },
+    /// Size a block for a specification and write the proposal and its predictions
+    Size {
+        spec: PathBuf,
+        #[arg(long, default_value = "build/tables")]
+        tables: PathBuf,
+        #[arg(long, default_value = "build/size")]
+        out: PathBuf,
+        #[arg(long, default_value = "benches")]
+        benches: PathBuf,
+        /// search threads and ngspice runs side by side; the machine's cores by default
+        #[arg(long)]
+        jobs: Option<usize>,
+        #[arg(long, default_value = ".")]
+        root: PathBuf,
+    },
     /// Print the trip point of each stage of a design, from the tables
     Trip {
         design: PathBuf,
@@ -114,6 +131,17 @@ enum Command {
 
 fn main() -> ExitCode {
     let cli = Cli::parse();
+    if let Command::Size { spec, tables, out, benches, jobs, root } = &cli.command {
+        let jobs = jobs.unwrap_or_else(|| std::thread::available_parallelism().map_or(1, |n| n.get()));
+        return match run_size(spec, tables, out, benches, jobs, root) {
+            Ok(true) => ExitCode::SUCCESS,
+            Ok(false) => ExitCode::from(UNMET),
+            Err(e) => {
+                eprintln!("ocaline-sizer: error: {e}");
+                ExitCode::FAILURE
+            }
+        };
+    }
     let result = match &cli.command {
         Command::Layout { design, out, root } => run_layout(design, out, root),
         Command::Netlist { design, out, root } => run_netlist(design, out, root),
@@ -129,6 +157,7 @@ fn main() -> ExitCode {
         }
         Command::Trip { design, corner, corners, tables, root } => run_trip(design, corner, corners, tables, root),
         Command::Model { file, json, at } => run_model(file, *json, at),
+        Command::Size { .. } => unreachable!("handled above"),
     };
     match result {
         Ok(0) => ExitCode::SUCCESS,
@@ -141,6 +170,111 @@ fn main() -> ExitCode {
             ExitCode::FAILURE
         }
     }
+}
+
+/// Exit status of a sizing that wrote its best point but misses a row.
+const UNMET: u8 = 3;
+
+/// Sizes one specification; true when the written point meets every row.
+fn run_size(spec_path: &Path, tables: &Path, out: &Path, benches: &Path, jobs: usize, root: &Path) -> Result<bool, Error> {
+    let started = std::time::Instant::now();
+    let spec = Spec::load(spec_path, root)?;
+    let tables = sizer::Tables::load(&spec, tables)?;
+    let points = sizer::grid(&spec)?;
+    let pdk_root = pdk_root(spec_path)?;
+    let (ranked, accepted) = sizer::search(&spec, &tables, &points, jobs);
+    let searched = started.elapsed().as_secs_f64();
+    println!(
+        "size: {} points judged at {}, {} in {searched:.1} s on {jobs} threads",
+        points.len(),
+        spec.accept.join(", "),
+        if accepted { format!("{} accepted by the model", ranked.len()) } else { "none accepted by the model".to_string() }
+    );
+
+    // the few best are confirmed in ngspice, in rank order, until one meets every row
+    let run = out.join("run").join(&spec.block);
+    make_folder(&run)?;
+    let mut chosen = (ranked[0].index, Vec::new());
+    if accepted {
+        let mut best_miss = f64::INFINITY;
+        for (place, candidate) in ranked.iter().take(spec.search.confirm).enumerate() {
+            let proposal = &points[candidate.index];
+            let netlist = block_netlist(&spec, proposal, &run.join(format!("point{}.toml", place + 1)), root)?;
+            let transients = sizer::confirm(&spec, proposal, &netlist, &run.join(format!("point{}", place + 1)), benches, &pdk_root, jobs)?;
+            let miss = transients.iter().map(|t| t.miss(spec.margin)).fold(f64::NEG_INFINITY, f64::max);
+            println!("size: point {} of the ranking, {:.1} uA, confirmed in ngspice with a largest miss of {:.1} %", place + 1, candidate.supply * 1e6, miss * 100.0);
+            if miss < best_miss {
+                best_miss = miss;
+                chosen = (candidate.index, transients);
+            }
+            if miss <= 0.0 {
+                break;
+            }
+        }
+    } else {
+        println!("size: the best point misses in the model, so it is written unconfirmed in ngspice");
+    }
+    let (index, transients) = chosen;
+    let proposal = &points[index];
+
+    // the written point at every corner, with the model's own noise grid
+    let all: Vec<&ocaline_sizer::corners::Corner> = spec.corners.iter().collect();
+    let (predictions, misses) = sizer::judge(&spec, &tables, proposal, &all, 200.0, false);
+    let binding: Vec<sizer::Miss> = misses.iter().filter(|m| spec.accept.contains(&m.corner)).cloned().collect();
+    let crossing: Vec<sizer::Miss> = misses.iter().filter(|m| !spec.accept.contains(&m.corner)).cloned().collect();
+    let transient_misses: Vec<sizer::Miss> = transients
+        .iter()
+        .filter(|t| t.miss(spec.margin) > 0.0)
+        .map(|t| sizer::Miss { row: t.row.name.clone(), corner: t.corner.clone(), idc: t.idc, value: t.value.clone().unwrap_or(f64::NAN) / t.row.scale, miss: t.miss(spec.margin) })
+        .collect();
+    let met = binding.is_empty() && transient_misses.is_empty();
+
+    let design_path = out.join(format!("{}.toml", spec.block));
+    let json_path = out.join(format!("{}.json", spec.block));
+    let mut all_misses = binding.clone();
+    all_misses.extend(transient_misses);
+    let mut text = sizer::report(&spec, proposal, &predictions, &transients, &all_misses);
+    if !crossing.is_empty() {
+        text += &format!("
+crossings outside {}, printed and not judged:
+", spec.accept.join(", "));
+        for m in &crossing {
+            text += &format!("  {} at {} and {} uA: {:.4} ({:.1} % outside)
+", m.row, m.corner, (m.idc * 1e6).round(), m.value, m.miss * 100.0);
+        }
+    }
+    save(&design_path, &sizer::design_text(&spec, proposal))?;
+    save(&json_path, &sizer::json(&spec, &design_path, &predictions))?;
+    print!("\n{text}");
+    println!(
+        "\nsize: wrote {} and {} in {:.1} s; {}",
+        design_path.display(),
+        json_path.display(),
+        started.elapsed().as_secs_f64(),
+        if met { "every row is met".to_string() } else { format!("{} misses, exit {UNMET}", all_misses.len()) }
+    );
+    Ok(met)
+}
+
+/// The schematic of a proposal's block, through the design reader and the netlister.
+fn block_netlist(spec: &Spec, proposal: &sizer::Proposal, path: &Path, root: &Path) -> Result<String, Error> {
+    save(path, &sizer::design_text(spec, proposal))?;
+    let design = Design::load(path, root)?;
+    netlist::design_netlists(&design)
+        .into_iter()
+        .find(|(name, _)| *name == spec.block)
+        .map(|(_, text)| text)
+        .ok_or_else(|| InputError::new(path, "", format!("the netlister wrote no cell {}", spec.block)).into())
+}
+
+/// Writes through a temporary file and a rename.
+fn save(path: &Path, text: &str) -> Result<(), Error> {
+    if let Some(folder) = path.parent() {
+        make_folder(folder)?;
+    }
+    let temporary = path.with_extension("partial");
+    std::fs::write(&temporary, text).map_err(|e| Error::Io(temporary.clone(), e))?;
+    std::fs::rename(&temporary, path).map_err(|e| Error::Io(path.to_path_buf(), e))
 }
 
 fn make_folder(out: &Path) -> Result<(), Error> {

@@ -379,11 +379,16 @@ impl ChainParams {
     /// source's output density over |Z(j omega)|^2, integrated in f as ngspice's
     /// inoise_total is.
     pub fn noise(&self) -> Result<Noise, ModelError> {
+        self.noise_with(POINTS_PER_DECADE)
+    }
+
+    /// The same integral on a grid of `points_per_decade`, for a quicker estimate.
+    pub fn noise_with(&self, points_per_decade: f64) -> Result<Noise, ModelError> {
         let n = self.stage.len() + 1;
         let out = n - 1;
         let four_kt = 4.0 * BOLTZMANN * (self.temperature + KELVIN);
         let (low, high) = (self.band[0], self.band[1]);
-        let intervals = 2 * ((high / low).log10() * POINTS_PER_DECADE / 2.0).ceil().max(1.0) as usize;
+        let intervals = 2 * ((high / low).log10() * points_per_decade / 2.0).ceil().max(1.0) as usize;
         let step = (high / low).ln() / intervals as f64;
         let mut sums = vec![0.0; n];
         for point in 0..=intervals {

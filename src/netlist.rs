@@ -1,14 +1,31 @@
 use std::path::Path;
 
-use crate::cells::{finger_array, stage};
+use crate::cells::{common_source, finger_array, stage, tia};
 use crate::design::Design;
 use crate::error::Error;
 
 /// Every cell of a design with its schematic text, in the order the file gives them.
+/// Each text holds every subcircuit below its cell, so ngspice can read it alone.
 pub fn design_netlists(design: &Design) -> Vec<(String, String)> {
-    let mut texts: Vec<_> = design.arrays.iter().map(|a| (a.name.clone(), finger_array::schematic(a))).collect();
-    texts.extend(design.stages.iter().map(|s| (s.name.clone(), stage::schematic(s))));
+    let mut texts = Vec::new();
+    for array in &design.arrays {
+        texts.push(file(&array.name, "finger array", finger_array::schematic(array)));
+    }
+    for stage in &design.stages {
+        texts.push(file(&stage.name, "inverter stage", stage::schematic(stage)));
+    }
+    for block in &design.tias {
+        let what = format!("TIA of {} inverter stages", block.stages.len());
+        texts.push(file(&block.name, &what, tia::schematic(block)));
+    }
+    for block in &design.common_sources {
+        texts.push(file(&block.name, "common-source stage", common_source::schematic(block)));
+    }
     texts
+}
+
+fn file(name: &str, what: &str, body: String) -> (String, String) {
+    (name.to_string(), format!("* {name}: {what}, written by ocaline-sizer netlist\n{body}"))
 }
 
 /// Writes through a temporary file and a rename.

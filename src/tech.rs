@@ -12,6 +12,7 @@ pub const RULES: &[&str] = &[
     "licon.11", "licon.13", "licon.14", "licon.15", "li.3", "li.5", "ct.1", "ct.2",
     "m1.2", "m1.4", "m1.5", "nsd.2", "nsd.5a", "psd.2", "psd.5a", "lvtn.4b",
     "diff/tap.11", "via.1a", "via.2", "via.4a", "via.5a", "m2.1", "m2.2", "m2.4", "m2.5",
+    "capm.1",
 ];
 
 /// The most steps of 1/L that a table takes across one length bin.
@@ -31,6 +32,8 @@ struct TechFile {
     rule: BTreeMap<String, f64>,
     tiler: TilerFile,
     device: BTreeMap<String, DeviceFile>,
+    resistor: Option<ResistorFile>,
+    capacitor: Option<CapacitorFile>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -54,6 +57,23 @@ struct DeviceFile {
     table_steps: u32,
     #[serde(default = "drawn_by_default")]
     drawn: bool,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct ResistorFile {
+    model: String,
+    w: f64,
+    segment_l_min: f64,
+    segment_l_max: f64,
+    segments_max: i64,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct CapacitorFile {
+    model: String,
+    side_max: f64,
 }
 
 fn drawn_by_default() -> bool {
@@ -83,6 +103,26 @@ pub struct Device {
     pub drawn: bool,
 }
 
+/// The resistor that feedback and load strings are made of, lengths in nm.
+#[derive(Debug, Clone)]
+pub struct Resistor {
+    pub model: String,
+    /// fixed by the device
+    pub w: i64,
+    pub segment_l_min: i64,
+    pub segment_l_max: i64,
+    pub segments_max: i64,
+}
+
+/// The MIM capacitor of the feedback path, lengths in nm.
+#[derive(Debug, Clone)]
+pub struct Capacitor {
+    pub model: String,
+    /// least side, from capm.1
+    pub side_min: i64,
+    pub side_max: i64,
+}
+
 /// Layers, rules and devices of one kit, with every length in nm.
 #[derive(Debug, Clone)]
 pub struct Tech {
@@ -98,6 +138,9 @@ pub struct Tech {
     pub w_max: i64,
     pub l_max: i64,
     devices: BTreeMap<String, Device>,
+    /// None for a kit that lists no passives, whose designs can hold no blocks
+    pub resistor: Option<Resistor>,
+    pub capacitor: Option<Capacitor>,
 }
 
 /// um to nm, refusing what is off the 1 nm database grid.
@@ -240,6 +283,42 @@ impl Tech {
             );
         }
 
+        let resistor = match file.resistor {
+            None => None,
+            Some(resistor) => {
+                let segment_l_min = on_grid("resistor.segment_l_min", resistor.segment_l_min)?;
+                let segment_l_max = on_grid("resistor.segment_l_max", resistor.segment_l_max)?;
+                if segment_l_max < segment_l_min {
+                    return Err(InputError::new(path, "resistor.segment_l_max", "is below resistor.segment_l_min"));
+                }
+                if resistor.segments_max < 1 {
+                    return Err(InputError::new(
+                        path,
+                        "resistor.segments_max",
+                        format!("{} is not a count of segments", resistor.segments_max),
+                    ));
+                }
+                Some(Resistor {
+                    model: resistor.model,
+                    w: on_grid("resistor.w", resistor.w)?,
+                    segment_l_min,
+                    segment_l_max,
+                    segments_max: resistor.segments_max,
+                })
+            }
+        };
+        let capacitor = match file.capacitor {
+            None => None,
+            Some(capacitor) => {
+                let side_min = rules["capm.1"];
+                let side_max = on_grid("capacitor.side_max", capacitor.side_max)?;
+                if side_max < side_min {
+                    return Err(InputError::new(path, "capacitor.side_max", "is below capm.1"));
+                }
+                Some(Capacitor { model: capacitor.model, side_min, side_max })
+            }
+        };
+
         Ok(Tech {
             path: path.to_path_buf(),
             kit: file.kit,
@@ -252,6 +331,8 @@ impl Tech {
             w_max,
             l_max,
             devices,
+            resistor,
+            capacitor,
         })
     }
 

@@ -1,6 +1,10 @@
+pub mod cf_mim;
+pub mod common_source;
 pub mod finger_array;
 pub mod guard_ring;
+pub mod rf_string;
 pub mod stage;
+pub mod tia;
 
 use crate::geom::{snap_down, snap_up};
 use crate::tech::{Polarity, Tech};

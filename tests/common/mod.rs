@@ -15,3 +15,30 @@ pub fn case(name: &str) -> PathBuf {
 pub fn tech() -> Tech {
     Tech::load(&root().join("tech/sky130.toml")).expect("tech/sky130.toml loads")
 }
+
+/// Asserts that a case is refused at `key`, by the reader and by the binary's
+/// netlist and layout commands, and that the binary writes nothing.
+pub fn refused(case_name: &str, key: &str) {
+    let design = case(case_name);
+    let error = ocaline_sizer::design::Design::load(&design, &root()).expect_err(case_name);
+    assert_eq!(error.key, key, "{case_name}: {error}");
+
+    let out = std::env::temp_dir().join(format!("ocaline-refused-{}-{case_name}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&out);
+    for command in ["netlist", "layout"] {
+        let result = std::process::Command::new(env!("CARGO_BIN_EXE_ocaline-sizer"))
+            .arg(command)
+            .arg(&design)
+            .arg("--out")
+            .arg(&out)
+            .arg("--root")
+            .arg(root())
+            .output()
+            .unwrap();
+        assert!(!result.status.success(), "{command} {case_name} succeeded");
+        let stderr = String::from_utf8_lossy(&result.stderr);
+        assert!(stderr.contains(&format!("key '{key}'")), "{command} {case_name}: {stderr}");
+        assert!(stderr.contains(case_name), "{command} {case_name}: {stderr}");
+        assert!(!out.exists(), "{command} {case_name} wrote {}", out.display());
+    }
+}

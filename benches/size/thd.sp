@@ -1,0 +1,44 @@
+Harmonic distortion of a sized block at 10 MHz, 10 uA peak to peak
+
+.include corner.spice
+.include rf_temperature.spice
+.include dut.spice
+.include params.spice
+
+vdd vdd 0 {vdd}
+xdut in out vdd 0 dut
+csource in 0 200f
+cload out 0 100f
+iphoto 0 in dc {idc} sin({idc} 5u 10meg 0 0 0)
+
+.control
+* 20 periods from the operating point, the last 10 kept
+tran 0.1n 2u 1u 0.1n
+
+* Resample on the 0.1 ns grid and drop the closing point, so the window holds
+* exactly 10 periods and the sums below are exact Fourier coefficients.
+linearize v(out)
+let points = 0
+let points = length(v(out)) - 1
+if points <> 10000
+  echo "Error: thd: the transient gave $&points points in its last 10 periods, not 10000"
+  quit 1
+end
+let wave = v(out)[0, 9999]
+let phase = 2 * pi * 10e6 * time[0, 9999]
+
+* harmonics 1 to 10
+let fundamental = 2 * sqrt(mean(wave * sin(phase))^2 + mean(wave * cos(phase))^2)
+let distortion = 0
+let harmonic = 2
+while harmonic <= 10
+  let sine = 2 * mean(wave * sin(harmonic * phase))
+  let cosine = 2 * mean(wave * cos(harmonic * phase))
+  let distortion = distortion + sine^2 + cosine^2
+  let harmonic = harmonic + 1
+end
+
+let thd_pct = 100 * sqrt(distortion) / fundamental
+echo "thd_pct = $&thd_pct"
+.endc
+.end
