@@ -3,6 +3,9 @@
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIZER := target/release/ocaline-sizer
 DESIGNS := designs/fingers.toml designs/stage.toml designs/stage_sweep.toml
+# blocks that are netlisted but not yet tiled
+BLOCKS := designs/tia3.toml designs/cs_stage.toml
+SPECS := $(wildcard specs/*.toml)
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs) $(wildcard src/*/*.rs)
 CONFIGS := signoff/fingers.toml signoff/tia.toml
 MODEL_POINTS := $(wildcard benches/model/*.toml)
@@ -10,9 +13,9 @@ MODEL_POINTS := $(wildcard benches/model/*.toml)
 CORNERS := signoff/tia_crossings.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps tables check-tables check-lengths check-model cells gds netlist check-layout signoff test clean
+.PHONY: all deps tables check-tables check-lengths check-model size check-size agreement cells gds netlist check-layout signoff test clean
 
-all: tables netlist gds check-model check-tables check-lengths check-layout signoff
+all: tables netlist gds check-model check-tables check-lengths size check-size agreement check-layout signoff
 
 deps: build/.deps
 
@@ -48,8 +51,29 @@ check-model: $(SIZER)
 	$(PYTHON) checks/derive_tia.py --sizer $(SIZER) $(MODEL_POINTS)
 	$(PYTHON) checks/model_ac.py --sizer $(SIZER) --out build/model_ac $(MODEL_POINTS)
 
-netlist: $(SIZER) $(DESIGNS) tech/sky130.toml
-	for design in $(DESIGNS); do $(SIZER) netlist $$design --out build/netlist || exit 1; done
+# the sizer's proposals; an unmet specification (exit 3) is printed and tolerated,
+# since the committed designs are what the flow builds
+size: tables
+	for spec in $(SPECS); do \
+	    name=$$(basename $$spec .toml); \
+	    $(SIZER) size $$spec --out build/size > build/size_$$name.txt 2>&1; status=$$?; \
+	    cat build/size_$$name.txt; \
+	    if [ $$status -ne 0 ] && [ $$status -ne 3 ]; then exit 1; fi; \
+	    echo "--- build/size/$$name.toml against designs/$$name.toml"; \
+	    diff designs/$$name.toml build/size/$$name.toml && echo "size: $$name is as committed"; \
+	done; true
+
+# the impossible specification and the sizer's refusals, on the real tables
+check-size: tables
+	$(PYTHON) tests/sized.py
+
+# the sizer's Z at 1 MHz and bandwidth against ngspice .ac of each proposal's schematic
+agreement: size
+	$(PYTHON) checks/agreement.py --sizer $(SIZER) --out build/agreement --corner tt --corner ss --corner ff \
+	    $(foreach spec,$(SPECS),build/size/$(basename $(notdir $(spec)))_schematic.json)
+
+netlist: $(SIZER) $(DESIGNS) $(BLOCKS) tech/sky130.toml
+	for design in $(DESIGNS) $(BLOCKS); do $(SIZER) netlist $$design --out build/netlist || exit 1; done
 
 # one folder of cell files a design, merged into build/gds/DESIGN.gds
 cells: $(SIZER) $(DESIGNS) tech/sky130.toml
@@ -84,4 +108,4 @@ test: deps
 	$(MAKE) all
 
 clean:
-	rm -rf build/gds build/netlist build/signoff build/tables build/gmid_check build/gmid_lengths build/model_ac
+	rm -rf build/gds build/netlist build/signoff build/tables build/gmid_check build/gmid_lengths build/model_ac build/size build/size_*.txt build/agreement

@@ -2,6 +2,7 @@ use std::path::{Path, PathBuf};
 
 use serde::Deserialize;
 
+use crate::cells::finger_array::{self, Junction};
 use crate::error::{read_toml, InputError};
 use crate::tech::{to_nm, Device, Polarity, Tech};
 
@@ -104,6 +105,8 @@ pub struct Array {
     pub w: i64,
     pub l: i64,
     pub nf: i64,
+    /// drain and source junction of each finger, as the tiler draws it
+    pub junction: Junction,
 }
 
 /// A self-biased inverter (the driver) and its diode-connected load inverter.
@@ -198,7 +201,8 @@ impl Design {
             for (name, nf) in counts {
                 finger_count(path, &key("nf"), nf)?;
                 names.claim(path, &key("name"), &name)?;
-                arrays.push(Array { name, device: device.clone(), w, l, nf });
+                let junction = finger_array::junction(&tech, device.polarity, w);
+                arrays.push(Array { name, device: device.clone(), w, l, nf, junction });
             }
         }
 
@@ -218,7 +222,8 @@ impl Design {
                 let w = width(path, &tech, &key(&format!("{part}.w")), fingers.w)?;
                 finger_count(path, &key(&format!("{part}.nf")), fingers.nf)?;
                 names.claim(path, &key("name"), &name)?;
-                Ok(Array { name, device: device.clone(), w, l, nf: fingers.nf })
+                let junction = finger_array::junction(&tech, device.polarity, w);
+                Ok(Array { name, device: device.clone(), w, l, nf: fingers.nf, junction })
             };
             stages.push(Stage {
                 name: entry.name.clone(),
@@ -278,7 +283,14 @@ impl Design {
 
             let w = width(path, &tech, &key("driver.w"), entry.driver.w)?;
             finger_count(path, &key("driver.nf"), entry.driver.nf)?;
-            let driver = Array { name: format!("{}_driver", entry.name), device: device.clone(), w, l, nf: entry.driver.nf };
+            let driver = Array {
+                name: format!("{}_driver", entry.name),
+                device: device.clone(),
+                w,
+                l,
+                nf: entry.driver.nf,
+                junction: finger_array::junction(&tech, device.polarity, w),
+            };
             names.claim(path, &key("name"), &driver.name)?;
 
             let rd = resistor_string(path, &tech, &key("rd"), &format!("{}_rd", entry.name), &entry.rd)?;

@@ -195,14 +195,29 @@ fn run_size(spec_path: &Path, tables: &Path, out: &Path, benches: &Path, jobs: u
     let run = out.join("run").join(&spec.block);
     make_folder(&run)?;
     let mut chosen = (ranked[0].index, Vec::new());
+    let accept: Vec<&ocaline_sizer::corners::Corner> = spec.corners.iter().filter(|c| spec.accept.contains(&c.name)).collect();
     if accepted {
         let mut best_miss = f64::INFINITY;
         for (place, candidate) in ranked.iter().take(spec.search.confirm).enumerate() {
             let proposal = &points[candidate.index];
-            let netlist = block_netlist(&spec, proposal, &run.join(format!("point{}.toml", place + 1)), root)?;
-            let transients = sizer::confirm(&spec, proposal, &netlist, &run.join(format!("point{}", place + 1)), benches, &pdk_root, jobs)?;
+            let folder = run.join(format!("point{}", place + 1));
+            let netlist = block_netlist(&spec, proposal, &folder.with_extension("toml"), root)?;
+            let (predictions, _) = sizer::judge(&spec, &tables, proposal, &accept, 0.0, false);
+            let (conditions, screen) = sizer::conditions(&spec, &predictions);
+            // a point that fails the screen is not run further
+            let mut transients = sizer::confirm(&spec, proposal, &netlist, &conditions[..screen], &folder, benches, &pdk_root, jobs)?;
+            let screened = transients.iter().all(|t| t.miss(spec.margin) <= 0.0);
+            if screened {
+                transients.extend(sizer::confirm(&spec, proposal, &netlist, &conditions[screen..], &folder, benches, &pdk_root, jobs)?);
+            }
             let miss = transients.iter().map(|t| t.miss(spec.margin)).fold(f64::NEG_INFINITY, f64::max);
-            println!("size: point {} of the ranking, {:.1} uA, confirmed in ngspice with a largest miss of {:.1} %", place + 1, candidate.supply * 1e6, miss * 100.0);
+            println!(
+                "size: point {} of the ranking, {:.1} uA, {} in ngspice with a largest miss of {:.1} %",
+                place + 1,
+                candidate.supply * 1e6,
+                if screened { "confirmed" } else { "failed the screen" },
+                miss * 100.0
+            );
             if miss < best_miss {
                 best_miss = miss;
                 chosen = (candidate.index, transients);
@@ -225,7 +240,14 @@ fn run_size(spec_path: &Path, tables: &Path, out: &Path, benches: &Path, jobs: u
     let transient_misses: Vec<sizer::Miss> = transients
         .iter()
         .filter(|t| t.miss(spec.margin) > 0.0)
-        .map(|t| sizer::Miss { row: t.row.name.clone(), corner: t.corner.clone(), idc: t.idc, value: t.value.clone().unwrap_or(f64::NAN) / t.row.scale, miss: t.miss(spec.margin) })
+        .map(|t| sizer::Miss {
+            row: t.row.name.clone(),
+            corner: t.corner.clone(),
+            idc: t.idc,
+            value: t.value.clone().unwrap_or(f64::NAN) / t.row.scale,
+            unit: t.row.unit.clone(),
+            miss: t.miss(spec.margin),
+        })
         .collect();
     let met = binding.is_empty() && transient_misses.is_empty();
 
@@ -235,21 +257,26 @@ fn run_size(spec_path: &Path, tables: &Path, out: &Path, benches: &Path, jobs: u
     all_misses.extend(transient_misses);
     let mut text = sizer::report(&spec, proposal, &predictions, &transients, &all_misses);
     if !crossing.is_empty() {
-        text += &format!("
-crossings outside {}, printed and not judged:
-", spec.accept.join(", "));
+        text += &format!("\ncorners outside {}, printed and not judged:\n", spec.accept.join(", "));
         for m in &crossing {
-            text += &format!("  {} at {} and {} uA: {:.4} ({:.1} % outside)
-", m.row, m.corner, (m.idc * 1e6).round(), m.value, m.miss * 100.0);
+            text += &m.line();
         }
     }
+    // the same point without the wiring, as `make agreement` simulates the schematic
+    let mut bare = spec.clone();
+    bare.wiring_capacitance = 0.0;
+    let (schematic, _) = sizer::judge(&bare, &tables, proposal, &all, 200.0, false);
+    let schematic_path = out.join(format!("{}_schematic.json", spec.block));
+
     save(&design_path, &sizer::design_text(&spec, proposal))?;
     save(&json_path, &sizer::json(&spec, &design_path, &predictions))?;
+    save(&schematic_path, &sizer::json(&bare, &design_path, &schematic))?;
     print!("\n{text}");
     println!(
-        "\nsize: wrote {} and {} in {:.1} s; {}",
+        "\nsize: wrote {}, {} and {} in {:.1} s; {}",
         design_path.display(),
         json_path.display(),
+        schematic_path.display(),
         started.elapsed().as_secs_f64(),
         if met { "every row is met".to_string() } else { format!("{} misses, exit {UNMET}", all_misses.len()) }
     );

@@ -445,14 +445,22 @@ pub fn photocurrents(spec: &Spec) -> Vec<f64> {
     all
 }
 
-/// One miss of a row: where, the figure, and how far outside as a fraction.
+/// One miss of a row: where, the figure in the row's unit, and how far outside as a
+/// fraction.
 #[derive(Debug, Clone)]
 pub struct Miss {
     pub row: String,
     pub corner: String,
     pub idc: f64,
     pub value: f64,
+    pub unit: String,
     pub miss: f64,
+}
+
+impl Miss {
+    pub fn line(&self) -> String {
+        format!("  {} at {} and {} uA: {:.4} {} ({:.1} % outside)\n", self.row, self.corner, (self.idc * 1e6).round(), self.value, self.unit, self.miss * 100.0)
+    }
 }
 
 /// The figures of a proposal at the given corners and every photocurrent, and what
@@ -474,7 +482,7 @@ pub fn judge(
             let prediction = match predict(spec, tables, proposal, corner, idc, wants_noise.then_some(noise_points)) {
                 Ok(p) => p,
                 Err(reason) => {
-                    misses.push(Miss { row: format!("operating point ({reason})"), corner: corner.name.clone(), idc, value: f64::NAN, miss: f64::INFINITY });
+                    misses.push(Miss { row: format!("model ({reason})"), corner: corner.name.clone(), idc, value: f64::NAN, unit: String::new(), miss: f64::INFINITY });
                     if stop_early {
                         return (predictions, misses);
                     }
@@ -485,7 +493,7 @@ pub fn judge(
                 if let Some(value) = value(row, &prediction) {
                     let miss = held(spec, row).miss(value, spec.margin);
                     if miss > 0.0 {
-                        misses.push(Miss { row: row.name.clone(), corner: corner.name.clone(), idc, value, miss });
+                        misses.push(Miss { row: row.name.clone(), corner: corner.name.clone(), idc, value: value / row.scale, unit: row.unit.clone(), miss });
                     }
                 }
             }
@@ -495,6 +503,7 @@ pub fn judge(
                     corner: corner.name.clone(),
                     idc,
                     value: prediction.least_damping,
+                    unit: "(damping ratio)".to_string(),
                     miss: (MIN_DAMPING - prediction.least_damping) / MIN_DAMPING,
                 });
             }
@@ -752,6 +761,46 @@ pub fn json(spec: &Spec, design: &Path, predictions: &[Prediction]) -> String {
     )
 }
 
+/// A transient row at one corner and photocurrent.
+#[derive(Debug, Clone)]
+pub struct Condition {
+    pub row: Row,
+    pub corner: Corner,
+    pub idc: f64,
+}
+
+/// The transient runs that confirm a proposal: every transient row at every accepted
+/// corner and each of its photocurrents, except that the step response runs only at
+/// the photocurrent where the model's poles are least damped, which the model already
+/// holds at the others. The runs are ordered so that THD at the first photocurrent of
+/// its row, where the feasibility runs found it worst, comes first at every corner: that
+/// is the screen, and the count of its runs is returned beside the list.
+pub fn conditions(spec: &Spec, predictions: &[Prediction]) -> (Vec<Condition>, usize) {
+    let accepted: Vec<&Corner> = spec.corners.iter().filter(|c| spec.accept.contains(&c.name)).collect();
+    let of = |corner: &Corner, idc: f64| predictions.iter().find(|p| p.corner == corner.name && p.idc == idc);
+    let mut screen = Vec::new();
+    let mut rest = Vec::new();
+    for row in spec.rows.iter().filter(|r| r.figure.transient()) {
+        for corner in &accepted {
+            let condition = |idc: f64| Condition { row: row.clone(), corner: (*corner).clone(), idc };
+            if row.figure == Figure::Ring {
+                let least = row
+                    .idc
+                    .iter()
+                    .filter_map(|&idc| of(corner, idc).map(|p| (idc, p.least_damping)))
+                    .min_by(|a, b| a.1.total_cmp(&b.1));
+                rest.push(condition(least.map_or(row.idc[0], |(idc, _)| idc)));
+            } else {
+                screen.push(condition(row.idc[0]));
+                rest.extend(row.idc[1..].iter().map(|&idc| condition(idc)));
+            }
+        }
+    }
+    let count = screen.len();
+    screen.extend(rest);
+    (screen, count)
+}
+
 /// One transient run of a confirmation.
 #[derive(Debug, Clone)]
 pub struct Transient {
@@ -779,6 +828,7 @@ pub fn confirm(
     spec: &Spec,
     proposal: &Proposal,
     netlist: &str,
+    conditions: &[Condition],
     out: &Path,
     benches: &Path,
     pdk_root: &Path,
@@ -791,30 +841,29 @@ pub fn confirm(
     let dut = format!("{netlist}\n{}", bench_wrapper(spec, proposal));
 
     let mut runs = Vec::new();
-    for row in spec.rows.iter().filter(|r| r.figure.transient()) {
+    for condition in conditions {
+        let row = &condition.row;
         let (deck_name, figure) = match row.figure {
             Figure::Thd => ("thd.sp", "thd_pct"),
             _ => ("step.sp", "ring"),
         };
         let deck = benches.join("size").join(deck_name);
         let deck_text = std::fs::read_to_string(&deck).map_err(|e| io(&deck, e))?;
-        for corner in spec.corners.iter().filter(|c| spec.accept.contains(&c.name)) {
-            for &idc in &row.idc {
-                let folder = out.join(format!("{}_{}_{}na", figure, corner.name, (idc * 1e9).round() as i64));
-                if folder.exists() {
-                    std::fs::remove_dir_all(&folder).map_err(|e| io(&folder, e))?;
-                }
-                std::fs::create_dir_all(&folder).map_err(|e| io(&folder, e))?;
-                let write = |name: &str, text: &str| std::fs::write(folder.join(name), text).map_err(|e| io(&folder.join(name), e));
-                write(deck_name, &deck_text)?;
-                write("corner.spice", &corner.model_header(pdk_root))?;
-                write("rf_temperature.spice", &correction_text)?;
-                write("dut.spice", &dut)?;
-                write("params.spice", &format!(".param idc={idc:e}\n"))?;
-                write(".spiceinit", "set num_threads=1\nset ng_nomodcheck\n")?;
-                runs.push((row.clone(), corner.name.clone(), idc, folder, deck_name, figure));
-            }
+        let corner = &condition.corner;
+        let idc = condition.idc;
+        let folder = out.join(format!("{}_{}_{}na", figure, corner.name, (idc * 1e9).round() as i64));
+        if folder.exists() {
+            std::fs::remove_dir_all(&folder).map_err(|e| io(&folder, e))?;
         }
+        std::fs::create_dir_all(&folder).map_err(|e| io(&folder, e))?;
+        let write = |name: &str, text: &str| std::fs::write(folder.join(name), text).map_err(|e| io(&folder.join(name), e));
+        write(deck_name, &deck_text)?;
+        write("corner.spice", &corner.model_header(pdk_root))?;
+        write("rf_temperature.spice", &correction_text)?;
+        write("dut.spice", &dut)?;
+        write("params.spice", &format!(".param idc={idc:e}\n"))?;
+        write(".spiceinit", "set num_threads=1\nset ng_nomodcheck\n")?;
+        runs.push((row.clone(), corner.name.clone(), idc, folder, deck_name, figure));
     }
 
     let threads = threads.max(1);
@@ -973,7 +1022,7 @@ pub fn report(spec: &Spec, proposal: &Proposal, predictions: &[Prediction], tran
     if !misses.is_empty() {
         text += "\nmisses:\n";
         for m in misses {
-            text += &format!("  {} at {} and {} uA: {:.4} ({:.1} % outside)\n", m.row, m.corner, (m.idc * 1e6).round(), m.value, m.miss * 100.0);
+            text += &m.line();
         }
     }
     text

@@ -231,19 +231,19 @@ impl Spec {
         }
 
         // rows
-        let (row_files, rows_path) = match (&file.limits, file.row.is_empty()) {
+        let (row_files, rows_path, table) = match (&file.limits, file.row.is_empty()) {
             (Some(limits), true) => {
                 let limits_path = root.join(limits);
                 let limits_file: LimitsFile = read_toml(&limits_path)?;
-                (limits_file.spec, limits_path)
+                (limits_file.spec, limits_path, "spec")
             }
-            (None, false) => (file.row, path.to_path_buf()),
+            (None, false) => (file.row, path.to_path_buf(), "row"),
             _ => return refuse("limits", "give either a limits file or [[row]] entries, not both or neither".into()),
         };
         let mut rows = Vec::new();
         let mut skipped = Vec::new();
         for (index, entry) in row_files.iter().enumerate() {
-            let key = |field: &str| format!("spec[{index}].{field}");
+            let key = |field: &str| format!("{table}[{index}].{field}");
             if entry.stretch == Some(true) {
                 skipped.push((entry.name.clone(), "a stretch row, measured by signoff only".to_string()));
                 continue;
@@ -281,7 +281,7 @@ impl Spec {
             });
         }
         if rows.is_empty() {
-            return Err(InputError::new(&rows_path, "spec", "holds no row that the sizer can predict"));
+            return Err(InputError::new(&rows_path, table, "holds no row that the sizer can predict"));
         }
 
         // corners

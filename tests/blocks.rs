@@ -155,7 +155,7 @@ fn the_common_source_file_holds_every_subcircuit_it_uses() {
 
     let driver: Vec<_> = body(&text, "cs_stage_driver").into_iter().filter(|l| l.starts_with("XM")).collect();
     assert_eq!(driver.len(), 4);
-    assert_eq!(driver[0], "XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35");
+    assert_eq!(driver[0], "XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.28 as=0.28 pd=2.28 ps=2.28");
     assert_eq!(
         body(&text, "cs_stage_rd"),
         [

@@ -10,9 +10,11 @@ use common::{case, root, tech};
 
 fn array(device: &str, nf: i64) -> Array {
     let tech = tech();
+    let kind = tech.device(device).unwrap().clone();
     Array {
         name: format!("{device}_nf{nf}"),
-        device: tech.device(device).unwrap().clone(),
+        junction: finger_array::junction(&tech, kind.polarity, 1000),
+        device: kind,
         w: 1000,
         l: 350,
         nf,
@@ -213,12 +215,65 @@ fn the_schematic_repeats_every_finger() {
     let devices: Vec<_> = text.lines().filter(|l| l.starts_with('X')).collect();
     assert_eq!(devices.len(), 5);
     assert!(!text.contains(" m="), "{text}");
-    assert_eq!(devices[0], "XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35");
-    assert_eq!(devices[1], "XM2 s g d b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35");
+    let size = "w=1 l=0.35 ad=0.14 as=0.14 pd=1.28 ps=1.28";
+    assert_eq!(devices[0], format!("XM1 d g s b sky130_fd_pr__nfet_01v8_lvt {size}"));
+    assert_eq!(devices[1], format!("XM2 s g d b sky130_fd_pr__nfet_01v8_lvt {size}"));
+    assert_eq!(devices[3], format!("XDL s b b b sky130_fd_pr__nfet_01v8_lvt {size}"));
     // odd count: the right dummy sits on the drain
-    assert_eq!(devices[4], "XDR d b b b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35");
+    assert_eq!(devices[4], format!("XDR d b b b sky130_fd_pr__nfet_01v8_lvt {size}"));
     assert!(text.starts_with("* 3 fingers"));
     assert!(text.contains(".subckt nfet_01v8_lvt_nf3 d g s b\n"));
+}
+
+#[test]
+fn every_finger_carries_the_junction_it_is_drawn_with() {
+    let folder = std::env::temp_dir().join(format!("ocaline-junction-{}", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    let path = folder.join("junction.toml");
+    let text = r#"kit = "sky130"
+
+[[array]]
+name = "narrow_n"
+device = "nfet_01v8_lvt"
+w = 0.745
+l = 0.35
+nf = 2
+
+[[array]]
+name = "wide_p"
+device = "pfet_01v8_lvt"
+w = 3.335
+l = 0.5
+nf = 1
+"#;
+    std::fs::write(&path, text).unwrap();
+    let design = Design::load(&path, &root()).unwrap();
+    let _ = std::fs::remove_dir_all(&folder);
+
+    // licon.1 + 2 licon.11 = 0.28 um between gates, half of it to each finger:
+    // NMOS 0.745 * 0.14 = 0.1043 um2 and 0.745 + 0.28 = 1.025 um,
+    // PMOS 3.335 * 0.14 = 0.4669 um2 and 3.335 + 0.28 = 3.615 um
+    let lines: Vec<String> = design
+        .arrays
+        .iter()
+        .map(|array| {
+            let text = finger_array::schematic(array);
+            text.lines().find(|l| l.starts_with("XM1 ")).unwrap().to_string()
+        })
+        .collect();
+    assert_eq!(
+        lines,
+        [
+            "XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=0.745 l=0.35 ad=0.1043 as=0.1043 pd=1.025 ps=1.025",
+            "XM1 d g s b sky130_fd_pr__pfet_01v8_lvt w=3.335 l=0.5 ad=0.4669 as=0.4669 pd=3.615 ps=3.615",
+        ]
+    );
+    for array in &design.arrays {
+        let text = finger_array::schematic(array);
+        let devices = text.lines().filter(|l| l.starts_with('X')).count();
+        let carrying = text.lines().filter(|l| l.starts_with('X') && l.contains(" ad=") && l.contains(" ps=")).count();
+        assert_eq!((devices, carrying), (array.nf as usize + 2, array.nf as usize + 2), "{text}");
+    }
 }
 
 #[test]

@@ -14,7 +14,7 @@ istep 0 in pwl(0 0 1u 0 1.001u 0.5u)
 
 .control
 * every node starts at 0
-tran 0.1n 2u 0 0.1n uic
+tran 0.2n 2u 0 0.2n uic
 
 * seeded so that a failed meas leaves high below low
 let high = -1e3

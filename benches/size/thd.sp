@@ -13,19 +13,19 @@ iphoto 0 in dc {idc} sin({idc} 5u 10meg 0 0 0)
 
 .control
 * 20 periods from the operating point, the last 10 kept
-tran 0.1n 2u 1u 0.1n
+tran 0.2n 2u 1u 0.2n
 
-* Resample on the 0.1 ns grid and drop the closing point, so the window holds
+* Resample on the 0.2 ns grid and drop the closing point, so the window holds
 * exactly 10 periods and the sums below are exact Fourier coefficients.
 linearize v(out)
 let points = 0
 let points = length(v(out)) - 1
-if points <> 10000
-  echo "Error: thd: the transient gave $&points points in its last 10 periods, not 10000"
+if points <> 5000
+  echo "Error: thd: the transient gave $&points points in its last 10 periods, not 5000"
   quit 1
 end
-let wave = v(out)[0, 9999]
-let phase = 2 * pi * 10e6 * time[0, 9999]
+let wave = v(out)[0, 4999]
+let phase = 2 * pi * 10e6 * time[0, 4999]
 
 * harmonics 1 to 10
 let fundamental = 2 * sqrt(mean(wave * sin(phase))^2 + mean(wave * cos(phase))^2)

@@ -240,19 +240,32 @@ pub fn layout(tech: &Tech, array: &Array) -> (Cell, Cell, ArrayPorts) {
 ///
 /// Region j of the strip lies between gate j and gate j + 1; even regions are the
 /// source and odd ones the drain. The dummies join the outer diffusion and their
-/// gates to the bulk, as the layout ties them to the ring.
+/// gates to the bulk, as the layout ties them to the ring. Every device, dummies
+/// included, carries the junction of its half of each shared region.
 pub fn schematic(array: &Array) -> String {
     let region = |j: i64| if j % 2 == 0 { "s" } else { "d" };
     let model = &array.device.model;
     let size = format!("w={} l={}", um(array.w), um(array.l));
+
+    // Plain numbers only, because ngspice can bin a model differently when a value is
+    // an expression. Seven places keep every area on the 5 nm grid exact.
+    let area = decimal(array.junction.area, 7);
+    let perimeter = decimal(array.junction.perimeter, 3);
+    let device = format!("{size} ad={area} as={area} pd={perimeter} ps={perimeter}");
+
     let mut text = String::new();
     let _ = writeln!(text, "* {} fingers of {}, {}", array.nf, array.device.name, size);
     let _ = writeln!(text, ".subckt {} d g s b", array.name);
     for k in 0..array.nf {
-        let _ = writeln!(text, "XM{} {} g {} b {model} {size}", k + 1, region(k + 1), region(k));
+        let _ = writeln!(text, "XM{} {} g {} b {model} {device}", k + 1, region(k + 1), region(k));
     }
-    let _ = writeln!(text, "XDL {} b b b {model} {size}", region(0));
-    let _ = writeln!(text, "XDR {} b b b {model} {size}", region(array.nf));
+    let _ = writeln!(text, "XDL {} b b b {model} {device}", region(0));
+    let _ = writeln!(text, "XDR {} b b b {model} {device}", region(array.nf));
     let _ = writeln!(text, ".ends {}", array.name);
     text
+}
+
+fn decimal(value: f64, places: usize) -> String {
+    let text = format!("{value:.places$}");
+    text.trim_end_matches('0').trim_end_matches('.').to_string()
 }

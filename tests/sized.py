@@ -1,0 +1,157 @@
+# The sizer on a specification that no point meets, on the tables that `make tables` builds
+
+import json
+import re
+import shutil
+import subprocess
+import tempfile
+import tomllib
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SIZER = ROOT / "target" / "release" / "ocaline-sizer"
+TABLES = ROOT / "build" / "tables"
+CASE = "tests/cases/size_impossible.toml"
+UNMET = 3
+
+# the prediction that each row judges, by the row's figure
+PREDICTED = {"ac.zt_1mhz": "z_1mhz", "ac.bw_3db": "bandwidth"}
+SCALE = {"kohm": 1e3, "MHz": 1e6}
+
+MISS_LINE = re.compile(r"^\s+(\w+) at (\w+) and (\S+) uA: (\S+)(?: (.+?))? \(([-0-9.]+) % outside\)$")
+WORST_LINE = re.compile(r"^\s+(\w+)\s+(\S+) (\S+)\s+at (\w+) and (\S+) uA, .*: (MISS|met)$")
+
+
+def section(text, title):
+    """The indented lines under a title line of the report, up to the next blank line."""
+    lines = text.splitlines()
+    start = next((i for i, line in enumerate(lines) if line.startswith(title)), None)
+    if start is None:
+        return []
+    block = []
+    for line in lines[start + 1 :]:
+        if not line.strip():
+            break
+        block.append(line)
+    return block
+
+
+class ImpossibleSpec(unittest.TestCase):
+    """28 kOhm at 800 MHz at tt, which the sizer must write anyway and exit 3."""
+
+    @classmethod
+    def setUpClass(cls):
+        # a missing binary or table fails every test, because the run cannot show anything
+        if not SIZER.is_file():
+            raise AssertionError(f"{SIZER} is missing, so run `cargo build --release` first")
+        for device in ("nfet_01v8_lvt", "pfet_01v8_lvt"):
+            table = TABLES / f"{device}_tt.csv"
+            if not table.is_file():
+                raise AssertionError(f"{table} is missing, so run `make tables` first")
+
+        with open(ROOT / CASE, "rb") as handle:
+            cls.spec = tomllib.load(handle)
+        cls.folder = Path(tempfile.mkdtemp(prefix="ocaline-sized-"))
+        cls.out = cls.folder / "size"
+        cls.result = subprocess.run(
+            [str(SIZER), "size", CASE, "--tables", str(TABLES), "--out", str(cls.out), "--jobs", "2"],
+            cwd=ROOT,
+            capture_output=True,
+            text=True,
+            timeout=600,
+        )
+        cls.printed = cls.result.stdout + cls.result.stderr
+        cls.block = cls.spec["block"]
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.folder, ignore_errors=True)
+
+    def predictions(self):
+        with open(self.out / f"{self.block}.json") as handle:
+            return json.load(handle)["predictions"]
+
+    def expected_misses(self):
+        """(row, corner, idc in uA, value in SI) of every row that the written point misses."""
+        margin = self.spec["margin"]
+        misses = []
+        for row in self.spec["row"]:
+            scale = SCALE[row["unit"]]
+            low = row["min"] * scale * (1 + margin) if "min" in row else None
+            high = row["max"] * scale * (1 - margin) if "max" in row else None
+            for prediction in self.predictions():
+                if prediction["corner"] not in self.spec["accept"]:
+                    continue
+                value = prediction[PREDICTED[row["figure"]]]
+                if (low is not None and value < low) or (high is not None and value > high):
+                    misses.append((row["name"], prediction["corner"], round(prediction["idc"] * 1e6), value))
+        return misses
+
+    def printed_misses(self):
+        found = {}
+        for line in section(self.result.stdout, "misses:"):
+            match = MISS_LINE.match(line)
+            self.assertIsNotNone(match, f"cannot read the miss '{line}'")
+            name, corner, idc, value = match.groups()[:4]
+            found[(name, corner, round(float(idc)))] = float(value)
+        return found
+
+    def test_exits_unmet(self):
+        self.assertEqual(self.result.returncode, UNMET, self.printed)
+
+    def test_writes_the_design_and_its_predictions(self):
+        design = self.out / f"{self.block}.toml"
+        self.assertTrue(design.is_file(), self.printed)
+        self.assertEqual(list(self.out.glob("*.partial")), [])
+        predictions = self.predictions()
+        self.assertEqual({p["corner"] for p in predictions}, {"tt"})
+        self.assertEqual({p["idc"] for p in predictions}, {0.0})
+
+        netlists = self.folder / "netlist"
+        result = subprocess.run(
+            [str(SIZER), "netlist", str(design), "--out", str(netlists)],
+            cwd=ROOT,
+            capture_output=True,
+            text=True,
+            timeout=120,
+        )
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        text = (netlists / f"{self.block}.spice").read_text()
+        self.assertIn(f".subckt {self.block} in out vdd vss", text)
+
+    def test_names_every_missed_row_and_corner(self):
+        expected = self.expected_misses()
+        # the case is built so that both rows miss
+        self.assertEqual({name for name, _, _, _ in expected}, {"transimpedance", "bandwidth"})
+        printed = self.printed_misses()
+        for name, corner, idc, _ in expected:
+            self.assertIn((name, corner, idc), printed, self.result.stdout)
+        self.assertIn(f"{len(printed)} misses, exit {UNMET}", self.result.stdout)
+
+    def test_worst_figures_in_the_row_units(self):
+        rows = {row["name"]: row for row in self.spec["row"]}
+        expected = {(name, corner, idc): value for name, corner, idc, value in self.expected_misses()}
+        seen = set()
+        for line in section(self.result.stdout, "worst over"):
+            match = WORST_LINE.match(line)
+            self.assertIsNotNone(match, f"cannot read the worst line '{line}'")
+            name, value, unit, corner, idc, verdict = match.groups()
+            key = (name, corner, round(float(idc)))
+            self.assertEqual(unit, rows[name]["unit"], line)
+            self.assertEqual(verdict, "MISS" if key in expected else "met", line)
+            if key in expected:
+                self.assertAlmostEqual(float(value) * SCALE[unit] / expected[key], 1.0, places=4, msg=line)
+            seen.add(name)
+        self.assertEqual(seen, set(rows))
+
+    def test_miss_figures_in_the_row_units(self):
+        rows = {row["name"]: row for row in self.spec["row"]}
+        printed = self.printed_misses()
+        for name, corner, idc, value in self.expected_misses():
+            scale = SCALE[rows[name]["unit"]]
+            self.assertAlmostEqual(printed[(name, corner, idc)] * scale / value, 1.0, places=4, msg=name)
+
+
+if __name__ == "__main__":
+    unittest.main()
