@@ -211,13 +211,12 @@ fn run_size(spec_path: &Path, tables: &Path, out: &Path, benches: &Path, jobs: u
                 transients.extend(sizer::confirm(&spec, proposal, &netlist, &conditions[screen..], &folder, benches, &pdk_root, jobs)?);
             }
             let miss = transients.iter().map(|t| t.miss(spec.margin)).fold(f64::NEG_INFINITY, f64::max);
-            println!(
-                "size: point {} of the ranking, {:.1} uA, {} in ngspice with a largest miss of {:.1} %",
-                place + 1,
-                candidate.supply * 1e6,
-                if screened { "confirmed" } else { "failed the screen" },
-                miss * 100.0
-            );
+            let verdict = match (transients.is_empty(), screened) {
+                (true, _) => "with no transient row to confirm".to_string(),
+                (false, true) => format!("confirmed in ngspice with a largest miss of {:.1} %", miss * 100.0),
+                (false, false) => format!("failed the screen in ngspice with a largest miss of {:.1} %", miss * 100.0),
+            };
+            println!("size: point {} of the ranking, {:.1} uA, {verdict}", place + 1, candidate.supply * 1e6);
             if miss < best_miss {
                 best_miss = miss;
                 chosen = (candidate.index, transients);

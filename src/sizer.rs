@@ -49,6 +49,7 @@ pub enum Amplifier {
 /// One point of the grid. Lengths in nm; a C_F side of 0 is no C_F.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Proposal {
+    pub stages: usize,
     pub l: i64,
     pub amplifier: Amplifier,
     pub rf_segments: i64,
@@ -224,7 +225,7 @@ pub fn bias(spec: &Spec, tables: &Tables, proposal: &Proposal, corner: &Corner, 
         }
         Amplifier::Chain { driver_n, driver_p, load_n, load_p } => {
             let pmos = &tables.pmos[&corner.name];
-            let count = spec.stages;
+            let count = proposal.stages;
             let edge = edge.max(pmos.vds[0]);
             let (wn, wp, wln, wlp) = (driver_n.width_um(), driver_p.width_um(), load_n.width_um(), load_p.width_um());
 
@@ -546,6 +547,28 @@ pub fn grid(spec: &Spec) -> Result<Vec<Proposal>, InputError> {
             _ => Err(InputError::new(path, key, format!("{um} um is not a drawable gate length on the {grid} nm grid"))),
         }
     };
+    // passives inside the tiler's domain
+    let resistor = tech.resistor.as_ref().ok_or_else(|| InputError::new(&tech.path, "resistor", "the kit file gives no feedback resistor"))?;
+    let segment_lengths = [("search.rf_length", Some(search.rf_length)), ("search.rd_length", search.rd_length)];
+    for (key, value) in segment_lengths {
+        if let Some(um) = value {
+            match to_nm(um) {
+                Some(nm) if nm % grid == 0 && nm >= resistor.segment_l_min && nm <= resistor.segment_l_max => {}
+                _ => return Err(InputError::new(path, key, format!("{um} um is not a segment length that the tiler draws"))),
+            }
+        }
+    }
+    for (index, &side) in search.cf_side.iter().enumerate() {
+        if side == 0.0 {
+            continue;
+        }
+        let capacitor = tech.capacitor.as_ref().ok_or_else(|| InputError::new(&tech.path, "capacitor", "the kit file gives no feedback capacitor"))?;
+        match to_nm(side) {
+            Some(nm) if nm % grid == 0 && nm >= capacitor.side_min && nm <= capacitor.side_max => {}
+            _ => return Err(InputError::new(path, format!("search.cf_side[{index}]"), format!("{side} um is not a capacitor side that the tiler draws"))),
+        }
+    }
+
     let mut points = Vec::new();
     for (index, &l) in search.l.iter().enumerate() {
         let least_l = spec.pmos.as_ref().map_or(spec.nmos.l_min, |p| p.l_min.max(spec.nmos.l_min));
@@ -584,10 +607,12 @@ pub fn grid(spec: &Spec) -> Result<Vec<Proposal>, InputError> {
                         list
                     }
                 };
-                for amplifier in amplifiers {
-                    for &rf_segments in &search.rf_segments {
-                        for &side in &search.cf_side {
-                            points.push(Proposal { l, amplifier: amplifier.clone(), rf_segments, cf_side: snap(side) });
+                for &stages in &spec.stage_counts {
+                    for amplifier in &amplifiers {
+                        for &rf_segments in &search.rf_segments {
+                            for &side in &search.cf_side {
+                                points.push(Proposal { stages, l, amplifier: amplifier.clone(), rf_segments, cf_side: snap(side) });
+                            }
                         }
                     }
                 }
@@ -687,7 +712,7 @@ pub fn design_text(spec: &Spec, proposal: &Proposal) -> String {
                 fingers(load_n),
                 fingers(load_p),
             );
-            let stages: Vec<String> = (0..spec.stages).map(|_| format!("\"{stage}\"")).collect();
+            let stages: Vec<String> = (0..proposal.stages).map(|_| format!("\"{stage}\"")).collect();
             text += &format!("[[tia]]\nname = \"{block}\"\nstages = [{}]\n{rf}{cf}", stages.join(", "));
         }
         Amplifier::CommonSource { driver, rd_segments } => {
@@ -937,7 +962,7 @@ fn describe(spec: &Spec, proposal: &Proposal) -> String {
     match &proposal.amplifier {
         Amplifier::Chain { driver_n, driver_p, load_n, load_p } => format!(
             "{} stages, L {} um, driver {}, load {}, {feedback}",
-            spec.stages,
+            proposal.stages,
             um(proposal.l),
             pair(driver_n, driver_p),
             pair(load_n, load_p)

@@ -175,6 +175,8 @@ struct LimitsFile {
 #[derive(Debug, Clone, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Search {
+    #[serde(default)]
+    pub stages: Vec<usize>,
     pub l: Vec<f64>,
     pub driver_fingers: Vec<i64>,
     pub driver_width: Vec<f64>,
@@ -217,7 +219,8 @@ pub struct Spec {
     pub noise_band: (f64, f64),
     pub peaking_target: f64,
     pub margin: f64,
-    pub stages: usize,
+    /// the stage counts searched, one where the count is fixed
+    pub stage_counts: Vec<usize>,
     pub search: Search,
 }
 
@@ -326,14 +329,27 @@ impl Spec {
         if !(file.margin.is_finite() && (0.0..0.5).contains(&file.margin)) {
             return refuse("margin", format!("{} is not a fraction from 0 to 0.5", file.margin));
         }
-        let stages = match (file.topology, file.stages) {
-            (Topology::CommonSource, None | Some(1)) => 1,
-            (Topology::CommonSource, Some(n)) => return refuse("stages", format!("a common-source block has one stage, not {n}")),
-            (Topology::InverterChain, Some(n)) if n % 2 == 1 && n <= crate::model::MAX_STAGES => n,
-            (Topology::InverterChain, Some(n)) => {
-                return refuse("stages", format!("{n} stages: the chain must invert, so give an odd count up to {}", crate::model::MAX_STAGES))
+        let odd = |key: &str, n: usize| -> Result<usize, InputError> {
+            if n % 2 == 1 && n <= crate::model::MAX_STAGES {
+                Ok(n)
+            } else {
+                Err(InputError::new(path, key, format!("{n} stages: the chain must invert, so give an odd count up to {}", crate::model::MAX_STAGES)))
             }
-            (Topology::InverterChain, None) => return refuse("stages", "give the stage count".into()),
+        };
+        let stage_counts = match (file.topology, file.stages, file.search.stages.is_empty()) {
+            (Topology::CommonSource, None | Some(1), true) => vec![1],
+            (Topology::CommonSource, _, false) => return refuse("search.stages", "a common-source block has one stage".into()),
+            (Topology::CommonSource, Some(n), _) => return refuse("stages", format!("a common-source block has one stage, not {n}")),
+            (Topology::InverterChain, Some(n), true) => vec![odd("stages", n)?],
+            (Topology::InverterChain, Some(_), false) => return refuse("stages", "give a fixed stage count or search.stages, not both".into()),
+            (Topology::InverterChain, None, false) => file
+                .search
+                .stages
+                .iter()
+                .enumerate()
+                .map(|(index, &n)| odd(&format!("search.stages[{index}]"), n))
+                .collect::<Result<_, _>>()?,
+            (Topology::InverterChain, None, true) => return refuse("stages", "give the stage count, or the counts to search in search.stages".into()),
         };
         check_search(path, &file.search, file.topology)?;
         let nmos = device(path, &tech, "nmos", &file.nmos, Polarity::N)?;
@@ -362,7 +378,7 @@ impl Spec {
             noise_band: (low, high),
             peaking_target: file.peaking_target,
             margin: file.margin,
-            stages,
+            stage_counts,
             search: file.search,
         })
     }

@@ -361,3 +361,21 @@ fn size_refuses_to_run_without_tables_and_writes_nothing() {
     assert_eq!(std::fs::read_dir(&tables).unwrap().count(), 0, "wrote into {}", tables.display());
     std::fs::remove_dir_all(&tables).unwrap();
 }
+
+#[test]
+fn searched_stage_counts_reach_the_grid() {
+    let spec = Spec::load(&case("size_searched_stages.toml"), &root()).expect("loads");
+    assert_eq!(spec.stage_counts, vec![1, 3, 5]);
+    let points = ocaline_sizer::sizer::grid(&spec).expect("a grid");
+    for count in [1, 3, 5] {
+        assert!(points.iter().any(|p| p.stages == count), "no point of {count} stages");
+    }
+    let fixed = Spec::load(&root().join("specs/tia3.toml"), &root()).expect("loads");
+    assert_eq!(fixed.stage_counts, vec![3]);
+}
+
+#[test]
+fn an_even_searched_count_and_a_count_given_twice_are_refused() {
+    refused("size_searched_even_stages.toml", "search.stages[1]");
+    refused("size_stages_twice.toml", "stages");
+}

@@ -9,6 +9,8 @@ ocaline-sizer sizes shunt-feedback transimpedance amplifiers for SKY130 at 1.2 V
 | `make` | builds the gm/ID tables and every netlist and layout that exists, checks the tables and the layouts, and signs everything off |
 | `make test` | runs the Rust and Python tests, then `make` from a clean build folder |
 | `make check-model` | compares the small-signal model with its sympy derivation and with ngspice |
+| `make size` | sizes every block of `specs/` and prints how each proposal differs from `designs/` |
+| `make agreement` | compares the sizer's Z and bandwidth with ngspice `.ac` of each proposal at tt, ss and ff |
 
 `make` and `make test` first install what is missing (`scripts/install_deps.sh`), then build the Rust binary in release mode.
 
@@ -157,6 +159,76 @@ A chain of one stage is the resistor-feedback stage, and a Rust test holds the t
 In a scratch run of the same `tia3_cf.toml` deck with 1000 points a decade in place of 100, the noise error fell to -0.018 %, so the rest comes from ngspice's own integration.
 
 Two Rust tests also hold the chain to hand calculations. Z(0) of an equal chain is -(A R_F - 1/g_ds)/(1 + A), and the noise of R_F alone below the poles is 4kT/R_F over the band, times (A g_ds R_F/(A g_ds R_F - 1))^2 because the loop gain is finite. Both agree within 1e-12 and 1e-6.
+
+## Sizer
+
+`ocaline-sizer size SPEC` chooses a block for a source capacitance, a load and a specification. It writes the chosen design in the format of `designs/*.toml` to `build/size/BLOCK.toml`, its predictions at every corner and photocurrent to `build/size/BLOCK.json`, and the same predictions without the wiring capacitance to `build/size/BLOCK_schematic.json`. It prints Z0, omega_n and Q of the dominant pole pair, the bandwidth, peaking, damping, noise and supply current at each corner, and the worst of each row with the corner and photocurrent that set it. `make size` runs it for every file in `specs/` and prints how each proposal differs from the committed design. `make` never writes `designs/`, so a planted fault in a committed design survives the build.
+
+| exit | meaning |
+|---|---|
+| 0 | the written point meets every row at every accepted corner |
+| 3 | no point meets every row: the best one is written, and each miss is printed with its row, corner, photocurrent and figure |
+| 1 | a bad specification, a missing table or a failed ngspice run; nothing is written |
+
+`make` tolerates only exit 3 from the sizer. A missing table for any corner of the corner file stops the sizer before it judges anything, so a missing table never looks like an unmet row.
+
+### Specification
+
+| key | meaning |
+|---|---|
+| `block`, `topology` | the cell name, and `inverter_chain` or `common_source` |
+| `nmos`, `pmos` | the tabled devices (no `pmos` for a common-source block) |
+| `stages` | a fixed odd stage count, or none and `search.stages` to search |
+| `limits` or `[[row]]` | the rows: a signoff limits file, whose `[[spec]]` rows are read as they stand, or rows of the same form written in the spec |
+| `corners`, `accept` | every corner the sizer predicts at, and those a point must meet (by default the corners of the limits file) |
+| `source_capacitance`, `load_capacitance`, `wiring_capacitance` | F, the wiring on every node |
+| `noise_band` | Hz, the band of the noise row |
+| `peaking_target`, `margin` | our own peaking target in dB, and the fraction by which every limit is drawn in |
+| `[search]` | the grid: `l`, `driver_fingers`, `driver_width` (a finger, um), `pn_ratio`, `load_fingers`, `load_ratio`, `rd_segments`, `rd_length`, `rf_segments`, `rf_length`, `cf_side` (0 for none), and `confirm`, the most points run in ngspice |
+
+The sizer predicts transimpedance (`ac.zt_1mhz`), bandwidth (`ac.bw_3db`), peaking (`ac.peaking`), noise (`noise.in_rms`) and supply current (`op.idd`) from its model, and confirms THD (`thd.thd_pct`) and ringing (`step.ring`) in ngspice. Mismatch and stretch rows are printed as not judged. Each row is judged at every photocurrent its `at.idc` names.
+
+### Search
+
+For every grid point the sizer solves the operating point at each corner and photocurrent from the gm/ID tables: each stage's output by Newton's method inside a bracket, and the loop by the same method on `in`, where `in` sits idc R_F above `out` and the last stage sinks the photocurrent. It then builds the small-signal chain of the model from the tabled gm, gds and capacitances at each device's own bias, with the drawn junctions that the tables carry, the wiring capacitance on every node, and R_F, R_D and C_F from the kit's models at the corner (`src/passives.rs`). R_F is taken at its true value, the body times k(T) plus the heads, since ngspice holds the body at its tnom value. A diode load's gate-drain capacitance is shorted, and its gm counts as conductance. The figures come from a walk up from 1 MHz at 40 points a decade, refined by bisection and golden section, and the noise during the search from a 20-point-a-decade integral (the written point uses the model's 200).
+
+A point is accepted when it meets every row at every accepted corner with the margin, its peaking stays under the target, and every closed-loop pole has a damping ratio of at least 0.5. Accepted points are ranked by their worst supply current and then by their margin. The best few are confirmed in ngspice with `benches/size/thd.sp` and `benches/size/step.sp`, each run in its own folder under `build/size/run/` with one thread. THD at the first photocurrent of its row runs first at every accepted corner, and a point that misses there is not run further. The step response runs at the photocurrent of least damping at each corner. The first point that meets every row is written. When the model accepts no point, the point whose largest normalised miss is least is written without ngspice runs, and the sizer exits 3. The corners outside `accept` (the seven crossings for `tia3`) are predicted and printed, never judged.
+
+The corner reduction takes the least value of a min row, the greatest of a max row, and for a window the value furthest outside or nearest an edge as a fraction of that edge. A figure that is not a number is worse than any that is. `tests/sizer.rs` holds it with unequal values in both orders for each kind of row.
+
+`specs/tia3.toml` holds the stage count at 3 and draws no limit in (`margin = 0`). With 15 fF of wiring a node and a 5 % margin, the model accepted 4 of 27,936 points and every one missed THD in ngspice by 2.6 % to 111 % of the drawn-in limit (scratch runs of `ocaline-sizer size` with the margin set to 2, 3 and 5 %). With no margin the first accepted point meets every row, THD by 3.3 %.
+
+### Sized blocks
+
+| block | design | spec |
+|---|---|---|
+| `tia3` | 3 stages at L = 0.35 um, drivers 2 fingers of 2/5 um, loads 2 fingers of 0.9/2.25 um, R_F 7 segments of 0.5 um, C_F 3.5 x 3.5 um | `specs/tia3.toml` |
+| `cs_stage` | `nfet_01v8_lvt` 2 fingers of 1.5 um at L = 0.35 um, R_D 4 segments and R_F 6 segments of 0.5 um | `specs/cs_stage.toml`, rows of its own at tt, ss and ff |
+
+Both designs in `designs/` were copied from `make size` at commit COMMIT. These are the figures of `tia3` that `make size` printed there, the worst over the five locked corners:
+
+| row | worst | where | limit |
+|---|---|---|---|
+| transimpedance | 15.20 kOhm | ff_hot, dark | 15 to 28 kOhm |
+| bandwidth | 156.96 MHz | tt, dark | at least 150 MHz |
+| peaking | 0.41 dB | ss_low_rc, 5 uA | at most 2 dB (our target 1.2 dB) |
+| input_noise | 24.44 nA | ss_low_rc | at most 50 nA |
+| supply_current | 410.1 uA | ff_hot | at most 800 uA |
+| thd (ngspice) | 0.967 % | ss, dark | at most 1 % |
+| stability (ngspice) | 0 mV | every corner | at most 1 mV |
+
+At the crossings slow_cold and fast_high_rc the transimpedance, bandwidth and damping miss, as the feasibility study found, and at typical_cold and fs_typical the bandwidth misses. Those rows stay listed under `tia_crossings:`.
+
+### Agreement with ngspice
+
+`make agreement` (`checks/agreement.py`) netlists each proposal from `build/size/`, runs `benches/size/ac.sp` on the schematic at tt, ss and ff and at every photocurrent the prediction holds, and compares Z at 1 MHz and the bandwidth with the sizer's `_schematic.json` figures. Every bench corrects each xhigh_po string to its value at the corner's temperature with `benches/rf_temperature.spice`, which adds the conductance 1/(k R_body + R_heads) - 1/(R_body + R_heads) across it, from the kit's own sheet resistance and tc1. The check fails beyond 20 % and prints whether each error is inside our 5 % target.
+
+| block, `make agreement` at commit COMMIT | Z at 1 MHz, largest error | bandwidth, largest error |
+|---|---|---|
+| `cs_stage` | +0.91 % (ss, dark) | +1.59 % (ss, 5 uA) |
+| `tia3` | -2.09 % (ss, dark) | -13.63 % (ss, dark) |
+
+`tia3` misses the 5 % target in bandwidth at all nine points. The sizer's stage gain at tt is 1.934 against 2.037 from ngspice `.ac` of the schematic, because the tables are swept at one finger width (2 um NMOS, 4 um PMOS) and the loads' 0.9 um fingers fall in another of the kit's width bins. In a scratch run with the loads in one finger of 1.8 um, the same model figures agreed within 0.21 % in Z and 5.3 % in bandwidth, but that point missed THD in ngspice, so the sizer's figures are blind to the finger width that the THD relies on. This is a listed miss.
 
 ## Layout
 
