@@ -262,14 +262,7 @@ impl Design {
 
             let rf = resistor_string(path, &tech, &key("rf"), &format!("{}_rf", entry.name), &entry.rf)?;
             names.claim(path, &key("name"), &rf.name)?;
-            let cf = match &entry.cf {
-                Some(cf) => {
-                    let cf = mim_capacitor(path, &tech, &key("cf"), &format!("{}_cf", entry.name), cf)?;
-                    names.claim(path, &key("name"), &cf.name)?;
-                    Some(cf)
-                }
-                None => None,
-            };
+            let cf = optional_mim(path, &tech, &mut names, &key, &entry.name, entry.cf.as_ref())?;
             tias.push(Tia { name: entry.name.clone(), stages: chain, rf, cf });
         }
 
@@ -297,14 +290,7 @@ impl Design {
             names.claim(path, &key("name"), &rd.name)?;
             let rf = resistor_string(path, &tech, &key("rf"), &format!("{}_rf", entry.name), &entry.rf)?;
             names.claim(path, &key("name"), &rf.name)?;
-            let cf = match &entry.cf {
-                Some(cf) => {
-                    let cf = mim_capacitor(path, &tech, &key("cf"), &format!("{}_cf", entry.name), cf)?;
-                    names.claim(path, &key("name"), &cf.name)?;
-                    Some(cf)
-                }
-                None => None,
-            };
+            let cf = optional_mim(path, &tech, &mut names, &key, &entry.name, entry.cf.as_ref())?;
             common_sources.push(CommonSource { name: entry.name.clone(), driver, rd, rf, cf });
         }
 
@@ -327,6 +313,23 @@ impl Names {
         self.0.push(name.to_string());
         Ok(())
     }
+}
+
+/// The block's C_F, if it has one, with its cell name claimed.
+fn optional_mim(
+    path: &Path,
+    tech: &Tech,
+    names: &mut Names,
+    key: &dyn Fn(&str) -> String,
+    block: &str,
+    entry: Option<&MimFile>,
+) -> Result<Option<MimCapacitor>, InputError> {
+    let Some(entry) = entry else {
+        return Ok(None);
+    };
+    let cf = mim_capacitor(path, tech, &key("cf"), &format!("{block}_cf"), entry)?;
+    names.claim(path, &key("name"), &cf.name)?;
+    Ok(Some(cf))
 }
 
 fn find_device<'a>(

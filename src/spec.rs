@@ -141,6 +141,7 @@ struct SpecFile {
 }
 
 #[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
 struct RowFile {
     name: String,
     figure: String,
@@ -150,7 +151,7 @@ struct RowFile {
     at: Option<AtFile>,
     samples: Option<u32>,
     stretch: Option<bool>,
-    // kept by signoff, not used here
+    // signoff's own keys, read so that any other key is refused
     #[allow(dead_code)]
     cell: Option<String>,
     #[allow(dead_code)]

@@ -379,3 +379,10 @@ fn an_even_searched_count_and_a_count_given_twice_are_refused() {
     refused("size_searched_even_stages.toml", "search.stages[1]");
     refused("size_stages_twice.toml", "stages");
 }
+
+#[test]
+fn a_row_key_that_is_not_signoff_s_is_refused() {
+    let error = refusal("size_row_unknown_key.toml");
+    assert_eq!(error.file, case("size_row_unknown_key.toml"), "{error}");
+    assert!(error.to_string().contains("mn"), "{error}");
+}

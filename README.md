@@ -205,6 +205,8 @@ The corner reduction takes the least value of a min row, the greatest of a max r
 | `tia3` | 3 stages at L = 0.35 um, drivers 2 fingers of 2/5 um, loads 2 fingers of 0.9/2.25 um, R_F 7 segments of 0.5 um, C_F 3.5 x 3.5 um | `specs/tia3.toml` |
 | `cs_stage` | `nfet_01v8_lvt` 2 fingers of 1.5 um at L = 0.35 um, R_D 4 segments and R_F 6 segments of 0.5 um | `specs/cs_stage.toml`, rows of its own at tt, ss and ff |
 
+`make netlist` writes `build/netlist/tia3.spice` and `build/netlist/cs_stage.spice` from them, each complete for ngspice: the arrays, the stages, the R_F string (each xhigh_po segment its own instance, its third terminal on vss) and the MIM with its top plate on `in`. Every finger carries the junction that the tiler draws for it. The blocks are not tiled yet.
+
 Both designs in `designs/` were copied from `make size` at commit COMMIT. These are the figures of `tia3` that `make size` printed there, the worst over the five locked corners:
 
 | row | worst | where | limit |
