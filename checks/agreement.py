@@ -296,7 +296,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/agreement")
     parser.add_argument("--corner", action="append", required=True, help="a corner to check, repeated")
     parser.add_argument("--corners", default="signoff/tia_crossings.toml", help="the corner set")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)) or 1)
     args = parser.parse_args(argv)
     args.corner = list(dict.fromkeys(args.corner))
     start = time.monotonic()
