@@ -207,7 +207,7 @@ The corner reduction takes the least value of a min row, the greatest of a max r
 
 `make netlist` writes `build/netlist/tia3.spice` and `build/netlist/cs_stage.spice` from them, each complete for ngspice: the arrays, the stages, the R_F string (each xhigh_po segment its own instance, its third terminal on vss) and the MIM with its top plate on `in`. Every finger carries the junction that the tiler draws for it. The blocks are not tiled yet.
 
-Both designs in `designs/` were copied from `make size` at commit COMMIT. These are the figures of `tia3` that `make size` printed there, the worst over the five locked corners:
+Both designs in `designs/` are copies of the proposals, and `make size` in `.ci/run` of commit 606aa54 wrote them again exactly. These are the figures of `tia3` that it printed there, the worst over the five locked corners:
 
 | row | worst | where | limit |
 |---|---|---|---|
@@ -219,13 +219,13 @@ Both designs in `designs/` were copied from `make size` at commit COMMIT. These 
 | thd (ngspice) | 0.967 % | ss, dark | at most 1 % |
 | stability (ngspice) | 0 mV | every corner | at most 1 mV |
 
-At the crossings slow_cold and fast_high_rc the transimpedance, bandwidth and damping miss, as the feasibility study found, and at typical_cold and fs_typical the bandwidth misses. Those rows stay listed under `tia_crossings:`.
+The model misses at four crossings, much as the feasibility study found. At slow_cold the bandwidth falls to 63 MHz (10 uA), the peaking reaches 2.23 dB and the damping 0.38 (dark). At fast_high_rc the transimpedance reaches 29.2 kOhm (5 uA) and the bandwidth falls to 83 MHz (10 uA). At typical_cold the bandwidth is 101 MHz (10 uA), and at fs_typical 138 MHz (dark). Those rows stay listed under `tia_crossings:`.
 
 ### Agreement with ngspice
 
 `make agreement` (`checks/agreement.py`) netlists each proposal from `build/size/`, runs `benches/size/ac.sp` on the schematic at tt, ss and ff and at every photocurrent the prediction holds, and compares Z at 1 MHz and the bandwidth with the sizer's `_schematic.json` figures. Every bench corrects each xhigh_po string to its value at the corner's temperature with `benches/rf_temperature.spice`, which adds the conductance 1/(k R_body + R_heads) - 1/(R_body + R_heads) across it, from the kit's own sheet resistance and tc1. The check fails beyond 20 % and prints whether each error is inside our 5 % target.
 
-| block, `make agreement` at commit COMMIT | Z at 1 MHz, largest error | bandwidth, largest error |
+| block, `make agreement` in `.ci/run` of commit 606aa54 | Z at 1 MHz, largest error | bandwidth, largest error |
 |---|---|---|
 | `cs_stage` | +0.91 % (ss, dark) | +1.59 % (ss, 5 uA) |
 | `tia3` | -2.09 % (ss, dark) | -13.63 % (ss, dark) |
