@@ -210,6 +210,11 @@ fn run_size(spec_path: &Path, tables: &Path, out: &Path, benches: &Path, jobs: u
             if screened {
                 transients.extend(sizer::confirm(&spec, proposal, &netlist, &conditions[screen..], &folder, benches, &pdk_root, jobs)?);
             }
+            // a run that gave no figure stops the sizer, so it never reads as an unmet row
+            if let Some(failed) = transients.iter().find(|t| t.value.is_err()) {
+                let reason = failed.value.clone().err().unwrap_or_default();
+                return Err(InputError::new(&failed.folder, "", format!("the {} run gave no figure: {reason}", failed.row.name)).into());
+            }
             let miss = transients.iter().map(|t| t.miss(spec.margin)).fold(f64::NEG_INFINITY, f64::max);
             let verdict = match (transients.is_empty(), screened) {
                 (true, _) => "with no transient row to confirm".to_string(),

@@ -153,5 +153,33 @@ class ImpossibleSpec(unittest.TestCase):
             self.assertAlmostEqual(printed[(name, corner, idc)] * scale / value, 1.0, places=4, msg=name)
 
 
+class BrokenBench(unittest.TestCase):
+    """A THD bench that cannot run stops the sizer, so it never reads as an unmet row."""
+
+    def test_a_failed_run_is_an_error(self):
+        folder = Path(tempfile.mkdtemp(prefix="ocaline-broken-"))
+        try:
+            benches = folder / "benches"
+            shutil.copytree(ROOT / "benches", benches)
+            (benches / "size" / "thd.sp").write_text(
+                "a THD bench that always fails, a test input\n.control\necho \"Error: this bench cannot run\"\nquit 1\n.endc\n.end\n"
+            )
+            out = folder / "size"
+            result = subprocess.run(
+                [str(SIZER), "size", "tests/cases/size_broken_bench.toml", "--tables", str(TABLES), "--out", str(out),
+                 "--benches", str(benches), "--jobs", "2"],
+                cwd=ROOT,
+                capture_output=True,
+                text=True,
+                timeout=600,
+            )
+            self.assertEqual(result.returncode, 1, result.stdout + result.stderr)
+            self.assertIn("thd_pct_tt_0na", result.stderr)
+            self.assertFalse((out / "tia3.toml").exists())
+            self.assertFalse((out / "tia3.json").exists())
+        finally:
+            shutil.rmtree(folder, ignore_errors=True)
+
+
 if __name__ == "__main__":
     unittest.main()

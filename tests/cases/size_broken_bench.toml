@@ -1,0 +1,42 @@
+# rows that a point meets, so that the sizer confirms it in ngspice with whatever bench it is given
+kit = "sky130"
+block = "tia3"
+topology = "inverter_chain"
+nmos = "nfet_01v8_lvt"
+pmos = "pfet_01v8_lvt"
+stages = 3
+corners = "tests/cases/size_corner_tt.toml"
+accept = ["tt"]
+
+source_capacitance = 200e-15
+load_capacitance = 100e-15
+wiring_capacitance = 15e-15
+noise_band = [1e3, 150e6]
+peaking_target = 1.2
+margin = 0.0
+
+[search]
+l = [0.35]
+driver_fingers = [2]
+driver_width = [2.0]
+pn_ratio = [2.5]
+load_fingers = 2
+load_ratio = [0.45, 0.6]
+rf_segments = [7]
+rf_length = 0.5
+cf_side = [3.5, 4.5]
+confirm = 1
+
+[[row]]
+name = "transimpedance"
+figure = "ac.zt_1mhz"
+unit = "kohm"
+min = 5
+at = {idc = ["0"]}
+
+[[row]]
+name = "thd"
+figure = "thd.thd_pct"
+unit = "%"
+max = 100
+at = {idc = ["0"]}

@@ -168,7 +168,7 @@ Two Rust tests also hold the chain to hand calculations. Z(0) of an equal chain 
 |---|---|
 | 0 | the written point meets every row at every accepted corner |
 | 3 | no point meets every row: the best one is written, and each miss is printed with its row, corner, photocurrent and figure |
-| 1 | a bad specification, a missing table or a failed ngspice run; nothing is written |
+| 1 | a bad specification, a missing table, or an ngspice run that gave no figure; no design or prediction is written |
 
 `make` tolerates only exit 3 from the sizer. A missing table for any corner of the corner file stops the sizer before it judges anything, so a missing table never looks like an unmet row.
 
@@ -196,7 +196,7 @@ A point is accepted when it meets every row at every accepted corner with the ma
 
 The corner reduction takes the least value of a min row, the greatest of a max row, and for a window the value furthest outside or nearest an edge as a fraction of that edge. A figure that is not a number is worse than any that is. `tests/sizer.rs` holds it with unequal values in both orders for each kind of row.
 
-`specs/tia3.toml` holds the stage count at 3 and draws no limit in (`margin = 0`). With 15 fF of wiring a node and a 5 % margin, the model accepted 4 of 27,936 points and every one missed THD in ngspice by 2.6 % to 111 % of the drawn-in limit (scratch runs of `ocaline-sizer size` with the margin set to 2, 3 and 5 %). With no margin the first accepted point meets every row, THD by 3.3 %.
+`specs/tia3.toml` holds the stage count at 3 and draws no limit in (`margin = 0`). With 15 fF of wiring a node and margins of 2, 3 and 5 %, the model accepted 8, 4 and 4 of the 27,936 points, and every one missed THD at the screen in ngspice (scratch runs of `ocaline-sizer size` with the margin changed). With no margin the first accepted point meets every row, THD by 3.3 %.
 
 ### Sized blocks
 
