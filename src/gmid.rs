@@ -175,6 +175,24 @@ pub fn length_bins(models: &Path, model: &str, w: i64) -> Result<Vec<(i64, i64)>
     Ok(bins)
 }
 
+/// The width bin, [wmin, wmax) in nm, of the kit's model card that holds a finger of
+/// width `w` at length `l`, both in nm.
+pub fn width_bin(models: &Path, model: &str, l: i64, w: i64) -> Result<(i64, i64), InputError> {
+    for card in model_cards(models, model)? {
+        let get = |name: &str| card.iter().find(|(n, _)| n == name).map(|(_, v)| (v * 1e9).round() as i64);
+        if let (Some(lmin), Some(lmax), Some(wmin), Some(wmax)) = (get("lmin"), get("lmax"), get("wmin"), get("wmax")) {
+            if lmin <= l && l < lmax && wmin <= w && w < wmax {
+                return Ok((wmin, wmax));
+            }
+        }
+    }
+    Err(InputError::new(
+        models,
+        model,
+        format!("no model card holds L = {} um and a finger width of {} um", l as f64 / 1000.0, w as f64 / 1000.0),
+    ))
+}
+
 /// The gate lengths in nm at which a device is tabled: from its l_min to its
 /// table_l_max, `table_steps` even steps of 1/L across each of the kit's length bins,
 /// from the bin's lower edge to one grid step below its upper edge, so that both sides

@@ -172,6 +172,9 @@ fn main() -> ExitCode {
     }
 }
 
+/// The kit's transistor models under PDK_ROOT, which the tables and the sizer read.
+const FET_MODELS: &str = "sky130A/libs.tech/combined/continuous/models_fet.spice";
+
 /// Exit status of a sizing that wrote its best point but misses a row.
 const UNMET: u8 = 3;
 
@@ -180,9 +183,9 @@ fn run_size(spec_path: &Path, tables: &Path, out: &Path, benches: &Path, jobs: u
     let started = std::time::Instant::now();
     let spec = Spec::load(spec_path, root)?;
     let tables = sizer::Tables::load(&spec, tables)?;
-    let points = sizer::grid(&spec)?;
     let pdk_root = pdk_root(spec_path)?;
-    let (ranked, accepted) = sizer::search(&spec, &tables, &points, jobs);
+    let points = sizer::grid(&spec, &pdk_root.join(FET_MODELS))?;
+    let (ranked, accepted, turned_away) = sizer::search(&spec, &tables, &points, jobs);
     let searched = started.elapsed().as_secs_f64();
     println!(
         "size: {} points judged at {}, {} in {searched:.1} s on {jobs} threads",
@@ -190,6 +193,11 @@ fn run_size(spec_path: &Path, tables: &Path, out: &Path, benches: &Path, jobs: u
         spec.accept.join(", "),
         if accepted { format!("{} accepted by the model", ranked.len()) } else { "none accepted by the model".to_string() }
     );
+
+    if !turned_away.is_empty() {
+        let counts: Vec<String> = turned_away.iter().map(|(row, count)| format!("{row} {count}")).collect();
+        println!("size: the row that turned each other point away first: {}", counts.join(", "));
+    }
 
     // the few best are confirmed in ngspice, in rank order, until one meets every row
     let run = out.join("run").join(&spec.block);
@@ -369,7 +377,7 @@ fn run_table(corner: &str, corners: &Path, deck: &Path, out: &Path, root: &Path)
     let tech = Tech::for_kit(root, &set.kit, corners)?;
     let found = set.corner(corners, corner)?;
     let pdk_root = pdk_root(corners)?;
-    let models = pdk_root.join("sky130A/libs.tech/combined/continuous/models_fet.spice");
+    let models = pdk_root.join(FET_MODELS);
     let deck_text = std::fs::read_to_string(deck).map_err(|e| Error::Io(deck.to_path_buf(), e))?;
 
     // the run folder holds the deck, the corner's models and the drawn junctions

@@ -642,21 +642,30 @@ pub fn polynomial_roots(coefficients: &[f64]) -> Result<Vec<Complex64>, ModelErr
     let mut roots: Vec<Complex64> = (0..degree)
         .map(|k| Complex64::from_polar(radius, 2.0 * PI * (k as f64 + 0.25) / degree as f64 + 0.4))
         .collect();
+    // a root counts as found once |p(z)| is within the rounding of evaluating p there;
+    // a step test alone never ends at a double root, which two equal stages give
+    let rounding = |z: Complex64| {
+        let magnitude = z.norm();
+        let bound: f64 = monic.iter().rev().fold(0.0, |sum, c| sum * magnitude + c.abs());
+        8.0 * degree as f64 * f64::EPSILON * bound
+    };
     let mut converged = false;
     for _ in 0..500 {
         let mut largest: f64 = 0.0;
+        let mut found = true;
         for i in 0..degree {
             let (p, dp) = value(roots[i]);
-            if p.norm() == 0.0 {
+            if p.norm() <= rounding(roots[i]) {
                 continue;
             }
+            found = false;
             let newton = p / dp;
             let repulsion: Complex64 = (0..degree).filter(|&j| j != i).map(|j| 1.0 / (roots[i] - roots[j])).sum();
             let step = newton / (1.0 - newton * repulsion);
             roots[i] -= step;
             largest = largest.max(step.norm() / roots[i].norm().max(f64::MIN_POSITIVE));
         }
-        if largest < 1e-15 {
+        if found || largest < 1e-15 {
             converged = true;
             break;
         }

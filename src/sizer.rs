@@ -12,7 +12,7 @@ use num_complex::Complex64;
 
 use crate::corners::Corner;
 use crate::error::InputError;
-use crate::gmid::{Point, Table};
+use crate::gmid::{self, Point, Table};
 use crate::model::{ChainParams, ChainStage, ModelError, MIN_DAMPING};
 use crate::passives;
 use crate::spec::{reduce, Figure, Row, Spec, Topology};
@@ -532,15 +532,15 @@ pub fn worst(spec: &Spec, predictions: &[Prediction]) -> Vec<(Row, Option<(Strin
         .collect()
 }
 
-/// Every grid point that the tiler can draw, in a fixed order.
-pub fn grid(spec: &Spec) -> Result<Vec<Proposal>, InputError> {
+/// Every grid point that the tiler can draw and the tables describe, in a fixed order.
+/// `models` is the kit's transistor model file, for its width bins.
+pub fn grid(spec: &Spec, models: &Path) -> Result<Vec<Proposal>, InputError> {
     let search = &spec.search;
     let tech = &spec.tech;
     let path = &spec.path;
     let grid = tech.grid;
     let least = tech.rule("diff/tap.2");
     let snap = |um: f64| -> i64 { ((um * 1000.0 / grid as f64).round() as i64) * grid };
-    let drawable = |w: i64| w >= least && w <= tech.w_max;
     let length = |key: &str, um: f64, least: i64| -> Result<i64, InputError> {
         match to_nm(um) {
             Some(nm) if nm % grid == 0 && nm >= least && nm <= tech.l_max => Ok(nm),
@@ -573,46 +573,44 @@ pub fn grid(spec: &Spec) -> Result<Vec<Proposal>, InputError> {
     for (index, &l) in search.l.iter().enumerate() {
         let least_l = spec.pmos.as_ref().map_or(spec.nmos.l_min, |p| p.l_min.max(spec.nmos.l_min));
         let l = length(&format!("search.l[{index}]"), l, least_l)?;
-        for &nf in &search.driver_fingers {
-            for &w in &search.driver_width {
-                let w = snap(w);
-                if !drawable(w) || nf > crate::design::NF_MAX {
-                    continue;
-                }
-                let driver_n = Fingers { w, nf };
-                let amplifiers: Vec<Amplifier> = match spec.topology {
-                    Topology::CommonSource => search
-                        .rd_segments
-                        .iter()
-                        .map(|&rd_segments| Amplifier::CommonSource { driver: driver_n, rd_segments })
-                        .collect(),
-                    Topology::InverterChain => {
-                        let load_nf = search.load_fingers.unwrap_or(1);
-                        let mut list = Vec::new();
-                        for &pn in &search.pn_ratio {
-                            let wp = snap(w as f64 / 1000.0 * pn);
-                            for &ratio in &search.load_ratio {
-                                let wl = snap(w as f64 / 1000.0 * nf as f64 * ratio / load_nf as f64);
-                                let wlp = snap(wl as f64 / 1000.0 * pn);
-                                if [wp, wl, wlp].iter().all(|&x| drawable(x)) {
-                                    list.push(Amplifier::Chain {
-                                        driver_n,
-                                        driver_p: Fingers { w: wp, nf },
-                                        load_n: Fingers { w: wl, nf: load_nf },
-                                        load_p: Fingers { w: wlp, nf: load_nf },
-                                    });
-                                }
+        let nmos_bin = gmid::width_bin(models, &spec.nmos.model, l, spec.nmos.table_w)?;
+        let pmos_bin = match &spec.pmos {
+            Some(p) => Some(gmid::width_bin(models, &p.model, l, p.table_w)?),
+            None => None,
+        };
+        let tolerance = search.finger_tolerance;
+        let n_fingers = |total: f64| split(snap(total), nmos_bin, spec.nmos.table_w, tolerance, grid, least, tech.w_max);
+        let p_fingers = |total: f64| {
+            let p = spec.pmos.as_ref()?;
+            split(snap(total), pmos_bin?, p.table_w, tolerance, grid, least, tech.w_max)
+        };
+        for &width in &search.driver_width {
+            let Some(driver_n) = n_fingers(width) else { continue };
+            let total = driver_n.width_um();
+            let amplifiers: Vec<Amplifier> = match spec.topology {
+                Topology::CommonSource => search
+                    .rd_segments
+                    .iter()
+                    .map(|&rd_segments| Amplifier::CommonSource { driver: driver_n, rd_segments })
+                    .collect(),
+                Topology::InverterChain => {
+                    let mut list = Vec::new();
+                    for &pn in &search.pn_ratio {
+                        for &ratio in &search.load_ratio {
+                            let arrays = (p_fingers(total * pn), n_fingers(total * ratio), p_fingers(total * ratio * pn));
+                            if let (Some(driver_p), Some(load_n), Some(load_p)) = arrays {
+                                list.push(Amplifier::Chain { driver_n, driver_p, load_n, load_p });
                             }
                         }
-                        list
                     }
-                };
-                for &stages in &spec.stage_counts {
-                    for amplifier in &amplifiers {
-                        for &rf_segments in &search.rf_segments {
-                            for &side in &search.cf_side {
-                                points.push(Proposal { stages, l, amplifier: amplifier.clone(), rf_segments, cf_side: snap(side) });
-                            }
+                    list
+                }
+            };
+            for &stages in &spec.stage_counts {
+                for amplifier in &amplifiers {
+                    for &rf_segments in &search.rf_segments {
+                        for &side in &search.cf_side {
+                            points.push(Proposal { stages, l, amplifier: amplifier.clone(), rf_segments, cf_side: snap(side) });
                         }
                     }
                 }
@@ -620,9 +618,30 @@ pub fn grid(spec: &Spec) -> Result<Vec<Proposal>, InputError> {
         }
     }
     if points.is_empty() {
-        return Err(InputError::new(path, "search", "no grid point can be drawn"));
+        return Err(InputError::new(path, "search", "no grid point can be drawn inside the tables' width bins"));
     }
     Ok(points)
+}
+
+/// A total width as fingers within `tolerance` of the tabled finger width and inside
+/// its width bin of the kit's models. The tables hold one finger width, and a binned
+/// model's parameters move with 1/W inside a bin and jump between bins. Even counts
+/// come first, so that the drains lie inside the array, and among them the finger
+/// nearest the tabled width; None when no count fits.
+fn split(total: i64, bin: (i64, i64), table_w: i64, tolerance: f64, grid: i64, least: i64, most: i64) -> Option<Fingers> {
+    let spread = (table_w as f64 * tolerance).round() as i64;
+    let fits = |nf: i64| {
+        let w = (total as f64 / nf as f64 / grid as f64).round() as i64 * grid;
+        let near = (w - table_w).abs() <= spread;
+        (near && w >= bin.0 && w < bin.1 && w >= least && w <= most).then_some(Fingers { w, nf })
+    };
+    let nearest = |even: bool| {
+        (1..=crate::design::NF_MAX)
+            .filter(|nf| (nf % 2 == 0) == even)
+            .filter_map(fits)
+            .min_by_key(|f| ((f.w - table_w).abs(), f.nf))
+    };
+    nearest(true).or_else(|| nearest(false))
 }
 
 /// A point that the model accepts at every corner it must meet, with its rank.
@@ -632,18 +651,35 @@ pub struct Ranked {
     pub supply: f64,
     /// the largest miss over every row and corner; at or below zero when accepted
     pub miss: f64,
+    /// the row that turned the point away first, for the printed summary
+    pub first_miss: Option<String>,
+}
+
+/// How many points each row turned away first, most first.
+pub fn rejections(ranked: &[Ranked]) -> Vec<(String, usize)> {
+    let mut counts: BTreeMap<String, usize> = BTreeMap::new();
+    for r in ranked {
+        if let Some(row) = &r.first_miss {
+            *counts.entry(row.clone()).or_default() += 1;
+        }
+    }
+    let mut list: Vec<(String, usize)> = counts.into_iter().collect();
+    list.sort_by(|a, b| b.1.cmp(&a.1).then(a.0.cmp(&b.0)));
+    list
 }
 
 /// Judges every grid point at the accepted corners over `threads` threads and ranks
 /// them: the accepted ones by least supply current, then by the most margin; when none
-/// is accepted, every point by its smallest largest miss.
-pub fn search(spec: &Spec, tables: &Tables, points: &[Proposal], threads: usize) -> (Vec<Ranked>, bool) {
+/// is accepted, every point by its smallest largest miss. It also counts the row that
+/// turned each point away first.
+pub fn search(spec: &Spec, tables: &Tables, points: &[Proposal], threads: usize) -> (Vec<Ranked>, bool, Vec<(String, usize)>) {
     let accept: Vec<&Corner> = spec.corners.iter().filter(|c| spec.accept.contains(&c.name)).collect();
     let rank = |index: usize, stop_early: bool| -> Ranked {
         let (predictions, misses) = judge(spec, tables, &points[index], &accept, SEARCH_NOISE_POINTS_PER_DECADE, stop_early);
         let supply = predictions.iter().filter(|p| p.idc == 0.0).map(|p| p.supply).fold(f64::NEG_INFINITY, f64::max);
         let miss = if misses.is_empty() { margin(spec, &predictions) } else { misses.iter().map(|m| m.miss).fold(f64::NEG_INFINITY, f64::max) };
-        Ranked { index, supply, miss }
+        let first_miss = misses.first().map(|m| m.row.split(' ').next().unwrap_or("").to_string());
+        Ranked { index, supply, miss, first_miss }
     };
     let run = |stop_early: bool| -> Vec<Ranked> {
         let threads = threads.max(1);
@@ -657,14 +693,16 @@ pub fn search(spec: &Spec, tables: &Tables, points: &[Proposal], threads: usize)
         all
     };
 
-    let mut accepted: Vec<Ranked> = run(true).into_iter().filter(|r| r.miss <= 0.0).collect();
+    let first = run(true);
+    let turned_away = rejections(&first);
+    let mut accepted: Vec<Ranked> = first.into_iter().filter(|r| r.miss <= 0.0).collect();
     if !accepted.is_empty() {
         accepted.sort_by(|a, b| a.supply.total_cmp(&b.supply).then(a.miss.total_cmp(&b.miss)).then(a.index.cmp(&b.index)));
-        return (accepted, true);
+        return (accepted, true, turned_away);
     }
     let mut all = run(false);
     all.sort_by(|a, b| a.miss.total_cmp(&b.miss).then(a.supply.total_cmp(&b.supply)).then(a.index.cmp(&b.index)));
-    (all, false)
+    (all, false, turned_away)
 }
 
 /// The largest of every held row's miss, which is at or below zero for a point that

@@ -179,12 +179,12 @@ pub struct Search {
     #[serde(default)]
     pub stages: Vec<usize>,
     pub l: Vec<f64>,
-    pub driver_fingers: Vec<i64>,
+    /// total driver NMOS widths; the finger counts are chosen by the sizer
     pub driver_width: Vec<f64>,
+    /// how far a finger may lie from the tabled finger width, as a fraction of it
+    pub finger_tolerance: f64,
     #[serde(default)]
     pub pn_ratio: Vec<f64>,
-    #[serde(default)]
-    pub load_fingers: Option<i64>,
     #[serde(default)]
     pub load_ratio: Vec<f64>,
     #[serde(default)]
@@ -396,13 +396,16 @@ fn check_search(path: &Path, search: &Search, topology: Topology) -> Result<(), 
             return refuse(key, format!("{bad} is not a length in um"));
         }
     }
-    for (key, list) in [("driver_fingers", &search.driver_fingers), ("rf_segments", &search.rf_segments)] {
+    for (key, list) in [("rf_segments", &search.rf_segments)] {
         if list.is_empty() {
             return refuse(key, "is empty".into());
         }
         if let Some(bad) = list.iter().find(|v| **v < 1) {
             return refuse(key, format!("{bad} is not a count"));
         }
+    }
+    if !(search.finger_tolerance.is_finite() && (0.0..1.0).contains(&search.finger_tolerance)) {
+        return refuse("finger_tolerance", format!("{} is not a fraction from 0 to 1", search.finger_tolerance));
     }
     if !(search.rf_length.is_finite() && search.rf_length > 0.0) {
         return refuse("rf_length", format!("{} is not a length in um", search.rf_length));
@@ -419,10 +422,6 @@ fn check_search(path: &Path, search: &Search, topology: Topology) -> Result<(), 
                 if let Some(bad) = list.iter().find(|v| !(v.is_finite() && **v > 0.0)) {
                     return refuse(key, format!("{bad} is not a ratio"));
                 }
-            }
-            match search.load_fingers {
-                Some(n) if n >= 1 => {}
-                _ => return refuse("load_fingers", "give the load's finger count".into()),
             }
         }
         Topology::CommonSource => {

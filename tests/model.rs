@@ -337,3 +337,31 @@ fn the_command_prints_json_and_fails_plainly_on_a_bad_file() {
     let output = Command::new(sizer).args(["model", "--at", "-5"]).arg(Path::new(&file)).output().unwrap();
     assert!(!output.status.success());
 }
+
+#[test]
+fn poles_of_equal_stages_are_found() {
+    // two equal inner stages give a double pole, which the sizer's grid met at ff
+    let stage = |c_out: f64| ChainStage { gm: 0.0023753748025524065, gds: 0.001279675547279004, c_out, c_miller: 5.235013861645144e-15, noise: 0.004682006787633809 };
+    let chain = ChainParams {
+        r_f: 20415.10847823442,
+        c_f: 1.1619884500000002e-14,
+        c_in: 3.6252909126925016e-13,
+        c_load: 1.0019537957428988e-13,
+        temperature: -40.0,
+        band: vec![1e3, 150e6],
+        stage: vec![stage(2.5824745651607244e-13), stage(2.5824745651504437e-13), stage(1.109137448210144e-13)],
+    };
+    let poles = chain.poles().expect("the pole search converges");
+    assert_eq!(poles.len(), 4);
+    let (g, c) = chain.matrices();
+    let scale = ocaline_sizer::model::determinant(real(&g)).norm();
+    for pole in &poles {
+        let pencil: Vec<Vec<Complex64>> = g.iter().zip(&c).map(|(gr, cr)| gr.iter().zip(cr).map(|(&a, &b)| Complex64::new(a, 0.0) + *pole * b).collect()).collect();
+        let residual = ocaline_sizer::model::determinant(pencil).norm() / (scale + ocaline_sizer::model::determinant(real(&c)).norm() * pole.norm().powi(4));
+        assert!(residual < 1e-9, "det(G + pC) at {pole} is {residual:e} of its scale");
+    }
+}
+
+fn real(m: &[Vec<f64>]) -> Vec<Vec<Complex64>> {
+    m.iter().map(|row| row.iter().map(|&v| Complex64::new(v, 0.0)).collect()).collect()
+}

@@ -366,7 +366,8 @@ fn size_refuses_to_run_without_tables_and_writes_nothing() {
 fn searched_stage_counts_reach_the_grid() {
     let spec = Spec::load(&case("size_searched_stages.toml"), &root()).expect("loads");
     assert_eq!(spec.stage_counts, vec![1, 3, 5]);
-    let points = ocaline_sizer::sizer::grid(&spec).expect("a grid");
+    let models = std::path::PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT")).join("sky130A/libs.tech/combined/continuous/models_fet.spice");
+    let points = ocaline_sizer::sizer::grid(&spec, &models).expect("a grid");
     for count in [1, 3, 5] {
         assert!(points.iter().any(|p| p.stages == count), "no point of {count} stages");
     }
@@ -385,4 +386,28 @@ fn a_row_key_that_is_not_signoff_s_is_refused() {
     let error = refusal("size_row_unknown_key.toml");
     assert_eq!(error.file, case("size_row_unknown_key.toml"), "{error}");
     assert!(error.to_string().contains("mn"), "{error}");
+}
+
+#[test]
+fn every_finger_of_the_grid_lies_in_the_tables_width_bin() {
+    use ocaline_sizer::sizer::Amplifier;
+    let spec = Spec::load(&root().join("specs/tia3.toml"), &root()).expect("loads");
+    let models = std::path::PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT")).join("sky130A/libs.tech/combined/continuous/models_fet.spice");
+    let points = ocaline_sizer::sizer::grid(&spec, &models).expect("a grid");
+    let pmos = spec.pmos.as_ref().expect("a chain");
+    let mut bins = std::collections::BTreeMap::new();
+    let mut even = 0;
+    for point in &points {
+        let Amplifier::Chain { driver_n, driver_p, load_n, load_p } = &point.amplifier else { panic!("not a chain") };
+        let (n_bin, p_bin) = *bins.entry(point.l).or_insert_with(|| {
+            let bin = |model: &str, w: i64| ocaline_sizer::gmid::width_bin(&models, model, point.l, w).expect("a bin");
+            (bin(&spec.nmos.model, spec.nmos.table_w), bin(&pmos.model, pmos.table_w))
+        });
+        for (fingers, bin) in [(driver_n, n_bin), (load_n, n_bin), (driver_p, p_bin), (load_p, p_bin)] {
+            assert!(fingers.w >= bin.0 && fingers.w < bin.1, "{fingers:?} outside {bin:?}");
+        }
+        even += usize::from(driver_n.nf % 2 == 0);
+    }
+    // a driver of 2 um or more always splits into an even count inside the NMOS bin
+    assert!(even * 10 >= points.len() * 9, "{even} of {} drivers even", points.len());
 }

@@ -17,11 +17,10 @@ margin = 0.0
 
 [search]
 l = [0.35]
-driver_fingers = [2]
-driver_width = [2.0]
-pn_ratio = [2.5]
-load_fingers = 2
-load_ratio = [0.45, 0.6]
+driver_width = [4.0]
+finger_tolerance = 0.35
+pn_ratio = [2.0]
+load_ratio = [0.45, 0.5]
 rf_segments = [7]
 rf_length = 0.5
 cf_side = [3.5, 4.5]

@@ -16,8 +16,8 @@ margin = 0.05
 
 [search]
 l = [0.35]
-driver_fingers = [4]
-driver_width = [2.0]
+driver_width = [8.0]
+finger_tolerance = 0.1
 rd_segments = [2, 3]
 rd_length = 0.75
 rf_segments = [5, 6]

@@ -17,10 +17,9 @@ margin = 0.05
 [search]
 stages = [1, 4]
 l = [0.35]
-driver_fingers = [4]
-driver_width = [1.5]
+driver_width = [6.0]
+finger_tolerance = 0.1
 pn_ratio = [2.0]
-load_fingers = 2
 load_ratio = [0.3, 0.4]
 rf_segments = [5, 6]
 rf_length = 0.75

@@ -184,53 +184,55 @@ Two Rust tests also hold the chain to hand calculations. Z(0) of an equal chain 
 | `source_capacitance`, `load_capacitance`, `wiring_capacitance` | F, the wiring on every node |
 | `noise_band` | Hz, the band of the noise row |
 | `peaking_target`, `margin` | our own peaking target in dB, and the fraction by which every limit is drawn in |
-| `[search]` | the grid: `l`, `driver_fingers`, `driver_width` (a finger, um), `pn_ratio`, `load_fingers`, `load_ratio`, `rd_segments`, `rd_length`, `rf_segments`, `rf_length`, `cf_side` (0 for none), and `confirm`, the most points run in ngspice |
+| `[search]` | the grid: `l`, `driver_width` (the driver NMOS in all, um), `finger_tolerance`, `pn_ratio`, `load_ratio`, `rd_segments`, `rd_length`, `rf_segments`, `rf_length`, `cf_side` (0 for none), and `confirm`, the most points run in ngspice |
 
 The sizer predicts transimpedance (`ac.zt_1mhz`), bandwidth (`ac.bw_3db`), peaking (`ac.peaking`), noise (`noise.in_rms`) and supply current (`op.idd`) from its model, and confirms THD (`thd.thd_pct`) and ringing (`step.ring`) in ngspice. Mismatch and stretch rows are printed as not judged. Each row is judged at every photocurrent its `at.idc` names.
 
 ### Search
 
-For every grid point the sizer solves the operating point at each corner and photocurrent from the gm/ID tables: each stage's output by Newton's method inside a bracket, and the loop by the same method on `in`, where `in` sits idc R_F above `out` and the last stage sinks the photocurrent. It then builds the small-signal chain of the model from the tabled gm, gds and capacitances at each device's own bias, with the drawn junctions that the tables carry, the wiring capacitance on every node, and R_F, R_D and C_F from the kit's models at the corner (`src/passives.rs`). R_F is taken at its true value, the body times k(T) plus the heads, since ngspice holds the body at its tnom value. A diode load's gate-drain capacitance is shorted, and its gm counts as conductance. The figures come from a walk up from 1 MHz at 40 points a decade, refined by bisection and golden section, and the noise during the search from a 20-point-a-decade integral (the written point uses the model's 200).
+For every grid point the sizer solves the operating point at each corner and photocurrent from the gm/ID tables: each stage's output by Newton's method inside a bracket, and the loop by the same method on `in`, where `in` sits idc R_F above `out` and the last stage sinks the photocurrent. It then builds the small-signal chain of the model from the tabled gm, gds and capacitances at each device's own bias, with the drawn junctions that the tables carry, the wiring capacitance on every node, and R_F, R_D and C_F from the kit's models at the corner (`src/passives.rs`). R_F is taken at its true value, the body times k(T) plus the heads, since ngspice holds the body at its tnom value. A diode load's gate-drain capacitance is shorted, and its gm counts as conductance.
+
+The tables hold one finger width for each device (2 um for the NMOS, 4 um for the PMOS), and the kit's binned models change with 1/W inside a bin and jump between bins. So the sizer splits each array's total width into fingers within `finger_tolerance` of the tabled width and inside its width bin, even counts first so that the drains lie inside the array. A width that no count fits is left out of the grid. With fingers anywhere in the grid the model was far less exact: the first sizing of `tia3`, with 0.9 um load fingers, read its stage gain 1.934 at tt where ngspice `.ac` of the schematic read 2.037, and its bandwidth 13.6 % low at ss. The figures come from a walk up from 1 MHz at 40 points a decade, refined by bisection and golden section, and the noise during the search from a 20-point-a-decade integral (the written point uses the model's 200).
 
 A point is accepted when it meets every row at every accepted corner with the margin, its peaking stays under the target, and every closed-loop pole has a damping ratio of at least 0.5. Accepted points are ranked by their worst supply current and then by their margin. The best few are confirmed in ngspice with `benches/size/thd.sp` and `benches/size/step.sp`, each run in its own folder under `build/size/run/` with one thread. THD at the first photocurrent of its row runs first at every accepted corner, and a point that misses there is not run further. The step response runs at the photocurrent of least damping at each corner. The first point that meets every row is written. When the model accepts no point, the point whose largest normalised miss is least is written without ngspice runs, and the sizer exits 3. The corners outside `accept` (the seven crossings for `tia3`) are predicted and printed, never judged.
 
 The corner reduction takes the least value of a min row, the greatest of a max row, and for a window the value furthest outside or nearest an edge as a fraction of that edge. A figure that is not a number is worse than any that is. `tests/sizer.rs` holds it with unequal values in both orders for each kind of row.
 
-`specs/tia3.toml` holds the stage count at 3 and draws no limit in (`margin = 0`). With 15 fF of wiring a node and margins of 2, 3 and 5 %, the model accepted 8, 4 and 4 of the 27,936 points, and every one missed THD at the screen in ngspice (scratch runs of `ocaline-sizer size` with the margin changed). With no margin the first accepted point meets every row, THD by 3.3 %.
+`specs/tia3.toml` holds the stage count at 3, keeps fingers within 35 % of the tabled width, and draws no limit in (`margin = 0`). The window is narrow: of its 24,912 points the model accepts 15, and the bandwidth row turns away 11,082 of the rest first. THD then decides. The seventh point of the ranking is the first that meets THD in ngspice, with 12.9 % to spare. With every limit drawn in by 2 % or 5 % the model accepted 8 and 3 points, and every one missed THD at the screen (scratch runs of `ocaline-sizer size` with the margin changed), so the spec keeps the limits as they stand.
 
 ### Sized blocks
 
 | block | design | spec |
 |---|---|---|
-| `tia3` | 3 stages at L = 0.35 um, drivers 2 fingers of 2/5 um, loads 2 fingers of 0.9/2.25 um, R_F 7 segments of 0.5 um, C_F 3.5 x 3.5 um | `specs/tia3.toml` |
+| `tia3` | 3 stages at L = 0.35 um, drivers 4 fingers of 1.5/4.5 um, loads 2 fingers of 1.35/4.05 um, R_F 7 segments of 0.5 um, C_F 3 x 3 um | `specs/tia3.toml` |
 | `cs_stage` | `nfet_01v8_lvt` 2 fingers of 1.5 um at L = 0.35 um, R_D 4 segments and R_F 6 segments of 0.5 um | `specs/cs_stage.toml`, rows of its own at tt, ss and ff |
 
 `make netlist` writes `build/netlist/tia3.spice` and `build/netlist/cs_stage.spice` from them, each complete for ngspice: the arrays, the stages, the R_F string (each xhigh_po segment its own instance, its third terminal on vss) and the MIM with its top plate on `in`. Every finger carries the junction that the tiler draws for it. The blocks are not tiled yet.
 
-Both designs in `designs/` are copies of the proposals, and `make size` in `.ci/run` of commit 606aa54 wrote them again exactly. These are the figures of `tia3` that it printed there, the worst over the five locked corners:
+Both designs in `designs/` are copies of the proposals, and `make size` in `.ci/run` of commit CICOMMIT wrote them again exactly. These are the figures of `tia3` that it printed there, the worst over the five locked corners:
 
 | row | worst | where | limit |
 |---|---|---|---|
-| transimpedance | 15.20 kOhm | ff_hot, dark | 15 to 28 kOhm |
-| bandwidth | 156.96 MHz | tt, dark | at least 150 MHz |
-| peaking | 0.41 dB | ss_low_rc, 5 uA | at most 2 dB (our target 1.2 dB) |
-| input_noise | 24.44 nA | ss_low_rc | at most 50 nA |
-| supply_current | 410.1 uA | ff_hot | at most 800 uA |
-| thd (ngspice) | 0.967 % | ss, dark | at most 1 % |
+| transimpedance | 15.23 kOhm | ff_hot, dark | 15 to 28 kOhm |
+| bandwidth | 160.2 MHz | ss, 10 uA | at least 150 MHz |
+| peaking | 0.18 dB | ss_low_rc, 5 uA | at most 2 dB (our target 1.2 dB) |
+| input_noise | 20.9 nA | ss_low_rc | at most 50 nA |
+| supply_current | 682.5 uA | ff_hot | at most 800 uA |
+| thd (ngspice) | 0.871 % | ss, dark | at most 1 % |
 | stability (ngspice) | 0 mV | every corner | at most 1 mV |
 
-The model misses at four crossings, much as the feasibility study found. At slow_cold the bandwidth falls to 63 MHz (10 uA), the peaking reaches 2.23 dB and the damping 0.38 (dark). At fast_high_rc the transimpedance reaches 29.2 kOhm (5 uA) and the bandwidth falls to 83 MHz (10 uA). At typical_cold the bandwidth is 101 MHz (10 uA), and at fs_typical 138 MHz (dark). Those rows stay listed under `tia_crossings:`.
+At tt in the dark the model gives Z0 = 21.03 kOhm, f_n = 664.8 MHz and Q = 0.658 for the dominant pair, 168.1 MHz of bandwidth and 256 uA. It misses at four crossings, much as the feasibility study found. At slow_cold the bandwidth falls to 61 MHz (10 uA), and in the dark the peaking reaches 2.06 dB and the damping 0.39. At fast_high_rc the transimpedance reaches 29.0 kOhm (5 uA) and the bandwidth falls to 86 MHz (10 uA). At typical_cold the bandwidth is 98 MHz (10 uA), and at fs_typical 146 MHz (dark). Those rows stay listed under `tia_crossings:`.
 
 ### Agreement with ngspice
 
 `make agreement` (`checks/agreement.py`) netlists each proposal from `build/size/`, runs `benches/size/ac.sp` on the schematic at tt, ss and ff and at every photocurrent the prediction holds, and compares Z at 1 MHz and the bandwidth with the sizer's `_schematic.json` figures. Every bench corrects each xhigh_po string to its value at the corner's temperature with `benches/rf_temperature.spice`, which adds the conductance 1/(k R_body + R_heads) - 1/(R_body + R_heads) across it, from the kit's own sheet resistance and tc1. The check fails beyond 20 % and prints whether each error is inside our 5 % target.
 
-| block, `make agreement` in `.ci/run` of commit 606aa54 | Z at 1 MHz, largest error | bandwidth, largest error |
+| block, `make agreement` in `.ci/run` of commit CICOMMIT | Z at 1 MHz, largest error | bandwidth, largest error |
 |---|---|---|
 | `cs_stage` | +0.91 % (ss, dark) | +1.59 % (ss, 5 uA) |
-| `tia3` | -2.09 % (ss, dark) | -13.63 % (ss, dark) |
+| `tia3` | -0.23 % (ss, dark) | -5.02 % (ss, dark) |
 
-`tia3` misses the 5 % target in bandwidth at all nine points. The sizer's stage gain at tt is 1.934 against 2.037 from ngspice `.ac` of the schematic, because the tables are swept at one finger width (2 um NMOS, 4 um PMOS) and the loads' 0.9 um fingers fall in another of the kit's width bins. In a scratch run with the loads in one finger of 1.8 um, the same model figures agreed within 0.21 % in Z and 5.3 % in bandwidth, but that point missed THD in ngspice, so the sizer's figures are blind to the finger width that the THD relies on. This is a listed miss.
+`tia3` misses the 5 % target in bandwidth by 0.02 % at ss in the dark, and meets it at its eight other points. This is a listed miss. The sizer reads the bandwidth low at every point, which leaves the error on the safe side.
 
 ## Layout
 
