@@ -835,14 +835,16 @@ pub struct Condition {
 /// The transient runs that confirm a proposal: every transient row at every accepted
 /// corner and each of its photocurrents, except that the step response runs only at
 /// the photocurrent where the model's poles are least damped, which the model already
-/// holds at the others. The runs are ordered so that THD at the first photocurrent of
-/// its row, where the feasibility runs found it worst, comes first at every corner: that
-/// is the screen, and the count of its runs is returned beside the list.
+/// holds at the others. The first run is the screen: THD at the first photocurrent of
+/// its row, at the accepted corner of least supply and, among those, of greatest R_F,
+/// where the output swings furthest with the least headroom. The feasibility runs and
+/// every sizing here found THD worst there (ss, dark). The count of screen runs, 0 or
+/// 1, is returned beside the list.
 pub fn conditions(spec: &Spec, predictions: &[Prediction]) -> (Vec<Condition>, usize) {
     let accepted: Vec<&Corner> = spec.corners.iter().filter(|c| spec.accept.contains(&c.name)).collect();
     let of = |corner: &Corner, idc: f64| predictions.iter().find(|p| p.corner == corner.name && p.idc == idc);
-    let mut screen = Vec::new();
-    let mut rest = Vec::new();
+    let mut list = Vec::new();
+    let mut screen = None;
     for row in spec.rows.iter().filter(|r| r.figure.transient()) {
         for corner in &accepted {
             let condition = |idc: f64| Condition { row: row.clone(), corner: (*corner).clone(), idc };
@@ -852,16 +854,28 @@ pub fn conditions(spec: &Spec, predictions: &[Prediction]) -> (Vec<Condition>, u
                     .iter()
                     .filter_map(|&idc| of(corner, idc).map(|p| (idc, p.least_damping)))
                     .min_by(|a, b| a.1.total_cmp(&b.1));
-                rest.push(condition(least.map_or(row.idc[0], |(idc, _)| idc)));
-            } else {
-                screen.push(condition(row.idc[0]));
-                rest.extend(row.idc[1..].iter().map(|&idc| condition(idc)));
+                list.push(condition(least.map_or(row.idc[0], |(idc, _)| idc)));
+                continue;
             }
+            let r_f = of(corner, row.idc[0]).map_or(0.0, |p| p.r_f);
+            let better = match screen {
+                None => true,
+                Some((_, vdd, best_r_f)) => corner.vdd < vdd || (corner.vdd == vdd && r_f > best_r_f),
+            };
+            if better {
+                screen = Some((list.len(), corner.vdd, r_f));
+            }
+            list.extend(row.idc.iter().map(|&idc| condition(idc)));
         }
     }
-    let count = screen.len();
-    screen.extend(rest);
-    (screen, count)
+    match screen {
+        Some((index, _, _)) => {
+            let first = list.remove(index);
+            list.insert(0, first);
+            (list, 1)
+        }
+        None => (list, 0),
+    }
 }
 
 /// One transient run of a confirmation.

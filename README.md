@@ -194,7 +194,7 @@ For every grid point the sizer solves the operating point at each corner and pho
 
 The tables hold one finger width for each device (2 um for the NMOS, 4 um for the PMOS), and the kit's binned models change with 1/W inside a bin and jump between bins. So the sizer splits each array's total width into fingers within `finger_tolerance` of the tabled width and inside its width bin, even counts first so that the drains lie inside the array. A width that no count fits is left out of the grid. With fingers anywhere in the grid the model was far less exact: the first sizing of `tia3`, with 0.9 um load fingers, read its stage gain 1.934 at tt where ngspice `.ac` of the schematic read 2.037, and its bandwidth 13.6 % low at ss. The figures come from a walk up from 1 MHz at 40 points a decade, refined by bisection and golden section, and the noise during the search from a 20-point-a-decade integral (the written point uses the model's 200).
 
-A point is accepted when it meets every row at every accepted corner with the margin, its peaking stays under the target, and every closed-loop pole has a damping ratio of at least 0.5. Accepted points are ranked by their worst supply current and then by their margin. The best few are confirmed in ngspice with `benches/size/thd.sp` and `benches/size/step.sp`, each run in its own folder under `build/size/run/` with one thread. THD at the first photocurrent of its row runs first at every accepted corner, and a point that misses there is not run further. The step response runs at the photocurrent of least damping at each corner. The first point that meets every row is written. When the model accepts no point, the point whose largest normalised miss is least is written without ngspice runs, and the sizer exits 3. The corners outside `accept` (the seven crossings for `tia3`) are predicted and printed, never judged.
+A point is accepted when it meets every row at every accepted corner with the margin, its peaking stays under the target, and every closed-loop pole has a damping ratio of at least 0.5. Accepted points are ranked by their worst supply current and then by their margin. The best few are confirmed in ngspice with `benches/size/thd.sp` and `benches/size/step.sp`, each run in its own folder under `build/size/run/` with one thread. THD at the first photocurrent of its row runs first, at the accepted corner of least supply and then greatest R_F (ss for `tia3`), where the output swings furthest with the least headroom and where every sizing here had its worst THD. A point that misses that screen is not run further. The step response runs at the photocurrent of least damping at each corner. The first point that meets every row is written. When the model accepts no point, the point whose largest normalised miss is least is written without ngspice runs, and the sizer exits 3. The corners outside `accept` (the seven crossings for `tia3`) are predicted and printed, never judged.
 
 The corner reduction takes the least value of a min row, the greatest of a max row, and for a window the value furthest outside or nearest an edge as a fraction of that edge. A figure that is not a number is worse than any that is. `tests/sizer.rs` holds it with unequal values in both orders for each kind of row.
 
