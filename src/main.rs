@@ -322,6 +322,10 @@ fn make_folder(out: &Path) -> Result<(), Error> {
 
 fn run_layout(path: &Path, out: &Path, root: &Path) -> Result<usize, Error> {
     let design = Design::load(path, root)?;
+    // a block would otherwise be left out without a word
+    if let Some(name) = design.tias.iter().map(|t| &t.name).chain(design.common_sources.iter().map(|c| &c.name)).next() {
+        return Err(InputError::new(path, "", format!("the tiler draws no whole block yet, and {name} is one; netlist it instead")).into());
+    }
     let mut drawn: Vec<_> = design
         .arrays
         .iter()

@@ -353,3 +353,19 @@ fn a_kit_without_passives_draws_stages_but_refuses_blocks() {
     assert_eq!(error.key, "tia[0].rf", "{error}");
     let _ = std::fs::remove_dir_all(&bare);
 }
+
+#[test]
+fn layout_refuses_a_block_it_cannot_draw_yet() {
+    let out = std::env::temp_dir().join(format!("ocaline-block-layout-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&out);
+    let result = std::process::Command::new(env!("CARGO_BIN_EXE_ocaline-sizer"))
+        .args(["layout", "designs/tia3.toml", "--out"])
+        .arg(&out)
+        .current_dir(root())
+        .output()
+        .unwrap();
+    assert_eq!(result.status.code(), Some(1));
+    let stderr = String::from_utf8_lossy(&result.stderr);
+    assert!(stderr.contains("designs/tia3.toml") && stderr.contains("tia3 is one"), "{stderr}");
+    assert!(!out.exists(), "layout wrote {}", out.display());
+}
