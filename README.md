@@ -209,7 +209,7 @@ The corner reduction takes the least value of a min row, the greatest of a max r
 
 `make netlist` writes `build/netlist/tia3.spice` and `build/netlist/cs_stage.spice` from them, each complete for ngspice: the arrays, the stages, the R_F string (each xhigh_po segment its own instance, its third terminal on vss) and the MIM with its top plate on `in`. Every finger carries the junction that the tiler draws for it. The blocks are not tiled yet.
 
-Both designs in `designs/` are copies of the proposals, and `make size` in `.ci/run` of commit CICOMMIT wrote them again exactly. These are the figures of `tia3` that it printed there, the worst over the five locked corners:
+Both designs in `designs/` are copies of the proposals, and `make size` in `.ci/run` of commit 92d8d96 wrote them again exactly. These are the figures of `tia3` that it printed there, the worst over the five locked corners:
 
 | row | worst | where | limit |
 |---|---|---|---|
@@ -227,10 +227,10 @@ At tt in the dark the model gives Z0 = 21.03 kOhm, f_n = 664.8 MHz and Q = 0.658
 
 `make agreement` (`checks/agreement.py`) netlists each proposal from `build/size/`, runs `benches/size/ac.sp` on the schematic at tt, ss and ff and at every photocurrent the prediction holds, and compares Z at 1 MHz and the bandwidth with the sizer's `_schematic.json` figures. Every bench corrects each xhigh_po string to its value at the corner's temperature with `benches/rf_temperature.spice`, which adds the conductance 1/(k R_body + R_heads) - 1/(R_body + R_heads) across it, from the kit's own sheet resistance and tc1. The check fails beyond 20 % and prints whether each error is inside our 5 % target.
 
-| block, `make agreement` in `.ci/run` of commit CICOMMIT | Z at 1 MHz, largest error | bandwidth, largest error |
+| block, `make agreement` in `.ci/run` of commit 92d8d96 | Z at 1 MHz, largest error | bandwidth, largest error |
 |---|---|---|
 | `cs_stage` | +0.91 % (ss, dark) | +1.59 % (ss, 5 uA) |
-| `tia3` | -0.23 % (ss, dark) | -5.02 % (ss, dark) |
+| `tia3` | -0.23 % (tt, dark) | -5.02 % (ss, dark) |
 
 `tia3` misses the 5 % target in bandwidth by 0.02 % at ss in the dark, and meets it at its eight other points. This is a listed miss. The sizer reads the bandwidth low at every point, which leaves the error on the safe side.
 
