@@ -433,7 +433,7 @@ fn length(path: &Path, key: &str, value: f64, grid: i64, (least, most): (i64, i6
     }
 }
 
-fn valid_name(name: &str) -> bool {
+pub fn valid_name(name: &str) -> bool {
     let mut chars = name.chars();
     matches!(chars.next(), Some(c) if c.is_ascii_alphabetic())
         && chars.all(|c| c.is_ascii_alphanumeric() || c == '_')

@@ -306,14 +306,12 @@ fn block_netlist(spec: &Spec, proposal: &sizer::Proposal, path: &Path, root: &Pa
         .ok_or_else(|| InputError::new(path, "", format!("the netlister wrote no cell {}", spec.block)).into())
 }
 
-/// Writes through a temporary file and a rename.
+/// Writes into a folder that may not exist yet.
 fn save(path: &Path, text: &str) -> Result<(), Error> {
     if let Some(folder) = path.parent() {
         make_folder(folder)?;
     }
-    let temporary = path.with_extension("partial");
-    std::fs::write(&temporary, text).map_err(|e| Error::Io(temporary.clone(), e))?;
-    std::fs::rename(&temporary, path).map_err(|e| Error::Io(path.to_path_buf(), e))
+    netlist::save(text, path)
 }
 
 fn make_folder(out: &Path) -> Result<(), Error> {

@@ -28,9 +28,11 @@ fn file(name: &str, what: &str, body: String) -> (String, String) {
     (name.to_string(), format!("* {name}: {what}, written by ocaline-sizer netlist\n{body}"))
 }
 
-/// Writes through a temporary file and a rename.
+/// Writes a text file through a temporary file and a rename.
 pub fn save(text: &str, path: &Path) -> Result<(), Error> {
-    let temporary = path.with_extension("spice.partial");
+    let mut name = path.file_name().unwrap_or_default().to_os_string();
+    name.push(".partial");
+    let temporary = path.with_file_name(name);
     std::fs::write(&temporary, text).map_err(|e| Error::Io(temporary.clone(), e))?;
     std::fs::rename(&temporary, path).map_err(|e| Error::Io(path.to_path_buf(), e))
 }

@@ -11,6 +11,7 @@ use std::path::Path;
 use num_complex::Complex64;
 
 use crate::corners::Corner;
+use crate::design::um;
 use crate::error::InputError;
 use crate::gmid::{self, Point, Table};
 use crate::model::{ChainParams, ChainStage, ModelError, MIN_DAMPING};
@@ -717,10 +718,6 @@ fn margin(spec: &Spec, predictions: &[Prediction]) -> f64 {
         }
     }
     largest
-}
-
-fn um(nm: i64) -> String {
-    crate::design::um(nm)
 }
 
 fn fingers(f: &Fingers) -> String {

@@ -3,6 +3,7 @@ use std::path::{Path, PathBuf};
 use serde::Deserialize;
 
 use crate::corners::{Corner, CornerSet};
+use crate::design::valid_name;
 use crate::error::{read_toml, InputError};
 use crate::tech::{Device, Polarity, Tech};
 
@@ -450,10 +451,6 @@ fn device(path: &Path, tech: &Tech, key: &str, name: &str, polarity: Polarity) -
     Ok(found.clone())
 }
 
-fn valid_name(name: &str) -> bool {
-    let mut chars = name.chars();
-    matches!(chars.next(), Some(c) if c.is_ascii_alphabetic()) && chars.all(|c| c.is_ascii_alphanumeric() || c == '_')
-}
 
 /// A SPICE number such as `5u`, `10meg` or `0`.
 pub fn spice_number(text: &str) -> Option<f64> {
