@@ -274,21 +274,13 @@ fn run_size(spec_path: &Path, tables: &Path, out: &Path, benches: &Path, jobs: u
             text += &m.line();
         }
     }
-    // the same point without the wiring, as `make agreement` simulates the schematic
-    let mut bare = spec.clone();
-    bare.wiring_capacitance = 0.0;
-    let (schematic, _) = sizer::judge(&bare, &tables, proposal, &all, 200.0, false);
-    let schematic_path = out.join(format!("{}_schematic.json", spec.block));
-
     save(&design_path, &sizer::design_text(&spec, proposal))?;
-    save(&json_path, &sizer::json(&spec, &design_path, &predictions))?;
-    save(&schematic_path, &sizer::json(&bare, &design_path, &schematic))?;
+    save(&json_path, &sizer::json(&spec, &design_path, &predictions, &transients))?;
     print!("\n{text}");
     println!(
-        "\nsize: wrote {}, {} and {} in {:.1} s; {}",
+        "\nsize: wrote {} and {} in {:.1} s; {}",
         design_path.display(),
         json_path.display(),
-        schematic_path.display(),
         started.elapsed().as_secs_f64(),
         if met { "every row is met".to_string() } else { format!("{} misses, exit {UNMET}", all_misses.len()) }
     );

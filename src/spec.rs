@@ -46,6 +46,19 @@ impl Figure {
         Some((kind, scale))
     }
 
+    /// The bench figure, as a limits file names it.
+    pub fn name(self) -> &'static str {
+        match self {
+            Figure::Transimpedance => "ac.zt_1mhz",
+            Figure::Bandwidth => "ac.bw_3db",
+            Figure::Peaking => "ac.peaking",
+            Figure::Noise => "noise.in_rms",
+            Figure::Supply => "op.idd",
+            Figure::Thd => "thd.thd_pct",
+            Figure::Ring => "step.ring",
+        }
+    }
+
     /// True for the figures that only a transient simulation gives.
     pub fn transient(self) -> bool {
         matches!(self, Figure::Thd | Figure::Ring)

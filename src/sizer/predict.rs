@@ -33,6 +33,8 @@ pub struct Prediction {
     pub r_f_simulated: f64,
     pub k: f64,
     pub c_f: f64,
+    /// THD in %, estimated where the THD row asks for it
+    pub thd_estimate: Option<f64>,
 }
 
 /// |Z| at 1 MHz, the first fall 3 dB below it, and the peak over it, by a walk from
@@ -131,6 +133,7 @@ pub fn predict(
         r_f_simulated: bias.r_f_simulated,
         k: bias.k,
         c_f: chain.c_f,
+        thd_estimate: None,
     })
 }
 

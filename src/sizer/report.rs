@@ -63,14 +63,14 @@ fn json_number(value: f64) -> String {
 }
 
 /// The predictions of the written proposal, for `make agreement` and for the report.
-pub fn json(spec: &Spec, design: &Path, predictions: &[Prediction]) -> String {
+pub fn json(spec: &Spec, design: &Path, predictions: &[Prediction], transients: &[Transient]) -> String {
     let rows: Vec<String> = predictions
         .iter()
         .map(|p| {
             let nodes: Vec<String> = p.nodes.iter().map(|&v| json_number(v)).collect();
             let gains: Vec<String> = p.stage_gains.iter().map(|&v| json_number(v)).collect();
             format!(
-                "    {{\"corner\": \"{}\", \"idc\": {}, \"z0\": {}, \"z_1mhz\": {}, \"bandwidth\": {}, \"peaking_db\": {}, \"omega_n\": {}, \"q\": {}, \"least_damping\": {}, \"noise\": {}, \"supply\": {}, \"r_f\": {}, \"r_f_simulated\": {}, \"k\": {}, \"c_f\": {}, \"nodes\": [{}], \"stage_gains\": [{}]}}",
+                "    {{\"corner\": \"{}\", \"idc\": {}, \"z0\": {}, \"z_1mhz\": {}, \"bandwidth\": {}, \"peaking_db\": {}, \"omega_n\": {}, \"q\": {}, \"least_damping\": {}, \"noise\": {}, \"supply\": {}, \"r_f\": {}, \"r_f_simulated\": {}, \"k\": {}, \"c_f\": {}, \"thd_estimate\": {}, \"nodes\": [{}], \"stage_gains\": [{}]}}",
                 p.corner,
                 json_number(p.idc),
                 json_number(p.z0),
@@ -86,17 +86,38 @@ pub fn json(spec: &Spec, design: &Path, predictions: &[Prediction]) -> String {
                 json_number(p.r_f_simulated),
                 json_number(p.k),
                 json_number(p.c_f),
+                p.thd_estimate.map_or("null".to_string(), json_number),
                 nodes.join(", "),
                 gains.join(", "),
             )
         })
         .collect();
+    // ngspice's figures of the confirmation, in SI units but for THD in %
+    let confirmed: Vec<String> = transients
+        .iter()
+        .map(|t| {
+            format!(
+                "    {{\"row\": \"{}\", \"figure\": \"{}\", \"corner\": \"{}\", \"idc\": {}, \"value\": {}, \"folder\": \"{}\"}}",
+                t.row.name,
+                t.row.figure.name(),
+                t.corner,
+                json_number(t.idc),
+                t.value.as_ref().map_or("null".to_string(), |&v| json_number(v)),
+                t.folder.display()
+            )
+        })
+        .collect();
     format!(
-        "{{\n  \"cell\": \"{}\",\n  \"spec\": \"{}\",\n  \"design\": \"{}\",\n  \"predictions\": [\n{}\n  ]\n}}\n",
+        "{{\n  \"cell\": \"{}\",\n  \"spec\": \"{}\",\n  \"design\": \"{}\",\n  \"source_capacitance\": {},\n  \"load_capacitance\": {},\n  \"wiring_capacitance\": {},\n  \"predictions\": [\n{}\n  ],\n  \"confirmed\": [{}{}]\n}}\n",
         spec.block,
         spec.path.display(),
         design.display(),
-        rows.join(",\n")
+        json_number(spec.source_capacitance),
+        json_number(spec.load_capacitance),
+        json_number(spec.wiring_capacitance),
+        rows.join(",\n"),
+        if confirmed.is_empty() { "" } else { "\n" },
+        if confirmed.is_empty() { String::new() } else { confirmed.join(",\n") + "\n  " }
     )
 }
 
