@@ -13,9 +13,9 @@ MODEL_POINTS := $(wildcard benches/model/*.toml)
 CORNERS := signoff/tia_crossings.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps tables check-tables check-lengths check-model size check-size agreement cells gds netlist check-layout signoff test clean
+.PHONY: all deps tables check-tables check-lengths check-model size check-size check-distortion agreement cells gds netlist check-layout signoff test clean
 
-all: tables netlist gds check-model check-tables check-lengths size check-size agreement check-layout signoff
+all: tables netlist gds check-model check-tables check-lengths size check-distortion check-size agreement check-layout signoff
 
 deps: build/.deps
 
@@ -63,6 +63,10 @@ size: tables
 	    diff designs/$$name.toml build/size/$$name.toml && echo "size: $$name is as committed"; \
 	done; true
 
+# the sizer's THD estimate against ngspice .tran of the sizings in benches/distortion
+check-distortion: size
+	$(PYTHON) checks/distortion.py --sizer $(SIZER) --jobs $(JOBS) --out build/distortion benches/distortion/points.toml
+
 # the impossible specification and the sizer's refusals, on the real tables
 check-size: tables
 	$(PYTHON) tests/sized.py
@@ -108,4 +112,4 @@ test: deps
 	$(MAKE) all
 
 clean:
-	rm -rf build/gds build/netlist build/signoff build/tables build/gmid_check build/gmid_lengths build/model_ac build/size build/size_*.txt build/agreement
+	rm -rf build/gds build/netlist build/signoff build/tables build/gmid_check build/gmid_lengths build/model_ac build/size build/size_*.txt build/agreement build/distortion
