@@ -11,6 +11,7 @@ ocaline-sizer sizes shunt-feedback transimpedance amplifiers for SKY130 at 1.2 V
 | `make check-model` | compares the small-signal model with its sympy derivation and with ngspice |
 | `make size` | sizes every block of `specs/` and prints how each proposal differs from `designs/` |
 | `make agreement` | compares the sizer's Z and bandwidth with ngspice `.ac` of each proposal at tt, ss and ff |
+| `make check-distortion` | compares the sizer's THD estimate with ngspice `.tran` of four `tia3` sizings at tt, ss and ff |
 
 `make` and `make test` first install what is missing (`scripts/install_deps.sh`), then build the Rust binary in release mode.
 
@@ -233,6 +234,14 @@ At tt in the dark the model gives Z0 = 21.03 kOhm, f_n = 664.8 MHz and Q = 0.658
 | `tia3` | -0.23 % (tt, dark) | -5.02 % (ss, dark) |
 
 `tia3` misses the 5 % target in bandwidth by 0.02 % at ss in the dark, and meets it at its eight other points. This is a listed miss. The sizer reads the bandwidth low at every point, which leaves the error on the safe side.
+
+### THD estimate against ngspice
+
+`make check-distortion` (`checks/distortion.py`) holds the sizer's THD estimate to `benches/size/thd.sp`. The sizings, corners, photocurrents, spec and limit are read from `benches/distortion/points.toml`. There are four sizings of `tia3`: the committed design, which meets the THD row, and the proposals that `ocaline-sizer size specs/tia3.toml` ranked first, second and fifth, which miss it in ngspice. Each is compared at ss, tt and ff, in the dark and at 5 uA, which gives 24 points.
+
+For each sizing the check takes the estimate from `ocaline-sizer predict SPEC DESIGN --json` and the subcircuit from `ocaline-sizer dut`. The prediction's own source, load and wiring capacitances go into the bench's `params.spice`, so the bench sees exactly what the estimate assumed. Every run has its own folder under `build/distortion/SIZING/` with one ngspice thread, and `--jobs` runs side by side. The check prints each point, the worst error, each sizing's greatest THD by both against the THD row, and how the estimate and ngspice rank the sizings at each point that `order` names.
+
+A point fails when |estimate / ngspice - 1| is beyond the `limit` of the points file (25 %), unless a `[[miss]]` entry lists it with a reason. A point also fails when the estimate and ngspice fall on opposite sides of the THD row and ngspice is further than the limit from it. For example, with the row at 1 %, an estimate of 0.99 % fails against ngspice at 1.26 % although the error is only -21 %. A listed miss never excuses the wrong side of the row. A sizing that cannot be predicted, and a run that prints no `thd_pct` or an unparsed one, fail the check, and the other points still run.
 
 ## Layout
 
