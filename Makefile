@@ -51,14 +51,14 @@ check-model: $(SIZER)
 	$(PYTHON) checks/derive_tia.py --sizer $(SIZER) $(MODEL_POINTS)
 	$(PYTHON) checks/model_ac.py --sizer $(SIZER) --out build/model_ac $(MODEL_POINTS)
 
-# the sizer's proposals; an unmet specification (exit 3) is printed and tolerated,
-# since the committed designs are what the flow builds
+# the sizer's proposals; a missed row (exit 3) or a missed target of our own (exit 4)
+# is printed and tolerated, since the committed designs are what the flow builds
 size: tables
 	for spec in $(SPECS); do \
 	    name=$$(basename $$spec .toml); \
 	    $(SIZER) size $$spec --out build/size > build/size_$$name.txt 2>&1; status=$$?; \
 	    cat build/size_$$name.txt; \
-	    if [ $$status -ne 0 ] && [ $$status -ne 3 ]; then exit 1; fi; \
+	    case $$status in 0|3|4) ;; *) exit 1 ;; esac; \
 	    echo "--- build/size/$$name.toml against designs/$$name.toml"; \
 	    diff designs/$$name.toml build/size/$$name.toml && echo "size: $$name is as committed"; \
 	done; true

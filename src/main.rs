@@ -115,6 +115,18 @@ enum Command {
         #[arg(long, default_value = ".")]
         root: PathBuf,
     },
+    /// Print the model's figures and THD estimate of a design's block against a spec
+    Predict {
+        spec: PathBuf,
+        design: PathBuf,
+        #[arg(long, default_value = "build/tables")]
+        tables: PathBuf,
+        /// print the prediction file that `size` writes, not the report
+        #[arg(long)]
+        json: bool,
+        #[arg(long, default_value = ".")]
+        root: PathBuf,
+    },
     /// Print the trip point of each stage of a design, from the tables
     Trip {
         design: PathBuf,
@@ -134,8 +146,7 @@ fn main() -> ExitCode {
     if let Command::Size { spec, tables, out, benches, jobs, root } = &cli.command {
         let jobs = jobs.unwrap_or_else(|| std::thread::available_parallelism().map_or(1, |n| n.get()));
         return match run_size(spec, tables, out, benches, jobs, root) {
-            Ok(true) => ExitCode::SUCCESS,
-            Ok(false) => ExitCode::from(UNMET),
+            Ok(status) => ExitCode::from(status),
             Err(e) => {
                 eprintln!("ocaline-sizer: error: {e}");
                 ExitCode::FAILURE
@@ -156,6 +167,7 @@ fn main() -> ExitCode {
             run_gmid(device, corner, bias, points.as_deref(), kit, tables, root)
         }
         Command::Trip { design, corner, corners, tables, root } => run_trip(design, corner, corners, tables, root),
+        Command::Predict { spec, design, tables, json, root } => run_predict(spec, design, tables, *json, root),
         Command::Model { file, json, at } => run_model(file, *json, at),
         Command::Size { .. } => unreachable!("handled above"),
     };
@@ -175,16 +187,21 @@ fn main() -> ExitCode {
 /// The kit's transistor models under PDK_ROOT, which the tables and the sizer read.
 const FET_MODELS: &str = "sky130A/libs.tech/combined/continuous/models_fet.spice";
 
-/// Exit status of a sizing that wrote its best point but misses a row.
+/// Exit statuses of `size`: a row of the specification is missed, or only our own
+/// targets (the margin, the peaking target, the least damping) are
 const UNMET: u8 = 3;
+const OWN_TARGETS: u8 = 4;
 
-/// Sizes one specification; true when the written point meets every row.
-fn run_size(spec_path: &Path, tables: &Path, out: &Path, benches: &Path, jobs: usize, root: &Path) -> Result<bool, Error> {
+/// Sizes one specification, and gives the exit status.
+fn run_size(spec_path: &Path, tables: &Path, out: &Path, benches: &Path, jobs: usize, root: &Path) -> Result<u8, Error> {
     let started = std::time::Instant::now();
     let spec = Spec::load(spec_path, root)?;
     let tables = sizer::Tables::load(&spec, tables)?;
     let pdk_root = pdk_root(spec_path)?;
-    let points = sizer::grid(&spec, &pdk_root.join(FET_MODELS))?;
+    let sizer::Grid { points, notes } = sizer::grid(&spec, &pdk_root.join(FET_MODELS))?;
+    for note in &notes {
+        println!("size: {note}");
+    }
     let (ranked, accepted, turned_away) = sizer::search(&spec, &tables, &points, jobs);
     let searched = started.elapsed().as_secs_f64();
     println!(
@@ -199,25 +216,47 @@ fn run_size(spec_path: &Path, tables: &Path, out: &Path, benches: &Path, jobs: u
         println!("size: the row that turned each other point away first: {}", counts.join(", "));
     }
 
-    // the few best are confirmed in ngspice, in rank order, until one meets every row
+    // the few best are confirmed in ngspice, in rank order, until one meets every row;
+    // a point whose THD estimate misses by more than the estimate's error is not run
     let run = out.join("run").join(&spec.block);
     make_folder(&run)?;
     let mut chosen = (ranked[0].index, Vec::new());
     let accept: Vec<&ocaline_sizer::corners::Corner> = spec.corners.iter().filter(|c| spec.accept.contains(&c.name)).collect();
+    let (mut confirmed, mut screens, mut runs, mut estimated_away) = (0, 0, 0, 0);
     if accepted {
         let mut best_miss = f64::INFINITY;
-        for (place, candidate) in ranked.iter().take(spec.search.confirm).enumerate() {
+        for (place, candidate) in ranked.iter().enumerate() {
+            if confirmed == spec.search.confirm {
+                break;
+            }
             let proposal = &points[candidate.index];
+            let (mut predictions, _) = sizer::judge(&spec, &tables, proposal, &accept, 0.0, false);
+            sizer::estimate_rows(&spec, &tables, proposal, &mut predictions).map_err(|e| InputError::new(spec_path, "", format!("point {} of the ranking: {e}", place + 1)))?;
+            if let Some(worst) = sizer::estimated_worst(&spec, &predictions).filter(|m| m.miss > sizer::THD_ERROR) {
+                estimated_away += 1;
+                println!(
+                    "size: point {} of the ranking, {:.1} uA, turned away by its THD estimate of {:.3} % at {} and {} uA, {:.1} % outside",
+                    place + 1,
+                    candidate.supply * 1e6,
+                    worst.value,
+                    worst.corner,
+                    (worst.idc * 1e6).round(),
+                    worst.miss * 100.0
+                );
+                continue;
+            }
+            confirmed += 1;
             let folder = run.join(format!("point{}", place + 1));
             let netlist = block_netlist(&spec, proposal, &folder.with_extension("toml"), root)?;
-            let (predictions, _) = sizer::judge(&spec, &tables, proposal, &accept, 0.0, false);
             let (conditions, screen) = sizer::conditions(&spec, &predictions);
             // a point that fails the screen is not run further
             let mut transients = sizer::confirm(&spec, proposal, &netlist, &conditions[..screen], &folder, benches, &pdk_root, jobs)?;
+            screens += screen;
             let screened = transients.iter().all(|t| t.miss(spec.margin) <= 0.0);
             if screened {
                 transients.extend(sizer::confirm(&spec, proposal, &netlist, &conditions[screen..], &folder, benches, &pdk_root, jobs)?);
             }
+            runs += transients.len();
             // a run that gave no figure stops the sizer, so it never reads as an unmet row
             if let Some(failed) = transients.iter().find(|t| t.value.is_err()) {
                 let reason = failed.value.clone().err().unwrap_or_default();
@@ -238,6 +277,9 @@ fn run_size(spec_path: &Path, tables: &Path, out: &Path, benches: &Path, jobs: u
                 break;
             }
         }
+        println!(
+            "size: {runs} ngspice runs confirmed {confirmed} points, {screens} of them THD screens; the THD estimate turned away {estimated_away} points"
+        );
     } else {
         println!("size: the best point misses in the model, so it is written unconfirmed in ngspice");
     }
@@ -246,45 +288,54 @@ fn run_size(spec_path: &Path, tables: &Path, out: &Path, benches: &Path, jobs: u
 
     // the written point at every corner, with the model's own noise grid
     let all: Vec<&ocaline_sizer::corners::Corner> = spec.corners.iter().collect();
-    let (predictions, misses) = sizer::judge(&spec, &tables, proposal, &all, 200.0, false);
-    let binding: Vec<sizer::Miss> = misses.iter().filter(|m| spec.accept.contains(&m.corner)).cloned().collect();
+    let (mut predictions, misses) = sizer::judge(&spec, &tables, proposal, &all, 200.0, false);
+    sizer::estimate_rows(&spec, &tables, proposal, &mut predictions).map_err(|e| InputError::new(spec_path, "", format!("the written point: {e}")))?;
+    let mut binding: Vec<sizer::Miss> = misses.iter().filter(|m| spec.accept.contains(&m.corner)).cloned().collect();
     let crossing: Vec<sizer::Miss> = misses.iter().filter(|m| !spec.accept.contains(&m.corner)).cloned().collect();
-    let transient_misses: Vec<sizer::Miss> = transients
-        .iter()
-        .filter(|t| t.miss(spec.margin) > 0.0)
-        .map(|t| sizer::Miss {
-            row: t.row.name.clone(),
-            corner: t.corner.clone(),
-            idc: t.idc,
-            value: t.value.clone().unwrap_or(f64::NAN) / t.row.scale,
-            unit: t.row.unit.clone(),
-            miss: t.miss(spec.margin),
-        })
-        .collect();
-    let met = binding.is_empty() && transient_misses.is_empty();
+    binding.extend(transients.iter().filter_map(|t| t.value.as_ref().ok().and_then(|&v| sizer::Miss::of(&spec, &t.row, &t.corner, t.idc, v))));
+    // with no ngspice figure, the written point's THD is judged by its estimate
+    if !transients.iter().any(|t| t.row.figure == ocaline_sizer::spec::Figure::Thd) {
+        binding.extend(sizer::estimated_misses(&spec, &predictions));
+    }
 
     let design_path = out.join(format!("{}.toml", spec.block));
     let json_path = out.join(format!("{}.json", spec.block));
-    let mut all_misses = binding.clone();
-    all_misses.extend(transient_misses);
-    let mut text = sizer::report(&spec, proposal, &predictions, &transients, &all_misses);
+    let mut text = sizer::report(&spec, proposal, &predictions, &transients, &binding);
     if !crossing.is_empty() {
         text += &format!("\ncorners outside {}, printed and not judged:\n", spec.accept.join(", "));
         for m in &crossing {
             text += &m.line();
         }
     }
+
     save(&design_path, &sizer::design_text(&spec, proposal))?;
     save(&json_path, &sizer::json(&spec, &design_path, &predictions, &transients))?;
     print!("\n{text}");
-    println!(
-        "\nsize: wrote {} and {} in {:.1} s; {}",
-        design_path.display(),
-        json_path.display(),
-        started.elapsed().as_secs_f64(),
-        if met { "every row is met".to_string() } else { format!("{} misses, exit {UNMET}", all_misses.len()) }
-    );
-    Ok(met)
+    let of_spec = binding.iter().filter(|m| !m.own).count();
+    let (verdict, status) = match (of_spec, binding.len()) {
+        (0, 0) => ("every row is met".to_string(), 0),
+        (0, own) => (format!("every limit of the specification is met, {own} misses of our own targets, exit {OWN_TARGETS}"), OWN_TARGETS),
+        (rows, _) => (format!("{rows} misses of the specification, exit {UNMET}"), UNMET),
+    };
+    println!("\nsize: wrote {} and {} in {:.1} s; {verdict}", design_path.display(), json_path.display(), started.elapsed().as_secs_f64());
+    Ok(status)
+}
+
+fn run_predict(spec_path: &Path, design_path: &Path, tables: &Path, json: bool, root: &Path) -> Result<usize, Error> {
+    let spec = Spec::load(spec_path, root)?;
+    let tables = sizer::Tables::load(&spec, tables)?;
+    let design = Design::load(design_path, root)?;
+    let proposal = sizer::from_design(&spec, &design)?;
+    let all: Vec<&ocaline_sizer::corners::Corner> = spec.corners.iter().collect();
+    let (mut predictions, misses) = sizer::judge(&spec, &tables, &proposal, &all, 200.0, false);
+    sizer::estimate_rows(&spec, &tables, &proposal, &mut predictions).map_err(|e| InputError::new(design_path, "", e))?;
+    if json {
+        print!("{}", sizer::json(&spec, design_path, &predictions, &[]));
+    } else {
+        let binding: Vec<sizer::Miss> = misses.into_iter().filter(|m| spec.accept.contains(&m.corner)).collect();
+        print!("{}", sizer::report(&spec, &proposal, &predictions, &[], &binding));
+    }
+    Ok(0)
 }
 
 /// The schematic of a proposal's block, through the design reader and the netlister.

@@ -298,6 +298,21 @@ impl ChainParams {
         Ok(voltages[n - 1])
     }
 
+    /// Bode's return difference 1 + T(s) of the first stage's transconductance, the
+    /// determinant of G + sC over the same with that gm set to zero. Every stage lies
+    /// in the one loop, so T(s) is the loop gain.
+    pub fn return_difference(&self, s: Complex64) -> Result<Complex64, ModelError> {
+        let open = ChainParams {
+            stage: self.stage.iter().enumerate().map(|(k, stage)| ChainStage { gm: if k == 0 { 0.0 } else { stage.gm }, ..stage.clone() }).collect(),
+            ..self.clone()
+        };
+        let broken = determinant(open.admittance(s));
+        if broken.norm() == 0.0 {
+            return Err(ModelError::Singular(s));
+        }
+        Ok(determinant(self.admittance(s)) / broken)
+    }
+
     /// The closed-loop poles, the generalised eigenvalues of G + sC, sorted by magnitude.
     pub fn poles(&self) -> Result<Vec<Complex64>, ModelError> {
         let (g, c) = self.matrices();

@@ -367,7 +367,7 @@ fn searched_stage_counts_reach_the_grid() {
     let spec = Spec::load(&case("size_searched_stages.toml"), &root()).expect("loads");
     assert_eq!(spec.stage_counts, vec![1, 3, 5]);
     let models = std::path::PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT")).join("sky130A/libs.tech/combined/continuous/models_fet.spice");
-    let points = ocaline_sizer::sizer::grid(&spec, &models).expect("a grid");
+    let points = ocaline_sizer::sizer::grid(&spec, &models).expect("a grid").points;
     for count in [1, 3, 5] {
         assert!(points.iter().any(|p| p.stages == count), "no point of {count} stages");
     }
@@ -393,7 +393,7 @@ fn every_finger_of_the_grid_lies_in_the_tables_width_bin() {
     use ocaline_sizer::sizer::Amplifier;
     let spec = Spec::load(&root().join("specs/tia3.toml"), &root()).expect("loads");
     let models = std::path::PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT")).join("sky130A/libs.tech/combined/continuous/models_fet.spice");
-    let points = ocaline_sizer::sizer::grid(&spec, &models).expect("a grid");
+    let points = ocaline_sizer::sizer::grid(&spec, &models).expect("a grid").points;
     let pmos = spec.pmos.as_ref().expect("a chain");
     let mut bins = std::collections::BTreeMap::new();
     let mut even = 0;

@@ -1,5 +1,6 @@
 use std::path::Path;
 
+use crate::design::{Array, Design, MimCapacitor, ResistorString};
 use crate::error::InputError;
 use crate::gmid;
 use crate::spec::{Spec, Topology};
@@ -34,9 +35,16 @@ pub struct Proposal {
     pub cf_side: i64,
 }
 
+/// The grid's points, and a note for every searched value that none of them holds.
+#[derive(Debug, Clone)]
+pub struct Grid {
+    pub points: Vec<Proposal>,
+    pub notes: Vec<String>,
+}
+
 /// Every grid point that the tiler can draw and the tables describe, in a fixed order.
 /// `models` is the kit's transistor model file, for its width bins.
-pub fn grid(spec: &Spec, models: &Path) -> Result<Vec<Proposal>, InputError> {
+pub fn grid(spec: &Spec, models: &Path) -> Result<Grid, InputError> {
     let search = &spec.search;
     let tech = &spec.tech;
     let path = &spec.path;
@@ -72,6 +80,10 @@ pub fn grid(spec: &Spec, models: &Path) -> Result<Vec<Proposal>, InputError> {
     }
 
     let mut points = Vec::new();
+    let mut used_width = vec![false; search.driver_width.len()];
+    let mut used_pn = vec![false; search.pn_ratio.len()];
+    let mut used_load = vec![false; search.load_ratio.len()];
+    let (mut combinations, mut dropped) = (0, 0);
     for (index, &l) in search.l.iter().enumerate() {
         let least_l = spec.pmos.as_ref().map_or(spec.nmos.l_min, |p| p.l_min.max(spec.nmos.l_min));
         let l = length(&format!("search.l[{index}]"), l, least_l)?;
@@ -86,8 +98,9 @@ pub fn grid(spec: &Spec, models: &Path) -> Result<Vec<Proposal>, InputError> {
             let p = spec.pmos.as_ref()?;
             split(snap(total), pmos_bin?, p.table_w, tolerance, grid, least, tech.w_max)
         };
-        for &width in &search.driver_width {
+        for (width_index, &width) in search.driver_width.iter().enumerate() {
             let Some(driver_n) = n_fingers(width) else { continue };
+            used_width[width_index] = true;
             let total = driver_n.width_um();
             let amplifiers: Vec<Amplifier> = match spec.topology {
                 Topology::CommonSource => search
@@ -97,11 +110,16 @@ pub fn grid(spec: &Spec, models: &Path) -> Result<Vec<Proposal>, InputError> {
                     .collect(),
                 Topology::InverterChain => {
                     let mut list = Vec::new();
-                    for &pn in &search.pn_ratio {
-                        for &ratio in &search.load_ratio {
+                    for (pn_index, &pn) in search.pn_ratio.iter().enumerate() {
+                        for (load_index, &ratio) in search.load_ratio.iter().enumerate() {
+                            combinations += 1;
                             let arrays = (p_fingers(total * pn), n_fingers(total * ratio), p_fingers(total * ratio * pn));
                             if let (Some(driver_p), Some(load_n), Some(load_p)) = arrays {
                                 list.push(Amplifier::Chain { driver_n, driver_p, load_n, load_p });
+                                used_pn[pn_index] = true;
+                                used_load[load_index] = true;
+                            } else {
+                                dropped += 1;
                             }
                         }
                     }
@@ -122,7 +140,26 @@ pub fn grid(spec: &Spec, models: &Path) -> Result<Vec<Proposal>, InputError> {
     if points.is_empty() {
         return Err(InputError::new(path, "search", "no grid point can be drawn inside the tables' width bins"));
     }
-    Ok(points)
+
+    // every searched value that no finger count fits, by its key
+    let mut notes = Vec::new();
+    let fit = format!("within {} % of the tabled finger width and inside its width bin", search.finger_tolerance * 100.0);
+    for (key, values, used) in [
+        ("driver_width", &search.driver_width, &used_width),
+        ("pn_ratio", &search.pn_ratio, &used_pn),
+        ("load_ratio", &search.load_ratio, &used_load),
+    ] {
+        for (index, value) in values.iter().enumerate().filter(|(i, _)| !used[*i]) {
+            notes.push(format!("{}: search.{key}[{index}] = {value} is left out, because no finger count fits {fit} at any point", path.display()));
+        }
+    }
+    if dropped > 0 {
+        notes.push(format!(
+            "{}: {dropped} of {combinations} combinations of driver_width, pn_ratio and load_ratio are left out, because some array of each has no finger count {fit}",
+            path.display()
+        ));
+    }
+    Ok(Grid { points, notes })
 }
 
 /// A total width as fingers within `tolerance` of the tabled finger width and inside
@@ -144,4 +181,74 @@ fn split(total: i64, bin: (i64, i64), table_w: i64, tolerance: f64, grid: i64, l
             .min_by_key(|f| ((f.w - table_w).abs(), f.nf))
     };
     nearest(true).or_else(|| nearest(false))
+}
+
+/// The proposal of the block named like the spec's in a design file, so that the model
+/// can judge a design that the sizer did not write. The stages must be alike, R_F of the
+/// spec's segment length and C_F square, since the grid holds only such points.
+pub fn from_design(spec: &Spec, design: &Design) -> Result<Proposal, InputError> {
+    let path = &design.path;
+    let fingers = |array: &Array| Fingers { w: array.w, nf: array.nf };
+    let segment = |string: &ResistorString, key: &str, wanted: Option<f64>| -> Result<i64, InputError> {
+        match wanted.and_then(to_nm) {
+            Some(l) if l == string.l => Ok(string.segments),
+            _ => Err(InputError::new(path, key, format!("segments of {} um, where {} searches {} um", crate::design::um(string.l), spec.path.display(), wanted.unwrap_or(0.0)))),
+        }
+    };
+    let side = |cf: &Option<MimCapacitor>| -> Result<i64, InputError> {
+        match cf {
+            None => Ok(0),
+            Some(c) if c.w == c.l => Ok(c.w),
+            Some(_) => Err(InputError::new(path, "cf", "the sizer models a square C_F only")),
+        }
+    };
+    let device = |array: &Array, wanted: &str, key: &str| -> Result<(), InputError> {
+        if array.device.name == wanted {
+            Ok(())
+        } else {
+            Err(InputError::new(path, key, format!("{} where {} names {wanted}", array.device.name, spec.path.display())))
+        }
+    };
+
+    if let Some(tia) = design.tias.iter().find(|t| t.name == spec.block) {
+        if spec.topology != Topology::InverterChain {
+            return Err(InputError::new(path, "tia", format!("{} is a TIA, but {} sizes a common-source block", spec.block, spec.path.display())));
+        }
+        let first = &tia.stages[0];
+        if tia.stages.iter().any(|s| s.name != first.name) {
+            return Err(InputError::new(path, "tia.stages", "the sizer models equal stages only"));
+        }
+        device(&first.driver_n, &spec.nmos.name, "stage.nmos")?;
+        device(&first.driver_p, spec.pmos.as_ref().map_or("", |p| p.name.as_str()), "stage.pmos")?;
+        let amplifier = Amplifier::Chain {
+            driver_n: fingers(&first.driver_n),
+            driver_p: fingers(&first.driver_p),
+            load_n: fingers(&first.load_n),
+            load_p: fingers(&first.load_p),
+        };
+        return Ok(Proposal {
+            stages: tia.stages.len(),
+            l: first.driver_n.l,
+            amplifier,
+            rf_segments: segment(&tia.rf, "tia.rf.l", Some(spec.search.rf_length))?,
+            cf_side: side(&tia.cf)?,
+        });
+    }
+    if let Some(block) = design.common_sources.iter().find(|c| c.name == spec.block) {
+        if spec.topology != Topology::CommonSource {
+            return Err(InputError::new(path, "common_source", format!("{} is a common-source block, but {} sizes an inverter chain", spec.block, spec.path.display())));
+        }
+        device(&block.driver, &spec.nmos.name, "common_source.device")?;
+        return Ok(Proposal {
+            stages: 1,
+            l: block.driver.l,
+            amplifier: Amplifier::CommonSource {
+                driver: fingers(&block.driver),
+                rd_segments: segment(&block.rd, "common_source.rd.l", spec.search.rd_length)?,
+            },
+            rf_segments: segment(&block.rf, "common_source.rf.l", Some(spec.search.rf_length))?,
+            cf_side: side(&block.cf)?,
+        });
+    }
+    Err(InputError::new(path, "", format!("no [[tia]] or [[common_source]] is named {}", spec.block)))
 }

@@ -23,7 +23,8 @@ pub fn held(spec: &Spec, row: &Row) -> Row {
 
 
 /// One miss of a row: where, the figure in the row's unit, and how far outside as a
-/// fraction.
+/// fraction. `own` marks a miss of the sizer's own targets alone (the margin, the
+/// peaking target, the least damping) where the specification's limit is met.
 #[derive(Debug, Clone)]
 pub struct Miss {
     pub row: String,
@@ -32,9 +33,24 @@ pub struct Miss {
     pub value: f64,
     pub unit: String,
     pub miss: f64,
+    pub own: bool,
 }
 
 impl Miss {
+    /// The miss of a row's figure in SI units as the sizer holds it, or None when met.
+    pub fn of(spec: &Spec, row: &Row, corner: &str, idc: f64, value: f64) -> Option<Miss> {
+        let miss = held(spec, row).miss(value, spec.margin);
+        (miss > 0.0).then(|| Miss {
+            row: row.name.clone(),
+            corner: corner.to_string(),
+            idc,
+            value: value / row.scale,
+            unit: row.unit.clone(),
+            miss,
+            own: row.miss(value, 0.0) <= 0.0,
+        })
+    }
+
     pub fn line(&self) -> String {
         format!("  {} at {} and {} uA: {:.4} {} ({:.1} % outside)\n", self.row, self.corner, (self.idc * 1e6).round(), self.value, self.unit, self.miss * 100.0)
     }
@@ -59,7 +75,7 @@ pub fn judge(
             let prediction = match predict(spec, tables, proposal, corner, idc, wants_noise.then_some(noise_points)) {
                 Ok(p) => p,
                 Err(reason) => {
-                    misses.push(Miss { row: format!("model ({reason})"), corner: corner.name.clone(), idc, value: f64::NAN, unit: String::new(), miss: f64::INFINITY });
+                    misses.push(Miss { row: format!("model ({reason})"), corner: corner.name.clone(), idc, value: f64::NAN, unit: String::new(), miss: f64::INFINITY, own: false });
                     if stop_early {
                         return (predictions, misses);
                     }
@@ -67,11 +83,8 @@ pub fn judge(
                 }
             };
             for row in spec.rows.iter().filter(|r| r.idc.contains(&idc)) {
-                if let Some(value) = value(row, &prediction) {
-                    let miss = held(spec, row).miss(value, spec.margin);
-                    if miss > 0.0 {
-                        misses.push(Miss { row: row.name.clone(), corner: corner.name.clone(), idc, value: value / row.scale, unit: row.unit.clone(), miss });
-                    }
+                if let Some(miss) = value(row, &prediction).and_then(|v| Miss::of(spec, row, &corner.name, idc, v)) {
+                    misses.push(miss);
                 }
             }
             if !(prediction.least_damping >= MIN_DAMPING) {
@@ -82,6 +95,7 @@ pub fn judge(
                     value: prediction.least_damping,
                     unit: "(damping ratio)".to_string(),
                     miss: (MIN_DAMPING - prediction.least_damping) / MIN_DAMPING,
+                    own: true,
                 });
             }
             predictions.push(prediction);

@@ -6,6 +6,7 @@
 
 mod bias;
 mod confirm;
+mod distortion;
 mod grid;
 mod judge;
 mod predict;
@@ -13,7 +14,8 @@ mod report;
 
 pub use bias::{bias, Bias, Tables};
 pub use confirm::{bench_wrapper, conditions, confirm, Condition, Transient};
-pub use grid::{grid, Amplifier, Fingers, Proposal};
+pub use distortion::{estimate, estimate_rows, estimated_misses, estimated_worst, Distortion, ERROR as THD_ERROR};
+pub use grid::{from_design, grid, Amplifier, Grid, Fingers, Proposal};
 pub use judge::{held, judge, rejections, search, worst, Miss, Ranked};
 pub use predict::{photocurrents, predict, response, value, Prediction};
 pub use report::{design_text, json, report};

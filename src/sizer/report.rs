@@ -2,10 +2,11 @@ use std::f64::consts::PI;
 use std::path::Path;
 
 use crate::design::um;
-use crate::spec::Spec;
+use crate::spec::{Figure, Spec};
 
 use super::confirm::Transient;
 use super::grid::{Amplifier, Fingers, Proposal};
+use super::distortion::estimated_worst;
 use super::judge::{held, worst, Miss};
 use super::predict::Prediction;
 
@@ -108,13 +109,14 @@ pub fn json(spec: &Spec, design: &Path, predictions: &[Prediction], transients: 
         })
         .collect();
     format!(
-        "{{\n  \"cell\": \"{}\",\n  \"spec\": \"{}\",\n  \"design\": \"{}\",\n  \"source_capacitance\": {},\n  \"load_capacitance\": {},\n  \"wiring_capacitance\": {},\n  \"predictions\": [\n{}\n  ],\n  \"confirmed\": [{}{}]\n}}\n",
+        "{{\n  \"cell\": \"{}\",\n  \"spec\": \"{}\",\n  \"design\": \"{}\",\n  \"source_capacitance\": {},\n  \"load_capacitance\": {},\n  \"wiring_capacitance\": {},\n  \"thd_error\": {},\n  \"predictions\": [\n{}\n  ],\n  \"confirmed\": [{}{}]\n}}\n",
         spec.block,
         spec.path.display(),
         design.display(),
         json_number(spec.source_capacitance),
         json_number(spec.load_capacitance),
         json_number(spec.wiring_capacitance),
+        json_number(super::distortion::ERROR),
         rows.join(",\n"),
         if confirmed.is_empty() { "" } else { "\n" },
         if confirmed.is_empty() { String::new() } else { confirmed.join(",\n") + "\n  " }
@@ -154,16 +156,16 @@ fn describe(spec: &Spec, proposal: &Proposal) -> String {
 pub fn report(spec: &Spec, proposal: &Proposal, predictions: &[Prediction], transients: &[Transient], misses: &[Miss]) -> String {
     let mut text = format!("{}: {}\n\n", spec.block, describe(spec, proposal));
     text += &format!(
-        "{:<13} {:>5} {:>9} {:>9} {:>9} {:>6} {:>9} {:>8} {:>6} {:>8} {:>9} {:>9} {:>6}\n",
-        "corner", "idc", "Z0", "Z(1MHz)", "f_n", "Q", "bw_3db", "peaking", "zeta", "noise", "supply", "R_F", "k"
+        "{:<13} {:>5} {:>9} {:>9} {:>9} {:>6} {:>9} {:>8} {:>6} {:>8} {:>7} {:>9} {:>9} {:>6}\n",
+        "corner", "idc", "Z0", "Z(1MHz)", "f_n", "Q", "bw_3db", "peaking", "zeta", "noise", "THD", "supply", "R_F", "k"
     );
     text += &format!(
-        "{:<13} {:>5} {:>9} {:>9} {:>9} {:>6} {:>9} {:>8} {:>6} {:>8} {:>9} {:>9} {:>6}\n",
-        "", "uA", "kOhm", "kOhm", "MHz", "", "MHz", "dB", "", "nA", "uA", "kOhm", ""
+        "{:<13} {:>5} {:>9} {:>9} {:>9} {:>6} {:>9} {:>8} {:>6} {:>8} {:>7} {:>9} {:>9} {:>6}\n",
+        "", "uA", "kOhm", "kOhm", "MHz", "", "MHz", "dB", "", "nA", "% est", "uA", "kOhm", ""
     );
     for p in predictions {
         text += &format!(
-            "{:<13} {:>5} {:>9.3} {:>9.3} {:>9.1} {:>6.3} {:>9.1} {:>8.3} {:>6.3} {:>8} {:>9.1} {:>9.3} {:>6.4}\n",
+            "{:<13} {:>5} {:>9.3} {:>9.3} {:>9.1} {:>6.3} {:>9.1} {:>8.3} {:>6.3} {:>8} {:>7} {:>9.1} {:>9.3} {:>6.4}\n",
             p.corner,
             format!("{}", (p.idc * 1e6).round()),
             p.z0 / 1e3,
@@ -174,6 +176,7 @@ pub fn report(spec: &Spec, proposal: &Proposal, predictions: &[Prediction], tran
             p.peaking_db,
             p.least_damping,
             p.noise.map_or("".to_string(), |n| format!("{:.2}", n * 1e9)),
+            p.thd_estimate.map_or("".to_string(), |v| format!("{v:.3}")),
             p.supply * 1e6,
             p.r_f / 1e3,
             p.k
@@ -205,20 +208,40 @@ pub fn report(spec: &Spec, proposal: &Proposal, predictions: &[Prediction], tran
             None => text += &format!("  {:<16} not predicted\n", row.name),
         }
     }
+    if let Some(worst) = estimated_worst(spec, &accepted) {
+        let verdict = if worst.miss > 0.0 { "MISS" } else { "met" };
+        text += &format!(
+            "  {:<16} {:>10.4} {:<5} at {} and {} uA, estimate: {verdict}\n",
+            worst.row,
+            worst.value,
+            worst.unit,
+            worst.corner,
+            (worst.idc * 1e6).round()
+        );
+    }
     for t in transients {
         let verdict = if t.miss(spec.margin) > 0.0 { "MISS" } else { "met" };
+        let estimate = predictions
+            .iter()
+            .find(|p| p.corner == t.corner && p.idc == t.idc)
+            .and_then(|p| p.thd_estimate)
+            .filter(|_| t.row.figure == Figure::Thd)
+            .map_or(String::new(), |v| format!(", estimate {v:.4} %"));
         match &t.value {
-            Ok(v) => text += &format!("  {:<16} {:>10.4} {:<5} at {} and {} uA, ngspice: {verdict}\n", t.row.name, v / t.row.scale, t.row.unit, t.corner, (t.idc * 1e6).round()),
+            Ok(v) => text += &format!("  {:<16} {:>10.4} {:<5} at {} and {} uA{estimate}, ngspice: {verdict}\n", t.row.name, v / t.row.scale, t.row.unit, t.corner, (t.idc * 1e6).round()),
             Err(reason) => text += &format!("  {:<16} no figure at {} and {} uA: {reason}\n", t.row.name, t.corner, (t.idc * 1e6).round()),
         }
     }
     for (name, reason) in &spec.skipped {
         text += &format!("  {name:<16} not judged by the sizer: {reason}\n");
     }
-    if !misses.is_empty() {
-        text += "\nmisses:\n";
-        for m in misses {
-            text += &m.line();
+    for (own, title) in [(false, "misses of the specification"), (true, "misses of our own targets, where the specification's limit is met")] {
+        let listed: Vec<&Miss> = misses.iter().filter(|m| m.own == own).collect();
+        if !listed.is_empty() {
+            text += &format!("\n{title}:\n");
+            for m in listed {
+                text += &m.line();
+            }
         }
     }
     text
