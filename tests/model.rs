@@ -365,3 +365,41 @@ fn poles_of_equal_stages_are_found() {
 fn real(m: &[Vec<f64>]) -> Vec<Vec<Complex64>> {
     m.iter().map(|row| row.iter().map(|&v| Complex64::new(v, 0.0)).collect()).collect()
 }
+
+// return difference
+
+#[test]
+fn return_difference_at_dc_is_one_plus_the_chain_gain() {
+    // `in` has no path to ground but R_F, so at DC it follows `out` and T(0) = A
+    for count in [1, 3, 5] {
+        let chain = equal_chain(count, 1.6e-3);
+        let difference = chain.return_difference(Complex64::new(0.0, 0.0)).expect("solves");
+        near(difference.re, 1.0 + 2.5f64.powi(count as i32), 1e-9, &format!("{count} stages"));
+        assert!(difference.im.abs() < 1e-9, "{difference}");
+    }
+}
+
+#[test]
+fn return_difference_of_one_stage_against_the_hand_loop() {
+    // cut at gm: the stage drives out, out reaches in through R_F parallel C_F
+    let mut chain = equal_chain(1, 1.6e-3);
+    chain.c_f = 20e-15;
+    chain.c_load = 100e-15;
+    let stage = &chain.stage[0];
+    for f in [1e6, 100e6, 1e9] {
+        let s = s(f);
+        let feedback = 1.0 / chain.r_f + s * chain.c_f;
+        let input = s * chain.c_in;
+        let output = stage.gds + s * (stage.c_out + chain.c_load);
+        let hand = 1.0 + stage.gm * feedback / ((feedback + input) * output + feedback * input);
+        let model = chain.return_difference(s).expect("solves");
+        assert!((model - hand).norm() <= 1e-9 * hand.norm(), "{f:e} Hz: {model} against {hand}");
+    }
+}
+
+#[test]
+fn return_difference_falls_with_frequency() {
+    let chain = equal_chain(3, 1.6e-3);
+    let at = |f: f64| chain.return_difference(s(f)).expect("solves").norm();
+    assert!(at(1e6) > at(10e6) && at(10e6) > at(100e6), "{} {} {}", at(1e6), at(10e6), at(100e6));
+}

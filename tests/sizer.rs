@@ -411,3 +411,63 @@ fn every_finger_of_the_grid_lies_in_the_tables_width_bin() {
     // a driver of 2 um or more always splits into an even count inside the NMOS bin
     assert!(even * 10 >= points.len() * 9, "{even} of {} drivers even", points.len());
 }
+
+// designs read back as proposals
+
+fn tia3_spec() -> Spec {
+    Spec::load(&root().join("specs/tia3.toml"), &root()).expect("loads")
+}
+
+fn models() -> PathBuf {
+    PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT")).join("sky130A/libs.tech/combined/continuous/models_fet.spice")
+}
+
+#[test]
+fn every_grid_point_reads_back_from_its_design_text() {
+    use ocaline_sizer::design::Design;
+    use ocaline_sizer::sizer::{design_text, from_design, grid};
+    let spec = tia3_spec();
+    let points = grid(&spec, &models()).expect("a grid").points;
+    let folder = fresh("read-back");
+    std::fs::create_dir_all(&folder).unwrap();
+    // every C_F side, with and without one, and both ends of the grid
+    let picks = [0, 1, 8, points.len() / 2, points.len() - 1];
+    for index in picks {
+        let path = folder.join(format!("point{index}.toml"));
+        std::fs::write(&path, design_text(&spec, &points[index])).unwrap();
+        let design = Design::load(&path, &root()).expect("the design text loads");
+        assert_eq!(from_design(&spec, &design).expect("reads back"), points[index], "point {index}");
+    }
+    std::fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn a_design_the_model_cannot_hold_is_refused_with_its_key() {
+    use ocaline_sizer::design::Design;
+    let spec = tia3_spec();
+    for (name, key) in [
+        ("predict_unequal_stages.toml", "tia.stages"),
+        ("predict_other_segment.toml", "tia.rf.l"),
+        ("predict_oblong_cf.toml", "cf"),
+        ("predict_other_block.toml", ""),
+    ] {
+        let design = Design::load(&case(name), &root()).expect("the design itself is sound");
+        let error = ocaline_sizer::sizer::from_design(&spec, &design).expect_err(name);
+        assert_eq!(error.key, key, "{name}: {error}");
+        assert_eq!(error.file, case(name), "{name}: {error}");
+    }
+}
+
+#[test]
+fn a_searched_width_that_no_finger_count_fits_is_named() {
+    let spec = Spec::load(&case("size_unfit_width.toml"), &root()).expect("loads");
+    let grid = ocaline_sizer::sizer::grid(&spec, &models()).expect("a grid");
+    let named: Vec<&String> = grid.notes.iter().filter(|n| n.contains("search.driver_width[0] = 1000000000")).collect();
+    assert_eq!(named.len(), 1, "{:?}", grid.notes);
+    assert!(named[0].contains("size_unfit_width.toml"), "{}", named[0]);
+    // no other width is named, and the points are those of the spec without it
+    assert!(!grid.notes.iter().any(|n| n.contains("search.driver_width[1]")), "{:?}", grid.notes);
+    let committed = ocaline_sizer::sizer::grid(&tia3_spec(), &models()).expect("a grid");
+    assert_eq!(grid.points, committed.points);
+    assert!(!committed.notes.iter().any(|n| n.contains("driver_width[")), "{:?}", committed.notes);
+}

@@ -6,7 +6,7 @@
 
 mod bias;
 mod confirm;
-mod distortion;
+pub mod distortion;
 mod grid;
 mod judge;
 mod predict;

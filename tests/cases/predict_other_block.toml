@@ -1,0 +1,18 @@
+# a TIA named otherwise than the block of specs/tia3.toml
+kit = "sky130"
+
+[[stage]]
+name = "tia3_stage"
+nmos = "nfet_01v8_lvt"
+pmos = "pfet_01v8_lvt"
+l = 0.35
+driver_n = {w = 1.5, nf = 4}
+driver_p = {w = 4.5, nf = 4}
+load_n = {w = 1.35, nf = 2}
+load_p = {w = 4.05, nf = 2}
+
+[[tia]]
+name = "tia5"
+stages = ["tia3_stage", "tia3_stage", "tia3_stage"]
+rf = {segments = 7, l = 0.5}
+cf = {w = 3, l = 3}

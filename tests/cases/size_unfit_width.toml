@@ -1,0 +1,34 @@
+# tia3 searched with a driver width that no finger count fits
+kit = "sky130"
+block = "tia3"
+topology = "inverter_chain"
+nmos = "nfet_01v8_lvt"
+pmos = "pfet_01v8_lvt"
+stages = 3
+
+# tia3 searched with a driver width that no finger count fits
+limits = "signoff/tia.limits.toml"
+corners = "signoff/tia_crossings.toml"
+
+source_capacitance = 200e-15
+load_capacitance = 100e-15
+# tia3 searched with a driver width that no finger count fits
+wiring_capacitance = 15e-15
+noise_band = [1e3, 150e6]
+
+# tia3 searched with a driver width that no finger count fits
+peaking_target = 1.2
+margin = 0.0
+
+# tia3 searched with a driver width that no finger count fits
+# tia3 searched with a driver width that no finger count fits
+[search]
+l = [0.35, 0.5]
+driver_width = [1e9, 4.0, 6.0, 8.0, 10.0, 12.0, 14.0, 16.0]
+finger_tolerance = 0.35
+pn_ratio = [1.5, 2.0, 2.5, 3.0]
+load_ratio = [0.2, 0.225, 0.25, 0.275, 0.3, 0.325, 0.35, 0.375, 0.4, 0.425, 0.45, 0.475, 0.5, 0.55, 0.6]
+rf_segments = [5, 6, 7, 8]
+rf_length = 0.5
+cf_side = [0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0, 5.5, 6.0]
+confirm = 8
