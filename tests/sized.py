@@ -14,13 +14,14 @@ SIZER = ROOT / "target" / "release" / "ocaline-sizer"
 TABLES = ROOT / "build" / "tables"
 CASE = "tests/cases/size_impossible.toml"
 UNMET = 3
+OWN_TARGETS = 4
 
 # the prediction that each row judges, by the row's figure
 PREDICTED = {"ac.zt_1mhz": "z_1mhz", "ac.bw_3db": "bandwidth"}
 SCALE = {"kohm": 1e3, "MHz": 1e6}
 
 MISS_LINE = re.compile(r"^\s+(\w+) at (\w+) and (\S+) uA: (\S+)(?: (.+?))? \(([-0-9.]+) % outside\)$")
-WORST_LINE = re.compile(r"^\s+(\w+)\s+(\S+) (\S+)\s+at (\w+) and (\S+) uA, .*: (MISS|met)$")
+WORST_LINE = re.compile(r"^\s+(\w+)\s+(\S+) (\S+)\s+at (\w+) and (\S+) uA, .*: (MISS|met|own target missed)$")
 
 
 def section(text, title):
@@ -90,7 +91,7 @@ class ImpossibleSpec(unittest.TestCase):
 
     def printed_misses(self):
         found = {}
-        for line in section(self.result.stdout, "misses:"):
+        for line in section(self.result.stdout, "misses of the specification:"):
             match = MISS_LINE.match(line)
             self.assertIsNotNone(match, f"cannot read the miss '{line}'")
             name, corner, idc, value = match.groups()[:4]
@@ -127,7 +128,7 @@ class ImpossibleSpec(unittest.TestCase):
         printed = self.printed_misses()
         for name, corner, idc, _ in expected:
             self.assertIn((name, corner, idc), printed, self.result.stdout)
-        self.assertIn(f"{len(printed)} misses, exit {UNMET}", self.result.stdout)
+        self.assertIn(f"{len(printed)} misses of the specification, exit {UNMET}", self.result.stdout)
 
     def test_worst_figures_in_the_row_units(self):
         rows = {row["name"]: row for row in self.spec["row"]}
@@ -151,6 +152,73 @@ class ImpossibleSpec(unittest.TestCase):
         for name, corner, idc, value in self.expected_misses():
             scale = SCALE[rows[name]["unit"]]
             self.assertAlmostEqual(printed[(name, corner, idc)] * scale / value, 1.0, places=4, msg=name)
+
+
+class OwnTargets(unittest.TestCase):
+    """Every limit is met but no point keeps the margin, so the sizer exits 4, not 3."""
+
+    def test_only_our_own_targets_miss(self):
+        folder = Path(tempfile.mkdtemp(prefix="ocaline-own-"))
+        try:
+            result = subprocess.run(
+                [str(SIZER), "size", "tests/cases/size_own_targets.toml", "--tables", str(TABLES), "--out", str(folder),
+                 "--jobs", "2"],
+                cwd=ROOT,
+                capture_output=True,
+                text=True,
+                timeout=600,
+            )
+            printed = result.stdout + result.stderr
+            self.assertEqual(result.returncode, OWN_TARGETS, printed)
+            self.assertNotIn("misses of the specification", result.stdout)
+            own = section(result.stdout, "misses of our own targets")
+            self.assertTrue(own, printed)
+            for line in own:
+                self.assertIsNotNone(MISS_LINE.match(line), line)
+            self.assertIn(f"every limit of the specification is met, {len(own)} misses of our own targets, exit {OWN_TARGETS}",
+                          result.stdout)
+            verdicts = [WORST_LINE.match(line).group(6) for line in section(result.stdout, "worst over")]
+            self.assertIn("own target missed", verdicts, printed)
+            self.assertNotIn("MISS", verdicts, printed)
+            self.assertTrue((folder / "cs_stage.toml").is_file())
+        finally:
+            shutil.rmtree(folder, ignore_errors=True)
+
+
+class Predict(unittest.TestCase):
+    """The model's figures and THD estimate of a committed design, and a design it cannot hold."""
+
+    def run_predict(self, design):
+        return subprocess.run(
+            [str(SIZER), "predict", "specs/tia3.toml", design, "--tables", str(TABLES), "--json"],
+            cwd=ROOT,
+            capture_output=True,
+            text=True,
+            timeout=600,
+        )
+
+    def test_estimates_at_every_condition_of_the_thd_row(self):
+        result = self.run_predict("designs/tia3.toml")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        data = json.loads(result.stdout)
+        with open(ROOT / "signoff" / "tia.limits.toml", "rb") as handle:
+            limits = tomllib.load(handle)
+        accepted = [corner["name"] for corner in limits["corner"]]
+        estimated = {(p["corner"], round(p["idc"] * 1e6)) for p in data["predictions"] if p["thd_estimate"] is not None}
+        self.assertEqual(estimated, {(corner, idc) for corner in accepted for idc in (0, 5)})
+        for p in data["predictions"]:
+            if p["thd_estimate"] is not None:
+                self.assertGreater(p["thd_estimate"], 0.0, p)
+        self.assertEqual(data["thd_error"], 0.25)
+        for key in ("source_capacitance", "load_capacitance", "wiring_capacitance"):
+            self.assertIn(key, data)
+
+    def test_a_design_the_model_cannot_hold_is_refused(self):
+        result = self.run_predict("tests/cases/predict_unequal_stages.toml")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+        self.assertIn("predict_unequal_stages.toml", result.stderr)
+        self.assertIn("tia.stages", result.stderr)
 
 
 class BrokenBench(unittest.TestCase):

@@ -2,7 +2,7 @@ use std::f64::consts::PI;
 use std::path::Path;
 
 use crate::design::um;
-use crate::spec::{Figure, Spec};
+use crate::spec::{Figure, Row, Spec};
 
 use super::confirm::Transient;
 use super::grid::{Amplifier, Fingers, Proposal};
@@ -124,6 +124,16 @@ pub fn json(spec: &Spec, design: &Path, predictions: &[Prediction], transients: 
 }
 
 
+/// MISS where a figure misses the specification's limit, and "own target missed" where
+/// it meets the limit but not the margin or the peaking target.
+fn verdict(spec: &Spec, row: &Row, value: f64) -> &'static str {
+    match Miss::of(spec, row, "", 0.0, value) {
+        None => "met",
+        Some(miss) if miss.own => "own target missed",
+        Some(_) => "MISS",
+    }
+}
+
 fn describe(spec: &Spec, proposal: &Proposal) -> String {
     let pair = |n: &Fingers, p: &Fingers| format!("{} x {}/{} um", n.nf, um(n.w), um(p.w));
     let feedback = format!(
@@ -195,7 +205,7 @@ pub fn report(spec: &Spec, proposal: &Proposal, predictions: &[Prediction], tran
         };
         match worst {
             Some((corner, idc, value)) => {
-                let verdict = if held.miss(value, spec.margin) > 0.0 { "MISS" } else { "met" };
+                let verdict = verdict(spec, &row, value);
                 text += &format!(
                     "  {:<16} {:>10.4} {:<5} at {} and {} uA, {limit}: {verdict}\n",
                     row.name,
@@ -209,7 +219,8 @@ pub fn report(spec: &Spec, proposal: &Proposal, predictions: &[Prediction], tran
         }
     }
     if let Some(worst) = estimated_worst(spec, &accepted) {
-        let verdict = if worst.miss > 0.0 { "MISS" } else { "met" };
+        let row = spec.rows.iter().find(|r| r.name == worst.row).expect("the THD row");
+        let verdict = verdict(spec, row, worst.value * row.scale);
         text += &format!(
             "  {:<16} {:>10.4} {:<5} at {} and {} uA, estimate: {verdict}\n",
             worst.row,
@@ -220,7 +231,7 @@ pub fn report(spec: &Spec, proposal: &Proposal, predictions: &[Prediction], tran
         );
     }
     for t in transients {
-        let verdict = if t.miss(spec.margin) > 0.0 { "MISS" } else { "met" };
+        let verdict = t.value.as_ref().map_or("MISS", |&v| verdict(spec, &t.row, v));
         let estimate = predictions
             .iter()
             .find(|p| p.corner == t.corner && p.idc == t.idc)
@@ -235,7 +246,7 @@ pub fn report(spec: &Spec, proposal: &Proposal, predictions: &[Prediction], tran
     for (name, reason) in &spec.skipped {
         text += &format!("  {name:<16} not judged by the sizer: {reason}\n");
     }
-    for (own, title) in [(false, "misses of the specification"), (true, "misses of our own targets, where the specification's limit is met")] {
+    for (own, title) in [(false, "misses of the specification"), (true, "misses of our own targets only (margin, peaking target, damping)")] {
         let listed: Vec<&Miss> = misses.iter().filter(|m| m.own == own).collect();
         if !listed.is_empty() {
             text += &format!("\n{title}:\n");
