@@ -115,3 +115,27 @@ fn a_miss_inside_the_limit_is_our_own_target() {
     assert!(Miss::of(&spec, &peaking, "ss", 0.0, 1.21).expect("a miss").own);
     assert!(!Miss::of(&spec, &peaking, "ss", 0.0, 2.01).expect("a miss").own);
 }
+
+#[test]
+fn the_screen_runs_where_the_estimate_is_greatest() {
+    let spec = spec();
+    let at = |corner: &str, idc: f64, thd: f64| prediction(corner, idc, Some(thd));
+    let half = half(&spec);
+    let first = at("tt", half, 0.97);
+    let second = at("ff", 0.0, 0.95);
+    for pair in [[first.clone(), second.clone()], [second.clone(), first.clone()]] {
+        let mut predictions = pair.to_vec();
+        predictions.push(at("ss", 0.0, 0.5));
+        let (list, screens) = ocaline_sizer::sizer::conditions(&spec, &predictions);
+        assert_eq!(screens, 1);
+        assert_eq!((list[0].row.figure, list[0].corner.name.as_str(), list[0].idc), (Figure::Thd, "tt", half));
+    }
+
+    // without estimates, the corner of least supply and then greatest R_F
+    let mut plain: Vec<Prediction> = ["tt", "ss", "ff", "ff_hot", "ss_low_rc"].iter().map(|&c| prediction(c, 0.0, None)).collect();
+    for p in plain.iter_mut() {
+        p.r_f = if p.corner == "ss" { 24e3 } else { 18e3 };
+    }
+    let (list, _) = ocaline_sizer::sizer::conditions(&spec, &plain);
+    assert_eq!((list[0].corner.name.as_str(), list[0].idc), ("ss", 0.0));
+}

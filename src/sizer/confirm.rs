@@ -29,11 +29,11 @@ pub struct Condition {
 /// The transient runs that confirm a proposal: every transient row at every accepted
 /// corner and each of its photocurrents, except that the step response runs only at
 /// the photocurrent where the model's poles are least damped, which the model already
-/// holds at the others. The first run is the screen: THD at the first photocurrent of
-/// its row, at the accepted corner of least supply and, among those, of greatest R_F,
-/// where the output swings furthest with the least headroom. The feasibility runs and
-/// every sizing here found THD worst there (ss, dark). The count of screen runs, 0 or
-/// 1, is returned beside the list.
+/// holds at the others. The first run is the screen: THD where the estimate is
+/// greatest, or without estimates at the first photocurrent of its row, at the
+/// accepted corner of least supply and, among those, of greatest R_F, where the output
+/// swings furthest with the least headroom. The count of screen runs, 0 or 1, is
+/// returned beside the list.
 pub fn conditions(spec: &Spec, predictions: &[Prediction]) -> (Vec<Condition>, usize) {
     let accepted: Vec<&Corner> = spec.corners.iter().filter(|c| spec.accept.contains(&c.name)).collect();
     let of = |corner: &Corner, idc: f64| predictions.iter().find(|p| p.corner == corner.name && p.idc == idc);
@@ -61,6 +61,15 @@ pub fn conditions(spec: &Spec, predictions: &[Prediction]) -> (Vec<Condition>, u
             }
             list.extend(row.idc.iter().map(|&idc| condition(idc)));
         }
+    }
+    let estimated = list
+        .iter()
+        .enumerate()
+        .filter(|(_, c)| c.row.figure == Figure::Thd)
+        .filter_map(|(index, c)| of(&c.corner, c.idc).and_then(|p| p.thd_estimate).map(|v| (index, v)))
+        .max_by(|a, b| a.1.total_cmp(&b.1).then(b.0.cmp(&a.0)));
+    if let Some((index, _)) = estimated {
+        screen = Some((index, 0.0, 0.0));
     }
     match screen {
         Some((index, _, _)) => {
