@@ -223,15 +223,32 @@ fn run_size(spec_path: &Path, tables: &Path, out: &Path, benches: &Path, jobs: u
     let mut chosen = (ranked[0].index, Vec::new());
     let accept: Vec<&ocaline_sizer::corners::Corner> = spec.corners.iter().filter(|c| spec.accept.contains(&c.name)).collect();
     let (mut confirmed, mut screens, mut runs, mut estimated_away) = (0, 0, 0, 0);
-    if accepted {
+    // with no point accepted, the best one is still confirmed when it misses only our
+    // own targets, because its exit status then says that every limit is met
+    let candidates = if accepted {
+        &ranked[..]
+    } else {
+        let (_, misses) = sizer::judge(&spec, &tables, &points[ranked[0].index], &accept, 0.0, false);
+        if misses.iter().all(|m| m.own) {
+            println!("size: the best point misses only our own targets in the model, so it is confirmed in ngspice");
+            &ranked[..1]
+        } else {
+            println!("size: the best point misses in the model, so it is written unconfirmed in ngspice");
+            &ranked[..0]
+        }
+    };
+    if !candidates.is_empty() {
         let mut best_miss = f64::INFINITY;
-        for (place, candidate) in ranked.iter().enumerate() {
+        for (place, candidate) in candidates.iter().enumerate() {
             if confirmed == spec.search.confirm {
                 break;
             }
             let proposal = &points[candidate.index];
             let (mut predictions, _) = sizer::judge(&spec, &tables, proposal, &accept, 0.0, false);
-            sizer::estimate_rows(&spec, &tables, proposal, &mut predictions).map_err(|e| InputError::new(spec_path, "", format!("point {} of the ranking: {e}", place + 1)))?;
+            // a point without an estimate goes to ngspice as it would have before
+            if let Err(reason) = sizer::estimate_rows(&spec, &tables, proposal, &mut predictions) {
+                println!("size: point {} of the ranking has no THD estimate ({reason}), so ngspice decides", place + 1);
+            }
             if let Some(worst) = sizer::estimated_worst(&spec, &predictions).filter(|m| m.miss > sizer::THD_ERROR) {
                 estimated_away += 1;
                 println!(
@@ -278,10 +295,8 @@ fn run_size(spec_path: &Path, tables: &Path, out: &Path, benches: &Path, jobs: u
             }
         }
         println!(
-            "size: {runs} ngspice runs confirmed {confirmed} points, {screens} of them THD screens; the THD estimate turned away {estimated_away} points"
+            "size: the confirmation took {runs} ngspice runs over {confirmed} points, {screens} of them THD screens, and the THD estimate turned away {estimated_away} points"
         );
-    } else {
-        println!("size: the best point misses in the model, so it is written unconfirmed in ngspice");
     }
     let (index, transients) = chosen;
     let proposal = &points[index];
@@ -289,14 +304,13 @@ fn run_size(spec_path: &Path, tables: &Path, out: &Path, benches: &Path, jobs: u
     // the written point at every corner, with the model's own noise grid
     let all: Vec<&ocaline_sizer::corners::Corner> = spec.corners.iter().collect();
     let (mut predictions, misses) = sizer::judge(&spec, &tables, proposal, &all, 200.0, false);
-    sizer::estimate_rows(&spec, &tables, proposal, &mut predictions).map_err(|e| InputError::new(spec_path, "", format!("the written point: {e}")))?;
+    if let Err(reason) = sizer::estimate_rows(&spec, &tables, proposal, &mut predictions) {
+        println!("size: the written point has no THD estimate ({reason})");
+    }
     let mut binding: Vec<sizer::Miss> = misses.iter().filter(|m| spec.accept.contains(&m.corner)).cloned().collect();
     let crossing: Vec<sizer::Miss> = misses.iter().filter(|m| !spec.accept.contains(&m.corner)).cloned().collect();
     binding.extend(transients.iter().filter_map(|t| t.value.as_ref().ok().and_then(|&v| sizer::Miss::of(&spec, &t.row, &t.corner, t.idc, v))));
-    // with no ngspice figure, the written point's THD is judged by its estimate
-    if !transients.iter().any(|t| t.row.figure == ocaline_sizer::spec::Figure::Thd) {
-        binding.extend(sizer::estimated_misses(&spec, &predictions));
-    }
+    binding.extend(sizer::unconfirmed(&spec, &transients, &predictions));
 
     let design_path = out.join(format!("{}.toml", spec.block));
     let json_path = out.join(format!("{}.json", spec.block));

@@ -139,3 +139,23 @@ fn the_screen_runs_where_the_estimate_is_greatest() {
     let (list, _) = ocaline_sizer::sizer::conditions(&spec, &plain);
     assert_eq!((list[0].corner.name.as_str(), list[0].idc), ("ss", 0.0));
 }
+
+#[test]
+fn a_transient_row_without_a_figure_is_judged_by_the_estimate_or_missed() {
+    let spec = spec();
+    let predictions = vec![prediction("ss", 0.0, Some(1.2)), prediction("tt", 0.0, Some(0.8))];
+    let misses = ocaline_sizer::sizer::unconfirmed(&spec, &[], &predictions);
+    let thd: Vec<&Miss> = misses.iter().filter(|m| m.row == "thd").collect();
+    assert_eq!(thd.len(), 1, "{misses:?}");
+    assert_eq!((thd[0].corner.as_str(), thd[0].value), ("ss", 1.2));
+    // the step response has no estimate, so it cannot be shown met
+    let ring: Vec<&Miss> = misses.iter().filter(|m| m.row == "stability").collect();
+    assert_eq!(ring.len(), 1, "{misses:?}");
+    assert!(!ring[0].own && ring[0].miss.is_infinite());
+    assert!(ring[0].line().contains("not run in ngspice"), "{}", ring[0].line());
+
+    // without estimates the THD row cannot be shown met either
+    let bare = vec![prediction("ss", 0.0, None)];
+    let misses = ocaline_sizer::sizer::unconfirmed(&spec, &[], &bare);
+    assert!(misses.iter().any(|m| m.row == "thd" && m.miss.is_infinite()), "{misses:?}");
+}

@@ -3,7 +3,9 @@ use std::path::Path;
 use crate::corners::Corner;
 use crate::spec::{Figure, Row, Spec};
 
+use super::distortion::estimated_misses;
 use super::grid::{Amplifier, Proposal};
+use super::judge::Miss;
 use super::predict::Prediction;
 
 /// The bench wrapper `dut` of a proposal: the block and the corrections of every
@@ -204,4 +206,30 @@ fn run_bench(folder: &Path, deck: &str, figure: &str) -> Result<f64, String> {
         }
     }
     found.ok_or_else(|| format!("{}: no {figure} was printed", log.display()))
+}
+
+/// The misses of every transient row that ngspice gave no figure for: THD is judged by
+/// its estimate where there is one, and any other row cannot be shown met.
+pub fn unconfirmed(spec: &Spec, transients: &[Transient], predictions: &[Prediction]) -> Vec<Miss> {
+    let mut misses = Vec::new();
+    for row in spec.rows.iter().filter(|r| r.figure.transient()) {
+        if transients.iter().any(|t| t.row.name == row.name && t.value.is_ok()) {
+            continue;
+        }
+        let estimated = row.figure == Figure::Thd && predictions.iter().any(|p| p.thd_estimate.is_some());
+        if estimated {
+            misses.extend(estimated_misses(spec, predictions).into_iter().filter(|m| m.row == row.name));
+        } else {
+            misses.push(Miss {
+                row: row.name.clone(),
+                corner: spec.accept.join(", "),
+                idc: f64::NAN,
+                value: f64::NAN,
+                unit: "not run in ngspice".to_string(),
+                miss: f64::INFINITY,
+                own: false,
+            });
+        }
+    }
+    misses
 }

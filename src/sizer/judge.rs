@@ -52,6 +52,9 @@ impl Miss {
     }
 
     pub fn line(&self) -> String {
+        if self.value.is_nan() && self.idc.is_nan() {
+            return format!("  {} at {}: {}\n", self.row, self.corner, self.unit);
+        }
         format!("  {} at {} and {} uA: {:.4} {} ({:.1} % outside)\n", self.row, self.corner, (self.idc * 1e6).round(), self.value, self.unit, self.miss * 100.0)
     }
 }
