@@ -3,7 +3,9 @@ use std::path::Path;
 use crate::corners::Corner;
 use crate::spec::{Figure, Row, Spec};
 
+use super::distortion::estimated_misses;
 use super::grid::{Amplifier, Proposal};
+use super::judge::Miss;
 use super::predict::Prediction;
 
 /// The bench wrapper `dut` of a proposal: the block and the corrections of every
@@ -29,11 +31,11 @@ pub struct Condition {
 /// The transient runs that confirm a proposal: every transient row at every accepted
 /// corner and each of its photocurrents, except that the step response runs only at
 /// the photocurrent where the model's poles are least damped, which the model already
-/// holds at the others. The first run is the screen: THD at the first photocurrent of
-/// its row, at the accepted corner of least supply and, among those, of greatest R_F,
-/// where the output swings furthest with the least headroom. The feasibility runs and
-/// every sizing here found THD worst there (ss, dark). The count of screen runs, 0 or
-/// 1, is returned beside the list.
+/// holds at the others. The first run is the screen: THD where the estimate is
+/// greatest, or without estimates at the first photocurrent of its row, at the
+/// accepted corner of least supply and, among those, of greatest R_F, where the output
+/// swings furthest with the least headroom. The count of screen runs, 0 or 1, is
+/// returned beside the list.
 pub fn conditions(spec: &Spec, predictions: &[Prediction]) -> (Vec<Condition>, usize) {
     let accepted: Vec<&Corner> = spec.corners.iter().filter(|c| spec.accept.contains(&c.name)).collect();
     let of = |corner: &Corner, idc: f64| predictions.iter().find(|p| p.corner == corner.name && p.idc == idc);
@@ -61,6 +63,15 @@ pub fn conditions(spec: &Spec, predictions: &[Prediction]) -> (Vec<Condition>, u
             }
             list.extend(row.idc.iter().map(|&idc| condition(idc)));
         }
+    }
+    let estimated = list
+        .iter()
+        .enumerate()
+        .filter(|(_, c)| c.row.figure == Figure::Thd)
+        .filter_map(|(index, c)| of(&c.corner, c.idc).and_then(|p| p.thd_estimate).map(|v| (index, v)))
+        .max_by(|a, b| a.1.total_cmp(&b.1).then(b.0.cmp(&a.0)));
+    if let Some((index, _)) = estimated {
+        screen = Some((index, 0.0, 0.0));
     }
     match screen {
         Some((index, _, _)) => {
@@ -195,4 +206,30 @@ fn run_bench(folder: &Path, deck: &str, figure: &str) -> Result<f64, String> {
         }
     }
     found.ok_or_else(|| format!("{}: no {figure} was printed", log.display()))
+}
+
+/// The misses of every transient row that ngspice gave no figure for: THD is judged by
+/// its estimate where there is one, and any other row cannot be shown met.
+pub fn unconfirmed(spec: &Spec, transients: &[Transient], predictions: &[Prediction]) -> Vec<Miss> {
+    let mut misses = Vec::new();
+    for row in spec.rows.iter().filter(|r| r.figure.transient()) {
+        if transients.iter().any(|t| t.row.name == row.name && t.value.is_ok()) {
+            continue;
+        }
+        let estimated = row.figure == Figure::Thd && predictions.iter().any(|p| p.thd_estimate.is_some());
+        if estimated {
+            misses.extend(estimated_misses(spec, predictions).into_iter().filter(|m| m.row == row.name));
+        } else {
+            misses.push(Miss {
+                row: row.name.clone(),
+                corner: spec.accept.join(", "),
+                idc: f64::NAN,
+                value: f64::NAN,
+                unit: "not run in ngspice".to_string(),
+                miss: f64::INFINITY,
+                own: false,
+            });
+        }
+    }
+    misses
 }
