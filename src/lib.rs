@@ -1,3 +1,4 @@
+pub mod bench;
 pub mod cells;
 pub mod corners;
 pub mod design;

@@ -12,7 +12,7 @@ use ocaline_sizer::model::{self, ModelFile};
 use ocaline_sizer::sizer;
 use ocaline_sizer::spec::Spec;
 use ocaline_sizer::tech::Tech;
-use ocaline_sizer::{gds, netlist};
+use ocaline_sizer::{bench, gds, netlist};
 
 #[derive(Parser)]
 #[command(name = "ocaline-sizer", version, about = "Sizes, netlists and tiles shunt-feedback TIAs for SKY130")]
@@ -115,6 +115,14 @@ enum Command {
         #[arg(long, default_value = ".")]
         root: PathBuf,
     },
+    /// Print a block's netlist and the `dut` subcircuit that the benches drive
+    Dut {
+        design: PathBuf,
+        #[arg(long)]
+        block: String,
+        #[arg(long, default_value = ".")]
+        root: PathBuf,
+    },
     /// Print the model's figures and THD estimate of a design's block against a spec
     Predict {
         spec: PathBuf,
@@ -167,6 +175,10 @@ fn main() -> ExitCode {
             run_gmid(device, corner, bias, points.as_deref(), kit, tables, root)
         }
         Command::Trip { design, corner, corners, tables, root } => run_trip(design, corner, corners, tables, root),
+        Command::Dut { design, block, root } => Design::load(design, root).and_then(|d| bench::dut(&d, block)).map(|text| {
+            print!("{text}");
+            0
+        }).map_err(Error::from),
         Command::Predict { spec, design, tables, json, root } => run_predict(spec, design, tables, *json, root),
         Command::Model { file, json, at } => run_model(file, *json, at),
         Command::Size { .. } => unreachable!("handled above"),
@@ -267,11 +279,11 @@ fn run_size(spec_path: &Path, tables: &Path, out: &Path, benches: &Path, jobs: u
             let netlist = block_netlist(&spec, proposal, &folder.with_extension("toml"), root)?;
             let (conditions, screen) = sizer::conditions(&spec, &predictions);
             // a point that fails the screen is not run further
-            let mut transients = sizer::confirm(&spec, proposal, &netlist, &conditions[..screen], &folder, benches, &pdk_root, jobs)?;
+            let mut transients = sizer::confirm(&spec, &netlist, &conditions[..screen], &folder, benches, &pdk_root, jobs)?;
             screens += screen;
             let screened = transients.iter().all(|t| t.miss(spec.margin) <= 0.0);
             if screened {
-                transients.extend(sizer::confirm(&spec, proposal, &netlist, &conditions[screen..], &folder, benches, &pdk_root, jobs)?);
+                transients.extend(sizer::confirm(&spec, &netlist, &conditions[screen..], &folder, benches, &pdk_root, jobs)?);
             }
             runs += transients.len();
             // a run that gave no figure stops the sizer, so it never reads as an unmet row
@@ -352,15 +364,11 @@ fn run_predict(spec_path: &Path, design_path: &Path, tables: &Path, json: bool, 
     Ok(0)
 }
 
-/// The schematic of a proposal's block, through the design reader and the netlister.
+/// The bench device of a proposal's block, through the design reader and the netlister.
 fn block_netlist(spec: &Spec, proposal: &sizer::Proposal, path: &Path, root: &Path) -> Result<String, Error> {
     save(path, &sizer::design_text(spec, proposal))?;
     let design = Design::load(path, root)?;
-    netlist::design_netlists(&design)
-        .into_iter()
-        .find(|(name, _)| *name == spec.block)
-        .map(|(_, text)| text)
-        .ok_or_else(|| InputError::new(path, "", format!("the netlister wrote no cell {}", spec.block)).into())
+    Ok(bench::dut(&design, &spec.block)?)
 }
 
 /// Writes into a folder that may not exist yet.

@@ -7,8 +7,8 @@ Small-signal transimpedance, bandwidth, peaking and supply current of a sized bl
 
 vdd vdd 0 {vdd}
 xdut in out vdd 0 dut
-csource in 0 200f
-cload out 0 100f
+csource in 0 {csource}
+cload out 0 {cload}
 iphoto 0 in dc {idc} ac 1
 
 .control

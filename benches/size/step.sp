@@ -7,8 +7,8 @@ Start-up and step response of a sized block, output ringing at the end
 
 vdd vdd 0 pwl(0 0 100n {vdd})
 xdut in out vdd 0 dut
-csource in 0 200f
-cload out 0 100f
+csource in 0 {csource}
+cload out 0 {cload}
 iphoto 0 in dc {idc}
 istep 0 in pwl(0 0 1u 0 1.001u 0.5u)
 

@@ -7,8 +7,8 @@ Harmonic distortion of a sized block at 10 MHz, 10 uA peak to peak
 
 vdd vdd 0 {vdd}
 xdut in out vdd 0 dut
-csource in 0 200f
-cload out 0 100f
+csource in 0 {csource}
+cload out 0 {cload}
 iphoto 0 in dc {idc} sin({idc} 5u 10meg 0 0 0)
 
 .control

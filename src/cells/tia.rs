@@ -25,21 +25,35 @@ pub fn schematic(tia: &Tia) -> String {
     }
 
     let name = &tia.name;
-    let count = tia.stages.len();
-    let node = |k: usize| match k {
-        0 => "in".to_string(),
-        k if k == count => "out".to_string(),
-        k => format!("n{k}"),
-    };
-    let _ = writeln!(text, "* {count} inverter stages with shunt feedback");
+    let _ = writeln!(text, "* {} inverter stages with shunt feedback", tia.stages.len());
     let _ = writeln!(text, ".subckt {name} in out vdd vss");
+    text += &chain(tia);
+    let _ = writeln!(text, ".ends {name}");
+    text
+}
+
+/// The signal nodes of the chain, `in` first and `out` last.
+pub fn nodes(tia: &Tia) -> Vec<String> {
+    let count = tia.stages.len();
+    (0..=count)
+        .map(|k| match k {
+            0 => "in".to_string(),
+            k if k == count => "out".to_string(),
+            k => format!("n{k}"),
+        })
+        .collect()
+}
+
+/// The instance lines inside the TIA's subcircuit: the stages, R_F and C_F.
+pub fn chain(tia: &Tia) -> String {
+    let node = nodes(tia);
+    let mut text = String::new();
     for (k, stage) in tia.stages.iter().enumerate() {
-        let _ = writeln!(text, "Xstage{} {} {} vdd vss {}", k + 1, node(k), node(k + 1), stage.name);
+        let _ = writeln!(text, "Xstage{} {} {} vdd vss {}", k + 1, node[k], node[k + 1], stage.name);
     }
     let _ = writeln!(text, "Xrf in out vss {}", tia.rf.name);
     if let Some(cf) = &tia.cf {
         let _ = writeln!(text, "Xcf in out {}", cf.name);
     }
-    let _ = writeln!(text, ".ends {name}");
     text
 }

@@ -4,21 +4,8 @@ use crate::corners::Corner;
 use crate::spec::{Figure, Row, Spec};
 
 use super::distortion::estimated_misses;
-use super::grid::{Amplifier, Proposal};
 use super::judge::Miss;
 use super::predict::Prediction;
-
-/// The bench wrapper `dut` of a proposal: the block and the corrections of every
-/// xhigh_po string to its value at the corner's temperature.
-pub fn bench_wrapper(spec: &Spec, proposal: &Proposal) -> String {
-    let mut text = format!(".subckt dut in out vdd vss\nxblock in out vdd vss {}\n", spec.block);
-    text += &format!("xrf_k in out rf_correction segments={} l={}\n", proposal.rf_segments, spec.search.rf_length);
-    if let Amplifier::CommonSource { rd_segments, .. } = proposal.amplifier {
-        text += &format!("xrd_k out vdd rf_correction segments={rd_segments} l={}\n", spec.search.rd_length.unwrap_or(0.0));
-    }
-    text + ".ends dut\n"
-}
-
 
 /// A transient row at one corner and photocurrent.
 #[derive(Debug, Clone)]
@@ -103,13 +90,20 @@ impl Transient {
     }
 }
 
+/// The values a bench takes from the specification and the condition.
+pub fn params(spec: &Spec, idc: f64) -> String {
+    format!(
+        ".param idc={idc:e} csource={:e} cload={:e} cwire={:e}\n",
+        spec.source_capacitance, spec.load_capacitance, spec.wiring_capacitance
+    )
+}
+
 /// Runs the transient benches of every transient row at the accepted corners, each in
 /// its own folder under `out`, side by side on `threads` ngspice runs of one thread.
 #[allow(clippy::too_many_arguments)]
 pub fn confirm(
     spec: &Spec,
-    proposal: &Proposal,
-    netlist: &str,
+    dut: &str,
     conditions: &[Condition],
     out: &Path,
     benches: &Path,
@@ -120,7 +114,6 @@ pub fn confirm(
     let io = |path: &Path, e: std::io::Error| Error::Io(path.to_path_buf(), e);
     let correction = benches.join("rf_temperature.spice");
     let correction_text = std::fs::read_to_string(&correction).map_err(|e| io(&correction, e))?;
-    let dut = format!("{netlist}\n{}", bench_wrapper(spec, proposal));
 
     let mut runs = Vec::new();
     for condition in conditions {
@@ -142,8 +135,8 @@ pub fn confirm(
         write(deck_name, &deck_text)?;
         write("corner.spice", &corner.model_header(pdk_root))?;
         write("rf_temperature.spice", &correction_text)?;
-        write("dut.spice", &dut)?;
-        write("params.spice", &format!(".param idc={idc:e}\n"))?;
+        write("dut.spice", dut)?;
+        write("params.spice", &params(spec, idc))?;
         write(".spiceinit", "set num_threads=1\nset ng_nomodcheck\n")?;
         runs.push((row.clone(), corner.name.clone(), idc, folder, deck_name, figure));
     }

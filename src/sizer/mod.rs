@@ -13,7 +13,7 @@ mod predict;
 mod report;
 
 pub use bias::{bias, Bias, Tables};
-pub use confirm::{bench_wrapper, conditions, confirm, unconfirmed, Condition, Transient};
+pub use confirm::{conditions, confirm, params, unconfirmed, Condition, Transient};
 pub use distortion::{estimate, estimate_rows, estimated_misses, estimated_worst, Distortion, ERROR as THD_ERROR};
 pub use grid::{from_design, grid, Amplifier, Grid, Fingers, Proposal};
 pub use judge::{held, judge, rejections, search, worst, Miss, Ranked};
