@@ -74,7 +74,7 @@ check-size: tables
 # the sizer's Z at 1 MHz and bandwidth against ngspice .ac of each proposal's schematic
 agreement: size
 	$(PYTHON) checks/agreement.py --sizer $(SIZER) --out build/agreement --corner tt --corner ss --corner ff \
-	    $(foreach spec,$(SPECS),build/size/$(basename $(notdir $(spec)))_schematic.json)
+	    $(foreach spec,$(SPECS),build/size/$(basename $(notdir $(spec))).json)
 
 netlist: $(SIZER) $(DESIGNS) $(BLOCKS) tech/sky130.toml
 	for design in $(DESIGNS) $(BLOCKS); do $(SIZER) netlist $$design --out build/netlist || exit 1; done

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The sizer's predicted transimpedance and bandwidth against ngspice .ac of the netlisted block."""
+"""The sizer's predicted transimpedance and bandwidth against ngspice .ac of the netlisted block, at the spec's capacitances."""
 import argparse
 import json
 import math
@@ -7,7 +7,6 @@ import os
 import shutil
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -22,7 +21,8 @@ RF_CORRECTION = ROOT / "benches" / "rf_temperature.spice"
 LIMIT = 0.20
 TARGET = 0.05
 FIGURES = ("zt_1mhz", "bw_3db", "peaking", "idd")
-BLOCK_KINDS = ("tia", "common_source")
+# bench parameter and prediction file key of each capacitance
+CAPACITANCES = (("csource", "source_capacitance"), ("cload", "load_capacitance"), ("cwire", "wiring_capacitance"))
 
 # row key, prediction key and label of each compared figure
 COMPARED = (("z", "z_1mhz", "Z at 1 MHz"), ("bw", "bandwidth", "bandwidth"))
@@ -70,6 +70,7 @@ def read_predictions(path, corner_set):
         raise CheckError(f"{path}: the JSON is not one object")
     cell = text_field(data, "cell", path, "the file")
     design = text_field(data, "design", path, "the file")
+    capacitances = {key: number_field(data, key, path, "the file", least="zero") for _, key in CAPACITANCES}
     entries = data.get("predictions")
     if entries is None:
         raise CheckError(f"{path}: the file has no predictions")
@@ -93,63 +94,7 @@ def read_predictions(path, corner_set):
         for _, key, _ in COMPARED:
             prediction[key] = number_field(entry, key, path, where, least="positive")
         predictions.append(prediction)
-    return {"cell": cell, "design": design, "predictions": predictions}
-
-
-# designs
-
-def string_of(block, key, source, where):
-    """The segment count and length of one xhigh_po string of a block."""
-    if key not in block:
-        raise CheckError(f"{source}: {where} has no {key}")
-    string = block[key]
-    if not isinstance(string, dict):
-        raise CheckError(f"{source}: {where} {key} is not a table")
-    segments = string.get("segments")
-    if isinstance(segments, bool) or not isinstance(segments, int) or segments < 1:
-        raise CheckError(f"{source}: {where} {key}.segments = {segments!r} is not a count of at least 1")
-    length = number_field(string, "l", source, f"{where} {key}", least="positive")
-    return segments, length
-
-
-def read_block(path, cell):
-    """The strings of the block named cell that rf_correction must follow."""
-    try:
-        with open(path, "rb") as handle:
-            design = tomllib.load(handle)
-    except OSError as error:
-        raise CheckError(f"{path}: {error.strerror or error}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CheckError(f"{path}: {error}") from None
-
-    found = []
-    for kind in BLOCK_KINDS:
-        blocks = design.get(kind, [])
-        if not isinstance(blocks, list):
-            raise CheckError(f"{path}: {kind} is not an array of tables")
-        found += [(kind, block) for block in blocks if isinstance(block, dict) and block.get("name") == cell]
-    if not found:
-        raise CheckError(f"{path}: no [[tia]] or [[common_source]] is named {cell}")
-    if len(found) > 1:
-        raise CheckError(f"{path}: {len(found)} blocks are named {cell}")
-
-    kind, block = found[0]
-    where = f"[[{kind}]] {cell}"
-    strings = {"rf": string_of(block, "rf", path, where)}
-    if kind == "common_source":
-        strings["rd"] = string_of(block, "rd", path, where)
-    return strings
-
-
-def wrapper(cell, strings):
-    """The dut subcircuit: the block and a temperature correction across each string."""
-    lines = [".subckt dut in out vdd vss", f"xblock in out vdd vss {cell}"]
-    ends = {"rf": ("xrf_k", "in out"), "rd": ("xrd_k", "out vdd")}
-    for key, (segments, length) in strings.items():
-        name, nodes = ends[key]
-        lines.append(f"{name} {nodes} rf_correction segments={segments} l={length!r}")
-    lines += [".ends dut", ""]
-    return "\n".join(lines)
+    return {"cell": cell, "design": design, "capacitances": capacitances, "predictions": predictions}
 
 
 # runs
@@ -158,15 +103,9 @@ def run_name(corner, idc):
     return f"{corner}_{idc * 1e6:g}ua"
 
 
-def netlist(args, design, cell, folder):
-    if folder.exists():
-        shutil.rmtree(folder)
-    run_sizer(args.sizer, ["netlist", design, "--out", str(folder)])
-    path = folder / f"{cell}.spice"
-    try:
-        return path.read_text()
-    except OSError as error:
-        raise CheckError(f"{path}: {error.strerror or error}, although the netlister ran") from None
+def bench_device(args, design, cell):
+    """The block and its dut subcircuit, as the sizer's benches drive it."""
+    return run_sizer(args.sizer, ["dut", design, "--block", cell])
 
 
 def simulate(args, job):
@@ -176,7 +115,8 @@ def simulate(args, job):
     (folder / "corner.spice").write_text(job["corner_text"])
     (folder / "rf_temperature.spice").write_text(RF_CORRECTION.read_text())
     (folder / "dut.spice").write_text(job["dut"])
-    (folder / "params.spice").write_text(f".param idc={job['idc']!r}\n")
+    capacitances = " ".join(f"{name}={job['capacitances'][key]!r}" for name, key in CAPACITANCES)
+    (folder / "params.spice").write_text(f".param idc={job['idc']!r} {capacitances}\n")
     figures = run_ngspice(args.ngspice, folder, "ac.sp", list(FIGURES))
     for name in ("zt_1mhz", "bw_3db"):
         if figures[name] <= 0:
@@ -202,12 +142,11 @@ def file_jobs(args, path, corner_set, corner_texts):
     if empty:
         raise CheckError(f"{path}: predictions has no entry at {', '.join(empty)}")
 
+    base = Path(args.out) / Path(path).stem
     try:
-        strings = read_block(design, cell)
+        dut = bench_device(args, design, cell)
     except CheckError as error:
         raise CheckError(f"{path}: design: {error}") from None
-    base = Path(args.out) / Path(path).stem
-    dut = netlist(args, design, cell, base / "netlist") + "\n" + wrapper(cell, strings)
 
     jobs, names = [], set()
     for corner in args.corner:
@@ -217,7 +156,7 @@ def file_jobs(args, path, corner_set, corner_texts):
                 raise CheckError(f"{path}: two idc at {corner} share the run folder {name}")
             names.add(name)
             jobs.append({"file": str(path), "cell": cell, "dut": dut, "corner_text": corner_texts[corner],
-                         "folder": base / name, **prediction})
+                         "capacitances": predictions["capacitances"], "folder": base / name, **prediction})
     return jobs
 
 

@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from agreement import number_field, read_json, run_name, text_field
+from agreement import CAPACITANCES, number_field, read_json, run_name, text_field
 from gmid_lengths import CheckError, run_sizer
 from model_ac import prepare_folder, relative_error, run_ngspice
 
@@ -24,7 +24,6 @@ POINTS_KEYS = ("spec", "corners", "idc", "limit", "order", "sizing", "miss")
 ORDER_KEYS = ("corner", "idc")
 SIZING_KEYS = ("name", "design")
 MISS_KEYS = ("sizing", "corner", "idc", "reason")
-CAPACITANCES = (("csource", "source_capacitance"), ("cload", "load_capacitance"), ("cwire", "wiring_capacitance"))
 
 
 def same_current(a, b):

@@ -20,8 +20,8 @@ spec.loader.exec_module(agreement)
 
 BLOCKS = CASES / "agreement_blocks.toml"
 
-# A stand-in sizer with the three subcommands that the check calls. Every cell that it
-# netlists is a bare resistor, because the stand-in ngspice never reads it.
+# A stand-in sizer with the three subcommands that the check calls. Every block that it
+# writes is a bare resistor, because the stand-in ngspice never reads it.
 FAKE_SIZER = """
 import sys
 import tomllib
@@ -32,15 +32,15 @@ if arguments[0] == "corners":
     print("tt\\nss\\nff\\nff_hot\\nss_low_rc")
 elif arguments[0] == "models":
     print(f"* {arguments[1]}\\n.temp 27\\n.param vdd=1.2 temp_c=27")
-elif arguments[0] == "netlist":
+elif arguments[0] == "dut":
     with open(arguments[1], "rb") as handle:
         design = tomllib.load(handle)
-    out = Path(arguments[arguments.index("--out") + 1])
-    out.mkdir(parents=True, exist_ok=True)
-    for kind in ("stage", "tia", "common_source"):
-        for block in design.get(kind, []):
-            name = block["name"]
-            (out / f"{name}.spice").write_text(f".subckt {name} in out vdd vss\\nr1 in out 20k\\n.ends {name}\\n")
+    name = arguments[arguments.index("--block") + 1]
+    if not any(block["name"] == name for kind in ("tia", "common_source") for block in design.get(kind, [])):
+        print(f"{arguments[1]}: no [[tia]] or [[common_source]] is named {name}", file=sys.stderr)
+        raise SystemExit(1)
+    print(f".subckt {name} in out vdd vss\\nr1 in out 20k\\n.ends {name}")
+    print(f".subckt dut in out vdd vss\\nxblock in out vdd vss {name}\\ncwire_in in vss {{cwire}}\\n.ends dut")
 else:
     print(f"unknown command {arguments[0]}", file=sys.stderr)
     raise SystemExit(2)
@@ -84,7 +84,8 @@ def script(folder, name, body):
 
 def prediction_file(folder, name, cell, entries):
     path = Path(folder) / name
-    path.write_text(json.dumps({"cell": cell, "design": str(BLOCKS), "predictions": entries}))
+    path.write_text(json.dumps({"cell": cell, "design": str(BLOCKS), "source_capacitance": 2e-13, "load_capacitance": 1e-13,
+                                "wiring_capacitance": 1.5e-14, "predictions": entries}))
     return path
 
 
@@ -115,7 +116,7 @@ def bench_folder(folder, deck, dut):
     (run / "corner.spice").write_text(".temp 27\n.param vdd=1.2 temp_c=27\n")
     shutil.copy(ROOT / "benches" / "rf_temperature.spice", run / "rf_temperature.spice")
     (run / "dut.spice").write_text(dut)
-    (run / "params.spice").write_text(".param idc=0\n")
+    (run / "params.spice").write_text(".param idc=0 csource=2e-13 cload=1e-13 cwire=0\n")
     return run
 
 
@@ -209,13 +210,8 @@ class InputTest(unittest.TestCase):
         self.assert_fails([CASES / "agreement_missing_block.json"],
                           "tests/cases/agreement_blocks.toml: no [[tia]] or [[common_source]] is named agreement_chain")
 
-    def test_a_string_without_a_length_fails(self):
-        with tempfile.TemporaryDirectory() as folder:
-            design = Path(folder) / "design.toml"
-            design.write_text('[[common_source]]\nname = "cs"\nrd = {segments = 2}\nrf = {segments = 4, l = 2.0}\n')
-            with self.assertRaises(agreement.CheckError) as caught:
-                agreement.read_block(design, "cs")
-        self.assertEqual(str(caught.exception), f"{design}: [[common_source]] cs rd has no l")
+    def test_a_prediction_file_without_a_capacitance_fails(self):
+        self.assert_fails([CASES / "agreement_no_wiring.json"], "agreement_no_wiring.json: the file has no wiring_capacitance")
 
     def test_a_figure_that_does_not_parse_fails_naming_the_run_folder(self):
         self.assert_fails([CASES / "agreement_tia.json"], "tt_0ua/ac.sp: bw_3db = 2.0e+0x is not a number",
@@ -250,15 +246,15 @@ class PlumbingTest(unittest.TestCase):
             self.assertEqual((run / "ac.sp").read_text(), (ROOT / "benches/size/ac.sp").read_text())
             self.assertEqual((run / "rf_temperature.spice").read_text(),
                              (ROOT / "benches/rf_temperature.spice").read_text())
-            self.assertEqual((run / "params.spice").read_text(), ".param idc=5e-06\n")
+            self.assertEqual((run / "params.spice").read_text(),
+                             ".param idc=5e-06 csource=2e-13 cload=1e-13 cwire=1.5e-14\n")
             self.assertTrue((run / "corner.spice").read_text().startswith("* ss\n"))
             tia = (run / "dut.spice").read_text()
             stage = (out / "agreement_stage_cs" / "tt_0ua" / "dut.spice").read_text()
+        # the bench device is the sizer's own, written as it prints it
         self.assertIn(".subckt agreement_tia in out vdd vss\nr1 in out 20k\n", tia)
-        self.assertIn("xblock in out vdd vss agreement_tia\nxrf_k in out rf_correction segments=6 l=1.75\n.ends dut",
-                      tia)
-        self.assertIn("xrf_k in out rf_correction segments=6 l=1.75\n"
-                      "xrd_k out vdd rf_correction segments=2 l=2.0\n.ends dut", stage)
+        self.assertIn(".subckt dut in out vdd vss\nxblock in out vdd vss agreement_tia\ncwire_in in vss {cwire}\n", tia)
+        self.assertIn("xblock in out vdd vss agreement_stage_cs\n", stage)
         self.assertEqual(len(table_rows(output)), 5)
 
     def test_figures_are_compared_in_si_units(self):
