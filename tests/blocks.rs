@@ -369,3 +369,63 @@ fn layout_refuses_a_block_it_cannot_draw_yet() {
     assert!(stderr.contains("designs/tia3.toml") && stderr.contains("tia3 is one"), "{stderr}");
     assert!(!out.exists(), "layout wrote {}", out.display());
 }
+
+// bench devices
+
+#[test]
+fn the_tia_bench_device_wires_every_signal_node() {
+    let design = load("block_design.toml");
+    let tia = design.tias.first().expect("a TIA").clone();
+    let text = ocaline_sizer::bench::dut(&design, &tia.name).expect("a bench device");
+    let dut = body(&text, "dut");
+    let block = body(&text, &tia.name);
+
+    // the chain inside dut is the block's own, line for line
+    let instances = |lines: &[&str]| lines.iter().filter(|l| l.starts_with('X')).map(|l| l.to_string()).collect::<Vec<_>>();
+    assert_eq!(instances(&dut), instances(&block));
+
+    let mut nodes = vec!["in".to_string(), "out".to_string()];
+    nodes.extend((1..tia.stages.len()).map(|k| format!("n{k}")));
+    for node in &nodes {
+        let wires: Vec<_> = dut.iter().filter(|l| l.starts_with('c') && l.split_whitespace().nth(1) == Some(node.as_str())).collect();
+        assert_eq!(wires.len(), 1, "{node}: {wires:?}");
+        assert!(wires[0].ends_with(&format!("{node} vss {{cwire}}")), "{}", wires[0]);
+    }
+    assert_eq!(dut.iter().filter(|l| l.starts_with('c')).count(), nodes.len());
+    let correction = format!("xrf_k in out rf_correction segments={} l={}", tia.rf.segments, ocaline_sizer::design::um(tia.rf.l));
+    assert!(dut.contains(&correction.as_str()), "{dut:?}");
+
+    // the product netlist holds no ideal capacitor
+    for line in text_of(&design, &tia.name).lines() {
+        assert!(!line.to_ascii_lowercase().starts_with('c'), "{line}");
+    }
+}
+
+#[test]
+fn the_common_source_bench_device_wires_in_and_out() {
+    let design = load("block_design.toml");
+    let block = design.common_sources.first().expect("a common-source stage").clone();
+    let text = ocaline_sizer::bench::dut(&design, &block.name).expect("a bench device");
+    let dut = body(&text, "dut");
+    let wires: Vec<_> = dut.iter().filter(|l| l.starts_with('c')).collect();
+    assert_eq!(wires, vec![&"cwire_in in vss {cwire}", &"cwire_out out vss {cwire}"]);
+    assert!(dut.iter().any(|l| l.starts_with("xrd_k out vdd rf_correction")), "{dut:?}");
+    assert!(dut.contains(&format!("xblock in out vdd vss {}", block.name).as_str()), "{dut:?}");
+}
+
+#[test]
+fn a_cell_that_no_bench_drives_is_refused() {
+    let design = load("block_design.toml");
+    let stage = design.stages.first().expect("a stage").name.clone();
+    for name in [stage.as_str(), "missing_block"] {
+        let error = ocaline_sizer::bench::dut(&design, name).expect_err(name);
+        assert_eq!(error.file, case("block_design.toml"), "{error}");
+    }
+    let output = Command::new(env!("CARGO_BIN_EXE_ocaline-sizer"))
+        .args(["dut", case("block_design.toml").to_str().unwrap(), "--block", "nothing_here", "--root", root().to_str().unwrap()])
+        .output()
+        .unwrap();
+    assert!(!output.status.success());
+    assert!(output.stdout.is_empty());
+    assert!(String::from_utf8_lossy(&output.stderr).contains("nothing_here"));
+}
