@@ -217,10 +217,11 @@ fn run_size(spec_path: &Path, tables: &Path, out: &Path, benches: &Path, jobs: u
     let (ranked, accepted, turned_away) = sizer::search(&spec, &tables, &points, jobs);
     let searched = started.elapsed().as_secs_f64();
     println!(
-        "size: {} points judged at {}, {} in {searched:.1} s on {jobs} threads",
-        points.len(),
+        "size: {} judged at {}, {} in {searched:.1} s on {}",
+        counted(points.len(), "point"),
         spec.accept.join(", "),
-        if accepted { format!("{} accepted by the model", ranked.len()) } else { "none accepted by the model".to_string() }
+        if accepted { format!("{} accepted by the model", ranked.len()) } else { "none accepted by the model".to_string() },
+        counted(jobs, "thread")
     );
 
     if !turned_away.is_empty() {
@@ -294,8 +295,11 @@ fn run_size(spec_path: &Path, tables: &Path, out: &Path, benches: &Path, jobs: u
             let miss = transients.iter().map(|t| t.miss(spec.margin)).fold(f64::NEG_INFINITY, f64::max);
             let verdict = match (transients.is_empty(), screened) {
                 (true, _) => "with no transient row to confirm".to_string(),
-                (false, true) => format!("confirmed in ngspice with a largest miss of {:.1} %", miss * 100.0),
-                (false, false) => format!("failed the screen in ngspice with a largest miss of {:.1} %", miss * 100.0),
+                (false, true) if miss <= 0.0 => {
+                    format!("confirmed in ngspice, every transient row met, the nearest {:.1} % inside its limit", -miss * 100.0)
+                }
+                (false, true) => format!("passed the screen, then missed a transient row in ngspice by {:.1} %", miss * 100.0),
+                (false, false) => format!("failed the screen in ngspice, {:.1} % outside its limit", miss * 100.0),
             };
             println!("size: point {} of the ranking, {:.1} uA, {verdict}", place + 1, candidate.supply * 1e6);
             if miss < best_miss {
@@ -307,7 +311,11 @@ fn run_size(spec_path: &Path, tables: &Path, out: &Path, benches: &Path, jobs: u
             }
         }
         println!(
-            "size: the confirmation took {runs} ngspice runs over {confirmed} points, {screens} of them THD screens, and the THD estimate turned away {estimated_away} points"
+            "size: the confirmation took {} over {}, {} of them THD screens, and the THD estimate turned away {}",
+            counted(runs, "ngspice run"),
+            counted(confirmed, "point"),
+            screens,
+            counted(estimated_away, "point")
         );
     }
     let (index, transients) = chosen;
@@ -617,4 +625,9 @@ fn run_model(path: &Path, json: bool, frequencies: &[f64]) -> Result<usize, Erro
         print!("{}", model::report(stage.as_ref().map(|(_, f)| f), chain.as_ref()));
     }
     Ok(0)
+}
+
+/// "1 point", "2 points"
+fn counted(count: usize, noun: &str) -> String {
+    format!("{count} {noun}{}", if count == 1 { "" } else { "s" })
 }

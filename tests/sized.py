@@ -1,6 +1,7 @@
 # The sizer on a specification that no point meets, on the tables that `make tables` builds
 
 import json
+import os
 import re
 import shutil
 import subprocess
@@ -183,6 +184,128 @@ class OwnTargets(unittest.TestCase):
             self.assertTrue((folder / "cs_stage.toml").is_file())
         finally:
             shutil.rmtree(folder, ignore_errors=True)
+
+
+class SourceCapacitance(unittest.TestCase):
+    """A 400 fF source and a 150 fF load reach the THD confirmation, held against a deck of the test's own."""
+
+    CASE = "tests/cases/size_source_400f.toml"
+    # the capacitances that the benches typed before they took the specification's
+    TYPED = {"source": 200e-15, "load": 100e-15, "wiring": 0.0}
+    # the THD row's corner and photocurrent in the case
+    CORNER = "tt"
+    IDC = 0.0
+    # 10 uA peak to peak at 10 MHz, from the THD row of the locked limits
+    AMPLITUDE = 5e-6
+    FREQUENCY = 10e6
+
+    @classmethod
+    def setUpClass(cls):
+        if not SIZER.is_file():
+            raise AssertionError(f"{SIZER} is missing, so run `cargo build --release` first")
+        with open(ROOT / cls.CASE, "rb") as handle:
+            cls.spec = tomllib.load(handle)
+        cls.folder = Path(tempfile.mkdtemp(prefix="ocaline-source-"))
+        out = cls.folder / "size"
+        cls.result = subprocess.run(
+            [str(SIZER), "size", cls.CASE, "--tables", str(TABLES), "--out", str(out), "--jobs", "1"],
+            cwd=ROOT,
+            capture_output=True,
+            text=True,
+            timeout=600,
+        )
+        cls.printed = cls.result.stdout + cls.result.stderr
+        if cls.result.returncode != 0:
+            return
+        with open(out / "tia3.json") as handle:
+            cls.data = json.load(handle)
+        with open(out / "tia3.toml", "rb") as handle:
+            cls.design = tomllib.load(handle)
+        netlist = subprocess.run(
+            [str(SIZER), "netlist", str(out / "tia3.toml"), "--out", str(cls.folder / "netlist")],
+            cwd=ROOT,
+            capture_output=True,
+            text=True,
+            timeout=120,
+        )
+        if netlist.returncode != 0:
+            raise AssertionError(netlist.stdout + netlist.stderr)
+        models = subprocess.run(
+            [str(SIZER), "models", cls.CORNER, "--corners", cls.spec["corners"]],
+            cwd=ROOT,
+            capture_output=True,
+            text=True,
+            timeout=120,
+        )
+        if models.returncode != 0:
+            raise AssertionError(models.stdout + models.stderr)
+        cls.models = models.stdout
+        own = {"source": cls.spec["source_capacitance"], "load": cls.spec["load_capacitance"],
+               "wiring": cls.spec["wiring_capacitance"]}
+        cls.own = cls.thd(cls.folder / "own", own)
+        cls.typed = cls.thd(cls.folder / "typed", cls.TYPED)
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.folder, ignore_errors=True)
+
+    @classmethod
+    def deck(cls, capacitances):
+        """A .tran of the sized chain, wired here from the netlister's subcircuits, read by ngspice's fourier."""
+        tia = cls.design["tia"][0]
+        stages = len(tia["stages"])
+        nodes = ["in"] + [f"n{i}" for i in range(1, stages)] + ["out"]
+        lines = [f"THD of the sized tia3 at a {capacitances['source'] * 1e15:g} fF source, written by tests/sized.py",
+                 cls.models,
+                 f".include {ROOT / 'benches' / 'rf_temperature.spice'}",
+                 f".include {cls.folder / 'netlist' / 'tia3.spice'}",
+                 f".param source={capacitances['source']!r} load={capacitances['load']!r} wiring={capacitances['wiring']!r}",
+                 f".param idc={cls.IDC!r} amplitude={cls.AMPLITUDE!r} frequency={cls.FREQUENCY!r}",
+                 "vdd vdd 0 {vdd}"]
+        for i, stage in enumerate(tia["stages"]):
+            lines.append(f"xstage{i + 1} {nodes[i]} {nodes[i + 1]} vdd 0 {stage}")
+        lines.append("xrf in out 0 tia3_rf")
+        if "cf" in tia:
+            lines.append("xcf in out tia3_cf")
+        lines.append(f"xk in out rf_correction segments={tia['rf']['segments']} l={tia['rf']['l']}")
+        lines += [f"cw_{node} {node} 0 {{wiring}}" for node in nodes]
+        lines += ["cs in 0 {source}", "cl out 0 {load}", "ip 0 in dc {idc} sin({idc} {amplitude} {frequency} 0 0 0)",
+                  ".control", "set nfreqs=11", "set fourgridsize=1000",
+                  "tran 0.2n 2u 1u 0.2n", "fourier 10meg v(out)", ".endc", ".end", ""]
+        return "\n".join(lines)
+
+    @classmethod
+    def thd(cls, folder, capacitances):
+        folder.mkdir(parents=True)
+        (folder / ".spiceinit").write_text("set num_threads=1\n")
+        (folder / "thd.sp").write_text(cls.deck(capacitances))
+        result = subprocess.run(["ngspice", "-b", "thd.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
+                                env={**os.environ, "OMP_NUM_THREADS": "1"})
+        output = result.stdout + result.stderr
+        found = re.findall(r"THD: ([-+0-9.eE]+) %", output)
+        if result.returncode != 0 or len(found) != 1:
+            raise AssertionError(f"{folder / 'thd.sp'}: no single THD in what ngspice printed:\n{output[-2000:]}")
+        return float(found[0])
+
+    def test_sizes_and_confirms(self):
+        self.assertEqual(self.result.returncode, 0, self.printed)
+
+    def test_the_prediction_file_holds_the_specifications_capacitances(self):
+        for key in ("source_capacitance", "load_capacitance", "wiring_capacitance"):
+            self.assertEqual(self.data[key], self.spec[key], key)
+
+    def confirmed(self):
+        rows = [c for c in self.data["confirmed"]
+                if c["row"] == "thd" and c["corner"] == self.CORNER and c["idc"] == self.IDC]
+        self.assertEqual(len(rows), 1, self.data["confirmed"])
+        return rows[0]["value"]
+
+    def test_confirmed_thd_is_that_of_the_specifications_capacitances(self):
+        self.assertLess(abs(self.confirmed() / self.own - 1), 0.01, f"sizer {self.confirmed()} %, own deck {self.own} %")
+
+    def test_the_typed_capacitances_give_another_thd(self):
+        # the deck at 200 fF and 100 fF without wiring reads otherwise, so the test above can tell them apart
+        self.assertGreater(abs(self.typed / self.own - 1), 0.01, f"200 fF deck {self.typed} %, own deck {self.own} %")
 
 
 class Predict(unittest.TestCase):
