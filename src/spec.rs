@@ -410,13 +410,11 @@ fn check_search(path: &Path, search: &Search, topology: Topology) -> Result<(), 
             return refuse(key, format!("{bad} is not a length in um"));
         }
     }
-    for (key, list) in [("rf_segments", &search.rf_segments)] {
-        if list.is_empty() {
-            return refuse(key, "is empty".into());
-        }
-        if let Some(bad) = list.iter().find(|v| **v < 1) {
-            return refuse(key, format!("{bad} is not a count"));
-        }
+    if search.rf_segments.is_empty() {
+        return refuse("rf_segments", "is empty".into());
+    }
+    if let Some(bad) = search.rf_segments.iter().find(|v| **v < 1) {
+        return refuse("rf_segments", format!("{bad} is not a count"));
     }
     if !(search.finger_tolerance.is_finite() && (0.0..1.0).contains(&search.finger_tolerance)) {
         return refuse("finger_tolerance", format!("{} is not a fraction from 0 to 1", search.finger_tolerance));

@@ -45,8 +45,7 @@ fn complete(text: &str) {
     for line in text.lines().filter(|l| l.starts_with('X')) {
         let target = line
             .split_whitespace()
-            .filter(|word| !word.contains('='))
-            .last()
+            .rfind(|word| !word.contains('='))
             .unwrap();
         assert!(
             defined.contains(target) || target.starts_with("sky130_fd_pr__"),

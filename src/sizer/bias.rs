@@ -179,7 +179,7 @@ pub fn bias(spec: &Spec, tables: &Tables, proposal: &Proposal, corner: &Corner, 
                 noise: device.noise + 1.0 / network.r_d,
             });
             let supply = (vdd - v_out) / network.r_d;
-            return Ok(Bias { nodes: vec![v_in, v_out], supply, chain, r_f_simulated: network.r_f_simulated, k: network.k });
+            Ok(Bias { nodes: vec![v_in, v_out], supply, chain, r_f_simulated: network.r_f_simulated, k: network.k })
         }
         Amplifier::Chain { driver_n, driver_p, load_n, load_p } => {
             let pmos = &tables.pmos[&corner.name];

@@ -188,15 +188,19 @@ fn run_bench(folder: &Path, deck: &str, figure: &str) -> Result<f64, String> {
     }
     let mut found = None;
     for line in text.lines() {
-        if let Some((name, rest)) = line.split_once('=') {
-            if name.trim() == figure {
-                let value: f64 = rest.split_whitespace().next().and_then(|v| v.parse().ok()).ok_or_else(|| format!("{}: cannot read '{}'", log.display(), line.trim()))?;
-                if found.is_some() {
-                    return Err(format!("{}: {figure} is printed twice", log.display()));
-                }
-                found = Some(value);
-            }
+        let Some((name, rest)) = line.split_once('=') else { continue };
+        if name.trim() != figure {
+            continue;
         }
+        let value: f64 = rest
+            .split_whitespace()
+            .next()
+            .and_then(|v| v.parse().ok())
+            .ok_or_else(|| format!("{}: cannot read '{}'", log.display(), line.trim()))?;
+        if found.is_some() {
+            return Err(format!("{}: {figure} is printed twice", log.display()));
+        }
+        found = Some(value);
     }
     found.ok_or_else(|| format!("{}: no {figure} was printed", log.display()))
 }

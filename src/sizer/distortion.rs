@@ -70,7 +70,7 @@ pub fn estimate(spec: &Spec, tables: &Tables, proposal: &Proposal, corner: &Corn
         samples.push(*point.nodes.last().expect("an output node"));
     }
     let harmonics = amplitudes(&samples, HARMONICS);
-    if !(harmonics[0] > 0.0) {
+    if harmonics[0].is_nan() || harmonics[0] <= 0.0 {
         return Err("the output does not follow the input".to_string());
     }
 

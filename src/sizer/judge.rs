@@ -90,7 +90,7 @@ pub fn judge(
                     misses.push(miss);
                 }
             }
-            if !(prediction.least_damping >= MIN_DAMPING) {
+            if prediction.least_damping.is_nan() || prediction.least_damping < MIN_DAMPING {
                 misses.push(Miss {
                     row: "damping".to_string(),
                     corner: corner.name.clone(),
@@ -110,8 +110,11 @@ pub fn judge(
     (predictions, misses)
 }
 
+/// A row's worst figure as its corner, photocurrent and value, or none where no prediction holds it
+pub type Worst = Option<(String, f64, f64)>;
+
 /// The worst of each row over a set of predictions, with where it is.
-pub fn worst(spec: &Spec, predictions: &[Prediction]) -> Vec<(Row, Option<(String, f64, f64)>)> {
+pub fn worst(spec: &Spec, predictions: &[Prediction]) -> Vec<(Row, Worst)> {
     spec.rows
         .iter()
         .filter(|r| !r.figure.transient())
