@@ -25,6 +25,10 @@ MISS_LINE = re.compile(r"^\s+(\w+) at (\w+) and (\S+) uA: (\S+)(?: (.+?))? \(([-
 WORST_LINE = re.compile(r"^\s+(\w+)\s+(\S+) (\S+)\s+at (\w+) and (\S+) uA, .*: (MISS|met|own target missed)$")
 
 
+def run_sizer(*arguments):
+    return subprocess.run([str(SIZER), *arguments], cwd=ROOT, capture_output=True, text=True, timeout=600)
+
+
 def section(text, title):
     """The indented lines under a title line of the report, up to the next blank line."""
     lines = text.splitlines()
@@ -56,13 +60,7 @@ class ImpossibleSpec(unittest.TestCase):
             cls.spec = tomllib.load(handle)
         cls.folder = Path(tempfile.mkdtemp(prefix="ocaline-sized-"))
         cls.out = cls.folder / "size"
-        cls.result = subprocess.run(
-            [str(SIZER), "size", CASE, "--tables", str(TABLES), "--out", str(cls.out), "--jobs", "2"],
-            cwd=ROOT,
-            capture_output=True,
-            text=True,
-            timeout=600,
-        )
+        cls.result = run_sizer("size", CASE, "--tables", str(TABLES), "--out", str(cls.out), "--jobs", "2")
         cls.printed = cls.result.stdout + cls.result.stderr
         cls.block = cls.spec["block"]
 
@@ -111,13 +109,7 @@ class ImpossibleSpec(unittest.TestCase):
         self.assertEqual({p["idc"] for p in predictions}, {0.0})
 
         netlists = self.folder / "netlist"
-        result = subprocess.run(
-            [str(SIZER), "netlist", str(design), "--out", str(netlists)],
-            cwd=ROOT,
-            capture_output=True,
-            text=True,
-            timeout=120,
-        )
+        result = run_sizer("netlist", str(design), "--out", str(netlists))
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
         text = (netlists / f"{self.block}.spice").read_text()
         self.assertIn(f".subckt {self.block} in out vdd vss", text)
@@ -161,14 +153,8 @@ class OwnTargets(unittest.TestCase):
     def test_only_our_own_targets_miss(self):
         folder = Path(tempfile.mkdtemp(prefix="ocaline-own-"))
         try:
-            result = subprocess.run(
-                [str(SIZER), "size", "tests/cases/size_own_targets.toml", "--tables", str(TABLES), "--out", str(folder),
-                 "--jobs", "2"],
-                cwd=ROOT,
-                capture_output=True,
-                text=True,
-                timeout=600,
-            )
+            result = run_sizer("size", "tests/cases/size_own_targets.toml", "--tables", str(TABLES), "--out", str(folder),
+                               "--jobs", "2")
             printed = result.stdout + result.stderr
             self.assertEqual(result.returncode, OWN_TARGETS, printed)
             self.assertNotIn("misses of the specification", result.stdout)
@@ -207,13 +193,7 @@ class SourceCapacitance(unittest.TestCase):
             cls.spec = tomllib.load(handle)
         cls.folder = Path(tempfile.mkdtemp(prefix="ocaline-source-"))
         out = cls.folder / "size"
-        cls.result = subprocess.run(
-            [str(SIZER), "size", cls.CASE, "--tables", str(TABLES), "--out", str(out), "--jobs", "1"],
-            cwd=ROOT,
-            capture_output=True,
-            text=True,
-            timeout=600,
-        )
+        cls.result = run_sizer("size", cls.CASE, "--tables", str(TABLES), "--out", str(out), "--jobs", "1")
         cls.printed = cls.result.stdout + cls.result.stderr
         if cls.result.returncode != 0:
             return
@@ -221,22 +201,10 @@ class SourceCapacitance(unittest.TestCase):
             cls.data = json.load(handle)
         with open(out / "tia3.toml", "rb") as handle:
             cls.design = tomllib.load(handle)
-        netlist = subprocess.run(
-            [str(SIZER), "netlist", str(out / "tia3.toml"), "--out", str(cls.folder / "netlist")],
-            cwd=ROOT,
-            capture_output=True,
-            text=True,
-            timeout=120,
-        )
+        netlist = run_sizer("netlist", str(out / "tia3.toml"), "--out", str(cls.folder / "netlist"))
         if netlist.returncode != 0:
             raise AssertionError(netlist.stdout + netlist.stderr)
-        models = subprocess.run(
-            [str(SIZER), "models", cls.CORNER, "--corners", cls.spec["corners"]],
-            cwd=ROOT,
-            capture_output=True,
-            text=True,
-            timeout=120,
-        )
+        models = run_sizer("models", cls.CORNER, "--corners", cls.spec["corners"])
         if models.returncode != 0:
             raise AssertionError(models.stdout + models.stderr)
         cls.models = models.stdout
@@ -312,13 +280,7 @@ class Predict(unittest.TestCase):
     """The model's figures and THD estimate of a committed design, and a design it cannot hold."""
 
     def run_predict(self, design):
-        return subprocess.run(
-            [str(SIZER), "predict", "specs/tia3.toml", design, "--tables", str(TABLES), "--json"],
-            cwd=ROOT,
-            capture_output=True,
-            text=True,
-            timeout=600,
-        )
+        return run_sizer("predict", "specs/tia3.toml", design, "--tables", str(TABLES), "--json")
 
     def test_estimates_at_every_condition_of_the_thd_row(self):
         result = self.run_predict("designs/tia3.toml")
@@ -356,14 +318,8 @@ class BrokenBench(unittest.TestCase):
                 "a THD bench that always fails, a test input\n.control\necho \"Error: this bench cannot run\"\nquit 1\n.endc\n.end\n"
             )
             out = folder / "size"
-            result = subprocess.run(
-                [str(SIZER), "size", "tests/cases/size_broken_bench.toml", "--tables", str(TABLES), "--out", str(out),
-                 "--benches", str(benches), "--jobs", "2"],
-                cwd=ROOT,
-                capture_output=True,
-                text=True,
-                timeout=600,
-            )
+            result = run_sizer("size", "tests/cases/size_broken_bench.toml", "--tables", str(TABLES), "--out", str(out),
+                               "--benches", str(benches), "--jobs", "2")
             self.assertEqual(result.returncode, 1, result.stdout + result.stderr)
             self.assertIn("thd_pct_tt_0na", result.stderr)
             self.assertFalse((out / "tia3.toml").exists())
