@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import tempfile
 import tomllib
 import unittest
@@ -212,6 +213,9 @@ class SourceCapacitance(unittest.TestCase):
                "wiring": cls.spec["wiring_capacitance"]}
         cls.own = cls.thd(cls.folder / "own", own)
         cls.typed = cls.thd(cls.folder / "typed", cls.TYPED)
+        confirmed = [c["value"] for c in cls.data["confirmed"] if c["row"] == "thd"]
+        print(f"\nsized: THD at {cls.CORNER} and {cls.IDC * 1e6:g} uA of {cls.CASE}: sizer {confirmed} %, "
+              f"own deck {cls.own} %, deck at 200 fF and 100 fF without wiring {cls.typed} %", file=sys.stderr)
 
     @classmethod
     def tearDownClass(cls):
