@@ -163,15 +163,18 @@ Two Rust tests also hold the chain to hand calculations. Z(0) of an equal chain 
 
 ## Sizer
 
-`ocaline-sizer size SPEC` chooses a block for a source capacitance, a load and a specification. It writes the chosen design in the format of `designs/*.toml` to `build/size/BLOCK.toml`, its predictions at every corner and photocurrent to `build/size/BLOCK.json`, and the same predictions without the wiring capacitance to `build/size/BLOCK_schematic.json`. It prints Z0, omega_n and Q of the dominant pole pair, the bandwidth, peaking, damping, noise and supply current at each corner, and the worst of each row with the corner and photocurrent that set it. `make size` runs it for every file in `specs/` and prints how each proposal differs from the committed design. `make` never writes `designs/`, so a planted fault in a committed design survives the build.
+`ocaline-sizer size SPEC` chooses a block for a source capacitance, a load and a specification. It writes the chosen design in the format of `designs/*.toml` to `build/size/BLOCK.toml`, and to `build/size/BLOCK.json` its predictions and THD estimates at every corner and photocurrent, the source, load and wiring capacitances they assume, and each ngspice figure of the confirmation. It prints Z0, omega_n and Q of the dominant pole pair, the bandwidth, peaking, damping, noise and supply current at each corner, and the worst of each row with the corner and photocurrent that set it. `make size` runs it for every file in `specs/` and prints how each proposal differs from the committed design. `make` never writes `designs/`, so a planted fault in a committed design survives the build.
 
 | exit | meaning |
 |---|---|
-| 0 | the written point meets every row at every accepted corner |
-| 3 | no point meets every row: the best one is written, and each miss is printed with its row, corner, photocurrent and figure |
+| 0 | the written point meets every row at every accepted corner, and our own targets |
+| 3 | no point meets every row of the specification: the best one is written, and each miss is printed with its row, corner, photocurrent and figure |
+| 4 | every row of the specification is met, but the written point misses one of our own targets (the margin, the peaking target or a damping ratio of 0.5), each printed under its own heading |
 | 1 | a bad specification, a missing table, or an ngspice run that gave no figure; no design or prediction is written |
 
-`make` tolerates only exit 3 from the sizer. A missing table for any corner of the corner file stops the sizer before it judges anything, so a missing table never looks like an unmet row.
+`make` tolerates exits 3 and 4 from the sizer. A missing table for any corner of the corner file stops the sizer before it judges anything, so a missing table never looks like an unmet row.
+
+`ocaline-sizer predict SPEC DESIGN` prints the model's figures and THD estimate for a committed design's block, judged as the sizer would judge it against the specification (`--json` for other programs). `ocaline-sizer dut DESIGN --block NAME` prints the block's netlist and the subcircuit `dut` that every sizer bench drives. `dut` repeats the block's chain with a wiring capacitor `{cwire}` on every signal node, as the model has it, and places `rf_correction` across each xhigh_po string. Each bench reads `idc`, `csource`, `cload` and `cwire` from a `params.spice` written from the specification, so no bench types a capacitance. `tests/sized.py` sizes a specification with a 400 fF source, a 150 fF load and 20 fF of wiring, and holds the confirmed THD against a `.tran` that the test wires itself from the netlister's subcircuits, read by ngspice's own `fourier`. In `make check-size` of that run, the sizer confirmed 1.7779 % at tt in the dark, the test's deck read 1.77791 %, and the same deck at 200 fF and 100 fF without wiring read 1.2914 %.
 
 ### Specification
 
@@ -187,19 +190,25 @@ Two Rust tests also hold the chain to hand calculations. Z(0) of an equal chain 
 | `peaking_target`, `margin` | our own peaking target in dB, and the fraction by which every limit is drawn in |
 | `[search]` | the grid: `l`, `driver_width` (the driver NMOS in all, um), `finger_tolerance`, `pn_ratio`, `load_ratio`, `rd_segments`, `rd_length`, `rf_segments`, `rf_length`, `cf_side` (0 for none), and `confirm`, the most points run in ngspice |
 
-The sizer predicts transimpedance (`ac.zt_1mhz`), bandwidth (`ac.bw_3db`), peaking (`ac.peaking`), noise (`noise.in_rms`) and supply current (`op.idd`) from its model, and confirms THD (`thd.thd_pct`) and ringing (`step.ring`) in ngspice. Mismatch and stretch rows are printed as not judged. Each row is judged at every photocurrent its `at.idc` names.
+The sizer predicts transimpedance (`ac.zt_1mhz`), bandwidth (`ac.bw_3db`), peaking (`ac.peaking`), noise (`noise.in_rms`) and supply current (`op.idd`) from its model. It estimates THD (`thd.thd_pct`) from the tables and confirms it in ngspice, together with ringing (`step.ring`). Mismatch and stretch rows are printed as not judged. Each row is judged at every photocurrent its `at.idc` names.
 
 ### Search
 
 For every grid point the sizer solves the operating point at each corner and photocurrent from the gm/ID tables: each stage's output by Newton's method inside a bracket, and the loop by the same method on `in`, where `in` sits idc R_F above `out` and the last stage sinks the photocurrent. It then builds the small-signal chain of the model from the tabled gm, gds and capacitances at each device's own bias, with the drawn junctions that the tables carry, the wiring capacitance on every node, and R_F, R_D and C_F from the kit's models at the corner (`src/passives.rs`). R_F is taken at its true value, the body times k(T) plus the heads, since ngspice holds the body at its tnom value. A diode load's gate-drain capacitance is shorted, and its gm counts as conductance.
 
-The tables hold one finger width for each device (2 um for the NMOS, 4 um for the PMOS), and the kit's binned models change with 1/W inside a bin and jump between bins. So the sizer splits each array's total width into fingers within `finger_tolerance` of the tabled width and inside its width bin, even counts first so that the drains lie inside the array. A width that no count fits is left out of the grid. With fingers anywhere in the grid the model was far less exact: the first sizing of `tia3`, with 0.9 um load fingers, read its stage gain 1.934 at tt where ngspice `.ac` of the schematic read 2.037, and its bandwidth 13.6 % low at ss. The figures come from a walk up from 1 MHz at 40 points a decade, refined by bisection and golden section, and the noise during the search from a 20-point-a-decade integral (the written point uses the model's 200).
+The tables hold one finger width for each device (2 um for the NMOS, 4 um for the PMOS), and the kit's binned models change with 1/W inside a bin and jump between bins. So the sizer splits each array's total width into fingers within `finger_tolerance` of the tabled width and inside its width bin, even counts first so that the drains lie inside the array. A width that no count fits is left out of the grid, and the sizer names it with its key (`search.driver_width[0] = 1 is left out, ...`), or counts the combinations of width and ratios it leaves out. With fingers anywhere in the grid the model was far less exact: the first sizing of `tia3`, with 0.9 um load fingers, read its stage gain 1.934 at tt where ngspice `.ac` of the schematic read 2.037, and its bandwidth 13.6 % low at ss. The figures come from a walk up from 1 MHz at 40 points a decade, refined by bisection and golden section, and the noise during the search from a 20-point-a-decade integral (the written point uses the model's 200).
 
-A point is accepted when it meets every row at every accepted corner with the margin, its peaking stays under the target, and every closed-loop pole has a damping ratio of at least 0.5. Accepted points are ranked by their worst supply current and then by their margin. The best few are confirmed in ngspice with `benches/size/thd.sp` and `benches/size/step.sp`, each run in its own folder under `build/size/run/` with one thread. THD at the first photocurrent of its row runs first, at the accepted corner of least supply and then greatest R_F (ss for `tia3`), where the output swings furthest with the least headroom and where every sizing here had its worst THD. A point that misses that screen is not run further. The step response runs at the photocurrent of least damping at each corner. The first point that meets every row is written. When the model accepts no point, the point whose largest normalised miss is least is written without ngspice runs, and the sizer exits 3. The corners outside `accept` (the seven crossings for `tia3`) are predicted and printed, never judged.
+A point is accepted when it meets every row at every accepted corner with the margin, its peaking stays under the target, and every closed-loop pole has a damping ratio of at least 0.5. Accepted points are ranked by their worst supply current and then by their margin. A point whose THD estimate misses the THD row by more than 25 %, the limit to which `make check-distortion` holds the estimate, is turned away before any ngspice run. The others are confirmed in ranked order with `benches/size/thd.sp` and `benches/size/step.sp`, each run in its own folder under `build/size/run/` with one thread. THD runs first as a screen, at the accepted corner and photocurrent where the estimate is greatest (ss in the dark for `tia3`), and a point that misses the screen is not run further. THD then runs at the other corners and photocurrents of its row, and the step response at the photocurrent of least damping at each corner. The first point that meets every row is written. The sizer prints each point's verdict and how many ngspice runs and THD screens the confirmation took.
+
+When the model accepts no point, the point whose largest normalised miss is least is written. It is confirmed in ngspice when it misses only our own targets, and written without ngspice runs otherwise. A transient row that ngspice did not run is then judged by the THD estimate, or printed as not run in ngspice. The corners outside `accept` (the seven crossings for `tia3`) are predicted and printed, never judged.
 
 The corner reduction takes the least value of a min row, the greatest of a max row, and for a window the value furthest outside or nearest an edge as a fraction of that edge. A figure that is not a number is worse than any that is. `tests/sizer.rs` holds it with unequal values in both orders for each kind of row.
 
-`specs/tia3.toml` holds the stage count at 3, keeps fingers within 35 % of the tabled width, and draws no limit in (`margin = 0`). The window is narrow: of its 24,912 points the model accepts 15, and the bandwidth row turns away 11,082 of the rest first. THD then decides. The seventh point of the ranking is the first that meets THD in ngspice, with 12.9 % to spare. With every limit drawn in by 2 % or 5 % the model accepted 8 and 3 points, and every one missed THD at the screen (scratch runs of `ocaline-sizer size` with the margin changed), so the spec keeps the limits as they stand.
+`specs/tia3.toml` holds the stage count at 3, keeps fingers within 35 % of the tabled width, and draws no limit in (`margin = 0`). The window is narrow. In `make size` of the fresh-clone `.ci/run` of commit 124a063 (2 cores), the model accepts 15 of its 24,912 points, and the bandwidth row turns away 11,082 of the rest first. THD then decides. The estimate turns away the first and fifth points of the ranking, the second, third, fourth and sixth miss the THD screen in ngspice, and the seventh meets every row, with 10.8 % to spare on THD. That took 5 THD screens and 19 ngspice runs in all. In `.ci/run` of commit 92d8d96, before the estimate, the same ranking took 7 screens. With every limit drawn in by 2 % or 5 % the model accepted 8 and 3 points, and every one missed THD at the screen (scratch runs of `ocaline-sizer size` with the margin changed), so the spec keeps the limits as they stand.
+
+### THD estimate
+
+The estimate (`src/sizer/distortion.rs`) is made at every corner and photocurrent of the THD row. The sizer solves the loop's operating point at 64 points over one period of the row's input, 10 uA peak to peak at 10 MHz on the photocurrent, and takes harmonics 1 to 10 of v(out) from their DFT. Those operating points hold the whole DC loop gain, which has already fallen at 10 MHz, so the quasi-static harmonics read low. Harmonic h is therefore raised by sqrt(F(f0) F(h f0)), where F(f) = |1 + T(0)| / |1 + T(j 2 pi f)| and T is the loop gain of the model's chain, taken as its return difference (the determinant of the chain's nodal matrix over the same with the first stage's gm at zero). `tests/distortion.rs` holds the DFT and the THD sum against hand values, and the return difference against a hand loop gain. The report prints the estimate in the `THD % est` column and beside each ngspice figure.
 
 ### Sized blocks
 
@@ -210,7 +219,7 @@ The corner reduction takes the least value of a min row, the greatest of a max r
 
 `make netlist` writes `build/netlist/tia3.spice` and `build/netlist/cs_stage.spice` from them, each complete for ngspice: the arrays, the stages, the R_F string (each xhigh_po segment its own instance, its third terminal on vss) and the MIM with its top plate on `in`. Every finger carries the junction that the tiler draws for it. The blocks are not tiled yet.
 
-Both designs in `designs/` are copies of the proposals, and `make size` in `.ci/run` of commit 92d8d96 wrote them again exactly. These are the figures of `tia3` that it printed there, the worst over the five locked corners:
+Both designs in `designs/` are copies of the proposals, and `make size` in `.ci/run` of commit 124a063 wrote them again exactly. These are the figures of `tia3` that it printed there, the worst over the five locked corners:
 
 | row | worst | where | limit |
 |---|---|---|---|
@@ -219,21 +228,22 @@ Both designs in `designs/` are copies of the proposals, and `make size` in `.ci/
 | peaking | 0.18 dB | ss_low_rc, 5 uA | at most 2 dB (our target 1.2 dB) |
 | input_noise | 20.9 nA | ss_low_rc | at most 50 nA |
 | supply_current | 682.5 uA | ff_hot | at most 800 uA |
-| thd (ngspice) | 0.871 % | ss, dark | at most 1 % |
+| thd (ngspice) | 0.892 % | ss, dark | at most 1 % |
+| thd (estimate) | 0.885 % | ss, dark | at most 1 % |
 | stability (ngspice) | 0 mV | every corner | at most 1 mV |
 
 At tt in the dark the model gives Z0 = 21.03 kOhm, f_n = 664.8 MHz and Q = 0.658 for the dominant pair, 168.1 MHz of bandwidth and 256 uA. It misses at four crossings, much as the feasibility study found. At slow_cold the bandwidth falls to 61 MHz (10 uA), and in the dark the peaking reaches 2.06 dB and the damping 0.39. At fast_high_rc the transimpedance reaches 29.0 kOhm (5 uA) and the bandwidth falls to 86 MHz (10 uA). At typical_cold the bandwidth is 98 MHz (10 uA), and at fs_typical 146 MHz (dark). Those rows stay listed under `tia_crossings:`.
 
 ### Agreement with ngspice
 
-`make agreement` (`checks/agreement.py`) netlists each proposal from `build/size/`, runs `benches/size/ac.sp` on the schematic at tt, ss and ff and at every photocurrent the prediction holds, and compares Z at 1 MHz and the bandwidth with the sizer's `_schematic.json` figures. Every bench corrects each xhigh_po string to its value at the corner's temperature with `benches/rf_temperature.spice`, which adds the conductance 1/(k R_body + R_heads) - 1/(R_body + R_heads) across it, from the kit's own sheet resistance and tc1. The check fails beyond 20 % and prints whether each error is inside our 5 % target.
+`make agreement` (`checks/agreement.py`) takes each proposal's block from `ocaline-sizer dut`, runs `benches/size/ac.sp` at tt, ss and ff and at every photocurrent the prediction holds, and compares Z at 1 MHz and the bandwidth with the sizer's figures in `build/size/BLOCK.json`. The bench reads the source, load and wiring capacitances from that file, so both sides see the same 15 fF on every node. Every bench corrects each xhigh_po string to its value at the corner's temperature with `benches/rf_temperature.spice`, which adds the conductance 1/(k R_body + R_heads) - 1/(R_body + R_heads) across it, from the kit's own sheet resistance and tc1. The check fails beyond 20 % and prints whether each error is inside our 5 % target.
 
-| block, `make agreement` in `.ci/run` of commit 92d8d96 | Z at 1 MHz, largest error | bandwidth, largest error |
+| block, `make agreement` in `.ci/run` of commit 124a063 | Z at 1 MHz, largest error | bandwidth, largest error |
 |---|---|---|
-| `cs_stage` | +0.91 % (ss, dark) | +1.59 % (ss, 5 uA) |
-| `tia3` | -0.23 % (tt, dark) | -5.02 % (ss, dark) |
+| `cs_stage` | +0.91 % (ss, dark) | +1.60 % (ss, dark and 5 uA) |
+| `tia3` | -0.23 % (tt, dark) | -6.05 % (ss, dark) |
 
-`tia3` misses the 5 % target in bandwidth by 0.02 % at ss in the dark, and meets it at its eight other points. This is a listed miss. The sizer reads the bandwidth low at every point, which leaves the error on the safe side.
+`tia3` misses the 5 % target in bandwidth at ss, by -6.05 % in the dark and -5.07 % at 5 uA, and meets it at its seven other points. These are listed misses. Before the wiring reached the bench, `.ci/run` of commit 92d8d96 compared the schematic without wiring and read -5.02 % at the same point. The sizer reads the bandwidth low at every point, which leaves the error on the safe side.
 
 ### THD estimate against ngspice
 
@@ -242,6 +252,8 @@ At tt in the dark the model gives Z0 = 21.03 kOhm, f_n = 664.8 MHz and Q = 0.658
 For each sizing the check takes the estimate from `ocaline-sizer predict SPEC DESIGN --json` and the subcircuit from `ocaline-sizer dut`. The prediction's own source, load and wiring capacitances go into the bench's `params.spice`, so the bench sees exactly what the estimate assumed. Every run has its own folder under `build/distortion/SIZING/` with one ngspice thread, and `--jobs` runs side by side. The check prints each point, the worst error, each sizing's greatest THD by both against the THD row, and how the estimate and ngspice rank the sizings at each point that `order` names.
 
 A point fails when |estimate / ngspice - 1| is beyond the `limit` of the points file (25 %), unless a `[[miss]]` entry lists it with a reason. A point also fails when the estimate and ngspice fall on opposite sides of the THD row and ngspice is further than the limit from it. For example, with the row at 1 %, an estimate of 0.99 % fails against ngspice at 1.26 % although the error is only -21 %. A listed miss never excuses the wrong side of the row. A sizing that cannot be predicted, and a run that prints no `thd_pct` or an unparsed one, fail the check, and the other points still run.
+
+In `make check-distortion` of `.ci/run` of commit 124a063, every one of the 24 points is inside the limit. The worst error is -18.99 % (`point5` at ff, 5 uA), and the estimate reads low at all 24, from -0.76 % to -18.99 %. Both rank the four sizings in the same order at ss, in the dark and at 5 uA, and both find the committed design under the 1 % row and the three proposals over it. The check does not cover ff_hot and ss_low_rc. There, in `make size` of the same run, the estimate of the committed design read above ngspice, by up to +19.7 % (0.0710 % against 0.0593 % at ff_hot and 5 uA).
 
 ## Layout
 
