@@ -174,7 +174,7 @@ Two Rust tests also hold the chain to hand calculations. Z(0) of an equal chain 
 
 `make` tolerates exits 3 and 4 from the sizer. A missing table for any corner of the corner file stops the sizer before it judges anything, so a missing table never looks like an unmet row.
 
-`ocaline-sizer predict SPEC DESIGN` prints the model's figures and THD estimate for a committed design's block, judged as the sizer would judge it against the specification (`--json` for other programs). `ocaline-sizer dut DESIGN --block NAME` prints the block's netlist and the subcircuit `dut` that every sizer bench drives. `dut` repeats the block's chain with a wiring capacitor `{cwire}` on every signal node, as the model has it, and places `rf_correction` across each xhigh_po string. Each bench reads `idc`, `csource`, `cload` and `cwire` from a `params.spice` written from the specification, so no bench types a capacitance. `tests/sized.py` sizes a specification with a 400 fF source, a 150 fF load and 20 fF of wiring, and holds the confirmed THD against a `.tran` that the test wires itself from the netlister's subcircuits, read by ngspice's own `fourier`. In `make check-size` of that run, the sizer confirmed 1.7779 % at tt in the dark, the test's deck read 1.77791 %, and the same deck at 200 fF and 100 fF without wiring read 1.2914 %.
+`ocaline-sizer predict SPEC DESIGN` prints the model's figures and THD estimate for a committed design's block, judged as the sizer would judge it against the specification (`--json` for other programs). `ocaline-sizer dut DESIGN --block NAME` prints the block's netlist and the subcircuit `dut` that every sizer bench drives. `dut` repeats the block's chain with a wiring capacitor `{cwire}` on every signal node, as the model has it, and places `rf_correction` across each xhigh_po string. Each bench reads `idc`, `csource`, `cload` and `cwire` from a `params.spice` written from the specification, so no bench types a capacitance. `tests/sized.py` sizes a specification with a 400 fF source, a 150 fF load and 20 fF of wiring, and holds the confirmed THD against a `.tran` that the test wires itself from the netlister's subcircuits, read by ngspice's own `fourier`. In `make check-size` of the fresh-clone `.ci/run` of commit 124a063, the sizer confirmed 1.7779 % at tt in the dark, the test's deck read 1.77791 %, and the same deck at 200 fF and 100 fF without wiring read 1.2914 %.
 
 ### Specification
 
