@@ -71,7 +71,7 @@ check-distortion: size
 check-size: tables
 	$(PYTHON) tests/sized.py
 
-# the sizer's Z at 1 MHz and bandwidth against ngspice .ac of each proposal's schematic
+# the sizer's Z at 1 MHz and bandwidth against ngspice .ac of each proposal, at its spec's capacitances
 agreement: size
 	$(PYTHON) checks/agreement.py --sizer $(SIZER) --out build/agreement --corner tt --corner ss --corner ff \
 	    $(foreach spec,$(SPECS),build/size/$(basename $(notdir $(spec))).json)
