@@ -20,7 +20,8 @@ pub const MAX_TABLE_STEPS: u32 = 50;
 
 pub const LAYERS: &[&str] = &[
     "nwell", "diff", "tap", "poly", "licon", "npc", "li", "mcon", "met1",
-    "met1_label", "nsdm", "psdm", "lvtn", "via", "met2",
+    "met1_label", "nsdm", "psdm", "lvtn", "via", "met2", "polyres", "urpm",
+    "via2", "met3", "met3_label", "via3", "met4", "met4_label", "capm",
 ];
 
 #[derive(Debug, Deserialize)]

@@ -18,6 +18,15 @@ psdm = [94, 20]
 lvtn = [125, 44]
 via = [68, 44]
 met2 = [69, 20]
+polyres = [66, 13]
+urpm = [79, 20]
+via2 = [69, 44]
+met3 = [70, 20]
+met3_label = [70, 5]
+via3 = [70, 44]
+met4 = [71, 20]
+met4_label = [71, 5]
+capm = [89, 44]
 
 [rule]
 "diff/tap.2" = 0.42
