@@ -23,6 +23,10 @@ struct DesignFile {
     tia: Vec<TiaFile>,
     #[serde(default)]
     common_source: Vec<CommonSourceFile>,
+    #[serde(default)]
+    resistor_string: Vec<NamedStringFile>,
+    #[serde(default)]
+    mim: Vec<NamedMimFile>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -92,6 +96,22 @@ struct StringFile {
 
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
+struct NamedStringFile {
+    name: String,
+    segments: Count,
+    l: f64,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct NamedMimFile {
+    name: String,
+    w: f64,
+    l: f64,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
 struct MimFile {
     w: f64,
     l: f64,
@@ -132,6 +152,8 @@ pub struct ResistorString {
     pub model: String,
     pub segments: i64,
     pub l: i64,
+    /// fixed by the device
+    pub w: i64,
 }
 
 /// One MIM capacitor, lengths in nm.
@@ -171,6 +193,9 @@ pub struct Design {
     pub stages: Vec<Stage>,
     pub tias: Vec<Tia>,
     pub common_sources: Vec<CommonSource>,
+    /// resistor strings and MIM capacitors drawn as cells of their own
+    pub strings: Vec<ResistorString>,
+    pub mims: Vec<MimCapacitor>,
 }
 
 impl Design {
@@ -294,10 +319,42 @@ impl Design {
             common_sources.push(CommonSource { name: entry.name.clone(), driver, rd, rf, cf });
         }
 
-        if arrays.is_empty() && stages.is_empty() && tias.is_empty() && common_sources.is_empty() {
+        let mut strings = Vec::new();
+        for (index, entry) in file.resistor_string.iter().enumerate() {
+            let key = |field: &str| format!("resistor_string[{index}].{field}");
+            cell_name(path, &key("name"), &entry.name)?;
+            let counts = match &entry.segments {
+                Count::One(segments) => vec![(entry.name.clone(), *segments)],
+                Count::Sweep(list) if list.is_empty() => {
+                    return Err(InputError::new(path, key("segments"), "the list is empty"))
+                }
+                Count::Sweep(list) => list
+                    .iter()
+                    .map(|segments| (format!("{}_seg{segments}", entry.name), *segments))
+                    .collect(),
+            };
+            for (name, segments) in counts {
+                let string = StringFile { segments, l: entry.l };
+                let index_key = format!("resistor_string[{index}]");
+                let string = resistor_string(path, &tech, &index_key, &name, &string)?;
+                names.claim(path, &key("name"), &name)?;
+                strings.push(string);
+            }
+        }
+
+        let mut mims = Vec::new();
+        for (index, entry) in file.mim.iter().enumerate() {
+            let key = format!("mim[{index}]");
+            cell_name(path, &format!("{key}.name"), &entry.name)?;
+            let mim = mim_capacitor(path, &tech, &key, &entry.name, &MimFile { w: entry.w, l: entry.l })?;
+            names.claim(path, &format!("{key}.name"), &entry.name)?;
+            mims.push(mim);
+        }
+
+        if arrays.is_empty() && stages.is_empty() && tias.is_empty() && common_sources.is_empty() && strings.is_empty() && mims.is_empty() {
             return Err(InputError::new(path, "array", "the design has no cells"));
         }
-        Ok(Design { path: path.to_path_buf(), tech, arrays, stages, tias, common_sources })
+        Ok(Design { path: path.to_path_buf(), tech, arrays, stages, tias, common_sources, strings, mims })
     }
 }
 
@@ -391,7 +448,7 @@ fn resistor_string(path: &Path, tech: &Tech, key: &str, name: &str, entry: &Stri
     }
     let domain = (resistor.segment_l_min, resistor.segment_l_max);
     let l = length(path, &format!("{key}.l"), entry.l, tech.grid, domain, "segment lengths")?;
-    Ok(ResistorString { name: name.to_string(), model: resistor.model.clone(), segments: entry.segments, l })
+    Ok(ResistorString { name: name.to_string(), model: resistor.model.clone(), segments: entry.segments, l, w: resistor.w })
 }
 
 fn mim_capacitor(path: &Path, tech: &Tech, key: &str, name: &str, entry: &MimFile) -> Result<MimCapacitor, InputError> {

@@ -3,9 +3,9 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
-use ocaline_sizer::cells::{finger_array, stage};
+use ocaline_sizer::cells::{cf_mim, finger_array, rf_string, stage};
 use ocaline_sizer::corners::CornerSet;
-use ocaline_sizer::design::Design;
+use ocaline_sizer::design::{Design, MimCapacitor, ResistorString};
 use ocaline_sizer::error::{Error, InputError};
 use ocaline_sizer::gmid::{self, NoiseModel, Table};
 use ocaline_sizer::model::{self, ModelFile};
@@ -393,22 +393,42 @@ fn make_folder(out: &Path) -> Result<(), Error> {
 
 fn run_layout(path: &Path, out: &Path, root: &Path) -> Result<usize, Error> {
     let design = Design::load(path, root)?;
-    // a block would otherwise be left out without a word
-    if let Some(name) = design.tias.iter().map(|t| &t.name).chain(design.common_sources.iter().map(|c| &c.name)).next() {
-        return Err(InputError::new(path, "", format!("the tiler draws no whole block yet, and {name} is one; netlist it instead")).into());
-    }
+    let tech = &design.tech;
     let mut drawn: Vec<_> = design
         .arrays
         .iter()
         .map(|array| {
-            let (cell, ring, _) = finger_array::layout(&design.tech, array);
-            (array.name.clone(), gds::library(&design.tech, &array.name, &[&cell, &ring]))
+            let (cell, ring, _) = finger_array::layout(tech, array);
+            (array.name.clone(), gds::library(tech, &array.name, &[&cell, &ring]))
         })
         .collect();
     for stage in &design.stages {
-        let cells = stage::layout(&design.tech, stage);
+        let cells = stage::layout(tech, stage);
         let refs: Vec<_> = cells.iter().collect();
-        drawn.push((stage.name.clone(), gds::library(&design.tech, &stage.name, &refs)));
+        drawn.push((stage.name.clone(), gds::library(tech, &stage.name, &refs)));
+    }
+
+    // a block's own parts are drawn, but not yet the block
+    let mut strings: Vec<&ResistorString> = design.strings.iter().collect();
+    let mut mims: Vec<&MimCapacitor> = design.mims.iter().collect();
+    for block in &design.tias {
+        strings.push(&block.rf);
+        mims.extend(block.cf.as_ref());
+        eprintln!("note: {}: the block is not tiled yet, only its stages, R_F and C_F", block.name);
+    }
+    for block in &design.common_sources {
+        eprintln!("note: {}: the common-source stage is not tiled", block.name);
+    }
+    for string in strings {
+        let (cell, ring, _) = rf_string::layout(tech, string);
+        drawn.push((string.name.clone(), gds::library(tech, &string.name, &[&cell, &ring])));
+    }
+    for mim in mims {
+        let (cell, _) = cf_mim::layout(tech, mim);
+        drawn.push((mim.name.clone(), gds::library(tech, &mim.name, &[&cell])));
+    }
+    if drawn.is_empty() {
+        return Err(InputError::new(path, "", "the tiler draws none of this design's cells yet").into());
     }
     make_folder(out)?;
     for (name, library) in &drawn {
@@ -419,7 +439,11 @@ fn run_layout(path: &Path, out: &Path, root: &Path) -> Result<usize, Error> {
 
 fn run_netlist(path: &Path, out: &Path, root: &Path) -> Result<usize, Error> {
     let design = Design::load(path, root)?;
-    let texts = netlist::design_netlists(&design);
+    let mut texts = netlist::design_netlists(&design);
+    if let Some(values) = netlist::design_values(&design) {
+        let stem = path.file_stem().unwrap_or_default().to_string_lossy();
+        texts.push((format!("{stem}_values"), values));
+    }
     make_folder(out)?;
     for (name, text) in &texts {
         netlist::save(text, &out.join(format!("{name}.spice")))?;

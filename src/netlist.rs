@@ -1,7 +1,7 @@
 use std::path::Path;
 
-use crate::cells::{common_source, finger_array, stage, tia};
-use crate::design::Design;
+use crate::cells::{cf_mim, common_source, finger_array, rf_string, stage, tia};
+use crate::design::{um, Design};
 use crate::error::Error;
 
 /// Every cell of a design with its schematic text, in the order the file gives them.
@@ -21,7 +21,35 @@ pub fn design_netlists(design: &Design) -> Vec<(String, String)> {
     for block in &design.common_sources {
         texts.push(file(&block.name, "common-source stage", common_source::schematic(block)));
     }
+    // a TIA's R_F and C_F are drawn as cells of their own, so they get files of their own
+    let parts = design.tias.iter().flat_map(|block| std::iter::once(&block.rf));
+    for string in design.strings.iter().chain(parts) {
+        let what = format!("{} resistor segments in series", string.segments);
+        texts.push(file(&string.name, &what, rf_string::schematic(string)));
+    }
+    for mim in design.mims.iter().chain(design.tias.iter().filter_map(|block| block.cf.as_ref())) {
+        texts.push(file(&mim.name, "MIM capacitor", cf_mim::schematic(mim)));
+    }
     texts
+}
+
+/// The sizes of every resistor string and MIM that the design draws as a cell of its
+/// own, as `.param` lines, so that a bench takes them from the design and not from its
+/// own text. None when the design draws neither.
+pub fn design_values(design: &Design) -> Option<String> {
+    let strings: Vec<_> = design.strings.iter().chain(design.tias.iter().map(|block| &block.rf)).collect();
+    let mims: Vec<_> = design.mims.iter().chain(design.tias.iter().filter_map(|block| block.cf.as_ref())).collect();
+    if strings.is_empty() && mims.is_empty() {
+        return None;
+    }
+    let mut text = format!("* sizes of the passive cells of {}, written by ocaline-sizer netlist\n", design.path.display());
+    for string in strings {
+        text += &format!(".param {0}_segments={1} {0}_l={2}\n", string.name, string.segments, um(string.l));
+    }
+    for mim in mims {
+        text += &format!(".param {0}_w={1} {0}_l={2}\n", mim.name, um(mim.w), um(mim.l));
+    }
+    Some(text)
 }
 
 fn file(name: &str, what: &str, body: String) -> (String, String) {

@@ -12,7 +12,8 @@ pub const RULES: &[&str] = &[
     "licon.11", "licon.13", "licon.14", "licon.15", "li.3", "li.5", "ct.1", "ct.2",
     "m1.2", "m1.4", "m1.5", "nsd.2", "nsd.5a", "psd.2", "psd.5a", "lvtn.4b",
     "diff/tap.11", "via.1a", "via.2", "via.4a", "via.5a", "m2.1", "m2.2", "m2.4", "m2.5",
-    "capm.1",
+    "capm.1", "poly.9", "licon.1b", "licon.1c", "licon.2c", "rpm.3", "rpm.4", "rpm.5",
+    "capm.3", "capm.4", "via3.1", "via3.2", "m3.1", "m4.3",
 ];
 
 /// The most steps of 1/L that a table takes across one length bin.

@@ -125,6 +125,8 @@ fn the_tia_file_holds_every_subcircuit_it_uses() {
             "XR4 n3 n4 sub sky130_fd_pr__res_xhigh_po_0p35 l=1.75",
             "XR5 n4 n5 sub sky130_fd_pr__res_xhigh_po_0p35 l=1.75",
             "XR6 n5 b sub sky130_fd_pr__res_xhigh_po_0p35 l=1.75",
+            "XRDL sub sub sub sky130_fd_pr__res_xhigh_po_0p35 l=1.75",
+            "XRDR sub sub sub sky130_fd_pr__res_xhigh_po_0p35 l=1.75",
         ]
     );
     assert_eq!(
@@ -161,9 +163,11 @@ fn the_common_source_file_holds_every_subcircuit_it_uses() {
             ".subckt cs_stage_rd a b sub",
             "XR1 a n1 sub sky130_fd_pr__res_xhigh_po_0p35 l=2",
             "XR2 n1 b sub sky130_fd_pr__res_xhigh_po_0p35 l=2",
+            "XRDL sub sub sub sky130_fd_pr__res_xhigh_po_0p35 l=2",
+            "XRDR sub sub sub sky130_fd_pr__res_xhigh_po_0p35 l=2",
         ]
     );
-    assert_eq!(body(&text, "cs_stage_rf").len(), 7);
+    assert_eq!(body(&text, "cs_stage_rf").len(), 9);
     assert_eq!(body(&text, "cs_stage_cf")[1], "XC1 top bottom sky130_fd_pr__cap_mim_m3_1 w=3 l=3");
     assert_eq!(
         body(&text, "cs_stage"),
@@ -182,7 +186,8 @@ fn every_file_names_its_cell_and_its_writer_first() {
     let design = load("block_design.toml");
     let texts = design_netlists(&design);
     let names: Vec<_> = texts.iter().map(|(name, _)| name.as_str()).collect();
-    assert_eq!(names, ["tia3_stage", "tia3", "cs_stage"]);
+    // the TIA's R_F and C_F follow, because the tiler draws them as cells of their own
+    assert_eq!(names, ["tia3_stage", "tia3", "cs_stage", "tia3_rf", "tia3_cf"]);
     for (name, text) in &texts {
         let first = text.lines().next().unwrap();
         assert!(first.starts_with(&format!("* {name}: ")), "{first}");
@@ -197,7 +202,14 @@ fn the_binary_writes_one_file_a_cell() {
     let design = case("block_design.toml");
     let result = run_netlist(&design, &out);
     assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
-    assert_eq!(written(&out), ["cs_stage.spice", "tia3.spice", "tia3_stage.spice"]);
+    assert_eq!(
+        written(&out),
+        ["block_design_values.spice", "cs_stage.spice", "tia3.spice", "tia3_cf.spice", "tia3_rf.spice", "tia3_stage.spice"]
+    );
+    let values = std::fs::read_to_string(out.join("block_design_values.spice")).unwrap();
+    assert!(values.contains(".param tia3_rf_segments=6 tia3_rf_l=1.75\n"), "{values}");
+    assert!(values.contains(".param tia3_cf_w=3.8 tia3_cf_l=3.8\n"), "{values}");
+    assert!(!values.contains("cs_stage"), "{values}");
 
     let loaded = load("block_design.toml");
     for (name, text) in design_netlists(&loaded) {
@@ -221,7 +233,12 @@ fn a_design_may_hold_only_a_tia() {
     assert!(!text.contains("tia5_cf") && !text.contains("cap_mim"), "{text}");
     assert_eq!(
         body(&text, "tia5_rf"),
-        [".subckt tia5_rf a b sub", "XR1 a b sub sky130_fd_pr__res_xhigh_po_0p35 l=3.5"]
+        [
+            ".subckt tia5_rf a b sub",
+            "XR1 a b sub sky130_fd_pr__res_xhigh_po_0p35 l=3.5",
+            "XRDL sub sub sub sky130_fd_pr__res_xhigh_po_0p35 l=3.5",
+            "XRDR sub sub sub sky130_fd_pr__res_xhigh_po_0p35 l=3.5",
+        ]
     );
     assert_eq!(
         body(&text, "tia5"),
@@ -242,14 +259,14 @@ fn a_design_may_hold_only_a_common_source_stage() {
     let design = load("block_common_source_only.toml");
     assert!(design.arrays.is_empty() && design.stages.is_empty() && design.tias.is_empty());
     let block = &design.common_sources[0];
-    assert_eq!((block.rd.segments, block.rd.l, block.rf.segments, block.rf.l), (64, 500, 1, 10000));
+    assert_eq!((block.rd.segments, block.rd.l, block.rf.segments, block.rf.l), (64, 510, 1, 10000));
     assert!(block.cf.is_none());
 
     let text = text_of(&design, "cs_edge");
     complete(&text);
     let segments: Vec<_> = body(&text, "cs_edge_rd").into_iter().filter(|l| l.starts_with("XR")).collect();
-    assert_eq!(segments.len(), 64);
-    assert_eq!(segments[63], "XR64 n63 b sub sky130_fd_pr__res_xhigh_po_0p35 l=0.5");
+    assert_eq!(segments.len(), 66);
+    assert_eq!(segments[63], "XR64 n63 b sub sky130_fd_pr__res_xhigh_po_0p35 l=0.51");
     assert!(!text.contains("Xcf"), "{text}");
 
     let out = std::env::temp_dir().join(format!("ocaline-cs-only-{}", std::process::id()));
@@ -354,7 +371,7 @@ fn a_kit_without_passives_draws_stages_but_refuses_blocks() {
 }
 
 #[test]
-fn layout_refuses_a_block_it_cannot_draw_yet() {
+fn layout_draws_a_blocks_parts_and_says_the_block_is_not_drawn() {
     let out = std::env::temp_dir().join(format!("ocaline-block-layout-{}", std::process::id()));
     let _ = std::fs::remove_dir_all(&out);
     let result = std::process::Command::new(env!("CARGO_BIN_EXE_ocaline-sizer"))
@@ -363,9 +380,28 @@ fn layout_refuses_a_block_it_cannot_draw_yet() {
         .current_dir(root())
         .output()
         .unwrap();
+    let stderr = String::from_utf8_lossy(&result.stderr);
+    assert!(result.status.success(), "{stderr}");
+    assert!(stderr.contains("tia3: the block is not tiled yet"), "{stderr}");
+    let mut files: Vec<_> = std::fs::read_dir(&out).unwrap().map(|e| e.unwrap().file_name().into_string().unwrap()).collect();
+    files.sort();
+    assert_eq!(files, ["tia3_cf.gds", "tia3_rf.gds", "tia3_stage.gds"]);
+    let _ = std::fs::remove_dir_all(&out);
+}
+
+#[test]
+fn layout_refuses_a_design_it_draws_nothing_of() {
+    let out = std::env::temp_dir().join(format!("ocaline-cs-layout-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&out);
+    let result = std::process::Command::new(env!("CARGO_BIN_EXE_ocaline-sizer"))
+        .args(["layout", "designs/cs_stage.toml", "--out"])
+        .arg(&out)
+        .current_dir(root())
+        .output()
+        .unwrap();
     assert_eq!(result.status.code(), Some(1));
     let stderr = String::from_utf8_lossy(&result.stderr);
-    assert!(stderr.contains("designs/tia3.toml") && stderr.contains("tia3 is one"), "{stderr}");
+    assert!(stderr.contains("designs/cs_stage.toml") && stderr.contains("draws none"), "{stderr}");
     assert!(!out.exists(), "layout wrote {}", out.display());
 }
 

@@ -14,5 +14,5 @@ load_p = {w = 4.05, nf = 2}
 [[tia]]
 name = "tia5"
 stages = ["tia3_stage", "tia3_stage", "tia3_stage"]
-rf = {segments = 7, l = 0.5}
+rf = {segments = 7, l = 0.51}
 cf = {w = 3, l = 3}

@@ -32,8 +32,8 @@ l = [0.35]
 driver_width = [2.0, 4.0]
 finger_tolerance = 0.35
 rd_segments = [2, 4]
-rd_length = 0.5
+rd_length = 0.51
 rf_segments = [3, 6]
-rf_length = 0.5
+rf_length = 0.51
 cf_side = [0]
 confirm = 1

@@ -23,7 +23,7 @@ finger_tolerance = 0.35
 pn_ratio = [2.0]
 load_ratio = [0.45, 0.5]
 rf_segments = [7]
-rf_length = 0.5
+rf_length = 0.51
 cf_side = [3.5, 4.5]
 confirm = 1
 

@@ -29,6 +29,6 @@ finger_tolerance = 0.35
 pn_ratio = [1.5, 2.0, 2.5, 3.0]
 load_ratio = [0.2, 0.225, 0.25, 0.275, 0.3, 0.325, 0.35, 0.375, 0.4, 0.425, 0.45, 0.475, 0.5, 0.55, 0.6]
 rf_segments = [5, 6, 7, 8]
-rf_length = 0.5
+rf_length = 0.51
 cf_side = [0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0, 5.5, 6.0]
 confirm = 8
