@@ -2,12 +2,13 @@
 
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIZER := target/release/ocaline-sizer
-DESIGNS := designs/fingers.toml designs/stage.toml designs/stage_sweep.toml
-# blocks that are netlisted but not yet tiled
+DESIGNS := designs/fingers.toml designs/stage.toml designs/stage_sweep.toml designs/passives.toml
+# blocks that are netlisted but not yet tiled; the tiler draws tia3's stage, R_F and C_F
 BLOCKS := designs/tia3.toml designs/cs_stage.toml
+PARTS := designs/tia3.toml
 SPECS := $(wildcard specs/*.toml)
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs) $(wildcard src/*/*.rs)
-CONFIGS := signoff/fingers.toml signoff/tia.toml
+CONFIGS := signoff/fingers.toml signoff/passives.toml signoff/tia.toml
 MODEL_POINTS := $(wildcard benches/model/*.toml)
 # every locked corner and every crossing
 CORNERS := signoff/tia_crossings.toml
@@ -80,9 +81,9 @@ netlist: $(SIZER) $(DESIGNS) $(BLOCKS) tech/sky130.toml
 	for design in $(DESIGNS) $(BLOCKS); do $(SIZER) netlist $$design --out build/netlist || exit 1; done
 
 # one folder of cell files a design, merged into build/gds/DESIGN.gds
-cells: $(SIZER) $(DESIGNS) tech/sky130.toml
+cells: $(SIZER) $(DESIGNS) $(PARTS) tech/sky130.toml
 	rm -rf build/gds/cells
-	for design in $(DESIGNS); do \
+	for design in $(DESIGNS) $(PARTS); do \
 	    $(SIZER) layout $$design --out build/gds/cells/$$(basename $$design .toml) || exit 1; \
 	done
 

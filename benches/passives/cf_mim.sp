@@ -1,0 +1,23 @@
+Capacitance of the C_F capacitors at 1 MHz
+
+* The top plates are driven together and each bottom plate returns through its own
+* 0 V source, so each current holds only the capacitance between the plates.
+vtop top 0 dc 0 ac 1
+xtia3 top b_tia3 tia3_cf
+vtia3 b_tia3 0 dc 0
+xsmall top b_small cf_mim_1x1
+vsmall b_small 0 dc 0
+xlarge top b_large cf_mim_6x6
+vlarge b_large 0 dc 0
+
+.control
+ac lin 1 1meg 1meg
+let omega = 2 * pi * 1e6
+let c_tia3_cf = mag(i(vtia3)) / omega * 1e15
+let c_1x1 = mag(i(vsmall)) / omega * 1e15
+let c_6x6 = mag(i(vlarge)) / omega * 1e15
+echo "c_tia3_cf = $&c_tia3_cf"
+echo "c_1x1 = $&c_1x1"
+echo "c_6x6 = $&c_6x6"
+.endc
+.end
