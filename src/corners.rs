@@ -193,8 +193,7 @@ impl Corner {
         for file in files {
             text.push_str(&format!(".include {}\n", library.join(file).display()));
         }
-        // temp_c lets a bench correct what ngspice leaves out at the corner's temperature
-        text.push_str(&format!(".temp {}\n.param vdd={} temp_c={}\n", self.temp, self.vdd, self.temp));
+        text.push_str(&format!(".temp {}\n.param vdd={}\n", self.temp, self.vdd));
         text
     }
 }

@@ -31,7 +31,7 @@ arguments = sys.argv[1:]
 if arguments[0] == "corners":
     print("tt\\nss\\nff\\nff_hot\\nss_low_rc")
 elif arguments[0] == "models":
-    print(f"* {arguments[1]}\\n.temp 27\\n.param vdd=1.2 temp_c=27")
+    print(f"* {arguments[1]}\\n.temp 27\\n.param vdd=1.2")
 elif arguments[0] == "dut":
     with open(arguments[1], "rb") as handle:
         design = tomllib.load(handle)
@@ -113,7 +113,7 @@ def bench_folder(folder, deck, dut):
     """A run folder for one deck of benches/size with a behavioural dut and no kit."""
     run = Path(folder) / "run"
     agreement.prepare_folder(run, deck, (ROOT / "benches" / "size" / deck).read_text())
-    (run / "corner.spice").write_text(".temp 27\n.param vdd=1.2 temp_c=27\n")
+    (run / "corner.spice").write_text(".temp 27\n.param vdd=1.2\n")
     shutil.copy(ROOT / "benches" / "rf_temperature.spice", run / "rf_temperature.spice")
     (run / "dut.spice").write_text(dut)
     (run / "params.spice").write_text(".param idc=0 csource=2e-13 cload=1e-13 cwire=0\n")

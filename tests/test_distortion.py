@@ -24,7 +24,7 @@ from pathlib import Path
 arguments = sys.argv[1:]
 predictions, failing = json.loads(Path({predictions!r}).read_text()), {failing!r}
 if arguments[0] == "models":
-    print(f"* {{arguments[1]}}\\n.temp 27\\n.param vdd=1.2 temp_c=27")
+    print(f"* {{arguments[1]}}\\n.temp 27\\n.param vdd=1.2")
 elif arguments[0] == "predict":
     design = Path(arguments[2]).stem
     if design in failing:
