@@ -13,9 +13,9 @@ MODEL_POINTS := $(wildcard benches/model/*.toml)
 CORNERS := signoff/tia_crossings.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps tables check-tables check-lengths check-model size check-size check-distortion agreement cells gds netlist check-layout signoff test clean
+.PHONY: all deps tables check-tables check-lengths check-model size check-size check-distortion agreement check-rf-string cells gds netlist check-layout signoff test clean
 
-all: tables netlist gds check-model check-tables check-lengths size check-distortion check-size agreement check-layout signoff
+all: tables netlist gds check-model check-tables check-lengths size check-distortion check-size agreement check-rf-string check-layout signoff
 
 deps: build/.deps
 
@@ -76,6 +76,11 @@ agreement: size
 	$(PYTHON) checks/agreement.py --sizer $(SIZER) --out build/agreement --corner tt --corner ss --corner ff \
 	    $(foreach spec,$(SPECS),build/size/$(basename $(notdir $(spec))).json)
 
+# tia3's R_F string, with and without rf_correction, and its C_F against the kit's formulas by hand
+check-rf-string: netlist
+	$(PYTHON) checks/rf_string.py build/netlist/tia3.spice tia3_rf --ports a b sub --segments 7 --length 0.5 \
+	    --mim build/netlist/tia3.spice tia3_cf --mim-ports top bottom --mim-w 3 --mim-l 3
+
 netlist: $(SIZER) $(DESIGNS) $(BLOCKS) tech/sky130.toml
 	for design in $(DESIGNS) $(BLOCKS); do $(SIZER) netlist $$design --out build/netlist || exit 1; done
 
@@ -112,4 +117,4 @@ test: deps
 	$(MAKE) all
 
 clean:
-	rm -rf build/gds build/netlist build/signoff build/tables build/gmid_check build/gmid_lengths build/model_ac build/size build/size_*.txt build/agreement build/distortion
+	rm -rf build/gds build/netlist build/signoff build/tables build/gmid_check build/gmid_lengths build/model_ac build/size build/size_*.txt build/agreement build/distortion build/rf_string
