@@ -12,6 +12,7 @@ ocaline-sizer sizes shunt-feedback transimpedance amplifiers for SKY130 at 1.2 V
 | `make size` | sizes every block of `specs/` and prints how each proposal differs from `designs/` |
 | `make agreement` | compares the sizer's Z and bandwidth with ngspice `.ac` of each proposal at tt, ss and ff |
 | `make check-distortion` | compares the sizer's THD estimate with ngspice `.tran` of four `tia3` sizings at tt, ss and ff |
+| `make check-rf-string` | compares the R_F string of `tia3`, with and without its temperature correction, and its MIM with the kit's formulas by hand |
 
 `make` and `make test` first install what is missing (`scripts/install_deps.sh`), then build the Rust binary in release mode.
 
@@ -236,7 +237,7 @@ At tt in the dark the model gives Z0 = 21.03 kOhm, f_n = 664.8 MHz and Q = 0.658
 
 ### Agreement with ngspice
 
-`make agreement` (`checks/agreement.py`) takes each proposal's block from `ocaline-sizer dut`, runs `benches/size/ac.sp` at tt, ss and ff and at every photocurrent the prediction holds, and compares Z at 1 MHz and the bandwidth with the sizer's figures in `build/size/BLOCK.json`. The bench reads the source, load and wiring capacitances from that file, so both sides see the same 15 fF on every node. Every bench corrects each xhigh_po string to its value at the corner's temperature with `benches/rf_temperature.spice`, which adds the conductance 1/(k R_body + R_heads) - 1/(R_body + R_heads) across it, from the kit's own sheet resistance and tc1. The check fails beyond 20 % and prints whether each error is inside our 5 % target.
+`make agreement` (`checks/agreement.py`) takes each proposal's block from `ocaline-sizer dut`, runs `benches/size/ac.sp` at tt, ss and ff and at every photocurrent the prediction holds, and compares Z at 1 MHz and the bandwidth with the sizer's figures in `build/size/BLOCK.json`. The bench reads the source, load and wiring capacitances from that file, so both sides see the same 15 fF on every node. Every bench corrects each xhigh_po string to its value at the corner's temperature with `benches/rf_temperature.spice`, which adds the conductance 1/(k R_body + R_heads) - 1/(R_body + R_heads) across it, from the kit's own sheet resistance, tc1 and tc2. The check fails beyond 20 % and prints whether each error is inside our 5 % target.
 
 | block, `make agreement` in `.ci/run` of commit 124a063 | Z at 1 MHz, largest error | bandwidth, largest error |
 |---|---|---|
@@ -244,6 +245,21 @@ At tt in the dark the model gives Z0 = 21.03 kOhm, f_n = 664.8 MHz and Q = 0.658
 | `tia3` | -0.23 % (tt, dark) | -6.05 % (ss, dark) |
 
 `tia3` misses the 5 % target in bandwidth at ss, by -6.05 % in the dark and -5.07 % at 5 uA, and meets it at its seven other points. These are listed misses. Before the wiring reached the bench, `.ci/run` of commit 92d8d96 compared the schematic without wiring and read -5.02 % at the same point. The sizer reads the bandwidth low at every point, which leaves the error on the safe side.
+
+### R_F at temperature
+
+`benches/rf_temperature.spice` writes k(T) once, as `.func rf_body_factor(t)`, beside the heads' own factor `rf_head_factor(t)`. `rf_correction` is a B source whose conductance evaluates both at ngspice's `temper`, so it follows the `.temp` line of whichever deck includes the file. A deck that signoff runs, which holds the kit and `.temp` but none of our parameters, therefore gets the same correction as the sizer's benches. A bench can print k with `bk k 0 v = rf_body_factor(temper)`. `python3 -m unittest tests.test_rf_temperature` prints k at -40 C and 85 C with high and low resistors and holds it to hand values within 1e-4, which a tc1 of the wrong sign or a dropped tc2 misses by at least 0.0097. It also places the correction across kit strings of one and seven 0.5 um segments at ss and ff and holds v/I at 10 uA to k R_body + R_heads by hand within 1 %. The same decks with the correction's current reversed, or with 1/k in place of k, must miss by more than 1 %. At commit 6480713 the test printed these figures.
+
+| string | corner | k, ngspice and by hand | k R_body + R_heads | corrected | reversed | 1/k |
+|---|---|---|---|---|---|---|
+| 1 x 0.5 um | ss (85 C, high) | 0.852520, 0.85252 | 3421.2 Ohm | -0.001 % | +38.4 % | +35.0 % |
+| 7 x 0.5 um | ss | | 23948.2 Ohm | -0.006 % | +38.4 % | +35.0 % |
+| 1 x 0.5 um | ff (-40 C, low) | 1.162208, 1.1622075 | 3402.5 Ohm | -0.002 % | -23.3 % | -24.5 % |
+| 7 x 0.5 um | ff | | 23817.6 Ohm | -0.008 % | -23.3 % | -24.5 % |
+
+At 85 C with low resistors k read 0.870520 (0.87052 by hand), and at -40 C with high resistors 1.181708 (1.1817075). With the correction read from `temper`, `make size`, `make agreement` and `make check-distortion` printed the figures of the sections above unchanged.
+
+`make check-rf-string` (`checks/rf_string.py`) runs the same DC check on a string subcircuit of any netlist, given its port order, segment count and segment length. At ss and ff it holds the corrected string to k R_body + R_heads within 1 %. At tt it runs `.op` without the correction and holds R to R_body + R_heads within 3 %, which a string without heads fails, because they are 6.4 % of a 0.5 um segment. With `--mim` it also runs `.ac` at 1 MHz on a MIM subcircuit and holds its capacitance to the kit's ca (w + dw)(l + dw) within 3 %. A netlist that is missing or does not parse, an unknown subcircuit and ports out of order fail with the file and name. The check runs on `tia3_rf` and `tia3_cf` of `build/netlist/tia3.spice` until the extracted cells exist. At commit 6480713 it read 23,946.9 Ohm against 23,948.2 Ohm at ss (-0.006 %), 23,815.8 against 23,817.6 Ohm at ff (-0.008 %), 24,323.4 against 24,325.0 Ohm at tt without the correction (-0.007 %), and 19.845 fF for the 3 x 3 um MIM, exactly the 18 fF of area, 1.8 fF of perimeter and 0.045 fF of corners by hand.
 
 ### THD estimate against ngspice
 
