@@ -37,6 +37,7 @@ pub enum Error {
     Input(InputError),
     Io(PathBuf, std::io::Error),
     Gds(PathBuf, String),
+    Lef(PathBuf, String),
 }
 
 impl fmt::Display for Error {
@@ -44,7 +45,7 @@ impl fmt::Display for Error {
         match self {
             Error::Input(e) => e.fmt(f),
             Error::Io(path, e) => write!(f, "{}: {}", path.display(), e),
-            Error::Gds(path, e) => write!(f, "{}: {}", path.display(), e),
+            Error::Gds(path, e) | Error::Lef(path, e) => write!(f, "{}: {}", path.display(), e),
         }
     }
 }

@@ -6,6 +6,7 @@ pub mod error;
 pub mod gds;
 pub mod geom;
 pub mod gmid;
+pub mod lef;
 pub mod model;
 pub mod netlist;
 pub mod passives;

@@ -3,7 +3,7 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
-use ocaline_sizer::cells::{finger_array, stage};
+use ocaline_sizer::cells::{self, finger_array};
 use ocaline_sizer::corners::CornerSet;
 use ocaline_sizer::design::Design;
 use ocaline_sizer::error::{Error, InputError};
@@ -12,7 +12,7 @@ use ocaline_sizer::model::{self, ModelFile};
 use ocaline_sizer::sizer;
 use ocaline_sizer::spec::Spec;
 use ocaline_sizer::tech::Tech;
-use ocaline_sizer::{bench, gds, netlist};
+use ocaline_sizer::{bench, gds, lef, netlist};
 
 #[derive(Parser)]
 #[command(name = "ocaline-sizer", version, about = "Sizes, netlists and tiles shunt-feedback TIAs for SKY130")]
@@ -29,6 +29,14 @@ enum Command {
         #[arg(long, default_value = "build/gds/cells")]
         out: PathBuf,
         /// folder that holds tech/KIT.toml
+        #[arg(long, default_value = ".")]
+        root: PathBuf,
+    },
+    /// Write a LEF abstract of each cell that `layout` draws
+    Lef {
+        design: PathBuf,
+        #[arg(long, default_value = "build/lef")]
+        out: PathBuf,
         #[arg(long, default_value = ".")]
         root: PathBuf,
     },
@@ -163,6 +171,7 @@ fn main() -> ExitCode {
     }
     let result = match &cli.command {
         Command::Layout { design, out, root } => run_layout(design, out, root),
+        Command::Lef { design, out, root } => run_lef(design, out, root),
         Command::Netlist { design, out, root } => run_netlist(design, out, root),
         Command::Corners { file, root } => run_corners(file, root),
         Command::Models { corner, corners, root } => run_models(corner, corners, root),
@@ -393,28 +402,33 @@ fn make_folder(out: &Path) -> Result<(), Error> {
 
 fn run_layout(path: &Path, out: &Path, root: &Path) -> Result<usize, Error> {
     let design = Design::load(path, root)?;
-    // a block would otherwise be left out without a word
-    if let Some(name) = design.tias.iter().map(|t| &t.name).chain(design.common_sources.iter().map(|c| &c.name)).next() {
-        return Err(InputError::new(path, "", format!("the tiler draws no whole block yet, and {name} is one; netlist it instead")).into());
-    }
-    let mut drawn: Vec<_> = design
-        .arrays
+    let drawn = cells::drawn(&design)?;
+    let libraries: Vec<_> = drawn
         .iter()
-        .map(|array| {
-            let (cell, ring, _) = finger_array::layout(&design.tech, array);
-            (array.name.clone(), gds::library(&design.tech, &array.name, &[&cell, &ring]))
-        })
+        .map(|(name, cells)| (name, gds::library(&design.tech, name, &cells.iter().collect::<Vec<_>>())))
         .collect();
-    for stage in &design.stages {
-        let cells = stage::layout(&design.tech, stage);
-        let refs: Vec<_> = cells.iter().collect();
-        drawn.push((stage.name.clone(), gds::library(&design.tech, &stage.name, &refs)));
-    }
     make_folder(out)?;
-    for (name, library) in &drawn {
+    for (name, library) in &libraries {
         gds::save(library, &out.join(format!("{name}.gds")))?;
     }
-    Ok(drawn.len())
+    Ok(libraries.len())
+}
+
+/// Every abstract is made before the first is written, so a cell that has none leaves
+/// no files from the others either.
+fn run_lef(path: &Path, out: &Path, root: &Path) -> Result<usize, Error> {
+    let design = Design::load(path, root)?;
+    let mut libraries = Vec::new();
+    for (name, cells) in cells::drawn(&design)? {
+        let file = out.join(format!("{name}.lef"));
+        let block = lef::block(&cells).map_err(|e| InputError::new(path, "", e.to_string()))?;
+        libraries.push((file, lef::library(block)));
+    }
+    make_folder(out)?;
+    for (file, library) in &libraries {
+        lef::save(library, file)?;
+    }
+    Ok(libraries.len())
 }
 
 fn run_netlist(path: &Path, out: &Path, root: &Path) -> Result<usize, Error> {

@@ -6,8 +6,34 @@ pub mod rf_string;
 pub mod stage;
 pub mod tia;
 
-use crate::geom::{snap_down, snap_up};
+use crate::design::Design;
+use crate::error::InputError;
+use crate::geom::{snap_down, snap_up, Cell};
 use crate::tech::{Polarity, Tech};
+
+/// Each cell that is drawn into its own layout file, by name, as its top cell followed
+/// by the subcells that it places.
+pub fn drawn(design: &Design) -> Result<Vec<(String, Vec<Cell>)>, InputError> {
+    // a block would otherwise be left out without a word
+    let mut blocks = design.tias.iter().map(|t| &t.name).chain(design.common_sources.iter().map(|c| &c.name));
+    if let Some(name) = blocks.next() {
+        return Err(InputError::new(
+            &design.path,
+            "",
+            format!("the tiler draws no whole block yet, and {name} is one; netlist it instead"),
+        ));
+    }
+
+    let mut drawn = Vec::new();
+    for array in &design.arrays {
+        let (cell, ring, _) = finger_array::layout(&design.tech, array);
+        drawn.push((array.name.clone(), vec![cell, ring]));
+    }
+    for stage in &design.stages {
+        drawn.push((stage.name.clone(), stage::layout(&design.tech, stage)));
+    }
+    Ok(drawn)
+}
 
 /// Contact sizes and enclosures read once from the rules.
 pub struct Rules {
