@@ -13,9 +13,9 @@ MODEL_POINTS := $(wildcard benches/model/*.toml)
 CORNERS := signoff/tia_crossings.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps tables check-tables check-lengths check-model size check-size check-distortion agreement cells gds netlist check-layout signoff test clean
+.PHONY: all deps tables check-tables check-lengths check-model size check-size check-distortion agreement cells gds lef netlist check-layout signoff test clean
 
-all: tables netlist gds check-model check-tables check-lengths size check-distortion check-size agreement check-layout signoff
+all: tables netlist gds lef check-model check-tables check-lengths size check-distortion check-size agreement check-layout signoff
 
 deps: build/.deps
 
@@ -92,6 +92,11 @@ gds: cells
 	    $(PYTHON) scripts/merge_gds.py build/gds/$$name.gds build/gds/cells/$$name/*.gds || exit 1; \
 	done
 
+# one abstract a drawn cell, for the same designs as the cell files
+lef: $(SIZER) $(DESIGNS) tech/sky130.toml
+	rm -rf build/lef
+	for design in $(DESIGNS); do $(SIZER) lef $$design --out build/lef || exit 1; done
+
 check-layout: gds
 	$(PYTHON) checks/layout_rules.py build/gds/*.gds build/gds/cells/*/*.gds
 
@@ -112,4 +117,4 @@ test: deps
 	$(MAKE) all
 
 clean:
-	rm -rf build/gds build/netlist build/signoff build/tables build/gmid_check build/gmid_lengths build/model_ac build/size build/size_*.txt build/agreement build/distortion
+	rm -rf build/gds build/lef build/netlist build/signoff build/tables build/gmid_check build/gmid_lengths build/model_ac build/size build/size_*.txt build/agreement build/distortion
