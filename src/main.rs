@@ -3,16 +3,16 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
-use ocaline_sizer::cells::{cf_mim, finger_array, rf_string, stage};
+use ocaline_sizer::cells::{self, finger_array};
 use ocaline_sizer::corners::CornerSet;
-use ocaline_sizer::design::{Design, MimCapacitor, ResistorString};
+use ocaline_sizer::design::Design;
 use ocaline_sizer::error::{Error, InputError};
 use ocaline_sizer::gmid::{self, NoiseModel, Table};
 use ocaline_sizer::model::{self, ModelFile};
 use ocaline_sizer::sizer;
 use ocaline_sizer::spec::Spec;
 use ocaline_sizer::tech::Tech;
-use ocaline_sizer::{bench, gds, netlist};
+use ocaline_sizer::{bench, gds, lef, netlist};
 
 #[derive(Parser)]
 #[command(name = "ocaline-sizer", version, about = "Sizes, netlists and tiles shunt-feedback TIAs for SKY130")]
@@ -29,6 +29,14 @@ enum Command {
         #[arg(long, default_value = "build/gds/cells")]
         out: PathBuf,
         /// folder that holds tech/KIT.toml
+        #[arg(long, default_value = ".")]
+        root: PathBuf,
+    },
+    /// Write a LEF abstract of each cell that `layout` draws
+    Lef {
+        design: PathBuf,
+        #[arg(long, default_value = "build/lef")]
+        out: PathBuf,
         #[arg(long, default_value = ".")]
         root: PathBuf,
     },
@@ -163,6 +171,7 @@ fn main() -> ExitCode {
     }
     let result = match &cli.command {
         Command::Layout { design, out, root } => run_layout(design, out, root),
+        Command::Lef { design, out, root } => run_lef(design, out, root),
         Command::Netlist { design, out, root } => run_netlist(design, out, root),
         Command::Corners { file, root } => run_corners(file, root),
         Command::Models { corner, corners, root } => run_models(corner, corners, root),
@@ -393,48 +402,39 @@ fn make_folder(out: &Path) -> Result<(), Error> {
 
 fn run_layout(path: &Path, out: &Path, root: &Path) -> Result<usize, Error> {
     let design = Design::load(path, root)?;
-    let tech = &design.tech;
-    let mut drawn: Vec<_> = design
-        .arrays
+    let drawn = cells::drawn(&design)?;
+    let libraries: Vec<_> = drawn
         .iter()
-        .map(|array| {
-            let (cell, ring, _) = finger_array::layout(tech, array);
-            (array.name.clone(), gds::library(tech, &array.name, &[&cell, &ring]))
-        })
+        .map(|(name, cells)| (name, gds::library(&design.tech, name, &cells.iter().collect::<Vec<_>>())))
         .collect();
-    for stage in &design.stages {
-        let cells = stage::layout(tech, stage);
-        let refs: Vec<_> = cells.iter().collect();
-        drawn.push((stage.name.clone(), gds::library(tech, &stage.name, &refs)));
-    }
-
-    // a block's own parts are drawn, but not yet the block
-    let mut strings: Vec<&ResistorString> = design.strings.iter().collect();
-    let mut mims: Vec<&MimCapacitor> = design.mims.iter().collect();
-    for block in &design.tias {
-        strings.push(&block.rf);
-        mims.extend(block.cf.as_ref());
-        eprintln!("note: {}: the block is not tiled yet, only its stages, R_F and C_F", block.name);
-    }
-    for block in &design.common_sources {
-        eprintln!("note: {}: the common-source stage is not tiled", block.name);
-    }
-    for string in strings {
-        let (cell, ring, _) = rf_string::layout(tech, string);
-        drawn.push((string.name.clone(), gds::library(tech, &string.name, &[&cell, &ring])));
-    }
-    for mim in mims {
-        let (cell, _) = cf_mim::layout(tech, mim);
-        drawn.push((mim.name.clone(), gds::library(tech, &mim.name, &[&cell])));
-    }
-    if drawn.is_empty() {
-        return Err(InputError::new(path, "", "the tiler draws none of this design's cells yet").into());
+    for line in cells::undrawn(&design) {
+        eprintln!("note: {line}");
     }
     make_folder(out)?;
-    for (name, library) in &drawn {
+    for (name, library) in &libraries {
         gds::save(library, &out.join(format!("{name}.gds")))?;
     }
-    Ok(drawn.len())
+    Ok(libraries.len())
+}
+
+/// Every abstract is made before the first is written, so a cell that has none leaves
+/// no files from the others either.
+fn run_lef(path: &Path, out: &Path, root: &Path) -> Result<usize, Error> {
+    let design = Design::load(path, root)?;
+    let mut libraries = Vec::new();
+    for (name, cells) in cells::drawn(&design)? {
+        let file = out.join(format!("{name}.lef"));
+        let block = lef::block(&cells).map_err(|e| InputError::new(path, "", e.to_string()))?;
+        libraries.push((file, lef::library(block)));
+    }
+    for line in cells::undrawn(&design) {
+        eprintln!("note: {line}");
+    }
+    make_folder(out)?;
+    for (file, library) in &libraries {
+        lef::save(library, file)?;
+    }
+    Ok(libraries.len())
 }
 
 fn run_netlist(path: &Path, out: &Path, root: &Path) -> Result<usize, Error> {

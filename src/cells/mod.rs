@@ -6,8 +6,47 @@ pub mod rf_string;
 pub mod stage;
 pub mod tia;
 
-use crate::geom::{snap_down, snap_up};
+use crate::design::Design;
+use crate::error::InputError;
+use crate::geom::{snap_down, snap_up, Cell};
 use crate::tech::{Polarity, Tech};
+
+/// Each cell that is drawn into its own layout file, by name, as its top cell followed
+/// by the subcells that it places.
+pub fn drawn(design: &Design) -> Result<Vec<(String, Vec<Cell>)>, InputError> {
+    let tech = &design.tech;
+    let mut drawn = Vec::new();
+    for array in &design.arrays {
+        let (cell, ring, _) = finger_array::layout(tech, array);
+        drawn.push((array.name.clone(), vec![cell, ring]));
+    }
+    for stage in &design.stages {
+        drawn.push((stage.name.clone(), stage::layout(tech, stage)));
+    }
+
+    // a TIA's own R_F and C_F are drawn, but not yet the TIA
+    let strings = design.strings.iter().chain(design.tias.iter().map(|block| &block.rf));
+    for string in strings {
+        let (cell, ring, _) = rf_string::layout(tech, string);
+        drawn.push((string.name.clone(), vec![cell, ring]));
+    }
+    let mims = design.mims.iter().chain(design.tias.iter().filter_map(|block| block.cf.as_ref()));
+    for mim in mims {
+        let (cell, _) = cf_mim::layout(tech, mim);
+        drawn.push((mim.name.clone(), vec![cell]));
+    }
+    if drawn.is_empty() {
+        return Err(InputError::new(&design.path, "", "the tiler draws none of this design's cells yet"));
+    }
+    Ok(drawn)
+}
+
+/// What the tiler leaves out of a design, one line a block.
+pub fn undrawn(design: &Design) -> Vec<String> {
+    let tias = design.tias.iter().map(|block| format!("{}: the block is not tiled yet, only its stages, R_F and C_F", block.name));
+    let others = design.common_sources.iter().map(|block| format!("{}: the common-source stage is not tiled", block.name));
+    tias.chain(others).collect()
+}
 
 /// Contact sizes and enclosures read once from the rules.
 pub struct Rules {
