@@ -78,9 +78,12 @@ agreement: size
 	    $(foreach spec,$(SPECS),build/size/$(basename $(notdir $(spec))).json)
 
 # tia3's R_F string, with and without rf_correction, and its C_F against the kit's formulas by hand
-check-rf-string: netlist
-	$(PYTHON) checks/rf_string.py build/netlist/tia3.spice tia3_rf --ports a b sub --segments 7 --length 0.5 \
-	    --mim build/netlist/tia3.spice tia3_cf --mim-ports top bottom --mim-w 3 --mim-l 3
+check-rf-string: netlist cells
+	$(PYTHON) checks/rf_string.py build/netlist/tia3.spice tia3_rf --values build/netlist/tia3_values.spice \
+	    --mim build/netlist/tia3.spice tia3_cf --out build/rf_string/schematic
+	signoff extract signoff/passives.toml tia3_rf tia3_cf
+	$(PYTHON) checks/rf_string.py build/extracted/tia3_rf.spice tia3_rf --values build/netlist/tia3_values.spice \
+	    --mim build/extracted/tia3_cf.spice tia3_cf --out build/rf_string/extracted
 
 netlist: $(SIZER) $(DESIGNS) $(BLOCKS) tech/sky130.toml
 	for design in $(DESIGNS) $(BLOCKS); do $(SIZER) netlist $$design --out build/netlist || exit 1; done
@@ -123,4 +126,4 @@ test: deps
 	$(MAKE) all
 
 clean:
-	rm -rf build/gds build/lef build/netlist build/signoff build/tables build/gmid_check build/gmid_lengths build/model_ac build/size build/size_*.txt build/agreement build/distortion build/rf_string
+	rm -rf build/gds build/lef build/netlist build/signoff build/tables build/gmid_check build/gmid_lengths build/model_ac build/size build/size_*.txt build/agreement build/distortion build/rf_string build/extracted

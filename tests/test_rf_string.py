@@ -33,18 +33,25 @@ class RfString(unittest.TestCase):
         if result.returncode != 0:
             raise AssertionError(result.stdout + result.stderr)
         cls.schematic = cls.folder / "netlist" / "tia3.spice"
+        cls.values = cls.folder / "netlist" / "tia3_values.spice"
 
     @classmethod
     def tearDownClass(cls):
         shutil.rmtree(cls.folder, ignore_errors=True)
 
-    def check(self, netlist, subckt="tia3_rf", ports=("a", "b", "sub"), segments=7, length=0.5, mim=True,
-              mim_subckt="tia3_cf", extra=()):
-        """The check's status and everything it printed."""
-        arguments = [str(netlist), subckt, "--ports", *ports, "--segments", str(segments), "--length", str(length),
+    def check(self, netlist, subckt="tia3_rf", ports=("a", "b", "sub"), mim=True, mim_subckt="tia3_cf", extra=(),
+              values=None):
+        """The check's status and everything it printed. The schematic's sizes come from the
+        netlister's values file, and those of the broken copies, 7 segments of 0.5 um and a
+        MIM of 3 by 3 um, are given."""
+        values = values or (self.values if netlist == self.schematic else None)
+        sizes = ["--values", str(values)] if values else ["--segments", "7", "--length", "0.5"]
+        arguments = [str(netlist), subckt, "--ports", *ports, *sizes,
                      "--sizer", str(SIZER), "--out", str(self.folder / "out" / self.id().rsplit(".", 1)[-1]), *extra]
         if mim:
-            arguments += ["--mim", str(netlist), mim_subckt, "--mim-w", "3", "--mim-l", "3"]
+            arguments += ["--mim", str(netlist), mim_subckt]
+            if not values:
+                arguments += ["--mim-w", "3", "--mim-l", "3"]
         output = io.StringIO()
         with contextlib.chdir(ROOT), contextlib.redirect_stdout(output), contextlib.redirect_stderr(output):
             status = rf_string.main(arguments)
@@ -86,6 +93,14 @@ class RfString(unittest.TestCase):
         status, output = self.check(CASES / "rf_string_no_heads.spice", mim=False)
         self.assertEqual(status, 1, output)
         self.assertEqual(rows(output)["tt"], "FAIL", output)
+
+    def test_wiring_in_series_is_taken_from_the_run_at_tt(self):
+        status, output = self.check(CASES / "rf_string_wired.spice")
+        self.assertEqual(status, 0, output)
+        self.assertEqual({corner: rows(output)[corner] for corner in ("ss", "ff", "tt")},
+                         {"ss": "pass", "ff": "pass", "tt": "pass"}, output)
+        tt = next(line for line in output.splitlines() if line.startswith("tt "))
+        self.assertAlmostEqual(float(tt.split()[-3]), 100 * 230 / 24325.0, delta=0.02)
 
     def test_a_longer_mim_fails(self):
         status, output = self.check(CASES / "rf_string_long_mim.spice")
@@ -129,6 +144,23 @@ class RfString(unittest.TestCase):
         status, output = self.check(self.schematic, ports=("a", "b"))
         self.assertEqual(status, 2, output)
         self.assertIn("must be a, b, sub", output)
+
+    def test_a_values_file_without_the_string_fails_with_the_key(self):
+        path = self.folder / "values_without_rf.spice"
+        path.write_text(self.values.read_text().replace("tia3_rf_segments", "tia3_rx_segments"))
+        status, output = self.check(self.schematic, values=path)
+        self.assertEqual(status, 2, output)
+        self.assertIn(f"{path}: no tia3_rf_segments", output)
+
+    def test_a_garbled_values_file_fails(self):
+        path = self.folder / "values_garbled.spice"
+        path.write_text(".param tia3_rf_segments=seven tia3_rf_l=0.51\n")
+        status, output = self.check(self.schematic, values=path)
+        self.assertEqual(status, 2, output)
+        self.assertIn("tia3_rf_segments=seven is not NAME=NUMBER", output)
+        status, output = self.check(self.schematic, values=self.folder / "absent_values.spice")
+        self.assertEqual(status, 2, output)
+        self.assertIn("absent_values.spice", output)
 
     def test_no_ngspice_fails(self):
         status, output = self.check(self.schematic, extra=["--ngspice", str(self.folder / "no-ngspice")])
