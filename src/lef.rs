@@ -275,7 +275,7 @@ pub fn save(library: &LefLibrary, path: &Path) -> Result<(), Error> {
 
     // lef21 ends the MACRO line with a semicolon, which LEF does not allow there and
     // which OpenROAD's reader and lef21's own refuse, so we take it out
-    let mut text = String::new();
+    let mut text = String::from("# abstract written by ocaline-sizer lef from the tiler's layout\n");
     for line in written.lines() {
         let line = line.trim_end();
         match line.strip_prefix("MACRO ") {
