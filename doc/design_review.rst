@@ -21,7 +21,7 @@ The plan was reviewed twice before the block existed. The first review worked co
      - The same resistor reads 25.6 kOhm at -40, 27 and 85 C although its model has tc1 near -2.6e-3/K. At ff, -40 C with high resistors the true R_F is 1.34 times nominal and Z is near 31 kOhm.
      - high
      - The sizer applies tc1 and tc2, and every bench that sees R_F includes ``benches/rf_temperature.spice``, whose ``rf_correction`` brings the string to k R_body + R_heads at the corner's temperature. Misses stay listed until the trim exists.
-     - The sizer's k(T) is held against a hand calculation in ``tests/passives.rs``, where a wrong sign of tc1 or a dropped tc2 fails at -40 C. The sizer's THD and step benches, ``make agreement`` and ``make check-distortion`` include the correction. A scratch DC run at ss and ff read k R_body + R_heads within 0.002 %, but that run is not in CI. Still to come: the DC check of the correction on the extracted string (``unbuilt:check:rf_temperature``) and the signoff benches (``unbuilt:bench:ac``, ``unbuilt:bench:thd``, ``unbuilt:bench:step``).
+     - k(T) is written once, as ``rf_body_factor`` of ngspice's ``temper``, so one bench serves every corner. It is held against a hand calculation in ``tests/passives.rs`` for the sizer and in ``tests/test_rf_temperature.py`` for ngspice, at -40 and 85 C with high and low resistors, where a wrong sign of tc1 or a dropped tc2 fails. ``make check-rf-string`` runs the correction on Magic's extraction of ``tia3_rf`` at ss and ff, one DC run at 10 uA each, and holds v/I to k R_body + R_heads by hand within 1 %, which a current of the wrong sense or 1/k in place of k misses by more than 20 %. The sizer's benches, ``make agreement``, ``make check-distortion`` and the passives sign-off include the correction. Still to come: the signoff benches of ``tia3`` (``unbuilt:bench:ac``, ``unbuilt:bench:thd``, ``unbuilt:bench:step``).
    * - R3
      - The feasibility sizing draws 735 uA at ff, 1.26 V, 85 C against 800 uA, and no locked corner was fast and hot.
      - high

@@ -280,6 +280,8 @@ The tiler reads a design file (`designs/*.toml`) and the kit's rules (`tech/sky1
 | `nfet_array`, `pfet_array` | nf fingers of `nfet_01v8_lvt` or `pfet_01v8_lvt` with shared source and drain, one dummy finger at each end tied to the ring, inside a guard ring |
 | `guard_ring` | a p+ tap ring in the substrate around NMOS, or an n+ tap ring in an n-well around PMOS, contacted all round to met1 |
 | `stage` | a self-biased inverter (the driver) and its diode-connected load inverter, four arrays in their rings, with ports `in`, `out`, `vdd` and `vss` |
+| `rf_string` | N segments of `sky130_fd_pr__res_xhigh_po_0p35` in series, one dummy segment at each end tied to the ring, inside a p+ guard ring, with ports `a`, `b` and `sub` |
+| `cf_mim` | one `sky130_fd_pr__cap_mim_m3_1` of w by l, its top plate on met4 (`top`) and its met3 bottom plate led out to a tab (`bottom`) |
 
 In an array the sources join a met1 bus below the diffusion and the drains a met1 bus above it. The gates are strapped in poly and li above the diffusion, with a met1 pad over each source column. The ports are `d`, `g`, `s` and `b` (the ring), labelled on met1.
 
@@ -299,9 +301,29 @@ load_n = {w = 1.75, nf = 2}
 load_p = {w = 3.5, nf = 2}
 ```
 
+The R_F string stands its segments side by side, 0.83 um apart (poly.9), with a dummy segment at each end. Each segment is a poly column with a slotted contact of 0.19 by 2 um (licon.1b and licon.1c) at each end under li and met1, and the body between them under the polyres marker. Neighbouring heads are joined by met1 straps, at the top and the bottom in turn, so the string folds, and every junction between two segments is a met1 strap that a trim switch can reach later. No tap is wired yet. The dummies' heads are tied on met1 to the p+ ring, which is the `sub` port, and the schematic gives them every terminal on `sub`. One urpm, npc and psdm region covers every column, and the psdm is carried out to the ring's own implant, because psd.1 would not allow the gap between them.
+
+The MIM is a capm rectangle of exactly w by l on a met3 bottom plate that encloses it by capm.3. Its top plate is contacted by a via3 array capm.4 inside the plate, under met4, and the bottom plate is led out to a met3 tab on its right. The schematic puts the top plate first (c0), as signoff's LVS expects.
+
+```toml
+[[resistor_string]]
+name = "rf_string"
+segments = [1, 32]   # one cell a count, rf_string_seg1 and rf_string_seg32
+l = 0.51
+
+[[mim]]
+name = "cf_mim_6x6"
+w = 6
+l = 6
+```
+
+A segment must be at least 0.51 um long. Magic reads the contact region of each head 0.08 um into the body and then holds what is left to P+poly.1a (0.35 um) in length as well as width, so a 0.5 um segment fails its DRC. The kit's own generator draws 0.5 um and fails in the same way (Magic's full rules on a `sky130_fd_pr__res_xhigh_po_0p35` of l = 0.5 that the generator wrote). The sizer's `rf_length` is therefore 0.51 um, and at that length `make size` proposed the same sizing of `tia3` as before, with 7 segments.
+
+A TIA's own R_F and C_F are drawn as cells of their own (`tia3_rf`, `tia3_cf`), beside its stage, although the block itself is not tiled yet. `ocaline-sizer layout designs/tia3.toml` says so on stderr. `ocaline-sizer netlist` writes their schematics to files of their own too, and a file `DESIGN_values.spice` with the segment count and length of every string and the sides of every MIM as `.param` lines, so that the benches take the sizes from the design.
+
 `designs/stage.toml` holds the feasibility sizing (driver 8/16 um, load 3.5/7 um, L = 0.35 um), and `designs/stage_sweep.toml` three stages at the edges of the domain.
 
-The tiler accepts the following arrays, and refuses anything else with an error that names the design file and the key. A width or length off the 5 nm grid is refused, not rounded.
+The tiler accepts the following cells, and refuses anything else with an error that names the design file and the key. A width or length off the 5 nm grid is refused, not rounded.
 
 | key | accepted | set by |
 |---|---|---|
@@ -309,10 +331,15 @@ The tiler accepts the following arrays, and refuses anything else with an error 
 | `w` | 0.42 to 10 um on the 5 nm grid | diff/tap.2 and `tiler.w_max` |
 | `l` | 0.35 to 2 um on the 5 nm grid | the device's `l_min` and `tiler.l_max` |
 | `nf` | 1 to 32, or a list of counts for an array | the tiler |
+| `segments` | 1 to 64, or a list of counts for a string | `resistor.segments_max` |
+| `l` of a segment | 0.51 to 10 um on the 5 nm grid | Magic's P+poly.1a on the body, and `resistor.segment_l_max` |
+| `w`, `l` of a MIM | 1 to 30 um on the 5 nm grid | capm.1 and `capacitor.side_max` |
 
 Every array in that domain must be DRC-clean. `signoff/fingers.toml` holds a fixed sweep across it: four widths (0.42, 1.005, 5 and 10 um) crossed with four lengths (0.35, 0.685, 1 and 2 um) for both devices at 1, 2 and 32 fingers. It also holds 16 arrays of a random draw that failed DRC in `signoff run --only drc,lvs` at commit 7135820. Those arrays had vertices half a grid step off when L was an odd multiple of 5 nm, and NMOS arrays had gate contacts closer than 0.235 um to the p+ ring (licon.9 + psdm.5a). The same configuration holds three stages: one with a single 0.42 um finger in every array, one at L = 0.685 um with unequal counts and widths in each column, and one at L = 2 um with 10 um fingers and 32 in the driver. Only these sampled arrays and stages are shown clean, so a new width or length far from them is worth one `make signoff` run before it is used.
 
 `ocaline-sizer lef DESIGN` writes a LEF 5.8 abstract (CLASS BLOCK) of each cell that `layout` draws, taken from the flattened cell. Its SIZE is the bounding box of every shape. Each port label becomes a PIN made of the shapes of the label's metal that hold the label, and of those that touch them on that layer. An array's `g` pin is therefore only its first gate pad, because the other pads join it through li. All other li, met1 to met4 and via shapes go under OBS. The geometry keeps the GDS cell's coordinates, ORIGIN moves the lower-left corner to 0,0, and FOREIGN gives that corner as the offset from the GDS cell's origin. KLayout needs both to place the GDS over the abstract. `vdd` is USE POWER, `vss` and `sub` are USE GROUND, and every other port is USE SIGNAL. That includes an array's `b`, because a PMOS array's ring is its n-well.
+
+Every sign-off configuration lists the abstracts of its cells, so signoff's lef check judges each of them. The abstracts of `tia3`'s stage, R_F and C_F and of the passive cells are committed under `lef/`, and `signoff/passives.toml` compares them with the ones just built, so a stale copy fails. Each file's first line says that `ocaline-sizer lef` wrote it.
 
 | target | writes |
 |---|---|
@@ -320,11 +347,11 @@ Every array in that domain must be DRC-clean. `signoff/fingers.toml` holds a fix
 | `make check-tables` | passes, or names each table figure that differs from its single-device simulation by more than its limit |
 | `make check-lengths` | passes, or names each device and figure that misses its limit at some length between the tabled ones |
 | `make netlist` | `build/netlist/CELL.spice` |
-| `make cells` | `build/gds/cells/DESIGN/CELL.gds` |
-| `make gds` | `build/gds/DESIGN.gds` for `fingers`, `stage` and `stage_sweep` |
+| `make cells` | `build/gds/cells/DESIGN/CELL.gds`, and `tia3`'s stage, R_F and C_F under `build/gds/cells/tia3/` |
+| `make gds` | `build/gds/DESIGN.gds` for `fingers`, `stage`, `stage_sweep` and `passives` |
 | `make lef` | `build/lef/CELL.lef`, the abstract of every cell that `make cells` draws |
 | `make check-layout` | passes, or names each array without a closed guard ring or a dummy finger at either end, in every merged and every cell file |
-| `make signoff` | `build/signoff/NAME/report.json` for `signoff/fingers.toml` and `signoff/tia.toml` |
+| `make signoff` | `build/signoff/NAME/report.json` for `signoff/fingers.toml`, `signoff/passives.toml` and `signoff/tia.toml` |
 
 ## Sign-off
 
@@ -339,7 +366,22 @@ The worst scaling figures of `make signoff`, with R and C extracted, are these.
 
 The PMOS row is the tighter one. On the schematic at ff_hot (`signoff sim signoff/fingers.toml scaling --corner ff_hot --schematic`) it reads 0.9892, because the one-finger array has an odd count, so its right dummy sits on the drain and its leakage adds to the drain current of a single finger. The rest comes from the extracted wiring. A `make signoff` run with `bus_width = 0.8` in `tech/sky130.toml`, which doubles the source and drain buses, moved the extracted figure only from 0.9740 to 0.9746, so we keep 0.4 um.
 
-`signoff/tia.toml` lists `tia3` with no layout yet, so its rows stand in `signoff/pending` until the block and its benches exist. It also lists `stage`, which goes through DRC, LVS and RC extraction, and two rows of our own on the extracted stage from `benches/trip.sp`. The bench sweeps the input to find where the output equals it, then holds the input there and takes the gain at 1 kHz. A gain of 2.4 gives the plan's loop 52 degrees of phase margin and 1.9 dB of peaking, and below 1.6 the loop gain of three stages leaves Z under 0.8 R_F, which the low end of R_F cannot carry into the window.
+`signoff/passives.toml` holds the feedback network's cells: `tia3`'s R_F (7 segments of 0.51 um) and C_F (3 by 3 um) from `designs/tia3.toml`, and from `designs/passives.toml` strings of 1 and 32 segments and MIMs of 1 by 1 um (the least that capm.1 allows) and 6 by 6 um. Each goes through DRC, LVS, RC extraction and the lef check at the five corners of the specification, with rows of our own in `signoff/passives.limits.toml`. `benches/passives/rf_string.sp` drives each string with 10 uA, with `rf_correction` across it, and prints its resistance at the corner's temperature. `benches/passives/cf_mim.sp` drives the top plates at 1 MHz and reads each capacitor from the current of its own bottom plate, which leaves out what the top plate couples to ground. The bounds are the kit's corner spread by hand, k R_body + R_heads for the strings and ca (w + dw)(l + dw) for the capacitors, widened by 3 % for the wiring that extraction adds to a string and by 5 % for the fringe between a MIM's plates. The rows need no supply, which each row's reason says. In `signoff run signoff/passives.toml` at commit 16db839 every row was met.
+
+| row | limit | by hand | extracted, least | extracted, greatest |
+|---|---|---|---|---|
+| rf_tia3_resistance | 17.9 to 25.5 kOhm | 18.49 to 24.73 kOhm | 18.671 (ff_hot) | 24.953 (tt) |
+| rf_one_resistance | 2.56 to 3.64 kOhm | 2.642 to 3.532 kOhm | 2.6676 (ff_hot) | 3.5652 (tt) |
+| rf_long_resistance | 82.0 to 116.4 kOhm | 84.55 to 113.04 kOhm | 85.339 (ff_hot) | 114.04 (tt) |
+| cf_tia3_capacitance | 15.8 to 24.7 fF | 16.61 to 23.48 fF | 17.466 (ff) | 24.335 (ss) |
+| cf_small_capacitance | 1.88 to 3.63 fF | 1.981 to 3.457 fF | 2.0973 (ff) | 3.5726 (ss) |
+| cf_large_capacitance | 62.0 to 91.3 fF | 65.26 to 86.97 fF | 68.401 (ff) | 90.111 (ss) |
+
+The schematic reads the hand figures within 0.01 % (`signoff sim signoff/passives.toml rf_string --schematic` and the same for `cf_mim`, at each corner). Extraction adds 0.9 % to every string, from its contacts and li, and 0.12 fF, 0.85 fF and 3.1 fF of plate-to-plate fringe to the three capacitors. The resistance is least at ff_hot and ss_low_rc (low resistors at 85 C, k = 0.871) and greatest at tt, because ss's high sheet resistance is offset by k = 0.853 at 85 C.
+
+The fault `half_rf_lvs` (`tests/faults/half_rf_lvs.patch`) makes the tiler draw half of each string's segments while the netlister keeps them all. signoff merges the series segments and compares their summed length, so LVS fails on `rf_string_seg32` ("L=16.32 in the schematic and L=8.16 in the layout") and on `tia3_rf`. The one-segment string is left whole by the patch. The gain half of the fault comes with `tia3`.
+
+`signoff/tia.toml` lists `tia3` with no layout yet, so its rows stand in `signoff/pending` until the block and its benches exist. It also lists `stage` and `tia3_stage`, the stage that `tia3` repeats at its committed sizing, which go through DRC, LVS, RC extraction and the lef check, and two rows of our own on the extracted stage from `benches/trip.sp`. The bench sweeps the input to find where the output equals it, then holds the input there and takes the gain at 1 kHz. A gain of 2.4 gives the plan's loop 52 degrees of phase margin and 1.9 dB of peaking, and below 1.6 the loop gain of three stages leaves Z under 0.8 R_F, which the low end of R_F cannot carry into the window.
 
 | row | limit | worst | corner | range over the five corners |
 |---|---|---|---|---|
