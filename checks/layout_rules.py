@@ -1,15 +1,19 @@
 #!/usr/bin/env python3
-# Guard ring and dummy finger check for the MOS finger arrays in GDS files
+# Guard ring and dummy checks for the MOS finger arrays and xhigh_po strings in GDS files
 
 import argparse
 import sys
 import tomllib
+from collections import Counter
 from pathlib import Path
 
 import klayout.db as db
 
 TOOL = "layout_rules"
-LAYER_NAMES = ("nwell", "diff", "tap", "poly", "licon", "li", "mcon", "met1", "nsdm", "psdm")
+LAYER_NAMES = (
+    "nwell", "diff", "tap", "poly", "licon", "li", "mcon", "met1", "nsdm", "psdm",
+    "polyres", "urpm", "met3", "capm",
+)
 DEFAULT_TECH = Path(__file__).resolve().parent.parent / "tech" / "sky130.toml"
 
 
@@ -86,7 +90,9 @@ def flat_regions(layout, top, layers):
 def extract(top, dbu, regions):
     # flat extraction, so every net ends up in the one top circuit
     conductors = {
-        "poly": regions["poly"],
+        # A resistor body conducts in the circuit but not here, so the two heads of a
+        # column come out as nets of their own.
+        "poly": regions["poly"] - regions["polyres"],
         "sd": regions["diff"] - regions["poly"],
         "tap": regions["tap"],
         "licon": regions["licon"],
@@ -122,6 +128,20 @@ def ring_taps(regions, polarity):
     return ring
 
 
+def surrounding_rings(layout, ring, body, what, ring_kind):
+    """The ring polygons that the dummies are checked against, and a fault if none is closed."""
+    closed = [polygon for polygon in ring.each() if (body - db.Region(polygon).holes()).is_empty()]
+    if closed:
+        return closed, []
+
+    # An open ring still ties the dummies, so we check them against any tap of the
+    # right kind that spans the body rather than report them a second time.
+    centre = um(layout, body.bbox().center())
+    faults = [f"no closed {ring_kind} guard ring around the {what} at {centre}"]
+    spanning = [polygon for polygon in ring.each() if body.bbox().inside(polygon.bbox())]
+    return spanning, faults
+
+
 def check_strip(layout, regions, netlist, conductors, strip, taps):
     faults = []
     strip_region = db.Region(strip)
@@ -140,13 +160,8 @@ def check_strip(layout, regions, netlist, conductors, strip, taps):
     # closed ring: a tap polygon with a hole that holds the whole strip
     if polarity not in taps:
         taps[polarity] = ring_taps(regions, polarity)
-    closed = [ring for ring in taps[polarity].each() if not strip_region.inside(db.Region(ring).holes()).is_empty()]
-    ring_polygons = closed
-    if not closed:
-        faults.append(f"no closed {ring_kind} guard ring around the array at {centre}")
-        # An open ring still ties the dummies, so we check them against any tap of the
-        # right kind that spans the strip rather than report them a second time.
-        ring_polygons = [ring for ring in taps[polarity].each() if strip.bbox().inside(ring.bbox())]
+    ring_polygons, ring_faults = surrounding_rings(layout, taps[polarity], strip_region, "array", ring_kind)
+    faults += ring_faults
     if not ring_polygons:
         faults.append(f"dummy fingers not checked, no {ring_kind} tap around the array at {centre}")
         return faults
@@ -171,6 +186,72 @@ def check_strip(layout, regions, netlist, conductors, strip, taps):
     return faults
 
 
+def find_strings(regions):
+    # one string to each urpm region, its columns the poly under polyres inside it
+    poly = regions["poly"].merged()
+    strings = []
+    for marker in regions["urpm"].merged().each():
+        columns = poly.interacting(regions["polyres"] & db.Region(marker))
+        if not columns.is_empty():
+            strings.append(columns)
+    return strings
+
+
+def labels(layout, top):
+    found = []
+    for index in layout.layer_indexes():
+        shapes = db.RecursiveShapeIterator(layout, top, index)
+        shapes.shape_flags = db.Shapes.STexts
+        for text in db.Texts(shapes).each():
+            found.append((text.string, db.Point(text.x, text.y)))
+    return found
+
+
+def check_string(layout, regions, netlist, conductors, columns, taps, texts):
+    faults = []
+    centre = um(layout, columns.bbox().center())
+
+    if "n" not in taps:
+        taps["n"] = ring_taps(regions, "n")
+    ring_polygons, faults = surrounding_rings(layout, taps["n"], columns, "resistor string", "p+")
+    if not ring_polygons:
+        faults.append(f"dummy columns not checked, no p+ tap around the resistor string at {centre}")
+        return faults
+    ring_nets = {net_id(netlist, conductors["tap"], inside_point(ring)) for ring in ring_polygons}
+
+    # columns across the string, heads at their ends
+    first = next(columns.each()).bbox()
+    if first.height() >= first.width():
+        ends = ("left", "right")
+        across = lambda column: column.bbox().center().x
+    else:
+        ends = ("bottom", "top")
+        across = lambda column: column.bbox().center().y
+    ordered = sorted(columns.each(), key=across)
+
+    def dummy_faults(column):
+        reasons = []
+        heads = list((db.Region(column) - regions["polyres"]).each())
+        if len(heads) != 2:
+            reasons.append(f"{len(heads)} heads instead of 2")
+        loose = [head for head in heads if net_id(netlist, conductors["poly"], inside_point(head)) not in ring_nets]
+        if loose:
+            reasons.append(f"{len(loose)} of {len(heads)} heads not tied to the guard ring")
+        names = sorted({name for name, point in texts if column.bbox().contains(point)})
+        if names:
+            reasons.append(f"port label{'s' if len(names) > 1 else ''} {', '.join(names)} on it")
+        return reasons
+
+    findings = [dummy_faults(column) for column in ordered]
+    for side, column, reasons in ((ends[0], ordered[0], findings[0]), (ends[1], ordered[-1], findings[-1])):
+        if reasons:
+            place = um(layout, column.bbox().center())
+            faults.append(f"no dummy column at the {side} end of the resistor string at {place}, {' and '.join(reasons)}")
+    if not any(findings):
+        faults.append(f"no active segment, every column is a dummy at {centre}")
+    return faults
+
+
 def check_cell(layout, top, layers):
     regions = flat_regions(layout, top, layers)
     strips = [
@@ -178,15 +259,44 @@ def check_cell(layout, top, layers):
         for strip in regions["diff"].merged().each()
         if not (db.Region(strip) & regions["poly"]).is_empty()
     ]
-    if not strips:
-        return 0, ["no transistor array found"]
+    strings = find_strings(regions)
+    mims = regions["capm"].merged().interacting(regions["met3"]).count()
+    found = Counter(arrays=len(strips), strings=len(strings), columns=sum(columns.count() for columns in strings), mims=mims)
+    if not (strips or strings or mims):
+        return found, ["no transistor array, resistor string or MIM found"]
+    if not (strips or strings):
+        return found, []
 
     netlist, conductors = extract(top, layout.dbu, regions)
     taps = {}
     faults = []
     for strip in strips:
         faults += check_strip(layout, regions, netlist, conductors, strip, taps)
-    return len(strips), faults
+    texts = labels(layout, top) if strings else []
+    for columns in strings:
+        faults += check_string(layout, regions, netlist, conductors, columns, taps, texts)
+    return found, faults
+
+
+def describe(found):
+    if not (found["arrays"] or found["strings"]):
+        mims = found["mims"]
+        return "a MIM capacitor, no array" if mims == 1 else f"{mims} MIM capacitors, no array"
+    parts = []
+    if found["arrays"]:
+        parts.append(f"{found['arrays']} arrays")
+    if found["strings"]:
+        parts.append(f"{found['strings']} resistor strings of {found['columns']} columns")
+    if found["mims"]:
+        parts.append(f"{found['mims']} MIMs")
+    return ", ".join(parts)
+
+
+def totals(found):
+    return (
+        f"{found['arrays']} arrays checked, {found['strings']} resistor strings checked"
+        f" ({found['columns']} columns), {found['mims']} MIMs found"
+    )
 
 
 def check_file(path, layers):
@@ -195,22 +305,23 @@ def check_file(path, layers):
     if not tops:
         raise CheckError("no top cell")
 
-    arrays = 0
+    total = Counter()
     lines = []
     for top in tops:
-        count, faults = check_cell(layout, top, layers)
-        arrays += count
+        found, faults = check_cell(layout, top, layers)
+        total += found
         if faults:
             lines += [f"{TOOL}: FAIL {top.name} ({path}): {fault}" for fault in faults]
         else:
-            lines.append(f"{TOOL}: pass {top.name} ({path}): {count} arrays")
-    return arrays, lines
+            lines.append(f"{TOOL}: pass {top.name} ({path}): {describe(found)}")
+    return total, lines
 
 
 def main(argv):
     parser = argparse.ArgumentParser(
         prog="layout_rules.py",
-        description="Checks that every MOS finger array has a closed guard ring and a dummy finger at each end.",
+        description="Checks that every MOS finger array and xhigh_po resistor string has a closed guard ring "
+        "and a dummy at each end.",
     )
     parser.add_argument("files", nargs="+", type=Path, metavar="FILE.gds")
     parser.add_argument("--tech", type=Path, default=DEFAULT_TECH, help="tech file with the [layer] table")
@@ -224,15 +335,15 @@ def main(argv):
 
     failed_files = 0
     fault_count = 0
-    arrays = 0
+    total = Counter()
     for path in options.files:
         try:
-            count, lines = check_file(path, layers)
+            found, lines = check_file(path, layers)
         except CheckError as error:
-            count, lines = 0, [f"{TOOL}: FAIL {path}: {error}"]
+            found, lines = Counter(), [f"{TOOL}: FAIL {path}: {error}"]
         except Exception as error:
-            count, lines = 0, [f"{TOOL}: FAIL {path}: check crashed: {type(error).__name__}: {error}"]
-        arrays += count
+            found, lines = Counter(), [f"{TOOL}: FAIL {path}: check crashed: {type(error).__name__}: {error}"]
+        total += found
         faults = sum(1 for line in lines if line.startswith(f"{TOOL}: FAIL"))
         fault_count += faults
         failed_files += faults > 0
@@ -241,9 +352,9 @@ def main(argv):
 
     files = len(options.files)
     if fault_count:
-        print(f"{TOOL}: FAIL, {fault_count} faults in {failed_files} of {files} files, {arrays} arrays checked")
+        print(f"{TOOL}: FAIL, {fault_count} faults in {failed_files} of {files} files, {totals(total)}")
         return 1
-    print(f"{TOOL}: pass, {files} files, {arrays} arrays checked")
+    print(f"{TOOL}: pass, {files} files, {totals(total)}")
     return 0
 
 

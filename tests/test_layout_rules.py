@@ -11,6 +11,15 @@ TAP = (65, 44)
 POLY = (66, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
+POLYRES = (66, 13)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+MET1_LABEL = (68, 5)
+MET3 = (70, 20)
+CAPM = (89, 44)
+URPM = (79, 20)
 
 
 def run_check(*files):
@@ -208,7 +217,7 @@ class LayoutRulesTest(TiledCase):
     def test_no_array(self):
         cells = Cells(self.source("nfet_array_nf4"))
         cells.layout.delete_cell(cells.array.cell_index())
-        self.assertFails(cells.save(self.broken("ring_only")), "no transistor array found")
+        self.assertFails(cells.save(self.broken("ring_only")), "no transistor array, resistor string or MIM found")
 
     def test_bad_file_among_clean_ones_fails(self):
         code, output = run_check(self.source("nfet_array_nf1"), self.folder / "missing.gds")
@@ -268,6 +277,234 @@ class StageRulesTest(TiledCase):
         self.assertEqual(code, 1, output)
         self.assertIn("no dummy finger at the left end", output)
         self.assertNotIn("no dummy finger at the right end", output)
+
+
+class StringCells:
+    """A tiler GDS file of a resistor string opened for editing: the string cell and its guard ring."""
+
+    def __init__(self, path):
+        self.layout = db.Layout()
+        self.layout.read(str(path))
+        (self.string,) = self.layout.top_cells()
+        (self.ring,) = [self.layout.cell(i) for i in self.string.each_child_cell()]
+        assert self.ring.name.startswith("guard_ring_ptap_")
+
+    def layer(self, pair):
+        return self.layout.layer(*pair)
+
+    def columns(self):
+        return sorted((shape.bbox() for shape in self.string.shapes(self.layer(POLY)).each()), key=lambda box: box.left)
+
+    def end_column(self, side):
+        columns = self.columns()
+        return columns[0] if side == "left" else columns[-1]
+
+    def ring_inner(self):
+        (hole,) = db.Region(self.ring.shapes(self.layer(TAP))).merged().holes().each()
+        return hole.bbox()
+
+    def save(self, path):
+        self.layout.write(str(path))
+        return path
+
+
+class PassiveRulesTest(TiledCase):
+    """The strings and MIMs of designs/passives.toml and tia3's R_F and C_F, with broken copies."""
+
+    STRINGS = {"rf_string_seg1": 3, "tia3_rf": 9, "rf_string_seg32": 34}
+    MIMS = ("cf_mim_1x1", "cf_mim_6x6", "tia3_cf")
+
+    @classmethod
+    def setUpClass(cls):
+        super().setUpClass()
+        cls.passives = cls.folder / "passives"
+        tile(cls.passives, "designs/passives.toml")
+        tile(cls.passives, "designs/tia3.toml")
+
+    def source(self, name):
+        return self.passives / f"{name}.gds"
+
+    def broken(self, name):
+        return self.folder / f"{self.id().rsplit('.', 1)[-1]}_{name}.gds"
+
+    def assertFails(self, path, words):
+        code, output = run_check(path)
+        self.assertEqual(code, 1, output)
+        self.assertIn(words, output)
+        self.assertIn(str(path), output)
+        self.assertNotIn(": pass ", output)
+        return output
+
+    # clean tiler output
+
+    def test_clean_strings_pass(self):
+        files = [self.source(name) for name in self.STRINGS]
+        code, output = run_check(*files)
+        self.assertEqual(code, 0, output)
+        for path, columns in zip(files, self.STRINGS.values()):
+            self.assertIn(f"layout_rules: pass {path.stem} ({path}): 1 resistor strings of {columns} columns", output)
+        self.assertIn("layout_rules: pass, 3 files, 0 arrays checked, 3 resistor strings checked (46 columns)", output)
+
+    def test_clean_mims_pass(self):
+        files = [self.source(name) for name in self.MIMS]
+        code, output = run_check(*files)
+        self.assertEqual(code, 0, output)
+        for path in files:
+            self.assertIn(f"layout_rules: pass {path.stem} ({path}): a MIM capacitor, no array", output)
+        self.assertIn("3 MIMs found", output)
+
+    def test_string_beside_an_array_in_a_new_top_cell_passes(self):
+        cells = StringCells(self.source("tia3_rf"))
+        array = Cells(self.cells / "nfet_array_nf4.gds")
+        nmos = cells.layout.create_cell("nmos")
+        nmos.copy_tree(array.array)
+        top = cells.layout.create_cell("feedback")
+        top.insert(db.CellInstArray(cells.string.cell_index(), db.Trans(0, 0)))
+        top.insert(db.CellInstArray(nmos.cell_index(), db.Trans(20000, 0)))
+        path = cells.save(self.broken("feedback"))
+
+        code, output = run_check(path)
+        self.assertEqual(code, 0, output)
+        self.assertIn(f"layout_rules: pass feedback ({path}): 1 arrays, 1 resistor strings of 9 columns", output)
+
+    # dummy columns
+
+    def remove_dummy(self, name, side):
+        cells = StringCells(self.source(name))
+        column = cells.end_column(side)
+        for pair in (POLY, POLYRES, LICON, LI, MCON, MET1):
+            shapes = cells.string.shapes(cells.layer(pair))
+            for shape in [shape for shape in shapes.each() if shape.bbox().overlaps(column)]:
+                shapes.erase(shape)
+        self.assertEqual(len(cells.columns()), self.STRINGS[name] - 1)
+
+        other = "right" if side == "left" else "left"
+        output = self.assertFails(cells.save(self.broken(name)), f"no dummy column at the {side} end")
+        self.assertIn("heads not tied to the guard ring", output)
+        self.assertNotIn(f"no dummy column at the {other} end", output)
+        self.assertNotIn("guard ring around", output)
+        return output
+
+    def test_left_dummy_removed(self):
+        output = self.remove_dummy("tia3_rf", "left")
+        self.assertIn("port label a on it", output)
+
+    def test_right_dummy_removed(self):
+        output = self.remove_dummy("rf_string_seg1", "right")
+        self.assertIn("port labels a, b on it", output)
+
+    def test_right_dummy_of_32_removed(self):
+        self.remove_dummy("rf_string_seg32", "right")
+
+    def cut_ties(self, name, side, top_only=False):
+        cells = StringCells(self.source(name))
+        column = cells.end_column(side)
+        inner = cells.ring_inner()
+        bottom = column.center().y if top_only else column.bottom
+        if side == "left":
+            gap = db.Box(inner.left, bottom, column.left, column.top)
+        else:
+            gap = db.Box(column.right, bottom, inner.right, column.top)
+        shapes = cells.string.shapes(cells.layer(MET1))
+        metal = db.Region(shapes) - db.Region(gap)
+        shapes.clear()
+        shapes.insert(metal)
+
+        other = "right" if side == "left" else "left"
+        output = self.assertFails(cells.save(self.broken(name)), f"no dummy column at the {side} end")
+        self.assertNotIn(f"no dummy column at the {other} end", output)
+        self.assertNotIn("port label", output)
+        return output
+
+    def test_left_dummy_ties_cut(self):
+        output = self.cut_ties("tia3_rf", "left")
+        self.assertIn("2 of 2 heads not tied to the guard ring", output)
+
+    def test_top_tie_of_right_dummy_cut(self):
+        output = self.cut_ties("rf_string_seg32", "right", top_only=True)
+        self.assertIn("1 of 2 heads not tied to the guard ring", output)
+
+    def test_port_label_moved_onto_dummy(self):
+        cells = StringCells(self.source("tia3_rf"))
+        labels = cells.string.shapes(cells.layer(MET1_LABEL))
+        (label,) = [shape for shape in labels.each() if shape.text_string == "a"]
+        labels.erase(label)
+        centre = cells.end_column("left").center()
+        labels.insert(db.Text("a", db.Trans(centre.x, centre.y)))
+
+        output = self.assertFails(cells.save(self.broken("tia3_rf")), "no dummy column at the left end")
+        self.assertIn("port label a on it", output)
+        self.assertNotIn("heads not tied", output)
+
+    # guard ring
+
+    def test_string_ring_removed(self):
+        cells = StringCells(self.source("tia3_rf"))
+        cells.layout.clear_layer(cells.layer(TAP))
+        output = self.assertFails(cells.save(self.broken("tia3_rf")), "no closed p+ guard ring around the resistor string")
+        self.assertIn("dummy columns not checked, no p+ tap around the resistor string", output)
+
+    def test_string_ring_implanted_n(self):
+        cells = StringCells(self.source("rf_string_seg1"))
+        for cell in (cells.string, cells.ring):
+            shapes = cell.shapes(cells.layer(PSDM))
+            cell.shapes(cells.layer(NSDM)).insert(shapes)
+            shapes.clear()
+        self.assertFails(cells.save(self.broken("rf_string_seg1")), "no closed p+ guard ring around the resistor string")
+
+    def test_string_ring_side_missing(self):
+        cells = StringCells(self.source("tia3_rf"))
+        tap = cells.ring.shapes(cells.layer(TAP))
+        sides = [shape for shape in tap.each() if shape.bbox().height() > shape.bbox().width()]
+        tap.erase(min(sides, key=lambda shape: shape.bbox().left))
+        self.assertTrue(db.Region(tap).merged().holes().is_empty())
+
+        output = self.assertFails(cells.save(self.broken("tia3_rf")), "no closed p+ guard ring around the resistor string")
+        self.assertNotIn("no dummy column", output)
+
+    def test_string_ring_left_side_removed_on_every_layer(self):
+        cells = StringCells(self.source("tia3_rf"))
+        inner = cells.ring_inner()
+        side = db.Box(inner.left - 2000, inner.bottom, inner.left, inner.top)
+        for index in cells.layout.layer_indexes():
+            shapes = cells.ring.shapes(index)
+            kept = db.Region(shapes) - db.Region(side)
+            shapes.clear()
+            shapes.insert(kept)
+
+        output = self.assertFails(cells.save(self.broken("tia3_rf")), "no closed p+ guard ring around the resistor string")
+        self.assertIn("no dummy column at the left end", output)
+        self.assertNotIn("no dummy column at the right end", output)
+
+    # MIMs and files with nothing to check
+
+    def test_mim_without_capm_fails(self):
+        layout = db.Layout()
+        layout.read(str(self.source("cf_mim_6x6")))
+        layout.clear_layer(layout.layer(*CAPM))
+        path = self.broken("plate_only")
+        layout.write(str(path))
+        self.assertFails(path, "no transistor array, resistor string or MIM found")
+
+    def test_capm_without_met3_fails(self):
+        layout = db.Layout()
+        layout.read(str(self.source("cf_mim_1x1")))
+        layout.clear_layer(layout.layer(*MET3))
+        path = self.broken("capm_only")
+        layout.write(str(path))
+        self.assertFails(path, "no transistor array, resistor string or MIM found")
+
+    def test_string_without_urpm_fails(self):
+        cells = StringCells(self.source("rf_string_seg1"))
+        cells.layout.clear_layer(cells.layer(URPM))
+        self.assertFails(cells.save(self.broken("no_urpm")), "no transistor array, resistor string or MIM found")
+
+    def test_empty_top_cell_fails(self):
+        layout = db.Layout()
+        layout.create_cell("nothing")
+        path = self.broken("nothing")
+        layout.write(str(path))
+        self.assertFails(path, "no transistor array, resistor string or MIM found")
 
 
 if __name__ == "__main__":
