@@ -312,6 +312,8 @@ The tiler accepts the following arrays, and refuses anything else with an error 
 
 Every array in that domain must be DRC-clean. `signoff/fingers.toml` holds a fixed sweep across it: four widths (0.42, 1.005, 5 and 10 um) crossed with four lengths (0.35, 0.685, 1 and 2 um) for both devices at 1, 2 and 32 fingers. It also holds 16 arrays of a random draw that failed DRC in `signoff run --only drc,lvs` at commit 7135820. Those arrays had vertices half a grid step off when L was an odd multiple of 5 nm, and NMOS arrays had gate contacts closer than 0.235 um to the p+ ring (licon.9 + psdm.5a). The same configuration holds three stages: one with a single 0.42 um finger in every array, one at L = 0.685 um with unequal counts and widths in each column, and one at L = 2 um with 10 um fingers and 32 in the driver. Only these sampled arrays and stages are shown clean, so a new width or length far from them is worth one `make signoff` run before it is used.
 
+`make check-layout` requires every xhigh_po string (poly under polyres, inside urpm) to lie inside a closed p+ tap ring, with a dummy column at each end whose two heads are joined to the ring on li or met1 and which carries no port label. A file whose only device is a MIM (capm over met3) passes without further checks, but a file with no array, string or MIM fails.
+
 `ocaline-sizer lef DESIGN` writes a LEF 5.8 abstract (CLASS BLOCK) of each cell that `layout` draws, taken from the flattened cell. Its SIZE is the bounding box of every shape. Each port label becomes a PIN made of the shapes of the label's metal that hold the label, and of those that touch them on that layer. An array's `g` pin is therefore only its first gate pad, because the other pads join it through li. All other li, met1 to met4 and via shapes go under OBS. The geometry keeps the GDS cell's coordinates, ORIGIN moves the lower-left corner to 0,0, and FOREIGN gives that corner as the offset from the GDS cell's origin. KLayout needs both to place the GDS over the abstract. `vdd` is USE POWER, `vss` and `sub` are USE GROUND, and every other port is USE SIGNAL. That includes an array's `b`, because a PMOS array's ring is its n-well.
 
 | target | writes |
@@ -321,9 +323,9 @@ Every array in that domain must be DRC-clean. `signoff/fingers.toml` holds a fix
 | `make check-lengths` | passes, or names each device and figure that misses its limit at some length between the tabled ones |
 | `make netlist` | `build/netlist/CELL.spice` |
 | `make cells` | `build/gds/cells/DESIGN/CELL.gds` |
-| `make gds` | `build/gds/DESIGN.gds` for `fingers`, `stage` and `stage_sweep` |
+| `make gds` | `build/gds/DESIGN.gds` for `fingers`, `stage`, `stage_sweep` and `passives` |
 | `make lef` | `build/lef/CELL.lef`, the abstract of every cell that `make cells` draws |
-| `make check-layout` | passes, or names each array without a closed guard ring or a dummy finger at either end, in every merged and every cell file |
+| `make check-layout` | passes, or names each array or resistor string without a closed guard ring or a dummy at either end, in every merged and every cell file |
 | `make signoff` | `build/signoff/NAME/report.json` for `signoff/fingers.toml` and `signoff/tia.toml` |
 
 ## Sign-off
