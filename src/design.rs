@@ -213,17 +213,7 @@ impl Design {
             let l = gate_length(path, &tech, device, &key("l"), entry.l)?;
             cell_name(path, &key("name"), &entry.name)?;
 
-            let counts = match &entry.nf {
-                Count::One(nf) => vec![(entry.name.clone(), *nf)],
-                Count::Sweep(list) if list.is_empty() => {
-                    return Err(InputError::new(path, key("nf"), "the list is empty"))
-                }
-                Count::Sweep(list) => list
-                    .iter()
-                    .map(|nf| (format!("{}_nf{nf}", entry.name), *nf))
-                    .collect(),
-            };
-            for (name, nf) in counts {
+            for (name, nf) in named_counts(path, &key("nf"), &entry.name, "nf", &entry.nf)? {
                 finger_count(path, &key("nf"), nf)?;
                 names.claim(path, &key("name"), &name)?;
                 let junction = finger_array::junction(&tech, device.polarity, w);
@@ -323,17 +313,7 @@ impl Design {
         for (index, entry) in file.resistor_string.iter().enumerate() {
             let key = |field: &str| format!("resistor_string[{index}].{field}");
             cell_name(path, &key("name"), &entry.name)?;
-            let counts = match &entry.segments {
-                Count::One(segments) => vec![(entry.name.clone(), *segments)],
-                Count::Sweep(list) if list.is_empty() => {
-                    return Err(InputError::new(path, key("segments"), "the list is empty"))
-                }
-                Count::Sweep(list) => list
-                    .iter()
-                    .map(|segments| (format!("{}_seg{segments}", entry.name), *segments))
-                    .collect(),
-            };
-            for (name, segments) in counts {
+            for (name, segments) in named_counts(path, &key("segments"), &entry.name, "seg", &entry.segments)? {
                 let string = StringFile { segments, l: entry.l };
                 let index_key = format!("resistor_string[{index}]");
                 let string = resistor_string(path, &tech, &index_key, &name, &string)?;
@@ -355,6 +335,15 @@ impl Design {
             return Err(InputError::new(path, "array", "the design has no cells"));
         }
         Ok(Design { path: path.to_path_buf(), tech, arrays, stages, tias, common_sources, strings, mims })
+    }
+}
+
+/// A cell of one count keeps its name, and each cell of a list is named NAME_SUFFIXCOUNT.
+fn named_counts(path: &Path, key: &str, name: &str, suffix: &str, count: &Count) -> Result<Vec<(String, i64)>, InputError> {
+    match count {
+        Count::One(count) => Ok(vec![(name.to_string(), *count)]),
+        Count::Sweep(list) if list.is_empty() => Err(InputError::new(path, key, "the list is empty")),
+        Count::Sweep(list) => Ok(list.iter().map(|count| (format!("{name}_{suffix}{count}"), *count)).collect()),
     }
 }
 

@@ -8,7 +8,7 @@ use ocaline_sizer::tech::{Polarity, Tech};
 
 mod common;
 
-use common::{case, refused, root};
+use common::{case, refused, root, run};
 
 fn load(name: &str) -> Design {
     Design::load(&case(name), &root()).unwrap_or_else(|e| panic!("{name}: {e}"))
@@ -54,18 +54,6 @@ fn complete(text: &str) {
     }
     assert!(!text.contains(" m="), "{text}");
     assert!(!text.contains('{') && !text.contains('\''), "{text}");
-}
-
-fn run_netlist(design: &Path, out: &Path) -> std::process::Output {
-    Command::new(env!("CARGO_BIN_EXE_ocaline-sizer"))
-        .arg("netlist")
-        .arg(design)
-        .arg("--out")
-        .arg(out)
-        .arg("--root")
-        .arg(root())
-        .output()
-        .unwrap()
 }
 
 fn written(out: &Path) -> Vec<String> {
@@ -200,7 +188,7 @@ fn the_binary_writes_one_file_a_cell() {
     let out = std::env::temp_dir().join(format!("ocaline-blocks-{}", std::process::id()));
     let _ = std::fs::remove_dir_all(&out);
     let design = case("block_design.toml");
-    let result = run_netlist(&design, &out);
+    let result = run("netlist", &design, &out);
     assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
     assert_eq!(
         written(&out),
@@ -271,7 +259,7 @@ fn a_design_may_hold_only_a_common_source_stage() {
 
     let out = std::env::temp_dir().join(format!("ocaline-cs-only-{}", std::process::id()));
     let _ = std::fs::remove_dir_all(&out);
-    assert!(run_netlist(&case("block_common_source_only.toml"), &out).status.success());
+    assert!(run("netlist", &case("block_common_source_only.toml"), &out).status.success());
     assert_eq!(written(&out), ["cs_edge.spice"]);
     let _ = std::fs::remove_dir_all(&out);
 }
@@ -374,12 +362,7 @@ fn a_kit_without_passives_draws_stages_but_refuses_blocks() {
 fn layout_draws_a_blocks_parts_and_says_the_block_is_not_drawn() {
     let out = std::env::temp_dir().join(format!("ocaline-block-layout-{}", std::process::id()));
     let _ = std::fs::remove_dir_all(&out);
-    let result = std::process::Command::new(env!("CARGO_BIN_EXE_ocaline-sizer"))
-        .args(["layout", "designs/tia3.toml", "--out"])
-        .arg(&out)
-        .current_dir(root())
-        .output()
-        .unwrap();
+    let result = run("layout", &root().join("designs/tia3.toml"), &out);
     let stderr = String::from_utf8_lossy(&result.stderr);
     assert!(result.status.success(), "{stderr}");
     assert!(stderr.contains("tia3: the block is not tiled yet"), "{stderr}");
@@ -393,12 +376,7 @@ fn layout_draws_a_blocks_parts_and_says_the_block_is_not_drawn() {
 fn layout_refuses_a_design_it_draws_nothing_of() {
     let out = std::env::temp_dir().join(format!("ocaline-cs-layout-{}", std::process::id()));
     let _ = std::fs::remove_dir_all(&out);
-    let result = std::process::Command::new(env!("CARGO_BIN_EXE_ocaline-sizer"))
-        .args(["layout", "designs/cs_stage.toml", "--out"])
-        .arg(&out)
-        .current_dir(root())
-        .output()
-        .unwrap();
+    let result = run("layout", &root().join("designs/cs_stage.toml"), &out);
     assert_eq!(result.status.code(), Some(1));
     let stderr = String::from_utf8_lossy(&result.stderr);
     assert!(stderr.contains("designs/cs_stage.toml") && stderr.contains("draws none"), "{stderr}");

@@ -1,17 +1,16 @@
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
-use std::process::Command;
 
 use gds21::{GdsElement, GdsLibrary};
 use lef21::{LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefPinUse, LefShape};
 use ocaline_sizer::cells::{self, finger_array, stage};
-use ocaline_sizer::design::{Array, Design};
+use ocaline_sizer::design::Design;
 use ocaline_sizer::geom::{Cell, Instance, Rect};
 use ocaline_sizer::lef;
 
 mod common;
 
-use common::{case, root, tech};
+use common::{array, case, root, run, tech};
 
 /// Rectangles as (x0, y0, x1, y1) in nm, so sets of them sort and compare.
 type Corners = (i64, i64, i64, i64);
@@ -44,19 +43,6 @@ fn pin_rects(block: &LefMacro, name: &str, layer: &str) -> BTreeSet<Corners> {
     let mut rects = lef_rects(&layers);
     assert_eq!(rects.keys().collect::<Vec<_>>(), [layer], "{}: PIN {name}", block.name);
     rects.remove(layer).unwrap()
-}
-
-fn array(device: &str, nf: i64) -> Array {
-    let tech = tech();
-    let kind = tech.device(device).unwrap().clone();
-    Array {
-        name: format!("{device}_nf{nf}"),
-        junction: finger_array::junction(&tech, kind.polarity, 1000),
-        device: kind,
-        w: 1000,
-        l: 350,
-        nf,
-    }
 }
 
 /// A GDS file flattened from its top cell: rectangles by (layer, datatype).
@@ -112,18 +98,6 @@ fn scratch(name: &str) -> Scratch {
     let folder = std::env::temp_dir().join(format!("ocaline-lef-{}-{name}", std::process::id()));
     let _ = std::fs::remove_dir_all(&folder);
     Scratch(folder)
-}
-
-fn run(command: &str, design: &Path, out: &Path) -> std::process::Output {
-    Command::new(env!("CARGO_BIN_EXE_ocaline-sizer"))
-        .arg(command)
-        .arg(design)
-        .arg("--out")
-        .arg(out)
-        .arg("--root")
-        .arg(root())
-        .output()
-        .unwrap()
 }
 
 /// Runs `layout` and `lef` on a design, and gives each cell's GDS and LEF paths with

@@ -1,25 +1,11 @@
-use std::process::Command;
 
-use ocaline_sizer::design::{Array, Design};
+use ocaline_sizer::design::Design;
 use ocaline_sizer::cells::{finger_array, stage};
 use ocaline_sizer::tech::Tech;
 
 mod common;
 
-use common::{case, root, tech};
-
-fn array(device: &str, nf: i64) -> Array {
-    let tech = tech();
-    let kind = tech.device(device).unwrap().clone();
-    Array {
-        name: format!("{device}_nf{nf}"),
-        junction: finger_array::junction(&tech, kind.polarity, 1000),
-        device: kind,
-        w: 1000,
-        l: 350,
-        nf,
-    }
-}
+use common::{array, case, root, run, tech};
 
 /// Gates are poly over diffusion: one per drawn finger, dummies included.
 fn gate_count(cell: &ocaline_sizer::geom::Cell) -> usize {
@@ -79,15 +65,6 @@ fn the_edges_of_the_rules_build() {
         let (cell, _, _) = finger_array::layout(&design.tech, array);
         assert_eq!(gate_count(&cell), array.nf as usize + 2);
     }
-}
-
-/// Runs the binary's `command` on a design, writing into `out`.
-fn run(command: &str, design: &std::path::Path, out: &std::path::Path) -> std::process::Output {
-    Command::new(env!("CARGO_BIN_EXE_ocaline-sizer"))
-        .args([command, design.to_str().unwrap(), "--out", out.to_str().unwrap(), "--root"])
-        .arg(root())
-        .output()
-        .unwrap()
 }
 
 fn refused(case_name: &str, key: &str) {

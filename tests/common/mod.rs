@@ -2,6 +2,8 @@
 
 use std::path::PathBuf;
 
+use ocaline_sizer::cells::finger_array;
+use ocaline_sizer::design::Array;
 use ocaline_sizer::tech::Tech;
 
 pub fn root() -> PathBuf {
@@ -14,6 +16,33 @@ pub fn case(name: &str) -> PathBuf {
 
 pub fn tech() -> Tech {
     Tech::load(&root().join("tech/sky130.toml")).expect("tech/sky130.toml loads")
+}
+
+/// An array of 1 um fingers at L = 0.35 um.
+pub fn array(device: &str, nf: i64) -> Array {
+    let tech = tech();
+    let kind = tech.device(device).unwrap().clone();
+    Array {
+        name: format!("{device}_nf{nf}"),
+        junction: finger_array::junction(&tech, kind.polarity, 1000),
+        device: kind,
+        w: 1000,
+        l: 350,
+        nf,
+    }
+}
+
+/// Runs the binary's `command` on a design, writing into `out`.
+pub fn run(command: &str, design: &std::path::Path, out: &std::path::Path) -> std::process::Output {
+    std::process::Command::new(env!("CARGO_BIN_EXE_ocaline-sizer"))
+        .arg(command)
+        .arg(design)
+        .arg("--out")
+        .arg(out)
+        .arg("--root")
+        .arg(root())
+        .output()
+        .unwrap()
 }
 
 /// Asserts that a case is refused at `key`, by the reader and by the binary's
