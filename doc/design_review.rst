@@ -46,7 +46,7 @@ The plan was reviewed twice before the block existed. The first review worked co
      - Widening every stage three times raises the current from 276 to 844 uA and THD from 1.06 to 1.42 %, while a stage gain of 2.67 gives 0.68 % but 3.4 dB of peaking at tt.
      - high
      - A MIM C_F across R_F became a compiler cell (0.69 % THD and no peaking with 15 fF), and the sizer searches the P/N ratio for the least HD2 and confirms its finalists with ``.tran``.
-     - The sizer estimates THD from the tables at every corner and photocurrent of the thd row (``src/sizer/distortion.rs``), turns away a point whose estimate misses the row by more than 25 % before any ``.tran``, and confirms the rest in ngspice. ``make check-distortion`` holds the estimate to ``.tran`` at 24 points of four ``tia3`` sizings. In the fresh-clone ``.ci/run`` of commit 124a063 its worst error was -18.99 %, and both ranked the sizings alike at ss. In ``make size`` of that run the estimate turned away two of the first seven points of the ``tia3`` ranking, and the THD screens fell to 5 from the 7 of commit 92d8d96. The search ranks accepted points by supply current, not by the least HD2, so THD only turns points away. The thd row of ``tia3`` itself is still to come (``tia:spec:thd``, ``unbuilt:bench:thd``).
+     - The sizer estimates THD from the tables at every corner and photocurrent of the thd row (``src/sizer/distortion.rs``), turns away a point whose estimate misses the row by more than 25 % before any ``.tran``, and confirms the rest in ngspice. ``make check-distortion`` holds the estimate to ``.tran`` at 24 points of four ``tia3`` sizings. In the fresh-clone ``.ci/run`` of commit f9ca52e its worst error was -19.63 %, and both ranked the sizings alike at ss. In ``make size`` of that run the estimate turned away four of the first eight points of the ``tia3`` ranking, which took 4 THD screens, where the ranking of commit 92d8d96 took 7 before the estimate. The search ranks accepted points by supply current, not by the least HD2, so THD only turns points away. The thd row of ``tia3`` itself is still to come (``tia:spec:thd``, ``unbuilt:bench:thd``).
    * - R8
      - The schematic has no drain junctions and extraction adds about 15 % to each stage node, so 2.0 dB at ss becomes about 2.5 dB. A stage gain of 2.4 gives 52 degrees, not 60.
      - medium
@@ -56,7 +56,7 @@ The plan was reviewed twice before the block existed. The first review worked co
      - ``designs/tia3.toml`` was committed and also rewritten by ``make size``, so the PMOS-cut patch would be overwritten, and a sizer with no solution would stop CI before sign-off.
      - medium
      - The committed design is a source that ``make`` never writes. ``make size`` writes ``build/size`` and prints the difference, and with no solution it gives its best point and the misses.
-     - ``make`` writes nothing under ``designs/``, and ``make size`` diffs each proposal against it. ``tests/sized.py`` (``make check-size``) sizes a specification that no point meets, which writes its best point and exits 3, and one that misses only our own margin, which exits 4. Both pass in the ``.ci/run`` of commit 124a063, and ``make size`` there wrote both committed designs again exactly. Still to come: the fault pmos_cut_thd (``unbuilt:fault:pmos_cut_thd``).
+     - ``make`` writes nothing under ``designs/``, and ``make size`` diffs each proposal against it. ``tests/sized.py`` (``make check-size``) sizes a specification that no point meets, which writes its best point and exits 3, and one that misses only our own margin, which exits 4. Both pass in the ``.ci/run`` of commit f9ca52e, and ``make size`` there wrote both committed designs again exactly. Still to come: the fault pmos_cut_thd (``unbuilt:fault:pmos_cut_thd``).
    * - R10
      - The pd_spacing fault, set through the tiler's input, would be refused by its own rule check and crash, and a crash is no catch.
      - medium
@@ -76,6 +76,6 @@ The plan was reviewed twice before the block existed. The first review worked co
      - The sizer accepts only points that meet every row with margin at every locked corner and every crossing, but a fixed R_F cannot hold 15 to 28 kOhm at every crossing and slow_cold peaks 17.5 dB. No point is ever accepted, and a best point that minimises the worst miss is pulled towards slow_cold, which lowers the stage gain and raises THD at the binding corners.
      - medium
      - The sizer accepts and ranks points on the five locked corners only, evaluates the crossings and prints their misses, uses them only to choose among accepted points, and falls back to the smallest normalised miss at the locked corners.
-     - ``specs/tia3.toml`` accepts on the five locked corners. In ``make size`` of the ``.ci/run`` of commit 124a063 the model accepted 15 points there, and the seven crossings were predicted and their 12 misses printed unjudged. The crossings do not yet choose among accepted points, which are ranked by supply current and margin alone. The crossing runs stay listed (``tia_crossings:*``, ``unbuilt:study:crossings``).
+     - ``specs/tia3.toml`` accepts on the five locked corners. In ``make size`` of the ``.ci/run`` of commit f9ca52e the model accepted 17 points there, and the seven crossings were predicted and their 16 misses printed unjudged. The crossings do not yet choose among accepted points, which are ranked by supply current and margin alone. The crossing runs stay listed (``tia_crossings:*``, ``unbuilt:study:crossings``).
 
 The S1 figures come from ``signoff sim signoff/tia.toml ac --corner ss_low_rc --schematic --at idc=0,5u`` (and ``--corner ff``) on a copy of the feasibility stand-in, once as drawn (R_F of l = 3.5 um) and once with l scaled by 0.858 and 1.19.

@@ -175,7 +175,7 @@ Two Rust tests also hold the chain to hand calculations. Z(0) of an equal chain 
 
 `make` tolerates exits 3 and 4 from the sizer. A missing table for any corner of the corner file stops the sizer before it judges anything, so a missing table never looks like an unmet row.
 
-`ocaline-sizer predict SPEC DESIGN` prints the model's figures and THD estimate for a committed design's block, judged as the sizer would judge it against the specification (`--json` for other programs). `ocaline-sizer dut DESIGN --block NAME` prints the block's netlist and the subcircuit `dut` that every sizer bench drives. `dut` repeats the block's chain with a wiring capacitor `{cwire}` on every signal node, as the model has it, and places `rf_correction` across each xhigh_po string. Each bench reads `idc`, `csource`, `cload` and `cwire` from a `params.spice` written from the specification, so no bench types a capacitance. `tests/sized.py` sizes a specification with a 400 fF source, a 150 fF load and 20 fF of wiring, and holds the confirmed THD against a `.tran` that the test wires itself from the netlister's subcircuits, read by ngspice's own `fourier`. In `make check-size` of the fresh-clone `.ci/run` of commit 124a063, the sizer confirmed 1.7779 % at tt in the dark, the test's deck read 1.77791 %, and the same deck at 200 fF and 100 fF without wiring read 1.2914 %.
+`ocaline-sizer predict SPEC DESIGN` prints the model's figures and THD estimate for a committed design's block, judged as the sizer would judge it against the specification (`--json` for other programs). `ocaline-sizer dut DESIGN --block NAME` prints the block's netlist and the subcircuit `dut` that every sizer bench drives. `dut` repeats the block's chain with a wiring capacitor `{cwire}` on every signal node, as the model has it, and places `rf_correction` across each xhigh_po string. Each bench reads `idc`, `csource`, `cload` and `cwire` from a `params.spice` written from the specification, so no bench types a capacitance. `tests/sized.py` sizes a specification with a 400 fF source, a 150 fF load and 20 fF of wiring, and holds the confirmed THD against a `.tran` that the test wires itself from the netlister's subcircuits, read by ngspice's own `fourier`. In `make check-size` of the fresh-clone `.ci/run` of commit f9ca52e, the sizer confirmed 1.83712 % at tt in the dark, the test's deck read 1.83713 %, and the same deck at 200 fF and 100 fF without wiring read 1.32693 %.
 
 ### Specification
 
@@ -205,7 +205,7 @@ When the model accepts no point, the point whose largest normalised miss is leas
 
 The corner reduction takes the least value of a min row, the greatest of a max row, and for a window the value furthest outside or nearest an edge as a fraction of that edge. A figure that is not a number is worse than any that is. `tests/sizer.rs` holds it with unequal values in both orders for each kind of row.
 
-`specs/tia3.toml` holds the stage count at 3, keeps fingers within 35 % of the tabled width, and draws no limit in (`margin = 0`). The window is narrow. In `make size` of the fresh-clone `.ci/run` of commit 124a063 (2 cores), the model accepts 15 of its 24,912 points, and the bandwidth row turns away 11,082 of the rest first. THD then decides. The estimate turns away the first and fifth points of the ranking, the second, third, fourth and sixth miss the THD screen in ngspice, and the seventh meets every row, with 10.8 % to spare on THD. That took 5 THD screens and 19 ngspice runs in all. In `.ci/run` of commit 92d8d96, before the estimate, the same ranking took 7 screens. With every limit drawn in by 2 % or 5 % the model accepted 8 and 3 points, and every one missed THD at the screen (scratch runs of `ocaline-sizer size` with the margin changed), so the spec keeps the limits as they stand.
+`specs/tia3.toml` holds the stage count at 3, keeps fingers within 35 % of the tabled width, and draws no limit in (`margin = 0`). The window is narrow. In `make size` of the fresh-clone `.ci/run` of commit f9ca52e (2 cores), the model accepts 17 of its 24,912 points, and the bandwidth row turns away 11,569 of the rest first. THD then decides. The estimate turns away the second, fifth, sixth and seventh points of the ranking, the first, third and fourth miss the THD screen in ngspice, and the eighth meets every row, with 8.2 % to spare on THD. That took 4 THD screens and 18 ngspice runs in all. With 0.5 um segments, in `.ci/run` of commit 124a063, the model accepted 15 points and the seventh was written after 5 screens, and in `.ci/run` of commit 92d8d96, before the estimate, that ranking took 7 screens. With every limit drawn in by 2 % or 5 % the model accepted 8 and 3 points, and every one missed THD at the screen (scratch runs of `ocaline-sizer size` with the margin changed), so the spec keeps the limits as they stand.
 
 ### THD estimate
 
@@ -215,36 +215,36 @@ The estimate (`src/sizer/distortion.rs`) is made at every corner and photocurren
 
 | block | design | spec |
 |---|---|---|
-| `tia3` | 3 stages at L = 0.35 um, drivers 4 fingers of 1.5/4.5 um, loads 2 fingers of 1.35/4.05 um, R_F 7 segments of 0.5 um, C_F 3 x 3 um | `specs/tia3.toml` |
-| `cs_stage` | `nfet_01v8_lvt` 2 fingers of 1.5 um at L = 0.35 um, R_D 4 segments and R_F 6 segments of 0.5 um | `specs/cs_stage.toml`, rows of its own at tt, ss and ff |
+| `tia3` | 3 stages at L = 0.35 um, drivers 4 fingers of 1.5/4.5 um, loads 2 fingers of 1.35/4.05 um, R_F 7 segments of 0.51 um, C_F 3 x 3 um | `specs/tia3.toml` |
+| `cs_stage` | `nfet_01v8_lvt` 2 fingers of 1.5 um at L = 0.35 um, R_D 4 segments and R_F 6 segments of 0.51 um | `specs/cs_stage.toml`, rows of its own at tt, ss and ff |
 
-`make netlist` writes `build/netlist/tia3.spice` and `build/netlist/cs_stage.spice` from them, each complete for ngspice: the arrays, the stages, the R_F string (each xhigh_po segment its own instance, its third terminal on vss) and the MIM with its top plate on `in`. Every finger carries the junction that the tiler draws for it. The blocks are not tiled yet.
+`make netlist` writes `build/netlist/tia3.spice` and `build/netlist/cs_stage.spice` from them, each complete for ngspice: the arrays, the stages, the R_F string (each xhigh_po segment its own instance, its third terminal on vss) and the MIM with its top plate on `in`. Every finger carries the junction that the tiler draws for it. The blocks are not tiled yet, but `tia3`'s stage, R_F and C_F are (see Layout).
 
-Both designs in `designs/` are copies of the proposals, and `make size` in `.ci/run` of commit 124a063 wrote them again exactly. These are the figures of `tia3` that it printed there, the worst over the five locked corners:
+Both designs in `designs/` are copies of the proposals, and `make size` in `.ci/run` of commit f9ca52e wrote them again exactly. Their segments are 0.51 um, the least that Magic's DRC allows (see Layout). With 0.5 um segments the sizer proposed the same stages, counts and C_F. These are the figures of `tia3` that it printed, the worst over the five locked corners:
 
 | row | worst | where | limit |
 |---|---|---|---|
-| transimpedance | 15.23 kOhm | ff_hot, dark | 15 to 28 kOhm |
-| bandwidth | 160.2 MHz | ss, 10 uA | at least 150 MHz |
-| peaking | 0.18 dB | ss_low_rc, 5 uA | at most 2 dB (our target 1.2 dB) |
-| input_noise | 20.9 nA | ss_low_rc | at most 50 nA |
+| transimpedance | 15.56 kOhm | ff_hot, dark | 15 to 28 kOhm |
+| bandwidth | 153.4 MHz | ss, 10 uA | at least 150 MHz |
+| peaking | 0.13 dB | ss_low_rc, 5 uA | at most 2 dB (our target 1.2 dB) |
+| input_noise | 20.8 nA | ss_low_rc | at most 50 nA |
 | supply_current | 682.5 uA | ff_hot | at most 800 uA |
-| thd (ngspice) | 0.892 % | ss, dark | at most 1 % |
-| thd (estimate) | 0.885 % | ss, dark | at most 1 % |
+| thd (ngspice) | 0.918 % | ss, dark | at most 1 % |
+| thd (estimate) | 0.907 % | ss, dark | at most 1 % |
 | stability (ngspice) | 0 mV | every corner | at most 1 mV |
 
-At tt in the dark the model gives Z0 = 21.03 kOhm, f_n = 664.8 MHz and Q = 0.658 for the dominant pair, 168.1 MHz of bandwidth and 256 uA. It misses at four crossings, much as the feasibility study found. At slow_cold the bandwidth falls to 61 MHz (10 uA), and in the dark the peaking reaches 2.06 dB and the damping 0.39. At fast_high_rc the transimpedance reaches 29.0 kOhm (5 uA) and the bandwidth falls to 86 MHz (10 uA). At typical_cold the bandwidth is 98 MHz (10 uA), and at fs_typical 146 MHz (dark). Those rows stay listed under `tia_crossings:`.
+The longer segments raise R_F by 2.1 %, so the transimpedance gains margin at ff_hot and THD and bandwidth lose some. At tt in the dark the model gives Z0 = 21.48 kOhm, f_n = 668.0 MHz and Q = 0.659 for the dominant pair, 163.4 MHz of bandwidth and 256 uA. It misses at five crossings, much as the feasibility study found. At slow_cold the bandwidth falls to 59 MHz (10 uA), and in the dark the transimpedance reaches 28.36 kOhm, the peaking 1.92 dB and the damping 0.39. At fast_high_rc the transimpedance reaches 29.63 kOhm (5 uA) and the bandwidth falls to 83 MHz (10 uA). At typical_cold the bandwidth is 94 MHz (10 uA), at fs_typical 142 MHz (dark) and at sf_typical 148 MHz (10 uA). Those rows stay listed under `tia_crossings:`.
 
 ### Agreement with ngspice
 
 `make agreement` (`checks/agreement.py`) takes each proposal's block from `ocaline-sizer dut`, runs `benches/size/ac.sp` at tt, ss and ff and at every photocurrent the prediction holds, and compares Z at 1 MHz and the bandwidth with the sizer's figures in `build/size/BLOCK.json`. The bench reads the source, load and wiring capacitances from that file, so both sides see the same 15 fF on every node. Every bench corrects each xhigh_po string to its value at the corner's temperature with `benches/rf_temperature.spice`, which adds the conductance 1/(k R_body + R_heads) - 1/(R_body + R_heads) across it, from the kit's own sheet resistance, tc1 and tc2. The check fails beyond 20 % and prints whether each error is inside our 5 % target.
 
-| block, `make agreement` in `.ci/run` of commit 124a063 | Z at 1 MHz, largest error | bandwidth, largest error |
+| block, `make agreement` in `.ci/run` of commit f9ca52e | Z at 1 MHz, largest error | bandwidth, largest error |
 |---|---|---|
-| `cs_stage` | +0.91 % (ss, dark) | +1.60 % (ss, dark and 5 uA) |
-| `tia3` | -0.23 % (tt, dark) | -6.05 % (ss, dark) |
+| `cs_stage` | +0.89 % (ss, dark) | +1.60 % (ss, 5 uA) |
+| `tia3` | -0.23 % (tt and ff, dark) | -5.86 % (ss, dark) |
 
-`tia3` misses the 5 % target in bandwidth at ss, by -6.05 % in the dark and -5.07 % at 5 uA, and meets it at its seven other points. These are listed misses. Before the wiring reached the bench, `.ci/run` of commit 92d8d96 compared the schematic without wiring and read -5.02 % at the same point. The sizer reads the bandwidth low at every point, which leaves the error on the safe side.
+`tia3` misses the 5 % target in bandwidth at ss in the dark, by -5.86 %, and meets it at its eight other points (-4.86 % at ss and 5 uA). This is a listed miss. With 0.5 um segments, `.ci/run` of commit 124a063 read -6.05 % and -5.07 % at the same two points, and before the wiring reached the bench, `.ci/run` of commit 92d8d96 compared the schematic without wiring and read -5.02 %. The sizer reads the bandwidth low at every point, which leaves the error on the safe side.
 
 ### R_F at temperature
 
@@ -257,19 +257,26 @@ At tt in the dark the model gives Z0 = 21.03 kOhm, f_n = 664.8 MHz and Q = 0.658
 | 1 x 0.5 um | ff (-40 C, low) | 1.162208, 1.1622075 | 3402.5 Ohm | -0.002 % | -23.3 % | -24.5 % |
 | 7 x 0.5 um | ff | | 23817.6 Ohm | -0.008 % | -23.3 % | -24.5 % |
 
-At 85 C with low resistors k read 0.870520 (0.87052 by hand), and at -40 C with high resistors 1.181708 (1.1817075). With the correction read from `temper`, `make size`, `make agreement` and `make check-distortion` printed the figures of the sections above unchanged.
+At 85 C with low resistors k read 0.870520 (0.87052 by hand), and at -40 C with high resistors 1.181708 (1.1817075). With the correction read from `temper`, at commit 6480713 and still with 0.5 um segments, `make size`, `make agreement` and `make check-distortion` printed the figures of `.ci/run` of commit 124a063 unchanged.
 
-`make check-rf-string` (`checks/rf_string.py`) runs the same DC check on a string subcircuit of any netlist, given its port order, segment count and segment length. At ss and ff it holds the corrected string to k R_body + R_heads within 1 %. At tt it runs `.op` without the correction and holds R to R_body + R_heads within 3 %, which a string without heads fails, because they are 6.4 % of a 0.5 um segment. With `--mim` it also runs `.ac` at 1 MHz on a MIM subcircuit and holds its capacitance to the kit's ca (w + dw)(l + dw) within 3 %. A netlist that is missing or does not parse, an unknown subcircuit and ports out of order fail with the file and name. The check runs on `tia3_rf` and `tia3_cf` of `build/netlist/tia3.spice` until the extracted cells exist. At commit 6480713 it read 23,946.9 Ohm against 23,948.2 Ohm at ss (-0.006 %), 23,815.8 against 23,817.6 Ohm at ff (-0.008 %), 24,323.4 against 24,325.0 Ohm at tt without the correction (-0.007 %), and 19.845 fF for the 3 x 3 um MIM, exactly the 18 fF of area, 1.8 fF of perimeter and 0.045 fF of corners by hand.
+`make check-rf-string` (`checks/rf_string.py`) runs the same DC check on `tia3_rf` and `tia3_cf`, first in the schematic (`build/netlist/tia3.spice`) and then in Magic's extraction of the drawn cells (`signoff extract signoff/passives.toml tia3_rf tia3_cf`, which writes `build/extracted/`). The segment count, segment length and MIM sides come from the netlister's `build/netlist/tia3_values.spice`, so they follow the design. At tt it runs `.op` without the correction and holds R to R_body + R_heads by hand within 3 %, which a string without heads fails, because they are 6.4 % of a segment. What the tt run reads beyond its hand figure is the wiring, and at ss and ff the check adds it to k R_body + R_heads and holds the corrected string within 1 %. It also runs `.ac` at 1 MHz on the MIM and holds the current of its bottom plate to the kit's ca (w + dw)(l + dw) within 6 %, because extraction adds the fringe between the plates' met3 and met4 beside capm. A netlist that is missing or does not parse, an unknown subcircuit, ports out of order and a values file without the cell's sizes fail with the file and name. In `.ci/run` of commit f9ca52e it read these figures.
+
+| netlist | tt, no correction | ss, corrected | ff, corrected | C_F at tt |
+|---|---|---|---|---|
+| schematic | 24,839.6 Ohm, -0.007 % | 24,453.0 Ohm, +0.001 % | 24,325.8 Ohm, -0.001 % | 19.845 fF, 0.000 % |
+| extracted | 25,069.8 Ohm, +0.920 % (228 Ohm of wiring) | 24,623.4 Ohm, -0.241 % | 24,631.8 Ohm, +0.308 % | 20.698 fF, +4.299 % |
+
+The hand figures are 24,841.3 Ohm at tt, 24,454.4 Ohm at ss (k = 0.85252) and 24,327.7 Ohm at ff (k = 1.16221) before the wiring, and 19.845 fF for C_F (18 fF of area, 1.8 fF of perimeter and 0.045 fF of corners). The corrected extracted string reads a little under its hand figure at ss and over it at ff, because the correction sits across the wiring too and scales it by about k squared.
 
 ### THD estimate against ngspice
 
-`make check-distortion` (`checks/distortion.py`) holds the sizer's THD estimate to `benches/size/thd.sp`. The sizings, corners, photocurrents, spec and limit are read from `benches/distortion/points.toml`. There are four sizings of `tia3`: the committed design, which meets the THD row, and the proposals that `ocaline-sizer size specs/tia3.toml` ranked first, second and fifth, which miss it in ngspice. Each is compared at ss, tt and ff, in the dark and at 5 uA, which gives 24 points.
+`make check-distortion` (`checks/distortion.py`) holds the sizer's THD estimate to `benches/size/thd.sp`. The sizings, corners, photocurrents, spec and limit are read from `benches/distortion/points.toml`. There are four sizings of `tia3`: the committed design, which meets the THD row, and the proposals that `ocaline-sizer size specs/tia3.toml` ranked first, second and fifth in `.ci/run` of commit 124a063, which miss it in ngspice. Their segments have since been lengthened from 0.5 to 0.51 um, as the committed design's were. Each is compared at ss, tt and ff, in the dark and at 5 uA, which gives 24 points.
 
 For each sizing the check takes the estimate from `ocaline-sizer predict SPEC DESIGN --json` and the subcircuit from `ocaline-sizer dut`. The prediction's own source, load and wiring capacitances go into the bench's `params.spice`, so the bench sees exactly what the estimate assumed. Every run has its own folder under `build/distortion/SIZING/` with one ngspice thread, and `--jobs` runs side by side. The check prints each point, the worst error, each sizing's greatest THD by both against the THD row, and how the estimate and ngspice rank the sizings at each point that `order` names.
 
 A point fails when |estimate / ngspice - 1| is beyond the `limit` of the points file (25 %), unless a `[[miss]]` entry lists it with a reason. A point also fails when the estimate and ngspice fall on opposite sides of the THD row and ngspice is further than the limit from it. For example, with the row at 1 %, an estimate of 0.99 % fails against ngspice at 1.26 % although the error is only -21 %. A listed miss never excuses the wrong side of the row. A sizing that cannot be predicted, and a run that prints no `thd_pct` or an unparsed one, fail the check, and the other points still run.
 
-In `make check-distortion` of `.ci/run` of commit 124a063, every one of the 24 points is inside the limit. The worst error is -18.99 % (`point5` at ff, 5 uA), and the estimate reads low at all 24, from -0.76 % to -18.99 %. Both rank the four sizings in the same order at ss, in the dark and at 5 uA, and both find the committed design under the 1 % row and the three proposals over it. The check does not cover ff_hot and ss_low_rc. There, in `make size` of the same run, the estimate of the committed design read above ngspice, by up to +19.7 % (0.0710 % against 0.0593 % at ff_hot and 5 uA).
+In `make check-distortion` of `.ci/run` of commit f9ca52e, every one of the 24 points is inside the limit. The worst error is -19.63 % (`point5` at ff, 5 uA), and the estimate reads low at all 24, from -1.12 % to -19.63 %. Both rank the four sizings in the same order at ss, in the dark and at 5 uA, and both find the committed design under the 1 % row and the three proposals over it. The check does not cover ff_hot and ss_low_rc. There, in `make size` of the same run, the estimate of the committed design read above ngspice, by up to +18.3 % (0.0697 % against 0.0589 % at ff_hot and 5 uA).
 
 ## Layout
 
