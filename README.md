@@ -12,7 +12,8 @@ ocaline-sizer sizes shunt-feedback transimpedance amplifiers for SKY130 at 1.2 V
 | `make size` | sizes every block of `specs/` and prints how each proposal differs from `designs/` |
 | `make agreement` | compares the sizer's Z and bandwidth with ngspice `.ac` of each proposal at tt, ss and ff |
 | `make check-distortion` | compares the sizer's THD estimate with ngspice `.tran` of four `tia3` sizings at tt, ss and ff |
-| `make check-rf-string` | compares the R_F string of `tia3`, with and without its temperature correction, and its MIM with the kit's formulas by hand |
+| `make check-rf-string` | compares the R_F string of `tia3`, with and without its temperature correction, and its MIM with the kit's formulas by hand, in the schematic and in Magic's extraction |
+| `make lef` | writes the LEF abstract of every cell that the tiler draws |
 
 `make` and `make test` first install what is missing (`scripts/install_deps.sh`), then build the Rust binary in release mode.
 
