@@ -141,7 +141,13 @@ const METALS: &[((i16, i16), &str)] = &[
 
 #[test]
 fn the_size_is_the_gds_bounding_box_with_the_origin_at_its_corner() {
-    for (design, name) in [(case("limits.toml"), "limits"), (root().join("designs/stage_sweep.toml"), "stage_sweep")] {
+    let designs = [
+        (case("limits.toml"), "limits"),
+        (root().join("designs/stage_sweep.toml"), "stage_sweep"),
+        (root().join("designs/passives.toml"), "passives"),
+        (root().join("designs/tia3.toml"), "tia3_parts"),
+    ];
+    for (design, name) in designs {
         let (paths, _folders) = written(&design, name);
         for (gds, lef) in paths {
             let flat = gds_flat(&gds);
@@ -172,6 +178,8 @@ fn no_metal_is_left_out_of_the_pins_and_obstructions() {
         (case("limits.toml"), "cover-limits"),
         (root().join("designs/stage.toml"), "cover-stage"),
         (root().join("designs/stage_sweep.toml"), "cover-sweep"),
+        (root().join("designs/passives.toml"), "cover-passives"),
+        (root().join("designs/tia3.toml"), "cover-tia3"),
     ];
     for (design, name) in designs {
         let (paths, _folders) = written(&design, name);
@@ -296,6 +304,28 @@ fn labelled(port: &str, at: (i64, i64)) -> Vec<Cell> {
     sub.add("met1", Rect::new(0, 400, 1000, 600));
     top.instances.push(Instance { cell: sub.name.clone(), x: 0, y: 0, mirrored: true });
     vec![top, sub]
+}
+
+#[test]
+fn the_passive_cells_have_their_ports_on_their_own_metals() {
+    let (paths, _folders) = written(&root().join("designs/passives.toml"), "passive-pins");
+    for (_, lef) in paths {
+        let block = read_macro(&lef);
+        let mut names: Vec<_> = block.pins.iter().map(|p| p.name.as_str()).collect();
+        names.sort();
+        if block.name.starts_with("rf_string") {
+            assert_eq!(names, ["a", "b", "sub"], "{}", block.name);
+            for port in ["a", "b", "sub"] {
+                assert!(!pin_rects(&block, port, "met1").is_empty(), "{}: {port}", block.name);
+            }
+            let sub = block.pins.iter().find(|p| p.name == "sub").unwrap();
+            assert_eq!(sub.use_, Some(LefPinUse::Ground), "{}", block.name);
+        } else {
+            assert_eq!(names, ["bottom", "top"], "{}", block.name);
+            assert!(!pin_rects(&block, "top", "met4").is_empty(), "{}", block.name);
+            assert!(!pin_rects(&block, "bottom", "met3").is_empty(), "{}", block.name);
+        }
+    }
 }
 
 #[test]
