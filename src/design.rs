@@ -199,6 +199,16 @@ pub struct Design {
 }
 
 impl Design {
+    /// Every resistor string drawn as a cell of its own: the design's strings, then each TIA's R_F.
+    pub fn drawn_strings(&self) -> impl Iterator<Item = &ResistorString> {
+        self.strings.iter().chain(self.tias.iter().map(|block| &block.rf))
+    }
+
+    /// Every MIM drawn as a cell of its own: the design's MIMs, then each TIA's C_F.
+    pub fn drawn_mims(&self) -> impl Iterator<Item = &MimCapacitor> {
+        self.mims.iter().chain(self.tias.iter().filter_map(|block| block.cf.as_ref()))
+    }
+
     /// Reads `path`; the kit's technology file is looked up under `root`.
     pub fn load(path: &Path, root: &Path) -> Result<Design, InputError> {
         let file: DesignFile = read_toml(path)?;
@@ -311,13 +321,11 @@ impl Design {
 
         let mut strings = Vec::new();
         for (index, entry) in file.resistor_string.iter().enumerate() {
-            let key = |field: &str| format!("resistor_string[{index}].{field}");
-            cell_name(path, &key("name"), &entry.name)?;
-            for (name, segments) in named_counts(path, &key("segments"), &entry.name, "seg", &entry.segments)? {
-                let string = StringFile { segments, l: entry.l };
-                let index_key = format!("resistor_string[{index}]");
-                let string = resistor_string(path, &tech, &index_key, &name, &string)?;
-                names.claim(path, &key("name"), &name)?;
+            let key = format!("resistor_string[{index}]");
+            cell_name(path, &format!("{key}.name"), &entry.name)?;
+            for (name, segments) in named_counts(path, &format!("{key}.segments"), &entry.name, "seg", &entry.segments)? {
+                let string = resistor_string(path, &tech, &key, &name, &StringFile { segments, l: entry.l })?;
+                names.claim(path, &format!("{key}.name"), &name)?;
                 strings.push(string);
             }
         }

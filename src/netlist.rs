@@ -22,12 +22,11 @@ pub fn design_netlists(design: &Design) -> Vec<(String, String)> {
         texts.push(file(&block.name, "common-source stage", common_source::schematic(block)));
     }
     // a TIA's R_F and C_F are drawn as cells of their own, so they get files of their own
-    let parts = design.tias.iter().flat_map(|block| std::iter::once(&block.rf));
-    for string in design.strings.iter().chain(parts) {
+    for string in design.drawn_strings() {
         let what = format!("{} resistor segments in series", string.segments);
         texts.push(file(&string.name, &what, rf_string::schematic(string)));
     }
-    for mim in design.mims.iter().chain(design.tias.iter().filter_map(|block| block.cf.as_ref())) {
+    for mim in design.drawn_mims() {
         texts.push(file(&mim.name, "MIM capacitor", cf_mim::schematic(mim)));
     }
     texts
@@ -37,8 +36,8 @@ pub fn design_netlists(design: &Design) -> Vec<(String, String)> {
 /// own, as `.param` lines, so that a bench takes them from the design and not from its
 /// own text. None when the design draws neither.
 pub fn design_values(design: &Design) -> Option<String> {
-    let strings: Vec<_> = design.strings.iter().chain(design.tias.iter().map(|block| &block.rf)).collect();
-    let mims: Vec<_> = design.mims.iter().chain(design.tias.iter().filter_map(|block| block.cf.as_ref())).collect();
+    let strings: Vec<_> = design.drawn_strings().collect();
+    let mims: Vec<_> = design.drawn_mims().collect();
     if strings.is_empty() && mims.is_empty() {
         return None;
     }

@@ -268,12 +268,8 @@ fn the_passives_sign_off_lists_every_string_and_mim_that_is_drawn() {
     let mut drawn = Vec::new();
     for file in ["designs/tia3.toml", "designs/passives.toml"] {
         let design = Design::load(&root().join(file), &root()).unwrap();
-        for block in &design.tias {
-            drawn.push(block.rf.name.clone());
-            drawn.extend(block.cf.iter().map(|c| c.name.clone()));
-        }
-        drawn.extend(design.strings.iter().map(|s| s.name.clone()));
-        drawn.extend(design.mims.iter().map(|m| m.name.clone()));
+        drawn.extend(design.drawn_strings().map(|s| s.name.clone()));
+        drawn.extend(design.drawn_mims().map(|m| m.name.clone()));
     }
     drawn.sort();
 

@@ -1,7 +1,7 @@
 use std::fmt::Write as _;
 
 use crate::design::{um, MimCapacitor};
-use crate::geom::{cut_row, Cell, Rect};
+use crate::geom::{cut_row, snap_down, Cell, Rect};
 use crate::tech::Tech;
 
 /// Where the capacitor's plates come out, for the levels above.
@@ -45,7 +45,7 @@ pub fn layout(tech: &Tech, capacitor: &MimCapacitor) -> (Cell, MimPorts) {
     cell.add("met3", bottom_plate);
     cell.add("met3", tab);
 
-    let down = |value: i64| value.div_euclid(tech.grid) * tech.grid;
+    let down = |value: i64| snap_down(value, tech.grid);
     cell.label("met4_label", "top", (down(top.centre().0), down(top.centre().1)));
     cell.label("met3_label", "bottom", (down(tab.centre().0), down(tab.centre().1)));
     (cell, MimPorts { top, bottom: tab })

@@ -25,13 +25,11 @@ pub fn drawn(design: &Design) -> Result<Vec<(String, Vec<Cell>)>, InputError> {
     }
 
     // a TIA's own R_F and C_F are drawn, but not yet the TIA
-    let strings = design.strings.iter().chain(design.tias.iter().map(|block| &block.rf));
-    for string in strings {
+    for string in design.drawn_strings() {
         let (cell, ring, _) = rf_string::layout(tech, string);
         drawn.push((string.name.clone(), vec![cell, ring]));
     }
-    let mims = design.mims.iter().chain(design.tias.iter().filter_map(|block| block.cf.as_ref()));
-    for mim in mims {
+    for mim in design.drawn_mims() {
         let (cell, _) = cf_mim::layout(tech, mim);
         drawn.push((mim.name.clone(), vec![cell]));
     }
