@@ -148,6 +148,58 @@ class ImpossibleSpec(unittest.TestCase):
             self.assertAlmostEqual(printed[(name, corner, idc)] * scale / value, 1.0, places=4, msg=name)
 
 
+# reports held to what the sizer printed before the search was bounded, and how to write them again
+HELD = ("tests/cases/size_impossible.toml", "tests/cases/size_unreachable_corners.toml")
+HELD_JOBS = "2"
+
+
+def held_text(printed, out):
+    """What the sizer printed, with its times and output folder masked."""
+    text = printed.replace(str(out), "OUT")
+    return re.sub(r" in [0-9]+\.[0-9] s\b", " in T s", text)
+
+
+def held_path(case):
+    return ROOT / Path(case).with_suffix(".report")
+
+
+def write_held(sizer, label):
+    for case in HELD:
+        folder = Path(tempfile.mkdtemp(prefix="ocaline-held-"))
+        try:
+            out = folder / "size"
+            result = subprocess.run([sizer, "size", case, "--tables", str(TABLES), "--out", str(out), "--jobs", HELD_JOBS],
+                                    cwd=ROOT, capture_output=True, text=True, timeout=3600)
+            header = (f"# written by tests/sized.py --write-held with {label}: the stdout of\n"
+                      f"# `size {case} --jobs {HELD_JOBS}`, exit {result.returncode}, times as T and the folder as OUT\n")
+            held_path(case).write_text(header + held_text(result.stdout, out))
+        finally:
+            shutil.rmtree(folder, ignore_errors=True)
+
+
+class HeldReports(unittest.TestCase):
+    """Specifications that the model cannot meet still give the point of least largest miss, as printed before."""
+
+    def check(self, case):
+        held = held_path(case)
+        self.assertTrue(held.is_file(), f"{held} is missing")
+        expected = "".join(line for line in held.read_text().splitlines(keepends=True) if not line.startswith("# "))
+        folder = Path(tempfile.mkdtemp(prefix="ocaline-held-"))
+        try:
+            out = folder / "size"
+            result = run_sizer("size", case, "--tables", str(TABLES), "--out", str(out), "--jobs", HELD_JOBS)
+            self.assertEqual(result.returncode, UNMET, result.stdout + result.stderr)
+            self.assertEqual(held_text(result.stdout, out), expected)
+        finally:
+            shutil.rmtree(folder, ignore_errors=True)
+
+    def test_one_corner(self):
+        self.check(HELD[0])
+
+    def test_three_corners_and_three_photocurrents(self):
+        self.check(HELD[1])
+
+
 class OwnTargets(unittest.TestCase):
     """Every limit is met but no point keeps the margin, so the sizer exits 4, not 3."""
 
@@ -333,4 +385,9 @@ class BrokenBench(unittest.TestCase):
 
 
 if __name__ == "__main__":
-    unittest.main()
+    if sys.argv[1:2] == ["--write-held"]:
+        # SIZER and a LABEL for the header may follow, to hold a report of an earlier binary
+        arguments = sys.argv[2:] + [str(SIZER), "target/release/ocaline-sizer"][len(sys.argv[2:]):]
+        write_held(arguments[0], arguments[1])
+    else:
+        unittest.main()

@@ -1,7 +1,9 @@
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
+use std::sync::Mutex;
 
 use ocaline_sizer::error::InputError;
+use ocaline_sizer::sizer::{least_largest_miss, Ranked};
 use ocaline_sizer::spec::{is_worse, reduce, spice_number, Figure, Row, Spec};
 
 mod common;
@@ -470,4 +472,83 @@ fn a_searched_width_that_no_finger_count_fits_is_named() {
     let committed = ocaline_sizer::sizer::grid(&tia3_spec(), &models()).expect("a grid");
     assert_eq!(grid.points, committed.points);
     assert!(!committed.notes.iter().any(|n| n.contains("driver_width[")), "{:?}", committed.notes);
+}
+
+// least largest miss, from lower figures that the judged misses never fall below
+
+fn ranked(index: usize, supply: f64, miss: f64) -> Ranked {
+    Ranked { index, supply, miss, first_miss: None }
+}
+
+/// Judges from a table of (supply, largest miss), giving up like the search once a miss
+/// passes the bound, and counts the points judged.
+fn least_of(lower: &[f64], truth: &[(f64, f64)], threads: usize) -> (Vec<Ranked>, Vec<usize>) {
+    let called = Mutex::new(Vec::new());
+    let found = least_largest_miss(lower, threads, |index, bound| {
+        called.lock().unwrap().push(index);
+        let (supply, miss) = truth[index];
+        (miss <= bound).then(|| ranked(index, supply, miss))
+    });
+    let mut called = called.into_inner().unwrap();
+    called.sort();
+    (found, called)
+}
+
+#[test]
+fn least_largest_miss_is_not_the_least_lower_figure() {
+    // point 0 looks best from its lower figure and misses most when judged in full
+    let (found, _) = least_of(&[0.1, 0.2, 0.5], &[(1e-4, 0.9), (2e-4, 0.3), (3e-4, 0.5)], 1);
+    assert_eq!((found[0].index, found[0].miss), (1, 0.3));
+    let (found, _) = least_of(&[0.5, 0.2, 0.1], &[(3e-4, 0.5), (2e-4, 0.3), (1e-4, 0.9)], 1);
+    assert_eq!((found[0].index, found[0].miss), (1, 0.3));
+}
+
+#[test]
+fn a_point_whose_lower_figure_passes_the_best_is_not_judged() {
+    let (found, called) = least_of(&[0.1, 0.4, 0.2], &[(1e-4, 0.3), (2e-4, 0.4), (3e-4, 0.35)], 1);
+    assert_eq!(found[0].index, 0);
+    assert_eq!(called, vec![0, 2]);
+    // just past the best is left out, and equal to it is judged
+    let (_, called) = least_of(&[0.1, 0.3 + 1e-12], &[(1e-4, 0.3), (2e-4, 0.3 + 1e-12)], 1);
+    assert_eq!(called, vec![0]);
+    let (_, called) = least_of(&[0.1, 0.3], &[(1e-4, 0.3), (2e-4, 0.3)], 1);
+    assert_eq!(called, vec![0, 1]);
+}
+
+#[test]
+fn equal_misses_go_to_the_least_supply_then_the_first_index() {
+    for threads in [1, 3] {
+        let (found, _) = least_of(&[0.1, 0.1], &[(5e-4, 0.2), (4e-4, 0.2)], threads);
+        assert_eq!(found[0].index, 1);
+        let (found, _) = least_of(&[0.1, 0.1], &[(4e-4, 0.2), (5e-4, 0.2)], threads);
+        assert_eq!(found[0].index, 0);
+        let (found, _) = least_of(&[0.1, 0.1, 0.1], &[(4e-4, 0.2), (4e-4, 0.2), (4e-4, 0.2)], threads);
+        assert_eq!(found[0].index, 0);
+    }
+}
+
+#[test]
+fn the_best_is_the_same_on_any_thread_count() {
+    // lower figures a fixed fraction of the truth, shuffled by a fixed stride
+    let truth: Vec<(f64, f64)> = (0..500).map(|i| ((i % 7) as f64 * 1e-5, 0.05 + ((i * 37) % 101) as f64 / 100.0)).collect();
+    let lower: Vec<f64> = truth.iter().enumerate().map(|(i, t)| t.1 * (0.2 + ((i * 13) % 17) as f64 / 20.0)).collect();
+    let expected = truth
+        .iter()
+        .enumerate()
+        .min_by(|a, b| a.1 .1.total_cmp(&b.1 .1).then(a.1 .0.total_cmp(&b.1 .0)).then(a.0.cmp(&b.0)))
+        .map(|(i, _)| i)
+        .unwrap();
+    for threads in [1, 2, 8] {
+        let (found, called) = least_of(&lower, &truth, threads);
+        assert_eq!(found[0].index, expected, "{threads} threads");
+        assert!(called.len() < truth.len(), "{threads} threads judged every point");
+    }
+}
+
+#[test]
+fn a_point_that_gives_up_is_never_the_best() {
+    let found = least_largest_miss(&[0.1, 0.2], 1, |index, _| (index == 1).then(|| ranked(index, 1e-4, 0.5)));
+    assert_eq!(found.len(), 1);
+    assert_eq!(found[0].index, 1);
+    assert!(least_largest_miss(&[], 2, |index, _| Some(ranked(index, 0.0, 0.0))).is_empty());
 }

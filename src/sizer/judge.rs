@@ -1,4 +1,5 @@
 use std::collections::BTreeMap;
+use std::sync::atomic::{AtomicU64, AtomicUsize, Ordering};
 
 use crate::corners::Corner;
 use crate::model::MIN_DAMPING;
@@ -69,6 +70,39 @@ pub fn judge(
     noise_points: f64,
     stop_early: bool,
 ) -> (Vec<Prediction>, Vec<Miss>) {
+    let stop = if stop_early { Stop::FirstMiss } else { Stop::Never };
+    let (predictions, misses, _) = walk(spec, tables, proposal, corners, noise_points, stop);
+    (predictions, misses)
+}
+
+/// Where a walk over the corners and photocurrents ends early.
+#[derive(Debug, Clone, Copy)]
+enum Stop {
+    Never,
+    FirstMiss,
+    /// at the first miss larger than this, which no point better than the best so far has
+    Beyond(f64),
+}
+
+impl Stop {
+    fn reached(self, misses: &[Miss]) -> bool {
+        match self {
+            Stop::Never => false,
+            Stop::FirstMiss => !misses.is_empty(),
+            Stop::Beyond(bound) => misses.iter().any(|m| m.miss > bound),
+        }
+    }
+}
+
+/// The walk behind `judge`, which also says whether it went the whole way.
+fn walk(
+    spec: &Spec,
+    tables: &Tables,
+    proposal: &Proposal,
+    corners: &[&Corner],
+    noise_points: f64,
+    stop: Stop,
+) -> (Vec<Prediction>, Vec<Miss>, bool) {
     let mut predictions = Vec::new();
     let mut misses = Vec::new();
     let currents = photocurrents(spec);
@@ -79,8 +113,8 @@ pub fn judge(
                 Ok(p) => p,
                 Err(reason) => {
                     misses.push(Miss { row: format!("model ({reason})"), corner: corner.name.clone(), idc, value: f64::NAN, unit: String::new(), miss: f64::INFINITY, own: false });
-                    if stop_early {
-                        return (predictions, misses);
+                    if stop.reached(&misses) {
+                        return (predictions, misses, false);
                     }
                     continue;
                 }
@@ -102,12 +136,12 @@ pub fn judge(
                 });
             }
             predictions.push(prediction);
-            if stop_early && !misses.is_empty() {
-                return (predictions, misses);
+            if stop.reached(&misses) {
+                return (predictions, misses, false);
             }
         }
     }
-    (predictions, misses)
+    (predictions, misses, true)
 }
 
 /// A row's worst figure as its corner, photocurrent and value, or none where no prediction holds it
@@ -154,40 +188,79 @@ pub fn rejections(ranked: &[Ranked]) -> Vec<(String, usize)> {
 }
 
 /// Judges every grid point at the accepted corners over `threads` threads and ranks
-/// them: the accepted ones by least supply current, then by the most margin; when none
-/// is accepted, every point by its smallest largest miss. It also counts the row that
-/// turned each point away first.
+/// them: the accepted ones by least supply current, then by the most margin. When none
+/// is accepted, only the point of smallest largest miss matters, so the ranking holds
+/// the points judged in full on the way to it, that one first. It also counts the row
+/// that turned each point away first.
 pub fn search(spec: &Spec, tables: &Tables, points: &[Proposal], threads: usize) -> (Vec<Ranked>, bool, Vec<(String, usize)>) {
     let accept: Vec<&Corner> = spec.corners.iter().filter(|c| spec.accept.contains(&c.name)).collect();
-    let rank = |index: usize, stop_early: bool| -> Ranked {
-        let (predictions, misses) = judge(spec, tables, &points[index], &accept, SEARCH_NOISE_POINTS_PER_DECADE, stop_early);
+    let rank = |index: usize, stop: Stop| -> (Ranked, bool) {
+        let (predictions, misses, whole) = walk(spec, tables, &points[index], &accept, SEARCH_NOISE_POINTS_PER_DECADE, stop);
         let supply = predictions.iter().filter(|p| p.idc == 0.0).map(|p| p.supply).fold(f64::NEG_INFINITY, f64::max);
         let miss = if misses.is_empty() { margin(spec, &predictions) } else { misses.iter().map(|m| m.miss).fold(f64::NEG_INFINITY, f64::max) };
         let first_miss = misses.first().map(|m| m.row.split(' ').next().unwrap_or("").to_string());
-        Ranked { index, supply, miss, first_miss }
-    };
-    let run = |stop_early: bool| -> Vec<Ranked> {
-        let threads = threads.max(1);
-        let mut all: Vec<Ranked> = std::thread::scope(|scope| {
-            let workers: Vec<_> = (0..threads)
-                .map(|worker| scope.spawn(move || (worker..points.len()).step_by(threads).map(|i| rank(i, stop_early)).collect::<Vec<_>>()))
-                .collect();
-            workers.into_iter().flat_map(|w| w.join().expect("a search thread panicked")).collect()
-        });
-        all.sort_by_key(|r| r.index);
-        all
+        (Ranked { index, supply, miss, first_miss }, whole)
     };
 
-    let first = run(true);
+    let threads = threads.max(1);
+    let mut first: Vec<Ranked> = std::thread::scope(|scope| {
+        let workers: Vec<_> = (0..threads)
+            .map(|worker| scope.spawn(move || (worker..points.len()).step_by(threads).map(|i| rank(i, Stop::FirstMiss).0).collect::<Vec<_>>()))
+            .collect();
+        workers.into_iter().flat_map(|w| w.join().expect("a search thread panicked")).collect()
+    });
+    first.sort_by_key(|r| r.index);
     let turned_away = rejections(&first);
-    let mut accepted: Vec<Ranked> = first.into_iter().filter(|r| r.miss <= 0.0).collect();
+    let mut accepted: Vec<Ranked> = first.iter().filter(|r| r.miss <= 0.0).cloned().collect();
     if !accepted.is_empty() {
         accepted.sort_by(|a, b| a.supply.total_cmp(&b.supply).then(a.miss.total_cmp(&b.miss)).then(a.index.cmp(&b.index)));
         return (accepted, true, turned_away);
     }
-    let mut all = run(false);
-    all.sort_by(|a, b| a.miss.total_cmp(&b.miss).then(a.supply.total_cmp(&b.supply)).then(a.index.cmp(&b.index)));
-    (all, false, turned_away)
+
+    // the first pass stopped at each point's first miss, which no later corner can lower
+    let lower: Vec<f64> = first.iter().map(|r| r.miss).collect();
+    let judged = least_largest_miss(&lower, threads, |index, bound| {
+        let (ranked, whole) = rank(index, Stop::Beyond(bound));
+        whole.then_some(ranked)
+    });
+    (judged, false, turned_away)
+}
+
+/// The point of smallest largest miss, found without judging most points in full.
+/// `lower[i]` is a figure that point i's largest miss never falls below. The points are
+/// taken in order of it, and `judge(i, bound)` may give up (None) once the point misses
+/// by more than `bound`, the least largest miss found so far, since it can no longer
+/// come first. A point whose lower figure passes the bound is never judged. Gives the
+/// points judged in full, by largest miss, then supply current, then index, so the first
+/// is the same whatever the thread count.
+pub fn least_largest_miss(lower: &[f64], threads: usize, judge: impl Fn(usize, f64) -> Option<Ranked> + Sync) -> Vec<Ranked> {
+    let mut order: Vec<usize> = (0..lower.len()).collect();
+    order.sort_by(|&a, &b| lower[a].total_cmp(&lower[b]).then(a.cmp(&b)));
+    let next = AtomicUsize::new(0);
+    let best = AtomicU64::new(f64::INFINITY.to_bits());
+    let worker = || {
+        let mut judged = Vec::new();
+        loop {
+            let place = next.fetch_add(1, Ordering::Relaxed);
+            let Some(&index) = order.get(place) else { break };
+            let bound = f64::from_bits(best.load(Ordering::Relaxed));
+            // ties with the best are judged, so that supply current and index settle them
+            if lower[index] > bound {
+                break;
+            }
+            if let Some(ranked) = judge(index, bound) {
+                let _ = best.fetch_update(Ordering::Relaxed, Ordering::Relaxed, |bits| (ranked.miss < f64::from_bits(bits)).then_some(ranked.miss.to_bits()));
+                judged.push(ranked);
+            }
+        }
+        judged
+    };
+    let mut judged: Vec<Ranked> = std::thread::scope(|scope| {
+        let workers: Vec<_> = (0..threads.max(1)).map(|_| scope.spawn(worker)).collect();
+        workers.into_iter().flat_map(|w| w.join().expect("a search thread panicked")).collect()
+    });
+    judged.sort_by(|a, b| a.miss.total_cmp(&b.miss).then(a.supply.total_cmp(&b.supply)).then(a.index.cmp(&b.index)));
+    judged
 }
 
 /// The largest of every held row's miss, which is at or below zero for a point that

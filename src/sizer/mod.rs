@@ -16,6 +16,6 @@ pub use bias::{bias, Bias, Tables};
 pub use confirm::{conditions, confirm, params, unconfirmed, Condition, Transient};
 pub use distortion::{estimate, estimate_rows, estimated_misses, estimated_worst, Distortion, ERROR as THD_ERROR};
 pub use grid::{from_design, grid, Amplifier, Grid, Fingers, Proposal};
-pub use judge::{held, judge, rejections, search, worst, Miss, Ranked};
+pub use judge::{held, judge, least_largest_miss, rejections, search, worst, Miss, Ranked};
 pub use predict::{photocurrents, predict, response, value, Prediction};
 pub use report::{design_text, json, report};
