@@ -14,7 +14,7 @@ MODEL_POINTS := $(wildcard benches/model/*.toml)
 CORNERS := signoff/tia_crossings.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps tables check-tables check-lengths check-model size check-size check-distortion agreement check-rf-string cells gds lef netlist check-layout signoff test clean
+.PHONY: all deps tables check-tables check-lengths check-model size check-size bench-search check-distortion agreement check-rf-string cells gds lef netlist check-layout signoff test clean
 
 all: tables netlist gds lef check-model check-tables check-lengths size check-distortion check-size agreement check-rf-string check-layout signoff
 
@@ -72,6 +72,12 @@ check-distortion: size
 check-size: tables
 	$(PYTHON) tests/sized.py
 
+# the search's time a point on a grid the model accepts and on the same grid for a 1 pF
+# source, which it cannot serve; a benchmark, outside make all
+bench-search: tables
+	$(PYTHON) scripts/search_benchmark.py --sizer $(SIZER) --out build/bench_search --jobs $(JOBS) \
+	    specs/tia3.toml benches/search/tia3_1pf.toml
+
 # the sizer's Z at 1 MHz and bandwidth against ngspice .ac of each proposal, at its spec's capacitances
 agreement: size
 	$(PYTHON) checks/agreement.py --sizer $(SIZER) --out build/agreement --corner tt --corner ss --corner ff \
@@ -126,4 +132,4 @@ test: deps
 	$(MAKE) all
 
 clean:
-	rm -rf build/gds build/lef build/netlist build/signoff build/tables build/gmid_check build/gmid_lengths build/model_ac build/size build/size_*.txt build/agreement build/distortion build/rf_string build/extracted
+	rm -rf build/gds build/lef build/netlist build/signoff build/tables build/gmid_check build/gmid_lengths build/model_ac build/size build/size_*.txt build/agreement build/distortion build/rf_string build/extracted build/bench_search
