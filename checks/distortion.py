@@ -301,10 +301,10 @@ def place(result):
 
 
 def table_lines(results):
-    lines = [f"{'sizing':10s} {'corner':6s} {'idc uA':>6s} {'estimate %':>10s} {'ngspice %':>10s} "
+    lines = [f"{'sizing':10s} {'corner':9s} {'idc uA':>6s} {'estimate %':>10s} {'ngspice %':>10s} "
              f"{'error %':>8s}  verdict"]
     for r in results:
-        lines.append(f"{r['sizing']:10s} {r['corner']:6s} {r['idc'] * 1e6:6g} {r['estimate']:10.4f} "
+        lines.append(f"{r['sizing']:10s} {r['corner']:9s} {r['idc'] * 1e6:6g} {r['estimate']:10.4f} "
                      f"{r['ngspice']:10.4f} {100 * r['error']:+8.2f}  {r['verdict']}")
     return lines
 

@@ -366,6 +366,12 @@ class CommittedPointsTest(unittest.TestCase):
         self.assertGreaterEqual(count, 12)
         self.assertEqual(spec["row"], 1.0)
 
+    def test_every_corner_the_sizer_accepts_at_is_compared(self):
+        with contextlib.chdir(ROOT):
+            points = distortion.read_points("benches/distortion/points.toml")
+            limits = distortion.read_toml("signoff/tia.limits.toml")
+        self.assertEqual(set(points["corners"]), {corner["name"] for corner in limits["corner"]})
+
     def test_each_design_names_its_generator(self):
         for path in sorted((ROOT / "benches" / "distortion").glob("point[0-9]*.toml")):
             first = path.read_text().splitlines()[0]
