@@ -206,6 +206,46 @@ fn a_mim_draws_its_plates_contacts_and_labels() {
 }
 
 #[test]
+fn a_mim_of_odd_grid_steps_draws_every_vertex_and_label_on_the_grid() {
+    let tech = tech();
+    let sides = [
+        // even
+        (1000, 1000),
+        (6000, 6000),
+        (30000, 2500),
+        // odd w
+        (1005, 1000),
+        (29995, 6000),
+        // odd l
+        (1000, 1005),
+        (6000, 6325),
+        (3000, 29995),
+        // both odd
+        (1005, 1005),
+        (2505, 6325),
+        (6325, 2505),
+        (26595, 25885),
+        (6535, 22995),
+        (4195, 29995),
+        (29995, 29995),
+    ];
+    for (w, l) in sides {
+        let (cell, _) = cf_mim::layout(&tech, &mim(w, l));
+        for shape in &cell.shapes {
+            let r = shape.rect;
+            assert!(r.width() > 0 && r.height() > 0, "{w}x{l}: empty {shape:?}");
+            for v in [r.x0, r.y0, r.x1, r.y1] {
+                assert_eq!(v % tech.grid, 0, "{w}x{l}: {shape:?} off grid");
+            }
+        }
+        assert_eq!(cell.labels.len(), 2, "{w}x{l}");
+        for label in &cell.labels {
+            assert!(label.x % tech.grid == 0 && label.y % tech.grid == 0, "{w}x{l}: {label:?} off grid");
+        }
+    }
+}
+
+#[test]
 fn the_mim_schematic_puts_the_top_plate_first() {
     let text = cf_mim::schematic(&mim(3000, 3000));
     assert!(text.contains(".subckt cf top bottom\nXC1 top bottom sky130_fd_pr__cap_mim_m3_1 w=3 l=3\n.ends cf"), "{text}");

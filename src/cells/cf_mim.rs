@@ -40,7 +40,8 @@ pub fn layout(tech: &Tech, capacitor: &MimCapacitor) -> (Cell, MimPorts) {
     // bottom plate and its tab
     let bottom_plate = plate.grow(r("capm.3"), r("capm.3"));
     let tab_width = r("m3.1").max(capacitor.l.min(2 * r("m3.1")));
-    let tab_y = plate.centre().1 - tab_width / 2;
+    // snapped, because on a side of an odd number of grid steps the centre is half a step off
+    let tab_y = plate.y0 + snap_down((plate.height() - tab_width) / 2, tech.grid);
     let tab = Rect::new(bottom_plate.x1, tab_y, bottom_plate.x1 + 2 * r("m3.1"), tab_y + tab_width);
     cell.add("met3", bottom_plate);
     cell.add("met3", tab);
