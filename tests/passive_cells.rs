@@ -259,7 +259,7 @@ fn the_passives_design_names_each_string_of_a_sweep() {
     let strings: Vec<_> = design.strings.iter().map(|s| (s.name.as_str(), s.segments, s.l)).collect();
     assert_eq!(strings, [("rf_string_seg1", 1, 510), ("rf_string_seg32", 32, 510)]);
     let mims: Vec<_> = design.mims.iter().map(|m| (m.name.as_str(), m.w, m.l)).collect();
-    assert_eq!(mims, [("cf_mim_1x1", 1000, 1000), ("cf_mim_6x6", 6000, 6000)]);
+    assert_eq!(mims, [("cf_mim_1x1", 1000, 1000), ("cf_mim_6x6", 6000, 6000), ("cf_mim_odd", 2505, 6325)]);
 
     let values = netlist::design_values(&design).unwrap();
     assert!(values.starts_with("* sizes of the passive cells of "), "{values}");
@@ -268,6 +268,7 @@ fn the_passives_design_names_each_string_of_a_sweep() {
         ".param rf_string_seg32_segments=32 rf_string_seg32_l=0.51",
         ".param cf_mim_1x1_w=1 cf_mim_1x1_l=1",
         ".param cf_mim_6x6_w=6 cf_mim_6x6_l=6",
+        ".param cf_mim_odd_w=2.505 cf_mim_odd_l=6.325",
     ] {
         assert!(values.lines().any(|l| l == line), "{line} in {values}");
     }

@@ -312,7 +312,7 @@ class PassiveRulesTest(TiledCase):
     """The strings and MIMs of designs/passives.toml and tia3's R_F and C_F, with broken copies."""
 
     STRINGS = {"rf_string_seg1": 3, "tia3_rf": 9, "rf_string_seg32": 34}
-    MIMS = ("cf_mim_1x1", "cf_mim_6x6", "tia3_cf")
+    MIMS = ("cf_mim_1x1", "cf_mim_6x6", "cf_mim_odd", "tia3_cf")
 
     @classmethod
     def setUpClass(cls):
@@ -351,7 +351,7 @@ class PassiveRulesTest(TiledCase):
         self.assertEqual(code, 0, output)
         for path in files:
             self.assertIn(f"layout_rules: pass {path.stem} ({path}): a MIM capacitor, no array", output)
-        self.assertIn("3 MIMs found", output)
+        self.assertIn("4 MIMs found", output)
 
     def test_string_beside_an_array_in_a_new_top_cell_passes(self):
         cells = StringCells(self.source("tia3_rf"))

@@ -9,6 +9,8 @@ xsmall top b_small cf_mim_1x1
 vsmall b_small 0 dc 0
 xlarge top b_large cf_mim_6x6
 vlarge b_large 0 dc 0
+xodd top b_odd cf_mim_odd
+vodd b_odd 0 dc 0
 
 .control
 ac lin 1 1meg 1meg
@@ -16,8 +18,10 @@ let omega = 2 * pi * 1e6
 let c_tia3_cf = mag(i(vtia3)) / omega * 1e15
 let c_1x1 = mag(i(vsmall)) / omega * 1e15
 let c_6x6 = mag(i(vlarge)) / omega * 1e15
+let c_odd = mag(i(vodd)) / omega * 1e15
 echo "c_tia3_cf = $&c_tia3_cf"
 echo "c_1x1 = $&c_1x1"
 echo "c_6x6 = $&c_6x6"
+echo "c_odd = $&c_odd"
 .endc
 .end
