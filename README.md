@@ -311,7 +311,7 @@ load_p = {w = 3.5, nf = 2}
 
 The R_F string stands its segments side by side, 0.83 um apart (poly.9), with a dummy segment at each end. Each segment is a poly column with a slotted contact of 0.19 by 2 um (licon.1b and licon.1c) at each end under li and met1, and the body between them under the polyres marker. Neighbouring heads are joined by met1 straps, at the top and the bottom in turn, so the string folds, and every junction between two segments is a met1 strap that a trim switch can reach later. No tap is wired yet. The dummies' heads are tied on met1 to the p+ ring, which is the `sub` port, and the schematic gives them every terminal on `sub`. One urpm, npc and psdm region covers every column, and the psdm is carried out to the ring's own implant, because psd.1 would not allow the gap between them.
 
-The MIM is a capm rectangle of exactly w by l on a met3 bottom plate that encloses it by capm.3. Its top plate is contacted by a via3 array capm.4 inside the plate, under met4, and the bottom plate is led out to a met3 tab on its right. The schematic puts the top plate first (c0), as signoff's LVS expects.
+The MIM is a capm rectangle of exactly w by l on a met3 bottom plate that encloses it by capm.3. Its top plate is contacted by a via3 array capm.4 inside the plate, under met4, and the bottom plate is led out to a met3 tab on its right. The tab is centred on the plate and then snapped down to the 5 nm grid, because on a side of an odd number of steps (l = 6.325 um, say) its edges would fall off the grid, which the kit's DRC flags as `x.1b : OFFGRID vertex on m3`. The schematic puts the top plate first (c0), as signoff's LVS expects.
 
 ```toml
 [[resistor_string]]
@@ -345,6 +345,8 @@ The tiler accepts the following cells, and refuses anything else with an error t
 
 Every array in that domain must be DRC-clean. `signoff/fingers.toml` holds a fixed sweep across it: four widths (0.42, 1.005, 5 and 10 um) crossed with four lengths (0.35, 0.685, 1 and 2 um) for both devices at 1, 2 and 32 fingers. It also holds 16 arrays of a random draw that failed DRC in `signoff run --only drc,lvs` at commit 7135820. Those arrays had vertices half a grid step off when L was an odd multiple of 5 nm, and NMOS arrays had gate contacts closer than 0.235 um to the p+ ring (licon.9 + psdm.5a). The same configuration holds three stages: one with a single 0.42 um finger in every array, one at L = 0.685 um with unequal counts and widths in each column, and one at L = 2 um with 10 um fingers and 32 in the driver. Only these sampled arrays and stages are shown clean, so a new width or length far from them is worth one `make signoff` run before it is used.
 
+The MIM's tab once fell off the grid in the same way. We drew 18 MIMs in a scratch configuration, 12 with sides at random over the domain and six with an odd number of steps in l, and ran `signoff run --only drc,lvs,lef` on them. Built without the snap of commit 3e339c0, the tiler failed DRC on all 14 whose l is an odd number of steps, and at commit 7f3a481 all 18 passed DRC, LVS and the lef check. `signoff/passives.toml` holds one such MIM, `cf_mim_odd` of 2.505 by 6.325 um. `cargo test` lays out `tests/cases/odd_grid.toml`, which holds arrays, a stage, strings and MIMs of odd widths, lengths and sides, and holds every vertex and label of the GDS to the grid. Those 12 cells passed DRC, LVS and the lef check in a scratch signoff run of the same commit.
+
 `make check-layout` requires every xhigh_po string (poly under polyres, inside urpm) to lie inside a closed p+ tap ring, with a dummy column at each end whose two heads are joined to the ring on li or met1 and which carries no port label. A file whose only device is a MIM (capm over met3) passes without further checks, but a file with no array, string or MIM fails.
 
 `ocaline-sizer lef DESIGN` writes a LEF 5.8 abstract (CLASS BLOCK) of each cell that `layout` draws, taken from the flattened cell. Its SIZE is the bounding box of every shape. Each port label becomes a PIN made of the shapes of the label's metal that hold the label, and of those that touch them on that layer. An array's `g` pin is therefore only its first gate pad, because the other pads join it through li. All other li, met1 to met4 and via shapes go under OBS. The geometry keeps the GDS cell's coordinates, ORIGIN moves the lower-left corner to 0,0, and FOREIGN gives that corner as the offset from the GDS cell's origin. KLayout needs both to place the GDS over the abstract. `vdd` is USE POWER, `vss` and `sub` are USE GROUND, and every other port is USE SIGNAL. That includes an array's `b`, because a PMOS array's ring is its n-well.
@@ -376,7 +378,7 @@ The worst scaling figures of `make signoff`, with R and C extracted, are these.
 
 The PMOS row is the tighter one. On the schematic at ff_hot (`signoff sim signoff/fingers.toml scaling --corner ff_hot --schematic`) it reads 0.9892, because the one-finger array has an odd count, so its right dummy sits on the drain and its leakage adds to the drain current of a single finger. The rest comes from the extracted wiring. A `make signoff` run with `bus_width = 0.8` in `tech/sky130.toml`, which doubles the source and drain buses, moved the extracted figure only from 0.9740 to 0.9746, so we keep 0.4 um.
 
-`signoff/passives.toml` holds the feedback network's cells: `tia3`'s R_F (7 segments of 0.51 um) and C_F (3 by 3 um) from `designs/tia3.toml`, and from `designs/passives.toml` strings of 1 and 32 segments and MIMs of 1 by 1 um (the least that capm.1 allows) and 6 by 6 um. Each goes through DRC, LVS, RC extraction and the lef check at the five corners of the specification, with rows of our own in `signoff/passives.limits.toml`. `benches/passives/rf_string.sp` drives each string with 10 uA, with `rf_correction` across it, and prints its resistance at the corner's temperature. `benches/passives/cf_mim.sp` drives the top plates at 1 MHz and reads each capacitor from the current of its own bottom plate, which leaves out what the top plate couples to ground. The bounds are the kit's corner spread by hand, k R_body + R_heads for the strings and ca (w + dw)(l + dw) for the capacitors, widened by 3 % for the wiring that extraction adds to a string and by 5 % for the fringe between a MIM's plates. The rows need no supply, which each row's reason says. In `signoff run signoff/passives.toml` at commit 16db839 every row was met.
+`signoff/passives.toml` holds the feedback network's cells: `tia3`'s R_F (7 segments of 0.51 um) and C_F (3 by 3 um) from `designs/tia3.toml`, and from `designs/passives.toml` strings of 1 and 32 segments and MIMs of 1 by 1 um (the least that capm.1 allows), 6 by 6 um and 2.505 by 6.325 um (both sides an odd number of grid steps). Each goes through DRC, LVS, RC extraction and the lef check at the five corners of the specification, with rows of our own in `signoff/passives.limits.toml`. `benches/passives/rf_string.sp` drives each string with 10 uA, with `rf_correction` across it, and prints its resistance at the corner's temperature. `benches/passives/cf_mim.sp` drives the top plates at 1 MHz and reads each capacitor from the current of its own bottom plate, which leaves out what the top plate couples to ground. The bounds are the kit's corner spread by hand, k R_body + R_heads for the strings and ca (w + dw)(l + dw) for the capacitors, widened by 3 % for the wiring that extraction adds to a string and by 5 % for the fringe between a MIM's plates. The rows need no supply, which each row's reason says. In `signoff run signoff/passives.toml` at commit 7f3a481 every row was met.
 
 | row | limit | by hand | extracted, least | extracted, greatest |
 |---|---|---|---|---|
@@ -386,8 +388,9 @@ The PMOS row is the tighter one. On the schematic at ff_hot (`signoff sim signof
 | cf_tia3_capacitance | 15.8 to 24.7 fF | 16.61 to 23.48 fF | 17.466 (ff) | 24.335 (ss) |
 | cf_small_capacitance | 1.88 to 3.63 fF | 1.981 to 3.457 fF | 2.0973 (ff) | 3.5726 (ss) |
 | cf_large_capacitance | 62.0 to 91.3 fF | 65.26 to 86.97 fF | 68.401 (ff) | 90.111 (ss) |
+| cf_odd_capacitance | 27.6 to 42.3 fF | 29.07 to 40.29 fF | 30.551 (ff) | 41.770 (ss) |
 
-The schematic reads the hand figures within 0.01 % (`signoff sim signoff/passives.toml rf_string --schematic` and the same for `cf_mim`, at each corner). Extraction adds 0.9 % to every string, from its contacts and li, and 0.12 fF, 0.85 fF and 3.1 fF of plate-to-plate fringe to the three capacitors. The resistance is least at ff_hot and ss_low_rc (low resistors at 85 C, k = 0.871) and greatest at tt, because ss's high sheet resistance is offset by k = 0.853 at 85 C.
+The schematic reads the hand figures within 0.01 % (`signoff sim signoff/passives.toml rf_string --schematic` and the same for `cf_mim`, at each corner). Extraction adds 0.9 % to every string, from its contacts and li, and at tt 0.12 fF, 0.85 fF, 1.5 fF and 3.1 fF of plate-to-plate fringe to the 1 by 1, 3 by 3, 2.505 by 6.325 and 6 by 6 um capacitors. The resistance is least at ff_hot and ss_low_rc (low resistors at 85 C, k = 0.871) and greatest at tt, because ss's high sheet resistance is offset by k = 0.853 at 85 C.
 
 The fault `half_rf_lvs` (`tests/faults/half_rf_lvs.patch`) makes the tiler draw half of each string's segments while the netlister keeps them all. signoff merges the series segments and compares their summed length, so LVS fails on `rf_string_seg32` ("L=16.32 in the schematic and L=8.16 in the layout") and on `tia3_rf`. The one-segment string is left whole by the patch. The gain half of the fault comes with `tia3`.
 
