@@ -206,6 +206,46 @@ fn a_mim_draws_its_plates_contacts_and_labels() {
 }
 
 #[test]
+fn a_mim_of_odd_grid_steps_draws_every_vertex_and_label_on_the_grid() {
+    let tech = tech();
+    let sides = [
+        // even
+        (1000, 1000),
+        (6000, 6000),
+        (30000, 2500),
+        // odd w
+        (1005, 1000),
+        (29995, 6000),
+        // odd l
+        (1000, 1005),
+        (6000, 6325),
+        (3000, 29995),
+        // both odd
+        (1005, 1005),
+        (2505, 6325),
+        (6325, 2505),
+        (26595, 25885),
+        (6535, 22995),
+        (4195, 29995),
+        (29995, 29995),
+    ];
+    for (w, l) in sides {
+        let (cell, _) = cf_mim::layout(&tech, &mim(w, l));
+        for shape in &cell.shapes {
+            let r = shape.rect;
+            assert!(r.width() > 0 && r.height() > 0, "{w}x{l}: empty {shape:?}");
+            for v in [r.x0, r.y0, r.x1, r.y1] {
+                assert_eq!(v % tech.grid, 0, "{w}x{l}: {shape:?} off grid");
+            }
+        }
+        assert_eq!(cell.labels.len(), 2, "{w}x{l}");
+        for label in &cell.labels {
+            assert!(label.x % tech.grid == 0 && label.y % tech.grid == 0, "{w}x{l}: {label:?} off grid");
+        }
+    }
+}
+
+#[test]
 fn the_mim_schematic_puts_the_top_plate_first() {
     let text = cf_mim::schematic(&mim(3000, 3000));
     assert!(text.contains(".subckt cf top bottom\nXC1 top bottom sky130_fd_pr__cap_mim_m3_1 w=3 l=3\n.ends cf"), "{text}");
@@ -219,7 +259,7 @@ fn the_passives_design_names_each_string_of_a_sweep() {
     let strings: Vec<_> = design.strings.iter().map(|s| (s.name.as_str(), s.segments, s.l)).collect();
     assert_eq!(strings, [("rf_string_seg1", 1, 510), ("rf_string_seg32", 32, 510)]);
     let mims: Vec<_> = design.mims.iter().map(|m| (m.name.as_str(), m.w, m.l)).collect();
-    assert_eq!(mims, [("cf_mim_1x1", 1000, 1000), ("cf_mim_6x6", 6000, 6000)]);
+    assert_eq!(mims, [("cf_mim_1x1", 1000, 1000), ("cf_mim_6x6", 6000, 6000), ("cf_mim_odd", 2505, 6325)]);
 
     let values = netlist::design_values(&design).unwrap();
     assert!(values.starts_with("* sizes of the passive cells of "), "{values}");
@@ -228,6 +268,7 @@ fn the_passives_design_names_each_string_of_a_sweep() {
         ".param rf_string_seg32_segments=32 rf_string_seg32_l=0.51",
         ".param cf_mim_1x1_w=1 cf_mim_1x1_l=1",
         ".param cf_mim_6x6_w=6 cf_mim_6x6_l=6",
+        ".param cf_mim_odd_w=2.505 cf_mim_odd_l=6.325",
     ] {
         assert!(values.lines().any(|l| l == line), "{line} in {values}");
     }
