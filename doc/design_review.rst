@@ -46,7 +46,7 @@ The plan was reviewed twice before the block existed. The first review worked co
      - Widening every stage three times raises the current from 276 to 844 uA and THD from 1.06 to 1.42 %, while a stage gain of 2.67 gives 0.68 % but 3.4 dB of peaking at tt.
      - high
      - A MIM C_F across R_F became a compiler cell (0.69 % THD and no peaking with 15 fF), and the sizer searches the P/N ratio for the least HD2 and confirms its finalists with ``.tran``.
-     - The sizer estimates THD from the tables at every corner and photocurrent of the thd row (``src/sizer/distortion.rs``), turns away a point whose estimate misses the row by more than 25 % before any ``.tran``, and confirms the rest in ngspice. ``make check-distortion`` holds the estimate to ``.tran`` at 24 points of four ``tia3`` sizings. In the fresh-clone ``.ci/run`` of commit f9ca52e its worst error was -19.63 %, and both ranked the sizings alike at ss. In ``make size`` of that run the estimate turned away four of the first eight points of the ``tia3`` ranking, which took 4 THD screens, where the ranking of commit 92d8d96 took 7 before the estimate. The search ranks accepted points by supply current, not by the least HD2, so THD only turns points away. The thd row of ``tia3`` itself is still to come (``tia:spec:thd``, ``unbuilt:bench:thd``).
+     - The sizer estimates THD from the tables at every corner and photocurrent of the thd row (``src/sizer/distortion.rs``), turns away a point whose estimate misses the row by more than 25 % before any ``.tran``, and confirms the rest in ngspice. ``make check-distortion`` holds the estimate to ``.tran`` at 40 points of four ``tia3`` sizings, at the five locked corners. In the fresh-clone ``.ci/run`` of commit 6740893 its worst error was -19.63 %, and +18.36 % at ff_hot, and both ranked the sizings alike at ss. In ``make size`` of that run the estimate turned away four of the first eight points of the ``tia3`` ranking, which took 4 THD screens, where the ranking of commit 92d8d96 took 7 before the estimate. The search ranks accepted points by supply current, not by the least HD2, so THD only turns points away. The thd row of ``tia3`` itself is still to come (``tia:spec:thd``, ``unbuilt:bench:thd``).
    * - R8
      - The schematic has no drain junctions and extraction adds about 15 % to each stage node, so 2.0 dB at ss becomes about 2.5 dB. A stage gain of 2.4 gives 52 degrees, not 60.
      - medium
@@ -55,8 +55,8 @@ The plan was reviewed twice before the block existed. The first review worked co
    * - R9
      - ``designs/tia3.toml`` was committed and also rewritten by ``make size``, so the PMOS-cut patch would be overwritten, and a sizer with no solution would stop CI before sign-off.
      - medium
-     - The committed design is a source that ``make`` never writes. ``make size`` writes ``build/size`` and prints the difference, and with no solution it gives its best point and the misses.
-     - ``make`` writes nothing under ``designs/``, and ``make size`` diffs each proposal against it. ``tests/sized.py`` (``make check-size``) sizes a specification that no point meets, which writes its best point and exits 3, and one that misses only our own margin, which exits 4. Both pass in the ``.ci/run`` of commit f9ca52e, and ``make size`` there wrote both committed designs again exactly. Still to come: the fault pmos_cut_thd (``unbuilt:fault:pmos_cut_thd``).
+     - The committed design is a source that ``make`` never writes. ``make size`` writes ``build/size`` and prints the difference, and with no solution it gives its best point and the misses, in about the time per point of a search that finds one.
+     - ``make`` writes nothing under ``designs/``, and ``make size`` diffs each proposal against it. ``tests/sized.py`` (``make check-size``) sizes a specification that no point meets, which writes its best point and exits 3, and one that misses only our own margin, which exits 4. It holds the reports of two specifications that no point meets to those of the full second pass of commit 7ed5e84, and ``make bench-search`` gives the time a point of such a search against one that finds a point (0.97 on two cores at commit 6740893). Both pass in the ``.ci/run`` of commit f9ca52e, and ``make size`` there wrote both committed designs again exactly. Still to come: the fault pmos_cut_thd (``unbuilt:fault:pmos_cut_thd``).
    * - R10
      - The pd_spacing fault, set through the tiler's input, would be refused by its own rule check and crash, and a crash is no catch.
      - medium

@@ -11,7 +11,8 @@ ocaline-sizer sizes shunt-feedback transimpedance amplifiers for SKY130 at 1.2 V
 | `make check-model` | compares the small-signal model with its sympy derivation and with ngspice |
 | `make size` | sizes every block of `specs/` and prints how each proposal differs from `designs/` |
 | `make agreement` | compares the sizer's Z and bandwidth with ngspice `.ac` of each proposal at tt, ss and ff |
-| `make check-distortion` | compares the sizer's THD estimate with ngspice `.tran` of four `tia3` sizings at tt, ss and ff |
+| `make check-distortion` | compares the sizer's THD estimate with ngspice `.tran` of four `tia3` sizings at the five locked corners |
+| `make bench-search` | times the sizer's search on one grid for a specification the model accepts and for one it cannot meet, and prints the ratio |
 | `make check-rf-string` | compares the R_F string of `tia3`, with and without its temperature correction, and its MIM with the kit's formulas by hand, in the schematic and in Magic's extraction |
 | `make lef` | writes the LEF abstract of every cell that the tiler draws |
 
@@ -202,7 +203,9 @@ The tables hold one finger width for each device (2 um for the NMOS, 4 um for th
 
 A point is accepted when it meets every row at every accepted corner with the margin, its peaking stays under the target, and every closed-loop pole has a damping ratio of at least 0.5. Accepted points are ranked by their worst supply current and then by their margin. A point whose THD estimate misses the THD row by more than 25 %, the limit to which `make check-distortion` holds the estimate, is turned away before any ngspice run. The others are confirmed in ranked order with `benches/size/thd.sp` and `benches/size/step.sp`, each run in its own folder under `build/size/run/` with one thread. THD runs first as a screen, at the accepted corner and photocurrent where the estimate is greatest (ss in the dark for `tia3`), and a point that misses the screen is not run further. THD then runs at the other corners and photocurrents of its row, and the step response at the photocurrent of least damping at each corner. The first point that meets every row is written. The sizer prints each point's verdict and how many ngspice runs and THD screens the confirmation took.
 
-When the model accepts no point, the point whose largest normalised miss is least is written. It is confirmed in ngspice when it misses only our own targets, and written without ngspice runs otherwise. A transient row that ngspice did not run is then judged by the THD estimate, or printed as not run in ngspice. The corners outside `accept` (the seven crossings for `tia3`) are predicted and printed, never judged.
+When the model accepts no point, the point whose largest normalised miss is least is written. The first pass stopped each point at the first corner and photocurrent where it missed, and that miss is a floor under the point's largest. So the sizer takes the points in order of that floor and judges each until one of its misses passes the least largest miss found so far. A point whose floor already passes it is not judged again. Ties are judged in full, so the written point is the same as a full second pass would give, whatever the thread count. `tests/sized.py` holds the reports of `tests/cases/size_impossible.toml` (6 points at tt) and `tests/cases/size_unreachable_corners.toml` (153 points at tt, ss and ff, three photocurrents) to the `.report` files beside them, which the binary of commit 7ed5e84 printed with its full second pass. `tests/sizer.rs` holds the order, the ties and the points left unjudged with made-up floors and misses. The written point is confirmed in ngspice when it misses only our own targets, and written without ngspice runs otherwise. A transient row that ngspice did not run is then judged by the THD estimate, or printed as not run in ngspice. The corners outside `accept` (the seven crossings for `tia3`) are predicted and printed, never judged.
+
+`make bench-search` (`scripts/search_benchmark.py`) runs the sizer on `specs/tia3.toml` and on `benches/search/tia3_1pf.toml`, the same grid of 24,912 points for a 1 pF photodiode, which no point serves. It reads each search time from the sizer's own line and prints the time a point of the second over that of the first. Run as `make bench-search JOBS=2` does, pinned to two cores (`taskset -c 2,3`) at commit 6740893, the accepted search took 13.8 s and the unreachable one 13.4 s, a ratio of 0.97. The binary of commit 7ed5e84 took 15.5 s and 119.4 s in the same run, a ratio of 7.70. The bound helps least where many points miss by about as much as the best one, and only the 1 pF case is measured here.
 
 The corner reduction takes the least value of a min row, the greatest of a max row, and for a window the value furthest outside or nearest an edge as a fraction of that edge. A figure that is not a number is worse than any that is. `tests/sizer.rs` holds it with unequal values in both orders for each kind of row.
 
@@ -271,13 +274,13 @@ The hand figures are 24,841.3 Ohm at tt, 24,454.4 Ohm at ss (k = 0.85252) and 24
 
 ### THD estimate against ngspice
 
-`make check-distortion` (`checks/distortion.py`) holds the sizer's THD estimate to `benches/size/thd.sp`. The sizings, corners, photocurrents, spec and limit are read from `benches/distortion/points.toml`. There are four sizings of `tia3`: the committed design, which meets the THD row, and the proposals that `ocaline-sizer size specs/tia3.toml` ranked first, second and fifth in `.ci/run` of commit 124a063, which miss it in ngspice. Their segments have since been lengthened from 0.5 to 0.51 um, as the committed design's were. Each is compared at ss, tt and ff, in the dark and at 5 uA, which gives 24 points.
+`make check-distortion` (`checks/distortion.py`) holds the sizer's THD estimate to `benches/size/thd.sp`. The sizings, corners, photocurrents, spec and limit are read from `benches/distortion/points.toml`. There are four sizings of `tia3`: the committed design, which meets the THD row, and the proposals that `ocaline-sizer size specs/tia3.toml` ranked first, second and fifth in `.ci/run` of commit 124a063, which miss it in ngspice. Their segments have since been lengthened from 0.5 to 0.51 um, as the committed design's were. Each is compared at the five locked corners (tt, ss, ff, ff_hot and ss_low_rc), in the dark and at 5 uA, which gives 40 points.
 
 For each sizing the check takes the estimate from `ocaline-sizer predict SPEC DESIGN --json` and the subcircuit from `ocaline-sizer dut`. The prediction's own source, load and wiring capacitances go into the bench's `params.spice`, so the bench sees exactly what the estimate assumed. Every run has its own folder under `build/distortion/SIZING/` with one ngspice thread, and `--jobs` runs side by side. The check prints each point, the worst error, each sizing's greatest THD by both against the THD row, and how the estimate and ngspice rank the sizings at each point that `order` names.
 
 A point fails when |estimate / ngspice - 1| is beyond the `limit` of the points file (25 %), unless a `[[miss]]` entry lists it with a reason. A point also fails when the estimate and ngspice fall on opposite sides of the THD row and ngspice is further than the limit from it. For example, with the row at 1 %, an estimate of 0.99 % fails against ngspice at 1.26 % although the error is only -21 %. A listed miss never excuses the wrong side of the row. A sizing that cannot be predicted, and a run that prints no `thd_pct` or an unparsed one, fail the check, and the other points still run.
 
-In `make check-distortion` of `.ci/run` of commit f9ca52e, every one of the 24 points is inside the limit. The worst error is -19.63 % (`point5` at ff, 5 uA), and the estimate reads low at all 24, from -1.12 % to -19.63 %. Both rank the four sizings in the same order at ss, in the dark and at 5 uA, and both find the committed design under the 1 % row and the three proposals over it. The check does not cover ff_hot and ss_low_rc. There, in `make size` of the same run, the estimate of the committed design read above ngspice, by up to +18.3 % (0.0697 % against 0.0589 % at ff_hot and 5 uA).
+In `make check-distortion` of the fresh-clone `.ci/run` of commit 6740893, every one of the 40 points is inside the limit. The worst error is -19.63 % (`point5` at ff, 5 uA). At ff_hot and ss_low_rc, the two corners added, the worst is +18.36 % (the committed design at ff_hot and 5 uA, 0.0697 % against 0.0589 %), and the estimate reads high at three of the 16 points there. At the other 37 it reads low. Both rank the four sizings in the same order at ss, in the dark and at 5 uA, and both find the committed design under the 1 % row and the three proposals over it.
 
 ## Layout
 
