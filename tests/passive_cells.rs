@@ -1,6 +1,6 @@
 use ocaline_sizer::cells::{cf_mim, rf_string};
 use ocaline_sizer::design::{Design, MimCapacitor, ResistorString};
-use ocaline_sizer::geom::{Cell, Rect};
+use ocaline_sizer::geom::{Cell, Rect, Shape};
 use ocaline_sizer::netlist;
 
 mod common;
@@ -68,12 +68,17 @@ fn a_string_draws_every_segment_and_a_dummy_at_each_end() {
         let bbox = cell.bbox().unwrap();
         assert!(bbox.x0 >= ports.ring_outer.x0 && bbox.x1 <= ports.ring_outer.x1, "{segments}");
 
-        for shape in cell.shapes.iter().chain(&ring.shapes) {
-            let r = shape.rect;
-            assert!(r.width() > 0 && r.height() > 0, "{segments}: empty {shape:?}");
-            for v in [r.x0, r.y0, r.x1, r.y1] {
-                assert_eq!(v % tech.grid, 0, "{segments}: {shape:?} off grid");
-            }
+        on_grid(cell.shapes.iter().chain(&ring.shapes), tech.grid, &segments.to_string());
+    }
+}
+
+/// Every shape has area and every edge lies on the grid.
+fn on_grid<'a>(shapes: impl IntoIterator<Item = &'a Shape>, grid: i64, what: &str) {
+    for shape in shapes {
+        let r = shape.rect;
+        assert!(r.width() > 0 && r.height() > 0, "{what}: empty {shape:?}");
+        for v in [r.x0, r.y0, r.x1, r.y1] {
+            assert_eq!(v % grid, 0, "{what}: {shape:?} off grid");
         }
     }
 }
@@ -231,13 +236,7 @@ fn a_mim_of_odd_grid_steps_draws_every_vertex_and_label_on_the_grid() {
     ];
     for (w, l) in sides {
         let (cell, _) = cf_mim::layout(&tech, &mim(w, l));
-        for shape in &cell.shapes {
-            let r = shape.rect;
-            assert!(r.width() > 0 && r.height() > 0, "{w}x{l}: empty {shape:?}");
-            for v in [r.x0, r.y0, r.x1, r.y1] {
-                assert_eq!(v % tech.grid, 0, "{w}x{l}: {shape:?} off grid");
-            }
-        }
+        on_grid(&cell.shapes, tech.grid, &format!("{w}x{l}"));
         assert_eq!(cell.labels.len(), 2, "{w}x{l}");
         for label in &cell.labels {
             assert!(label.x % tech.grid == 0 && label.y % tech.grid == 0, "{w}x{l}: {label:?} off grid");

@@ -163,18 +163,24 @@ def held_path(case):
     return ROOT / Path(case).with_suffix(".report")
 
 
+def held_run(sizer, case):
+    """The exit status and masked stdout of sizing one held case."""
+    folder = Path(tempfile.mkdtemp(prefix="ocaline-held-"))
+    try:
+        out = folder / "size"
+        result = subprocess.run([sizer, "size", case, "--tables", str(TABLES), "--out", str(out), "--jobs", HELD_JOBS],
+                                cwd=ROOT, capture_output=True, text=True, timeout=3600)
+        return result.returncode, held_text(result.stdout, out), result.stderr
+    finally:
+        shutil.rmtree(folder, ignore_errors=True)
+
+
 def write_held(sizer, label):
     for case in HELD:
-        folder = Path(tempfile.mkdtemp(prefix="ocaline-held-"))
-        try:
-            out = folder / "size"
-            result = subprocess.run([sizer, "size", case, "--tables", str(TABLES), "--out", str(out), "--jobs", HELD_JOBS],
-                                    cwd=ROOT, capture_output=True, text=True, timeout=3600)
-            header = (f"# written by tests/sized.py --write-held with {label}: the stdout of\n"
-                      f"# `size {case} --jobs {HELD_JOBS}`, exit {result.returncode}, times as T and the folder as OUT\n")
-            held_path(case).write_text(header + held_text(result.stdout, out))
-        finally:
-            shutil.rmtree(folder, ignore_errors=True)
+        status, text, _ = held_run(sizer, case)
+        header = (f"# written by tests/sized.py --write-held with {label}: the stdout of\n"
+                  f"# `size {case} --jobs {HELD_JOBS}`, exit {status}, times as T and the folder as OUT\n")
+        held_path(case).write_text(header + text)
 
 
 class HeldReports(unittest.TestCase):
@@ -184,14 +190,9 @@ class HeldReports(unittest.TestCase):
         held = held_path(case)
         self.assertTrue(held.is_file(), f"{held} is missing")
         expected = "".join(line for line in held.read_text().splitlines(keepends=True) if not line.startswith("# "))
-        folder = Path(tempfile.mkdtemp(prefix="ocaline-held-"))
-        try:
-            out = folder / "size"
-            result = run_sizer("size", case, "--tables", str(TABLES), "--out", str(out), "--jobs", HELD_JOBS)
-            self.assertEqual(result.returncode, UNMET, result.stdout + result.stderr)
-            self.assertEqual(held_text(result.stdout, out), expected)
-        finally:
-            shutil.rmtree(folder, ignore_errors=True)
+        status, text, errors = held_run(str(SIZER), case)
+        self.assertEqual(status, UNMET, text + errors)
+        self.assertEqual(text, expected)
 
     def test_one_corner(self):
         self.check(HELD[0])
@@ -386,8 +387,8 @@ class BrokenBench(unittest.TestCase):
 
 if __name__ == "__main__":
     if sys.argv[1:2] == ["--write-held"]:
-        # SIZER and a LABEL for the header may follow, to hold a report of an earlier binary
-        arguments = sys.argv[2:] + [str(SIZER), "target/release/ocaline-sizer"][len(sys.argv[2:]):]
-        write_held(arguments[0], arguments[1])
+        # an earlier binary and a label for the header may follow
+        sizer = sys.argv[2] if len(sys.argv) > 2 else str(SIZER)
+        write_held(sizer, sys.argv[3] if len(sys.argv) > 3 else sizer)
     else:
         unittest.main()
