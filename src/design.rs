@@ -27,6 +27,8 @@ struct DesignFile {
     resistor_string: Vec<NamedStringFile>,
     #[serde(default)]
     mim: Vec<NamedMimFile>,
+    #[serde(default)]
+    photodiode: Vec<PhotodiodeFile>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -112,6 +114,16 @@ struct NamedMimFile {
 
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
+struct PhotodiodeFile {
+    name: String,
+    fingers: i64,
+    w: f64,
+    l: f64,
+    s: f64,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
 struct MimFile {
     w: f64,
     l: f64,
@@ -165,6 +177,26 @@ pub struct MimCapacitor {
     pub l: i64,
 }
 
+/// An interdigitated p+/n-well photodiode: `fingers` anode fingers of w by l, each
+/// between two n+ tap fingers at spacing s, lengths in nm.
+#[derive(Debug, Clone)]
+pub struct Photodiode {
+    pub name: String,
+    pub model: String,
+    pub fingers: i64,
+    pub w: i64,
+    pub l: i64,
+    pub s: i64,
+}
+
+impl Photodiode {
+    /// Area and perimeter of one anode finger, in um2 and um.
+    pub fn finger_junction(&self) -> (f64, f64) {
+        let (w, l) = (self.w as f64 / 1000.0, self.l as f64 / 1000.0);
+        (w * l, 2.0 * (w + l))
+    }
+}
+
 /// An odd chain of inverter stages with R_F, and C_F if given, from `out` back to `in`.
 #[derive(Debug, Clone)]
 pub struct Tia {
@@ -196,6 +228,7 @@ pub struct Design {
     /// resistor strings and MIM capacitors drawn as cells of their own
     pub strings: Vec<ResistorString>,
     pub mims: Vec<MimCapacitor>,
+    pub photodiodes: Vec<Photodiode>,
 }
 
 impl Design {
@@ -339,10 +372,20 @@ impl Design {
             mims.push(mim);
         }
 
-        if arrays.is_empty() && stages.is_empty() && tias.is_empty() && common_sources.is_empty() && strings.is_empty() && mims.is_empty() {
+        let mut photodiodes = Vec::new();
+        for (index, entry) in file.photodiode.iter().enumerate() {
+            let key = format!("photodiode[{index}]");
+            cell_name(path, &format!("{key}.name"), &entry.name)?;
+            let diode = photodiode(path, &tech, &key, entry)?;
+            names.claim(path, &format!("{key}.name"), &entry.name)?;
+            photodiodes.push(diode);
+        }
+
+        let empty = arrays.is_empty() && stages.is_empty() && tias.is_empty() && common_sources.is_empty();
+        if empty && strings.is_empty() && mims.is_empty() && photodiodes.is_empty() {
             return Err(InputError::new(path, "array", "the design has no cells"));
         }
-        Ok(Design { path: path.to_path_buf(), tech, arrays, stages, tias, common_sources, strings, mims })
+        Ok(Design { path: path.to_path_buf(), tech, arrays, stages, tias, common_sources, strings, mims, photodiodes })
     }
 }
 
@@ -457,6 +500,24 @@ fn mim_capacitor(path: &Path, tech: &Tech, key: &str, name: &str, entry: &MimFil
     let w = length(path, &format!("{key}.w"), entry.w, tech.grid, domain, "capacitor sides")?;
     let l = length(path, &format!("{key}.l"), entry.l, tech.grid, domain, "capacitor sides")?;
     Ok(MimCapacitor { name: name.to_string(), model: capacitor.model.clone(), w, l })
+}
+
+fn photodiode(path: &Path, tech: &Tech, key: &str, entry: &PhotodiodeFile) -> Result<Photodiode, InputError> {
+    let domain = tech
+        .photodiode
+        .as_ref()
+        .ok_or_else(|| InputError::new(path, key, format!("kit {} lists no photodiode", tech.kit)))?;
+    if !(1..=domain.fingers_max).contains(&entry.fingers) {
+        return Err(InputError::new(
+            path,
+            format!("{key}.fingers"),
+            format!("{} anode fingers is outside 1 to {}", entry.fingers, domain.fingers_max),
+        ));
+    }
+    let w = length(path, &format!("{key}.w"), entry.w, tech.grid, (domain.w_min, domain.w_max), "anode finger widths")?;
+    let l = length(path, &format!("{key}.l"), entry.l, tech.grid, (domain.l_min, domain.l_max), "finger lengths")?;
+    let s = length(path, &format!("{key}.s"), entry.s, tech.grid, (domain.s_min, domain.s_max), "finger spacings")?;
+    Ok(Photodiode { name: entry.name.clone(), model: domain.model.clone(), fingers: entry.fingers, w, l, s })
 }
 
 fn cell_name(path: &Path, key: &str, name: &str) -> Result<(), InputError> {

@@ -1,6 +1,6 @@
 use std::path::Path;
 
-use crate::cells::{cf_mim, common_source, finger_array, rf_string, stage, tia};
+use crate::cells::{cf_mim, common_source, finger_array, photodiode, rf_string, stage, tia};
 use crate::design::{um, Design};
 use crate::error::Error;
 
@@ -29,16 +29,19 @@ pub fn design_netlists(design: &Design) -> Vec<(String, String)> {
     for mim in design.drawn_mims() {
         texts.push(file(&mim.name, "MIM capacitor", cf_mim::schematic(mim)));
     }
+    for diode in &design.photodiodes {
+        texts.push(file(&diode.name, "interdigitated photodiode", photodiode::schematic(diode)));
+    }
     texts
 }
 
-/// The sizes of every resistor string and MIM that the design draws as a cell of its
-/// own, as `.param` lines, so that a bench takes them from the design and not from its
-/// own text. None when the design draws neither.
+/// The sizes of every resistor string, MIM and photodiode that the design draws as a
+/// cell of its own, as `.param` lines, so that a bench or check takes them from the
+/// design and not from its own text. None when the design draws none of them.
 pub fn design_values(design: &Design) -> Option<String> {
     let strings: Vec<_> = design.drawn_strings().collect();
     let mims: Vec<_> = design.drawn_mims().collect();
-    if strings.is_empty() && mims.is_empty() {
+    if strings.is_empty() && mims.is_empty() && design.photodiodes.is_empty() {
         return None;
     }
     let mut text = format!("* sizes of the passive cells of {}, written by ocaline-sizer netlist\n", design.path.display());
@@ -47,6 +50,16 @@ pub fn design_values(design: &Design) -> Option<String> {
     }
     for mim in mims {
         text += &format!(".param {0}_w={1} {0}_l={2}\n", mim.name, um(mim.w), um(mim.l));
+    }
+    for diode in &design.photodiodes {
+        text += &format!(
+            ".param {0}_fingers={1} {0}_w={2} {0}_l={3} {0}_s={4}\n",
+            diode.name,
+            diode.fingers,
+            um(diode.w),
+            um(diode.l),
+            um(diode.s)
+        );
     }
     Some(text)
 }

@@ -7,7 +7,7 @@ use crate::error::{read_toml, InputError};
 
 /// Rules that the tiler reads; a technology file must give every one.
 pub const RULES: &[&str] = &[
-    "diff/tap.2", "diff/tap.3", "diff/tap.10", "poly.5", "poly.7", "poly.8",
+    "diff/tap.2", "diff/tap.3", "diff/tap.8", "diff/tap.10", "poly.5", "poly.7", "poly.8",
     "licon.1", "licon.2", "licon.5a", "licon.5c", "licon.7", "licon.8", "licon.8a", "licon.9",
     "licon.11", "licon.13", "licon.14", "licon.15", "li.3", "li.5", "ct.1", "ct.2",
     "m1.2", "m1.4", "m1.5", "nsd.2", "nsd.5a", "psd.2", "psd.5a", "lvtn.4b",
@@ -22,7 +22,7 @@ pub const MAX_TABLE_STEPS: u32 = 50;
 pub const LAYERS: &[&str] = &[
     "nwell", "diff", "tap", "poly", "licon", "npc", "li", "mcon", "met1",
     "met1_label", "nsdm", "psdm", "lvtn", "via", "met2", "polyres", "urpm",
-    "via2", "met3", "met3_label", "via3", "met4", "met4_label", "capm",
+    "via2", "met3", "met3_label", "via3", "met4", "met4_label", "capm", "diode",
 ];
 
 #[derive(Debug, Deserialize)]
@@ -36,6 +36,7 @@ struct TechFile {
     device: BTreeMap<String, DeviceFile>,
     resistor: Option<ResistorFile>,
     capacitor: Option<CapacitorFile>,
+    photodiode: Option<PhotodiodeFile>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -76,6 +77,17 @@ struct ResistorFile {
 struct CapacitorFile {
     model: String,
     side_max: f64,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct PhotodiodeFile {
+    model: String,
+    fingers_max: i64,
+    w_max: f64,
+    l_min: f64,
+    l_max: f64,
+    s_max: f64,
 }
 
 fn drawn_by_default() -> bool {
@@ -125,6 +137,21 @@ pub struct Capacitor {
     pub side_max: i64,
 }
 
+/// The interdigitated photodiode's device and the domain that the tiler draws, lengths in nm.
+#[derive(Debug, Clone)]
+pub struct Photodiode {
+    pub model: String,
+    pub fingers_max: i64,
+    /// least anode finger width, one licon within licon.5a
+    pub w_min: i64,
+    pub w_max: i64,
+    pub l_min: i64,
+    pub l_max: i64,
+    /// least spacing between anode and tap fingers, diff/tap.3
+    pub s_min: i64,
+    pub s_max: i64,
+}
+
 /// Layers, rules and devices of one kit, with every length in nm.
 #[derive(Debug, Clone)]
 pub struct Tech {
@@ -143,6 +170,7 @@ pub struct Tech {
     /// None for a kit that lists no passives, whose designs can hold no blocks
     pub resistor: Option<Resistor>,
     pub capacitor: Option<Capacitor>,
+    pub photodiode: Option<Photodiode>,
 }
 
 /// um to nm, refusing what is off the 1 nm database grid.
@@ -321,6 +349,40 @@ impl Tech {
             }
         };
 
+        let photodiode = match file.photodiode {
+            None => None,
+            Some(diode) => {
+                if diode.fingers_max < 1 {
+                    return Err(InputError::new(
+                        path,
+                        "photodiode.fingers_max",
+                        format!("{} is not a count of fingers", diode.fingers_max),
+                    ));
+                }
+                let w_min = rules["licon.1"] + 2 * rules["licon.5a"];
+                let s_min = rules["diff/tap.3"];
+                let w_max = on_grid("photodiode.w_max", diode.w_max)?;
+                let l_min = on_grid("photodiode.l_min", diode.l_min)?;
+                let l_max = on_grid("photodiode.l_max", diode.l_max)?;
+                let s_max = on_grid("photodiode.s_max", diode.s_max)?;
+                if w_max < w_min {
+                    return Err(InputError::new(path, "photodiode.w_max", "is below one licon within licon.5a"));
+                }
+                // the anode and cathode buses lie at the two ends of each finger
+                let ends = 2 * (rules["licon.5c"].max(rules["licon.7"]) + rules["licon.1"]) + rules["m1.2"];
+                if l_min < ends {
+                    return Err(InputError::new(path, "photodiode.l_min", "leaves no room for the contacts at both ends"));
+                }
+                if l_max < l_min {
+                    return Err(InputError::new(path, "photodiode.l_max", "is below photodiode.l_min"));
+                }
+                if s_max < s_min {
+                    return Err(InputError::new(path, "photodiode.s_max", "is below diff/tap.3"));
+                }
+                Some(Photodiode { model: diode.model, fingers_max: diode.fingers_max, w_min, w_max, l_min, l_max, s_min, s_max })
+            }
+        };
+
         Ok(Tech {
             path: path.to_path_buf(),
             kit: file.kit,
@@ -335,6 +397,7 @@ impl Tech {
             devices,
             resistor,
             capacitor,
+            photodiode,
         })
     }
 

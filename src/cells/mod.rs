@@ -2,6 +2,7 @@ pub mod cf_mim;
 pub mod common_source;
 pub mod finger_array;
 pub mod guard_ring;
+pub mod photodiode;
 pub mod rf_string;
 pub mod stage;
 pub mod tia;
@@ -32,6 +33,10 @@ pub fn drawn(design: &Design) -> Result<Vec<(String, Vec<Cell>)>, InputError> {
     for mim in design.drawn_mims() {
         let (cell, _) = cf_mim::layout(tech, mim);
         drawn.push((mim.name.clone(), vec![cell]));
+    }
+    for diode in &design.photodiodes {
+        let (cell, ring, _) = photodiode::layout(tech, diode);
+        drawn.push((diode.name.clone(), vec![cell, ring]));
     }
     if drawn.is_empty() {
         return Err(InputError::new(&design.path, "", "the tiler draws none of this design's cells yet"));
