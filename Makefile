@@ -2,19 +2,19 @@
 
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIZER := target/release/ocaline-sizer
-DESIGNS := designs/fingers.toml designs/stage.toml designs/stage_sweep.toml designs/passives.toml
+DESIGNS := designs/fingers.toml designs/stage.toml designs/stage_sweep.toml designs/passives.toml designs/photodiode.toml
 # blocks that are netlisted but not yet tiled; the tiler draws tia3's stage, R_F and C_F
 BLOCKS := designs/tia3.toml designs/cs_stage.toml
 PARTS := designs/tia3.toml
 SPECS := $(wildcard specs/*.toml)
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs) $(wildcard src/*/*.rs)
-CONFIGS := signoff/fingers.toml signoff/passives.toml signoff/tia.toml
+CONFIGS := signoff/fingers.toml signoff/passives.toml signoff/photodiode.toml signoff/tia.toml
 MODEL_POINTS := $(wildcard benches/model/*.toml)
 # every locked corner and every crossing
 CORNERS := signoff/tia_crossings.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps tables check-tables check-lengths check-model size check-size bench-search check-distortion agreement check-rf-string cells gds lef netlist check-layout signoff test clean
+.PHONY: all deps photodiode tables check-tables check-lengths check-model size check-size bench-search check-distortion agreement check-rf-string cells gds lef netlist check-layout signoff test clean
 
 all: tables netlist gds lef check-model check-tables check-lengths size check-distortion check-size agreement check-rf-string check-layout signoff
 
@@ -106,6 +106,12 @@ gds: cells
 	    name=$$(basename $$design .toml); \
 	    $(PYTHON) scripts/merge_gds.py build/gds/$$name.gds build/gds/cells/$$name/*.gds || exit 1; \
 	done
+
+# the photodiode tiles alone, for the spacing fault, which patches only the tiler
+photodiode: $(SIZER) designs/photodiode.toml tech/sky130.toml
+	rm -rf build/gds/cells/photodiode
+	$(SIZER) layout designs/photodiode.toml --out build/gds/cells/photodiode
+	$(PYTHON) scripts/merge_gds.py build/gds/photodiode.gds build/gds/cells/photodiode/*.gds
 
 # one abstract a drawn cell, for the same designs as the cell files
 lef: $(SIZER) $(DESIGNS) $(PARTS) tech/sky130.toml

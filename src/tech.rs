@@ -369,7 +369,7 @@ impl Tech {
                     return Err(InputError::new(path, "photodiode.w_max", "is below one licon within licon.5a"));
                 }
                 // the anode and cathode buses lie at the two ends of each finger
-                let ends = 2 * (rules["licon.5c"].max(rules["licon.7"]) + rules["licon.1"]) + rules["m1.2"];
+                let ends = rules["licon.5c"] + rules["licon.1"] + rules["licon.7"] + rules["ct.1"] + 2 * rules["m1.4"] + rules["m1.2"];
                 if l_min < ends {
                     return Err(InputError::new(path, "photodiode.l_min", "leaves no room for the contacts at both ends"));
                 }

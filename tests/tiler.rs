@@ -163,7 +163,7 @@ fn odd_multiples_of_the_grid_draw_every_vertex_on_it() {
         assert!(vertices > 100, "{}: only {vertices} vertices", path.display());
         files += 1;
     }
-    assert_eq!(files, 12);
+    assert_eq!(files, 14);
     let _ = std::fs::remove_dir_all(&out);
 }
 

@@ -44,3 +44,17 @@ l = 6.325
 name = "cf_mim_odd_wide"
 w = 29.995
 l = 1.005
+
+[[photodiode]]
+name = "photodiode_odd"
+fingers = 3
+w = 0.255
+l = 1.005
+s = 0.275
+
+[[photodiode]]
+name = "photodiode_odd_wide"
+fingers = 2
+w = 9.995
+l = 12.345
+s = 2.005

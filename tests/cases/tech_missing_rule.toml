@@ -27,10 +27,12 @@ via3 = [70, 44]
 met4 = [71, 20]
 met4_label = [71, 5]
 capm = [89, 44]
+diode = [81, 23]
 
 [rule]
 "diff/tap.2" = 0.42
 "diff/tap.3" = 0.27
+"diff/tap.8" = 0.18
 "diff/tap.10" = 0.18
 "poly.5" = 0.055
 "poly.7" = 0.25
