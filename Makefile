@@ -14,9 +14,9 @@ MODEL_POINTS := $(wildcard benches/model/*.toml)
 CORNERS := signoff/tia_crossings.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps tables check-tables check-lengths check-model size check-size bench-search check-distortion agreement check-rf-string cells gds lef netlist check-layout signoff test clean
+.PHONY: all deps tables check-tables check-lengths check-model size check-size bench-search check-distortion agreement check-rf-string check-photodiode cells gds lef netlist check-layout signoff test clean
 
-all: tables netlist gds lef check-model check-tables check-lengths size check-distortion check-size agreement check-rf-string check-layout signoff
+all: tables netlist gds lef check-model check-tables check-lengths size check-distortion check-size agreement check-rf-string check-photodiode check-layout signoff
 
 deps: build/.deps
 
@@ -91,6 +91,19 @@ check-rf-string: netlist cells
 	$(PYTHON) checks/rf_string.py build/extracted/tia3_rf.spice tia3_rf --values build/netlist/tia3_values.spice \
 	    --mim build/extracted/tia3_cf.spice tia3_cf --out build/rf_string/extracted
 
+# the default photodiode tile's junction capacitance at 0.6 V, schematic and extracted, against the
+# kit's formulas by hand. It waits for cells and lef, because both empty the folders it writes to.
+check-photodiode: netlist cells lef
+	$(SIZER) netlist designs/photodiode.toml --out build/netlist
+	$(SIZER) layout designs/photodiode.toml --out build/gds/cells/photodiode
+	$(SIZER) lef designs/photodiode.toml --out build/lef
+	$(PYTHON) checks/photodiode.py build/netlist/photodiode.spice photodiode \
+	    --values build/netlist/photodiode_values.spice --out build/photodiode/schematic
+	signoff extract signoff/photodiode.toml photodiode
+	$(PYTHON) checks/photodiode.py build/netlist/photodiode.spice photodiode \
+	    --values build/netlist/photodiode_values.spice --extracted build/extracted/photodiode.spice \
+	    --out build/photodiode/extracted
+
 netlist: $(SIZER) $(DESIGNS) $(BLOCKS) tech/sky130.toml
 	for design in $(DESIGNS) $(BLOCKS); do $(SIZER) netlist $$design --out build/netlist || exit 1; done
 
@@ -132,4 +145,4 @@ test: deps
 	$(MAKE) all
 
 clean:
-	rm -rf build/gds build/lef build/netlist build/signoff build/tables build/gmid_check build/gmid_lengths build/model_ac build/size build/size_*.txt build/agreement build/distortion build/rf_string build/extracted build/bench_search
+	rm -rf build/gds build/lef build/netlist build/signoff build/tables build/gmid_check build/gmid_lengths build/model_ac build/size build/size_*.txt build/agreement build/distortion build/rf_string build/extracted build/bench_search build/photodiode
