@@ -73,13 +73,18 @@ pub fn layout(tech: &Tech, diode: &Photodiode) -> (Cell, Cell, PhotodiodePorts) 
         }
     }
 
-    // tap contacts: one licon at the bottom end, licon.7 from it
+    // tap contacts: one licon at each end, licon.7 from it, and mcon at the bottom only
+    // Magic's nwell.4 looks for a tap contact near every part of a long well, so the top
+    // end gets licon and li too, under the anode bus but not joined to it.
     let tap_row = (r("licon.7"), r("licon.7") + rg.licon);
+    let tap_top_row = (l - r("licon.7") - rg.licon, l - r("licon.7"));
     let mut tap_cuts = Vec::new();
     for tap in &taps {
         let x = tap.x0 + rg.down((tap_width - rg.licon) / 2);
-        cell.add("licon", Rect::new(x, tap_row.0, x + rg.licon, tap_row.1));
-        cell.add("li", Rect::new(x, tap_row.0 - rg.li_enclosure, x + rg.licon, tap_row.1 + rg.li_enclosure));
+        for (y0, y1) in [tap_row, tap_top_row] {
+            cell.add("licon", Rect::new(x, y0, x + rg.licon, y1));
+            cell.add("li", Rect::new(x, y0 - rg.li_enclosure, x + rg.licon, y1 + rg.li_enclosure));
+        }
         let cut = Rect::new(x, tap_row.0, x + rg.mcon, tap_row.0 + rg.mcon);
         cell.add("mcon", cut);
         tap_cuts.push(cut);
