@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Guard ring and dummy checks for the MOS finger arrays and xhigh_po strings in GDS files
+# Guard ring and dummy checks for the MOS finger arrays, xhigh_po strings and photodiodes in GDS files
 
 import argparse
 import sys
@@ -12,7 +12,7 @@ import klayout.db as db
 TOOL = "layout_rules"
 LAYER_NAMES = (
     "nwell", "diff", "tap", "poly", "licon", "li", "mcon", "met1", "nsdm", "psdm",
-    "polyres", "urpm", "met3", "capm",
+    "polyres", "urpm", "met3", "capm", "diode",
 )
 DEFAULT_TECH = Path(__file__).resolve().parent.parent / "tech" / "sky130.toml"
 
@@ -252,6 +252,49 @@ def check_string(layout, regions, netlist, conductors, columns, taps, texts):
     return faults
 
 
+def find_photodiodes(regions):
+    # one photodiode to each well that holds anodes, with an anode outside every well on its own
+    anodes = regions["diff"].merged().not_overlapping(regions["poly"]).overlapping(regions["diode"])
+    wells = regions["nwell"].merged().overlapping(anodes)
+    bodies = (wells + anodes).merged()
+    return [(db.Region(body), anodes.overlapping(db.Region(body))) for body in bodies.each()]
+
+
+def marker_faults(layout, regions):
+    faults = []
+    diff = regions["diff"].merged()
+    markers = regions["diode"].merged()
+    for marker in markers.not_overlapping(diff).each():
+        faults.append(f"diode marker with no diffusion under it at {um(layout, marker.bbox().center())}")
+    for marker in markers.overlapping(diff.overlapping(regions["poly"])).each():
+        faults.append(f"diode marker over transistor diffusion at {um(layout, marker.bbox().center())}")
+
+    # A diffusion with neither a gate nor a marker is no device at all, and is most
+    # often a photodiode finger that lost its marker.
+    for stray in diff.not_overlapping(regions["poly"]).not_overlapping(markers).each():
+        faults.append(f"diffusion with no gate and no diode marker at {um(layout, stray.bbox().center())}")
+    return faults
+
+
+def check_photodiode(layout, regions, body, anodes, taps):
+    faults = []
+    for anode in sorted(anodes.each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom)):
+        anode_region = db.Region(anode)
+        place = um(layout, anode.bbox().center())
+        if anode_region.inside(regions["nwell"]).is_empty():
+            faults.append(f"anode diffusion is not inside an nwell at {place}")
+        if anode_region.inside(regions["psdm"]).is_empty():
+            faults.append(f"anode diffusion is not fully covered by psdm at {place}")
+        if anode_region.inside(regions["diode"]).is_empty():
+            faults.append(f"anode diffusion is only partly under the diode marker at {place}")
+
+    # ring around the whole well
+    if "n" not in taps:
+        taps["n"] = ring_taps(regions, "n")
+    _, ring_faults = surrounding_rings(layout, taps["n"], body, "photodiode", "p+")
+    return faults + ring_faults
+
+
 def check_cell(layout, top, layers):
     regions = flat_regions(layout, top, layers)
     strips = [
@@ -261,15 +304,25 @@ def check_cell(layout, top, layers):
     ]
     strings = find_strings(regions)
     mims = regions["capm"].merged().interacting(regions["met3"]).count()
-    found = Counter(arrays=len(strips), strings=len(strings), columns=sum(columns.count() for columns in strings), mims=mims)
-    if not (strips or strings or mims):
-        return found, ["no transistor array, resistor string or MIM found"]
+    photodiodes = find_photodiodes(regions)
+    found = Counter(
+        arrays=len(strips),
+        strings=len(strings),
+        columns=sum(columns.count() for columns in strings),
+        mims=mims,
+        photodiodes=len(photodiodes),
+    )
+
+    faults = marker_faults(layout, regions)
+    if not (strips or strings or mims or photodiodes or faults):
+        return found, ["no transistor array, resistor string, MIM or photodiode found"]
+    taps = {}
+    for body, anodes in photodiodes:
+        faults += check_photodiode(layout, regions, body, anodes, taps)
     if not (strips or strings):
-        return found, []
+        return found, faults
 
     netlist, conductors = extract(top, layout.dbu, regions)
-    taps = {}
-    faults = []
     for strip in strips:
         faults += check_strip(layout, regions, netlist, conductors, strip, taps)
     texts = labels(layout, top) if strings else []
@@ -279,7 +332,7 @@ def check_cell(layout, top, layers):
 
 
 def describe(found):
-    if not (found["arrays"] or found["strings"]):
+    if not (found["arrays"] or found["strings"] or found["photodiodes"]):
         mims = found["mims"]
         return "a MIM capacitor, no array" if mims == 1 else f"{mims} MIM capacitors, no array"
     parts = []
@@ -287,6 +340,8 @@ def describe(found):
         parts.append(f"{found['arrays']} arrays")
     if found["strings"]:
         parts.append(f"{found['strings']} resistor strings of {found['columns']} columns")
+    if found["photodiodes"]:
+        parts.append(f"{found['photodiodes']} photodiodes")
     if found["mims"]:
         parts.append(f"{found['mims']} MIMs")
     return ", ".join(parts)
@@ -295,7 +350,7 @@ def describe(found):
 def totals(found):
     return (
         f"{found['arrays']} arrays checked, {found['strings']} resistor strings checked"
-        f" ({found['columns']} columns), {found['mims']} MIMs found"
+        f" ({found['columns']} columns), {found['photodiodes']} photodiodes checked, {found['mims']} MIMs found"
     )
 
 
@@ -321,7 +376,7 @@ def main(argv):
     parser = argparse.ArgumentParser(
         prog="layout_rules.py",
         description="Checks that every MOS finger array and xhigh_po resistor string has a closed guard ring "
-        "and a dummy at each end.",
+        "and a dummy at each end, and that every photodiode's well has a closed p+ ring.",
     )
     parser.add_argument("files", nargs="+", type=Path, metavar="FILE.gds")
     parser.add_argument("--tech", type=Path, default=DEFAULT_TECH, help="tech file with the [layer] table")

@@ -20,6 +20,9 @@ MET1_LABEL = (68, 5)
 MET3 = (70, 20)
 CAPM = (89, 44)
 URPM = (79, 20)
+DIFF = (65, 20)
+NWELL = (64, 20)
+DIODE = (81, 23)
 
 
 def run_check(*files):
@@ -217,7 +220,7 @@ class LayoutRulesTest(TiledCase):
     def test_no_array(self):
         cells = Cells(self.source("nfet_array_nf4"))
         cells.layout.delete_cell(cells.array.cell_index())
-        self.assertFails(cells.save(self.broken("ring_only")), "no transistor array, resistor string or MIM found")
+        self.assertFails(cells.save(self.broken("ring_only")), "no transistor array, resistor string, MIM or photodiode found")
 
     def test_bad_file_among_clean_ones_fails(self):
         code, output = run_check(self.source("nfet_array_nf1"), self.folder / "missing.gds")
@@ -484,7 +487,7 @@ class PassiveRulesTest(TiledCase):
         layout.clear_layer(layout.layer(*CAPM))
         path = self.broken("plate_only")
         layout.write(str(path))
-        self.assertFails(path, "no transistor array, resistor string or MIM found")
+        self.assertFails(path, "no transistor array, resistor string, MIM or photodiode found")
 
     def test_capm_without_met3_fails(self):
         layout = db.Layout()
@@ -492,19 +495,217 @@ class PassiveRulesTest(TiledCase):
         layout.clear_layer(layout.layer(*MET3))
         path = self.broken("capm_only")
         layout.write(str(path))
-        self.assertFails(path, "no transistor array, resistor string or MIM found")
+        self.assertFails(path, "no transistor array, resistor string, MIM or photodiode found")
 
     def test_string_without_urpm_fails(self):
         cells = StringCells(self.source("rf_string_seg1"))
         cells.layout.clear_layer(cells.layer(URPM))
-        self.assertFails(cells.save(self.broken("no_urpm")), "no transistor array, resistor string or MIM found")
+        self.assertFails(cells.save(self.broken("no_urpm")), "no transistor array, resistor string, MIM or photodiode found")
 
     def test_empty_top_cell_fails(self):
         layout = db.Layout()
         layout.create_cell("nothing")
         path = self.broken("nothing")
         layout.write(str(path))
-        self.assertFails(path, "no transistor array, resistor string or MIM found")
+        self.assertFails(path, "no transistor array, resistor string, MIM or photodiode found")
+
+
+class DiodeCells:
+    """A tiler GDS file of a photodiode opened for editing: the diode cell and its guard ring."""
+
+    def __init__(self, path):
+        self.layout = db.Layout()
+        self.layout.read(str(path))
+        (self.diode,) = self.layout.top_cells()
+        (self.ring,) = [self.layout.cell(i) for i in self.diode.each_child_cell()]
+        assert self.ring.name.startswith("guard_ring_ptap_")
+
+    def layer(self, pair):
+        return self.layout.layer(*pair)
+
+    def shapes_over(self, pair, box, cell=None):
+        shapes = (cell or self.diode).shapes(self.layer(pair))
+        return [shape for shape in shapes.each() if shape.bbox().overlaps(box)]
+
+    def middle_finger(self):
+        anodes = sorted((shape.bbox() for shape in self.diode.shapes(self.layer(DIFF)).each()), key=lambda box: box.left)
+        return anodes[len(anodes) // 2]
+
+    def ring_tap(self):
+        return db.Region(self.ring.shapes(self.layer(TAP))).merged()
+
+    def save(self, path):
+        self.layout.write(str(path))
+        return path
+
+
+def um(box):
+    centre = box.center()
+    return f"({centre.x / 1000:g}, {centre.y / 1000:g}) um"
+
+
+class PhotodiodeRulesTest(TiledCase):
+    """The photodiodes of designs/photodiode.toml, with broken copies."""
+
+    NAMES = ("photodiode", "photodiode_narrow", "photodiode_wide")
+
+    @classmethod
+    def setUpClass(cls):
+        super().setUpClass()
+        cls.diodes = cls.folder / "photodiodes"
+        tile(cls.diodes, "designs/photodiode.toml")
+
+    def source(self, name):
+        return self.diodes / f"{name}.gds"
+
+    def broken(self, name):
+        return self.folder / f"{self.id().rsplit('.', 1)[-1]}_{name}.gds"
+
+    def assertFails(self, path, words):
+        code, output = run_check(path)
+        self.assertEqual(code, 1, output)
+        self.assertIn(words, output)
+        self.assertIn(str(path), output)
+        self.assertNotIn(": pass ", output)
+        return output
+
+    # clean tiler output
+
+    def test_clean_photodiodes_pass(self):
+        files = [self.source(name) for name in self.NAMES]
+        code, output = run_check(*files)
+        self.assertEqual(code, 0, output)
+        for path in files:
+            self.assertIn(f"layout_rules: pass {path.stem} ({path}): 1 photodiodes", output)
+        self.assertIn("layout_rules: pass, 3 files, 0 arrays checked, 0 resistor strings checked (0 columns), 3 photodiodes checked", output)
+
+    def test_photodiode_beside_an_array_in_a_new_top_cell_passes(self):
+        cells = DiodeCells(self.source("photodiode_narrow"))
+        array = Cells(self.cells / "pfet_array_nf4.gds")
+        pmos = cells.layout.create_cell("pmos")
+        pmos.copy_tree(array.array)
+        top = cells.layout.create_cell("front_end")
+        top.insert(db.CellInstArray(cells.diode.cell_index(), db.Trans(0, 0)))
+        top.insert(db.CellInstArray(pmos.cell_index(), db.Trans(30000, 0)))
+        path = cells.save(self.broken("front_end"))
+
+        code, output = run_check(path)
+        self.assertEqual(code, 0, output)
+        self.assertIn(f"layout_rules: pass front_end ({path}): 1 arrays, 1 photodiodes", output)
+
+    # guard ring
+
+    def test_ring_removed(self):
+        cells = DiodeCells(self.source("photodiode"))
+        cells.ring.shapes(cells.layer(TAP)).clear()
+        self.assertFails(cells.save(self.broken("photodiode")), "no closed p+ guard ring around the photodiode")
+
+    def test_ring_open_on_left(self):
+        cells = DiodeCells(self.source("photodiode_narrow"))
+        tap = cells.ring_tap()
+        (hole,) = tap.holes().each()
+        outer = tap.bbox()
+        middle = outer.center().y
+        gap = db.Box(outer.left - 100, middle - 250, hole.bbox().left + 100, middle + 250)
+        opened = tap - db.Region(gap)
+        self.assertEqual(opened.count(), 1)
+        self.assertTrue(opened.holes().is_empty())
+
+        cells.ring.shapes(cells.layer(TAP)).clear()
+        cells.ring.shapes(cells.layer(TAP)).insert(opened)
+        output = self.assertFails(cells.save(self.broken("photodiode_narrow")), "no closed p+ guard ring around the photodiode")
+        self.assertNotIn("anode", output)
+
+    def test_ring_implanted_n(self):
+        cells = DiodeCells(self.source("photodiode_wide"))
+        shapes = cells.ring.shapes(cells.layer(PSDM))
+        cells.ring.shapes(cells.layer(NSDM)).insert(shapes)
+        shapes.clear()
+        self.assertFails(cells.save(self.broken("photodiode_wide")), "no closed p+ guard ring around the photodiode")
+
+    def test_ring_inside_the_well(self):
+        cells = DiodeCells(self.source("photodiode"))
+        well = cells.diode.shapes(cells.layer(NWELL))
+        outer = cells.ring_tap().bbox()
+        well.clear()
+        well.insert(outer.enlarged(1000, 1000))
+        output = self.assertFails(cells.save(self.broken("photodiode")), "no closed p+ guard ring around the photodiode")
+        self.assertNotIn("anode", output)
+
+    def test_well_across_the_left_side_of_the_ring(self):
+        cells = DiodeCells(self.source("photodiode_wide"))
+        well = cells.diode.shapes(cells.layer(NWELL))
+        (box,) = [shape.bbox() for shape in well.each()]
+        outer = cells.ring_tap().bbox()
+        well.clear()
+        well.insert(db.Box(outer.left - 1000, box.bottom, box.right, box.top))
+        self.assertFails(cells.save(self.broken("photodiode_wide")), "no closed p+ guard ring around the photodiode")
+
+    # anode fingers and their markers
+
+    def test_marker_removed_from_one_finger(self):
+        cells = DiodeCells(self.source("photodiode"))
+        finger = cells.middle_finger()
+        (marker,) = cells.shapes_over(DIODE, finger)
+        cells.diode.shapes(cells.layer(DIODE)).erase(marker)
+
+        output = self.assertFails(cells.save(self.broken("photodiode")), f"diffusion with no gate and no diode marker at {um(finger)}")
+        self.assertEqual(output.count("layout_rules: FAIL photodiode "), 1, output)
+        self.assertNotIn("guard ring", output)
+
+    def test_marker_without_diffusion(self):
+        cells = DiodeCells(self.source("photodiode_narrow"))
+        finger = cells.middle_finger()
+        (anode,) = cells.shapes_over(DIFF, finger)
+        cells.diode.shapes(cells.layer(DIFF)).erase(anode)
+
+        output = self.assertFails(cells.save(self.broken("photodiode_narrow")), f"diode marker with no diffusion under it at {um(finger)}")
+        self.assertNotIn("guard ring", output)
+
+    def test_marker_moved_off_its_finger(self):
+        cells = DiodeCells(self.source("photodiode_wide"))
+        finger = cells.middle_finger()
+        (marker,) = cells.shapes_over(DIODE, finger)
+        marker.transform(db.Trans(0, finger.height() + 1000))
+
+        output = self.assertFails(cells.save(self.broken("photodiode_wide")), "diode marker with no diffusion under it")
+        self.assertIn(f"diffusion with no gate and no diode marker at {um(finger)}", output)
+
+    def test_marker_over_half_a_finger(self):
+        cells = DiodeCells(self.source("photodiode"))
+        finger = cells.middle_finger()
+        (marker,) = cells.shapes_over(DIODE, finger)
+        marker.box = db.Box(finger.left, finger.bottom, finger.right, finger.center().y)
+        self.assertFails(cells.save(self.broken("photodiode")), f"anode diffusion is only partly under the diode marker at {um(finger)}")
+
+    def test_anode_implanted_n(self):
+        cells = DiodeCells(self.source("photodiode_narrow"))
+        finger = cells.middle_finger()
+        (implant,) = cells.shapes_over(PSDM, finger)
+        cells.diode.shapes(cells.layer(NSDM)).insert(implant.box)
+        cells.diode.shapes(cells.layer(PSDM)).erase(implant)
+        self.assertFails(cells.save(self.broken("photodiode_narrow")), f"anode diffusion is not fully covered by psdm at {um(finger)}")
+
+    def test_well_removed(self):
+        cells = DiodeCells(self.source("photodiode"))
+        cells.diode.shapes(cells.layer(NWELL)).clear()
+        output = self.assertFails(cells.save(self.broken("photodiode")), "anode diffusion is not inside an nwell")
+        self.assertEqual(output.count("anode diffusion is not inside an nwell"), 9, output)
+
+    def test_marker_over_an_array(self):
+        cells = Cells(self.cells / "nfet_array_nf4.gds")
+        for shape in cells.array.shapes(cells.layer(DIFF)).each():
+            cells.array.shapes(cells.layer(DIODE)).insert(shape.bbox())
+        output = self.assertFails(cells.save(self.broken("nfet_array_nf4")), "diode marker over transistor diffusion")
+        self.assertNotIn("no dummy finger", output)
+        self.assertNotIn("anode", output)
+
+    def test_markers_without_any_diffusion(self):
+        cells = DiodeCells(self.source("photodiode_wide"))
+        cells.diode.shapes(cells.layer(DIFF)).clear()
+        output = self.assertFails(cells.save(self.broken("photodiode_wide")), "diode marker with no diffusion under it")
+        self.assertEqual(output.count("diode marker with no diffusion under it"), 4, output)
+        self.assertNotIn("MIM or photodiode found", output)
 
 
 if __name__ == "__main__":

@@ -350,7 +350,7 @@ Every array in that domain must be DRC-clean. `signoff/fingers.toml` holds a fix
 
 The MIM's tab once fell off the grid in the same way. We drew 18 MIMs in a scratch configuration, 12 with sides at random over the domain and six with an odd number of steps in l, and ran `signoff run --only drc,lvs,lef` on them. Built without the snap of commit 3e339c0, the tiler failed DRC on all 14 whose l is an odd number of steps, and at commit 7f3a481 all 18 passed DRC, LVS and the lef check. `signoff/passives.toml` holds one such MIM, `cf_mim_odd` of 2.505 by 6.325 um. `cargo test` lays out `tests/cases/odd_grid.toml`, which holds arrays, a stage, strings and MIMs of odd widths, lengths and sides, and holds every vertex and label of the GDS to the grid. Those 12 cells passed DRC, LVS and the lef check in a scratch signoff run of the same commit.
 
-`make check-layout` requires every xhigh_po string (poly under polyres, inside urpm) to lie inside a closed p+ tap ring, with a dummy column at each end whose two heads are joined to the ring on li or met1 and which carries no port label. A file whose only device is a MIM (capm over met3) passes without further checks, but a file with no array, string or MIM fails.
+`make check-layout` requires every xhigh_po string (poly under polyres, inside urpm) to lie inside a closed p+ tap ring, with a dummy column at each end whose two heads are joined to the ring on li or met1 and which carries no port label. Each photodiode anode (diff under the diode marker and under no poly) must lie inside an nwell and under psdm, and a closed p+ tap ring in the substrate must hold the whole well. A diode marker over no diff or over a transistor's diff fails, and so does an anode only partly under its marker or a diff with neither a gate nor a marker. A file whose only device is a MIM (capm over met3) passes without further checks, but a file with no array, string, MIM or photodiode fails.
 
 `ocaline-sizer lef DESIGN` writes a LEF 5.8 abstract (CLASS BLOCK) of each cell that `layout` draws, taken from the flattened cell. Its SIZE is the bounding box of every shape. Each port label becomes a PIN made of the shapes of the label's metal that hold the label, and of those that touch them on that layer. An array's `g` pin is therefore only its first gate pad, because the other pads join it through li. All other li, met1 to met4 and via shapes go under OBS. The geometry keeps the GDS cell's coordinates, ORIGIN moves the lower-left corner to 0,0, and FOREIGN gives that corner as the offset from the GDS cell's origin. KLayout needs both to place the GDS over the abstract. `vdd` is USE POWER, `vss` and `sub` are USE GROUND, and every other port is USE SIGNAL. That includes an array's `b`, because a PMOS array's ring is its n-well.
 
