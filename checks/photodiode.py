@@ -316,7 +316,7 @@ def main(argv=None):
           f"and perimeter {perimeter:g} um gives {perimeter_term * 1e15:.3f} fF")
     print(f"{'netlist':10s} {'C fF':>9s} {'by hand':>9s} {'error %':>8s} {'limit %':>7s}")
     for entry in rows:
-        print(f"{entry['kind']:10s} {entry['read'] * 1e15:9.3f} {hand * 1e15:9.3f} {100 * entry['error']:+8.3f} "
+        print(f"{entry['kind']:10s} {entry['read'] * 1e15:9.3f} {hand * 1e15:9.3f} {round(100 * entry['error'], 3) + 0.0:+8.3f} "
               f"{100 * entry['limit']:7g}  {entry['verdict']}")
     for problem in problems:
         print(f"photodiode: {problem}", file=sys.stderr)
