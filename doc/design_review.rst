@@ -61,7 +61,7 @@ The plan was reviewed twice before the block existed. The first review worked co
      - The pd_spacing fault, set through the tiler's input, would be refused by its own rule check and crash, and a crash is no catch.
      - medium
      - The patch changes the photodiode drawing code, so a legal input draws an illegal spacing.
-     - still to come: the fault pd_spacing in ``signoff/photodiode.toml``
+     - The fault pd_spacing in ``signoff/photodiode.toml`` draws every gap one grid step below diff/tap.3 from a legal s. In ``signoff run signoff/photodiode.toml`` at commit 946d123 DRC caught it on all three tiles, in the kit's KLayout deck and in Magic's full rules. ``tests/photodiode.rs`` holds the tiler's refusal of an s, w or finger count just past its domain.
    * - R11
      - A ``.dc`` sweep gives no thermal noise coefficient, and one ``.noise`` per point would be 37,000 runs a table.
      - medium

@@ -14,6 +14,8 @@ ocaline-sizer sizes shunt-feedback transimpedance amplifiers for SKY130 at 1.2 V
 | `make check-distortion` | compares the sizer's THD estimate with ngspice `.tran` of four `tia3` sizings at the five locked corners |
 | `make bench-search` | times the sizer's search on one grid for a specification the model accepts and for one it cannot meet, and prints the ratio |
 | `make check-rf-string` | compares the R_F string of `tia3`, with and without its temperature correction, and its MIM with the kit's formulas by hand, in the schematic and in Magic's extraction |
+| `make check-photodiode` | compares the default photodiode's junction capacitance at 0.6 V of reverse bias with the kit's model by hand, in the schematic and in Magic's extraction |
+| `make photodiode` | draws the three photodiode tiles alone and merges them into `build/gds/photodiode.gds` |
 | `make lef` | writes the LEF abstract of every cell that the tiler draws |
 
 `make` and `make test` first install what is missing (`scripts/install_deps.sh`), then build the Rust binary in release mode.
@@ -293,6 +295,7 @@ The tiler reads a design file (`designs/*.toml`) and the kit's rules (`tech/sky1
 | `stage` | a self-biased inverter (the driver) and its diode-connected load inverter, four arrays in their rings, with ports `in`, `out`, `vdd` and `vss` |
 | `rf_string` | N segments of `sky130_fd_pr__res_xhigh_po_0p35` in series, one dummy segment at each end tied to the ring, inside a p+ guard ring, with ports `a`, `b` and `sub` |
 | `cf_mim` | one `sky130_fd_pr__cap_mim_m3_1` of w by l, its top plate on met4 (`top`) and its met3 bottom plate led out to a tab (`bottom`) |
+| `photodiode` | N p+ anode fingers (`sky130_fd_pr__diode_pd2nw_05v5`) of w by l, each between two n+ tap fingers at spacing s, in one n-well inside a p+ guard ring, with ports `anode`, `cathode` and `vss` |
 
 In an array the sources join a met1 bus below the diffusion and the drains a met1 bus above it. The gates are strapped in poly and li above the diffusion, with a met1 pad over each source column. The ports are `d`, `g`, `s` and `b` (the ring), labelled on met1.
 
@@ -328,9 +331,20 @@ w = 6
 l = 6
 ```
 
+The photodiode stands its fingers side by side in one n-well: an n+ tap finger, then an anode and a tap in turn, all of length l, with the gap s between each anode and its two taps. A tap finger is 0.29 um wide, like the guard ring. Each anode is diff of exactly w by l under psdm and under the diode marker (areaid.diode, 81/23), which Magic needs to read p+ in a well as `pdiode` rather than as a transistor's diffusion. The p+ and n+ implants meet halfway across each gap, on the grid. Every finger is contacted at one end only, so the fingers stay free of li and metal for the light. The anodes have a row of licon and mcon at the top, under a met1 bus that is the `anode` port, and the taps have one contact at the bottom, under the `cathode` bus. Each tap also has a licon and li at its top end, under the anode bus but not joined to it, because Magic's nwell.4 check found no tap contact near the top of a 100 um well that was contacted at the bottom only. A p+ ring stands 0.45 um outside the well, where psd.2 keeps its implant from the anodes' own, and is the `vss` port. The schematic is one diode a finger, with the area (w l) and perimeter (2 (w + l)) that the tiler draws.
+
+```toml
+[[photodiode]]
+name = "photodiode"
+fingers = 9
+w = 1.0
+l = 28.5
+s = 1.0
+```
+
 A segment must be at least 0.51 um long. Magic reads the contact region of each head 0.08 um into the body and then holds what is left to P+poly.1a (0.35 um) in length as well as width, so a 0.5 um segment fails its DRC. The kit's own generator draws 0.5 um and fails in the same way (Magic's full rules on a `sky130_fd_pr__res_xhigh_po_0p35` of l = 0.5 that the generator wrote). The sizer's `rf_length` is therefore 0.51 um, and at that length `make size` proposed the same sizing of `tia3` as before, with 7 segments.
 
-A TIA's own R_F and C_F are drawn as cells of their own (`tia3_rf`, `tia3_cf`), beside its stage, although the block itself is not tiled yet. `ocaline-sizer layout designs/tia3.toml` says so on stderr. `ocaline-sizer netlist` writes their schematics to files of their own too, and a file `DESIGN_values.spice` with the segment count and length of every string and the sides of every MIM as `.param` lines, so that the benches take the sizes from the design.
+A TIA's own R_F and C_F are drawn as cells of their own (`tia3_rf`, `tia3_cf`), beside its stage, although the block itself is not tiled yet. `ocaline-sizer layout designs/tia3.toml` says so on stderr. `ocaline-sizer netlist` writes their schematics to files of their own too, and a file `DESIGN_values.spice` with the segment count and length of every string the sides of every MIM and the finger count, w, l and s of every photodiode as `.param` lines, so that the benches and checks take the sizes from the design.
 
 `designs/stage.toml` holds the feasibility sizing (driver 8/16 um, load 3.5/7 um, L = 0.35 um), and `designs/stage_sweep.toml` three stages at the edges of the domain.
 
@@ -345,16 +359,22 @@ The tiler accepts the following cells, and refuses anything else with an error t
 | `segments` | 1 to 64, or a list of counts for a string | `resistor.segments_max` |
 | `l` of a segment | 0.51 to 10 um on the 5 nm grid | Magic's P+poly.1a on the body, and `resistor.segment_l_max` |
 | `w`, `l` of a MIM | 1 to 30 um on the 5 nm grid | capm.1 and `capacitor.side_max` |
+| `fingers` of a photodiode | 1 to 64 anode fingers | `photodiode.fingers_max` |
+| `w` of a photodiode | 0.25 to 10 um on the 5 nm grid | one licon within licon.5a, and `photodiode.w_max` |
+| `l` of a photodiode | 1 to 100 um on the 5 nm grid | `photodiode.l_min` and `photodiode.l_max` |
+| `s` of a photodiode | 0.27 to 10 um on the 5 nm grid | diff/tap.3 and `photodiode.s_max` |
 
 Every array in that domain must be DRC-clean. `signoff/fingers.toml` holds a fixed sweep across it: four widths (0.42, 1.005, 5 and 10 um) crossed with four lengths (0.35, 0.685, 1 and 2 um) for both devices at 1, 2 and 32 fingers. It also holds 16 arrays of a random draw that failed DRC in `signoff run --only drc,lvs` at commit 7135820. Those arrays had vertices half a grid step off when L was an odd multiple of 5 nm, and NMOS arrays had gate contacts closer than 0.235 um to the p+ ring (licon.9 + psdm.5a). The same configuration holds three stages: one with a single 0.42 um finger in every array, one at L = 0.685 um with unequal counts and widths in each column, and one at L = 2 um with 10 um fingers and 32 in the driver. Only these sampled arrays and stages are shown clean, so a new width or length far from them is worth one `make signoff` run before it is used.
 
-The MIM's tab once fell off the grid in the same way. We drew 18 MIMs in a scratch configuration, 12 with sides at random over the domain and six with an odd number of steps in l, and ran `signoff run --only drc,lvs,lef` on them. Built without the snap of commit 3e339c0, the tiler failed DRC on all 14 whose l is an odd number of steps, and at commit 7f3a481 all 18 passed DRC, LVS and the lef check. `signoff/passives.toml` holds one such MIM, `cf_mim_odd` of 2.505 by 6.325 um. `cargo test` lays out `tests/cases/odd_grid.toml`, which holds arrays, a stage, strings and MIMs of odd widths, lengths and sides, and holds every vertex and label of the GDS to the grid. Those 12 cells passed DRC, LVS and the lef check in a scratch signoff run of the same commit.
+The MIM's tab once fell off the grid in the same way. We drew 18 MIMs in a scratch configuration, 12 with sides at random over the domain and six with an odd number of steps in l, and ran `signoff run --only drc,lvs,lef` on them. Built without the snap of commit 3e339c0, the tiler failed DRC on all 14 whose l is an odd number of steps, and at commit 7f3a481 all 18 passed DRC, LVS and the lef check. `signoff/passives.toml` holds one such MIM, `cf_mim_odd` of 2.505 by 6.325 um. `cargo test` lays out `tests/cases/odd_grid.toml`, which holds arrays, a stage, strings, MIMs and photodiodes of odd widths, lengths, sides and spacings, and holds every vertex and label of the GDS to the grid. The first 12 of those cells passed DRC, LVS and the lef check in a scratch signoff run of the same commit.
+
+The photodiode's domain was drawn at its two corners (`tests/cases/pd_edges.toml`, one finger of 0.25 by 1 um at s = 0.27 um, and 64 fingers of 10 by 100 um at s = 10 um) and with the two odd-grid tiles of `tests/cases/odd_grid.toml`. All four passed DRC, LVS and the lef check in a scratch `signoff run --only drc,lvs,lef` at commit 2ca826d, and the three tiles of `signoff/photodiode.toml` pass the same checks in every sign-off. Before that commit the 64-finger tile failed Magic's nwell.4 near the top of its well. Only these seven tiles are shown clean.
 
 `make check-layout` requires every xhigh_po string (poly under polyres, inside urpm) to lie inside a closed p+ tap ring, with a dummy column at each end whose two heads are joined to the ring on li or met1 and which carries no port label. Each photodiode anode (diff under the diode marker and under no poly) must lie inside an nwell and under psdm, and a closed p+ tap ring in the substrate must hold the whole well. A diode marker over no diff or over a transistor's diff fails, and so does an anode only partly under its marker or a diff with neither a gate nor a marker. A file whose only device is a MIM (capm over met3) passes without further checks, but a file with no array, string, MIM or photodiode fails.
 
 `ocaline-sizer lef DESIGN` writes a LEF 5.8 abstract (CLASS BLOCK) of each cell that `layout` draws, taken from the flattened cell. Its SIZE is the bounding box of every shape. Each port label becomes a PIN made of the shapes of the label's metal that hold the label, and of those that touch them on that layer. An array's `g` pin is therefore only its first gate pad, because the other pads join it through li. All other li, met1 to met4 and via shapes go under OBS. The geometry keeps the GDS cell's coordinates, ORIGIN moves the lower-left corner to 0,0, and FOREIGN gives that corner as the offset from the GDS cell's origin. KLayout needs both to place the GDS over the abstract. `vdd` is USE POWER, `vss` and `sub` are USE GROUND, and every other port is USE SIGNAL. That includes an array's `b`, because a PMOS array's ring is its n-well.
 
-Every sign-off configuration lists the abstracts of its cells, so signoff's lef check judges each of them. The abstracts of `tia3`'s stage, R_F and C_F and of the passive cells are committed under `lef/`, and `signoff/passives.toml` compares them with the ones just built, so a stale copy fails. Each file's first line says that `ocaline-sizer lef` wrote it.
+Every sign-off configuration lists the abstracts of its cells, so signoff's lef check judges each of them. The abstracts of `tia3`'s stage, R_F and C_F, of the passive cells and of the photodiode tiles are committed under `lef/`, and `signoff/passives.toml` and `signoff/photodiode.toml` compare them with the ones just built, so a stale copy fails. Each file's first line says that `ocaline-sizer lef` wrote it.
 
 | target | writes |
 |---|---|
@@ -363,10 +383,10 @@ Every sign-off configuration lists the abstracts of its cells, so signoff's lef 
 | `make check-lengths` | passes, or names each device and figure that misses its limit at some length between the tabled ones |
 | `make netlist` | `build/netlist/CELL.spice` |
 | `make cells` | `build/gds/cells/DESIGN/CELL.gds`, and `tia3`'s stage, R_F and C_F under `build/gds/cells/tia3/` |
-| `make gds` | `build/gds/DESIGN.gds` for `fingers`, `stage`, `stage_sweep` and `passives` |
+| `make gds` | `build/gds/DESIGN.gds` for `fingers`, `stage`, `stage_sweep`, `passives` and `photodiode` |
 | `make lef` | `build/lef/CELL.lef`, the abstract of every cell that `make cells` draws |
-| `make check-layout` | passes, or names each array or resistor string without a closed guard ring or a dummy at either end, in every merged and every cell file |
-| `make signoff` | `build/signoff/NAME/report.json` for `signoff/fingers.toml`, `signoff/passives.toml` and `signoff/tia.toml` |
+| `make check-layout` | passes, or names each array, resistor string or photodiode without a closed guard ring, and each array or string without a dummy at either end, in every merged and every cell file |
+| `make signoff` | `build/signoff/NAME/report.json` for `signoff/fingers.toml`, `signoff/passives.toml`, `signoff/photodiode.toml` and `signoff/tia.toml` |
 
 ## Sign-off
 
@@ -396,6 +416,30 @@ The PMOS row is the tighter one. On the schematic at ff_hot (`signoff sim signof
 The schematic reads the hand figures within 0.01 % (`signoff sim signoff/passives.toml rf_string --schematic` and the same for `cf_mim`, at each corner). Extraction adds 0.9 % to every string, from its contacts and li, and at tt 0.12 fF, 0.85 fF, 1.5 fF and 3.1 fF of plate-to-plate fringe to the 1 by 1, 3 by 3, 2.505 by 6.325 and 6 by 6 um capacitors. The resistance is least at ff_hot and ss_low_rc (low resistors at 85 C, k = 0.871) and greatest at tt, because ss's high sheet resistance is offset by k = 0.853 at 85 C.
 
 The fault `half_rf_lvs` (`tests/faults/half_rf_lvs.patch`) makes the tiler draw half of each string's segments while the netlister keeps them all. signoff merges the series segments and compares their summed length, so LVS fails on `rf_string_seg32` ("L=16.32 in the schematic and L=8.16 in the layout") and on `tia3_rf`. The one-segment string is left whole by the patch. The gain half of the fault comes with `tia3`.
+
+`signoff/photodiode.toml` holds the three tiles of `designs/photodiode.toml`: `photodiode`, which feeds `tia3` (9 fingers of 1 by 28.5 um at s = 1 um), `photodiode_narrow` at the least width and spacing (16 fingers of 0.25 by 10 um at s = 0.27 um) and `photodiode_wide` (4 fingers of 2.505 by 12.345 um at s = 2.005 um, every length an odd number of grid steps). They go through DRC, LVS, C extraction and the lef check, with `parasitics = "c"` because Magic's resistance extraction can fail on diodes. The rows are our own, in `signoff/photodiode.limits.toml`, at the five corners of the specification. `benches/photodiode/capacitance.sp` drives each anode at 1 MHz with its cathode {vr} above it and reads the junction and the anode's wiring from the anode's current, with cathode and substrate at AC ground as at the TIA's input. The reverse bias reaches the bench as the parameter `vr` of each row (0.6 V, the TIA's input below its supply). The bounds are the model's junction by hand at the corners, widened by 3 % below and by 8 % above for the wiring. `benches/photodiode/dark.sp` reads each anode's current at 1.2 V of reverse bias at ff_hot, with ngspice's gmin set to 1e-18 S, because the default of 1e-12 S alone would carry 1.2 pA a finger. The bound of 1 nA would move the TIA's output by 25 uV through R_F and add 0.22 nA of shot noise over 150 MHz. The figures of `signoff run signoff/photodiode.toml` at commit 946d123 are these.
+
+| row | limit | tt | ss | ff | ff_hot | ss_low_rc |
+|---|---|---|---|---|---|---|
+| pd_capacitance | 168.7 to 231.5 fF | 201.06 | 219.42 | 179.00 | 192.68 | 219.42 |
+| pd_narrow_capacitance | 44.5 to 59.7 fF | 54.30 | 58.60 | 49.21 | 51.70 | 58.60 |
+| pd_wide_capacitance | 71.2 to 98.5 fF | 87.06 | 95.12 | 77.35 | 83.75 | 95.12 |
+| pd_dark_current | at most 1000 pA | | | | 487.9 | |
+| pd_narrow_dark_current | at most 1000 pA | | | | 301.0 | |
+| pd_wide_dark_current | at most 1000 pA | | | | 109.4 | |
+
+The schematic reads the hand figures exactly (`signoff sim signoff/photodiode.toml capacitance --schematic`: 195.98, 50.95 and 83.10 fF at tt, 214.35, 55.24 and 91.16 fF at ss, 173.93, 45.86 and 73.39 fF at ff). Extraction adds 2.6 % to the default tile, 6.6 % to the narrow one and 4.8 % to the wide one at tt, from the anode's li and met1 to the cathode and the substrate. The junction current rises about 1,800 times from 27 to 85 C and hardly depends on the process corner, so ss and ss_low_rc read the same as ff_hot.
+
+`make check-photodiode` (`checks/photodiode.py`) compares the default tile once by hand. It reads cj, cjsw, mj, mjsw, pb, php and their temperature terms from the kit's files that the tt header includes, and computes C = cj A / (1 + V/pb)^mj + cjsw P / (1 + V/php)^mjsw at 27 C. ngspice refers the temperature terms to its own tnom of 27 C and not to the model's tref of 30 C, which single diodes at 27 and 85 C show. It then runs a small `.ac` of the schematic and of Magic's extraction (`signoff extract signoff/photodiode.toml photodiode`). The schematic must lie within 1 % and the extraction within 5 %, which a missing finger (-11.1 %), a halved or doubled perimeter (-11.3 % and +22.5 %), a doubled area (+77 %) and swapped area and perimeter coefficients (+71 %) all miss. On commit 946d123 it printed these figures.
+
+| netlist | C at 0.6 V, tt | by hand | error |
+|---|---|---|---|
+| schematic | 195.984 fF | 195.984 fF (151.845 of area, 44.140 of perimeter) | +0.000 % |
+| extracted | 201.056 fF | 195.984 fF | +2.588 % |
+
+The limit of 5 % is set for the default tile. The narrow tile's wiring alone is 6.6 %, so the check is not run on it.
+
+The fault `pd_spacing` (`tests/faults/pd_spacing.patch`) makes the tiler draw every gap between an anode and a tap one grid step below diff/tap.3, from the legal s of each tile, while the design reader's own check stays as it is. In the fault's run at commit 946d123 DRC failed on all three tiles, in the kit's KLayout deck (`difftap.3 : min. difftap spacing : 0.27um`, at 18 places on the default tile) and in Magic's full rules (diff/tap.3). That run stops at DRC, so it does not run LVS. A w, s or finger count just past the tiler's domain is refused with the design file and the key, and writes no file (`tests/photodiode.rs`).
 
 `signoff/tia.toml` lists `tia3` with no layout yet, so its rows stand in `signoff/pending` until the block and its benches exist. It also lists `stage` and `tia3_stage`, the stage that `tia3` repeats at its committed sizing, which go through DRC, LVS, RC extraction and the lef check, and two rows of our own on the extracted stage from `benches/trip.sp`. The bench sweeps the input to find where the output equals it, then holds the input there and takes the gain at 1 kHz. A gain of 2.4 gives the plan's loop 52 degrees of phase margin and 1.9 dB of peaking, and below 1.6 the loop gain of three stages leaves Z under 0.8 R_F, which the low end of R_F cannot carry into the window.
 
