@@ -1,11 +1,11 @@
 use ocaline_sizer::cells::{cf_mim, rf_string};
 use ocaline_sizer::design::{Design, MimCapacitor, ResistorString};
-use ocaline_sizer::geom::{Cell, Rect, Shape};
+use ocaline_sizer::geom::{Cell, Shape};
 use ocaline_sizer::netlist;
 
 mod common;
 
-use common::{case, refused, root, tech};
+use common::{case, holds, inside, overlaps, refused, root, tech};
 
 fn string(segments: i64) -> ResistorString {
     ResistorString {
@@ -21,20 +21,8 @@ fn mim(w: i64, l: i64) -> MimCapacitor {
     MimCapacitor { name: "cf".to_string(), model: "sky130_fd_pr__cap_mim_m3_1".to_string(), w, l }
 }
 
-fn inside(inner: &Rect, outer: &Rect) -> bool {
-    inner.x0 >= outer.x0 && inner.x1 <= outer.x1 && inner.y0 >= outer.y0 && inner.y1 <= outer.y1
-}
-
-fn overlaps(a: &Rect, b: &Rect) -> bool {
-    a.x0 < b.x1 && b.x0 < a.x1 && a.y0 < b.y1 && b.y0 < a.y1
-}
-
 fn label<'a>(cell: &'a Cell, text: &str) -> &'a ocaline_sizer::geom::Label {
     cell.labels.iter().find(|l| l.text == text).unwrap_or_else(|| panic!("{}: no label {text}", cell.name))
-}
-
-fn holds(rect: &Rect, (x, y): (i64, i64)) -> bool {
-    rect.x0 <= x && x <= rect.x1 && rect.y0 <= y && y <= rect.y1
 }
 
 // the string

@@ -5,19 +5,7 @@ use ocaline_sizer::tech::Tech;
 
 mod common;
 
-use common::{case, refused, root, tech};
-
-fn overlaps(a: &Rect, b: &Rect) -> bool {
-    a.x0 < b.x1 && b.x0 < a.x1 && a.y0 < b.y1 && b.y0 < a.y1
-}
-
-fn inside(inner: &Rect, outer: &Rect) -> bool {
-    inner.x0 >= outer.x0 && inner.x1 <= outer.x1 && inner.y0 >= outer.y0 && inner.y1 <= outer.y1
-}
-
-fn holds(rect: &Rect, (x, y): (i64, i64)) -> bool {
-    rect.x0 <= x && x <= rect.x1 && rect.y0 <= y && y <= rect.y1
-}
+use common::{case, holds, inside, overlaps, refused, root, tech};
 
 fn label(cell: &Cell, text: &str) -> (i64, i64) {
     let label = cell.labels.iter().find(|l| l.text == text).unwrap_or_else(|| panic!("{}: no label {text}", cell.name));

@@ -47,14 +47,8 @@ class Cells:
         return path
 
 
-class LayoutRulesTest(TiledCase):
-    @classmethod
-    def setUpClass(cls):
-        super().setUpClass()
-        cls.clean = cls.cells
-
-    def source(self, name):
-        return self.clean / f"{name}.gds"
+class BrokenCopies(TiledCase):
+    """Tiled cells and the paths of their broken copies."""
 
     def broken(self, name):
         return self.folder / f"{self.id().rsplit('.', 1)[-1]}_{name}.gds"
@@ -66,6 +60,16 @@ class LayoutRulesTest(TiledCase):
         self.assertIn(str(path), output)
         self.assertNotIn(": pass ", output)
         return output
+
+
+class LayoutRulesTest(BrokenCopies):
+    @classmethod
+    def setUpClass(cls):
+        super().setUpClass()
+        cls.clean = cls.cells
+
+    def source(self, name):
+        return self.clean / f"{name}.gds"
 
     # clean tiler output
 
@@ -311,7 +315,7 @@ class StringCells:
         return path
 
 
-class PassiveRulesTest(TiledCase):
+class PassiveRulesTest(BrokenCopies):
     """The strings and MIMs of designs/passives.toml and tia3's R_F and C_F, with broken copies."""
 
     STRINGS = {"rf_string_seg1": 3, "tia3_rf": 9, "rf_string_seg32": 34}
@@ -326,17 +330,6 @@ class PassiveRulesTest(TiledCase):
 
     def source(self, name):
         return self.passives / f"{name}.gds"
-
-    def broken(self, name):
-        return self.folder / f"{self.id().rsplit('.', 1)[-1]}_{name}.gds"
-
-    def assertFails(self, path, words):
-        code, output = run_check(path)
-        self.assertEqual(code, 1, output)
-        self.assertIn(words, output)
-        self.assertIn(str(path), output)
-        self.assertNotIn(": pass ", output)
-        return output
 
     # clean tiler output
 
@@ -544,7 +537,7 @@ def um(box):
     return f"({centre.x / 1000:g}, {centre.y / 1000:g}) um"
 
 
-class PhotodiodeRulesTest(TiledCase):
+class PhotodiodeRulesTest(BrokenCopies):
     """The photodiodes of designs/photodiode.toml, with broken copies."""
 
     NAMES = ("photodiode", "photodiode_narrow", "photodiode_wide")
@@ -557,17 +550,6 @@ class PhotodiodeRulesTest(TiledCase):
 
     def source(self, name):
         return self.diodes / f"{name}.gds"
-
-    def broken(self, name):
-        return self.folder / f"{self.id().rsplit('.', 1)[-1]}_{name}.gds"
-
-    def assertFails(self, path, words):
-        code, output = run_check(path)
-        self.assertEqual(code, 1, output)
-        self.assertIn(words, output)
-        self.assertIn(str(path), output)
-        self.assertNotIn(": pass ", output)
-        return output
 
     # clean tiler output
 

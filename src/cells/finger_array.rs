@@ -265,7 +265,8 @@ pub fn schematic(array: &Array) -> String {
     text
 }
 
-fn decimal(value: f64, places: usize) -> String {
+/// A number with at most `places` decimals and no trailing zeros.
+pub(crate) fn decimal(value: f64, places: usize) -> String {
     let text = format!("{value:.places$}");
     text.trim_end_matches('0').trim_end_matches('.').to_string()
 }

@@ -1,5 +1,6 @@
 use std::fmt::Write as _;
 
+use crate::cells::finger_array::decimal;
 use crate::cells::{guard_ring, Rules};
 use crate::design::{um, Photodiode};
 use crate::geom::{cut_row, Cell, Instance, Rect};
@@ -158,9 +159,4 @@ pub fn schematic(diode: &Photodiode) -> String {
     }
     let _ = writeln!(text, ".ends {}", diode.name);
     text
-}
-
-fn decimal(value: f64, places: usize) -> String {
-    let text = format!("{value:.places$}");
-    text.trim_end_matches('0').trim_end_matches('.').to_string()
 }

@@ -4,6 +4,7 @@ use std::path::PathBuf;
 
 use ocaline_sizer::cells::finger_array;
 use ocaline_sizer::design::Array;
+use ocaline_sizer::geom::Rect;
 use ocaline_sizer::tech::Tech;
 
 pub fn root() -> PathBuf {
@@ -70,4 +71,16 @@ pub fn refused(case_name: &str, key: &str) {
         assert!(stderr.contains(case_name), "{command} {case_name}: {stderr}");
         assert!(!out.exists(), "{command} {case_name} wrote {}", out.display());
     }
+}
+
+pub fn inside(inner: &Rect, outer: &Rect) -> bool {
+    inner.x0 >= outer.x0 && inner.x1 <= outer.x1 && inner.y0 >= outer.y0 && inner.y1 <= outer.y1
+}
+
+pub fn overlaps(a: &Rect, b: &Rect) -> bool {
+    a.x0 < b.x1 && b.x0 < a.x1 && a.y0 < b.y1 && b.y0 < a.y1
+}
+
+pub fn holds(rect: &Rect, (x, y): (i64, i64)) -> bool {
+    rect.x0 <= x && x <= rect.x1 && rect.y0 <= y && y <= rect.y1
 }
