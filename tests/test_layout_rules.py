@@ -50,6 +50,16 @@ class Cells:
 class BrokenCopies(TiledCase):
     """Tiled cells and the paths of their broken copies."""
 
+    def beside_an_array(self, cells, array_name, top_name, x):
+        """A new top cell that holds the opened cell at the origin and a tiled array x nm to its right."""
+        array = Cells(self.cells / f"{array_name}.gds")
+        copy = cells.layout.create_cell(array_name)
+        copy.copy_tree(array.array)
+        top = cells.layout.create_cell(top_name)
+        top.insert(db.CellInstArray(cells.array.cell_index(), db.Trans(0, 0)))
+        top.insert(db.CellInstArray(copy.cell_index(), db.Trans(x, 0)))
+        return cells.save(self.broken(top_name))
+
     def broken(self, name):
         return self.folder / f"{self.id().rsplit('.', 1)[-1]}_{name}.gds"
 
@@ -286,18 +296,13 @@ class StageRulesTest(TiledCase):
         self.assertNotIn("no dummy finger at the right end", output)
 
 
-class StringCells:
+class StringCells(Cells):
     """A tiler GDS file of a resistor string opened for editing: the string cell and its guard ring."""
 
     def __init__(self, path):
-        self.layout = db.Layout()
-        self.layout.read(str(path))
-        (self.string,) = self.layout.top_cells()
-        (self.ring,) = [self.layout.cell(i) for i in self.string.each_child_cell()]
+        super().__init__(path)
+        self.string = self.array
         assert self.ring.name.startswith("guard_ring_ptap_")
-
-    def layer(self, pair):
-        return self.layout.layer(*pair)
 
     def columns(self):
         return sorted((shape.bbox() for shape in self.string.shapes(self.layer(POLY)).each()), key=lambda box: box.left)
@@ -309,10 +314,6 @@ class StringCells:
     def ring_inner(self):
         (hole,) = db.Region(self.ring.shapes(self.layer(TAP))).merged().holes().each()
         return hole.bbox()
-
-    def save(self, path):
-        self.layout.write(str(path))
-        return path
 
 
 class PassiveRulesTest(BrokenCopies):
@@ -351,13 +352,7 @@ class PassiveRulesTest(BrokenCopies):
 
     def test_string_beside_an_array_in_a_new_top_cell_passes(self):
         cells = StringCells(self.source("tia3_rf"))
-        array = Cells(self.cells / "nfet_array_nf4.gds")
-        nmos = cells.layout.create_cell("nmos")
-        nmos.copy_tree(array.array)
-        top = cells.layout.create_cell("feedback")
-        top.insert(db.CellInstArray(cells.string.cell_index(), db.Trans(0, 0)))
-        top.insert(db.CellInstArray(nmos.cell_index(), db.Trans(20000, 0)))
-        path = cells.save(self.broken("feedback"))
+        path = self.beside_an_array(cells, "nfet_array_nf4", "feedback", 20000)
 
         code, output = run_check(path)
         self.assertEqual(code, 0, output)
@@ -503,18 +498,13 @@ class PassiveRulesTest(BrokenCopies):
         self.assertFails(path, "no transistor array, resistor string, MIM or photodiode found")
 
 
-class DiodeCells:
+class DiodeCells(Cells):
     """A tiler GDS file of a photodiode opened for editing: the diode cell and its guard ring."""
 
     def __init__(self, path):
-        self.layout = db.Layout()
-        self.layout.read(str(path))
-        (self.diode,) = self.layout.top_cells()
-        (self.ring,) = [self.layout.cell(i) for i in self.diode.each_child_cell()]
+        super().__init__(path)
+        self.diode = self.array
         assert self.ring.name.startswith("guard_ring_ptap_")
-
-    def layer(self, pair):
-        return self.layout.layer(*pair)
 
     def shapes_over(self, pair, box, cell=None):
         shapes = (cell or self.diode).shapes(self.layer(pair))
@@ -526,10 +516,6 @@ class DiodeCells:
 
     def ring_tap(self):
         return db.Region(self.ring.shapes(self.layer(TAP))).merged()
-
-    def save(self, path):
-        self.layout.write(str(path))
-        return path
 
 
 def um(box):
@@ -563,13 +549,7 @@ class PhotodiodeRulesTest(BrokenCopies):
 
     def test_photodiode_beside_an_array_in_a_new_top_cell_passes(self):
         cells = DiodeCells(self.source("photodiode_narrow"))
-        array = Cells(self.cells / "pfet_array_nf4.gds")
-        pmos = cells.layout.create_cell("pmos")
-        pmos.copy_tree(array.array)
-        top = cells.layout.create_cell("front_end")
-        top.insert(db.CellInstArray(cells.diode.cell_index(), db.Trans(0, 0)))
-        top.insert(db.CellInstArray(pmos.cell_index(), db.Trans(30000, 0)))
-        path = cells.save(self.broken("front_end"))
+        path = self.beside_an_array(cells, "pfet_array_nf4", "front_end", 30000)
 
         code, output = run_check(path)
         self.assertEqual(code, 0, output)
