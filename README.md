@@ -430,7 +430,7 @@ The fault `half_rf_lvs` (`tests/faults/half_rf_lvs.patch`) makes the tiler draw 
 
 The schematic reads the hand figures exactly (`signoff sim signoff/photodiode.toml capacitance --schematic`: 195.98, 50.95 and 83.10 fF at tt, 214.35, 55.24 and 91.16 fF at ss, 173.93, 45.86 and 73.39 fF at ff). Extraction adds 2.6 % to the default tile, 6.6 % to the narrow one and 4.8 % to the wide one at tt, from the anode's li and met1 to the cathode and the substrate. The junction current rises about 1,800 times from 27 to 85 C and hardly depends on the process corner, so ss and ss_low_rc read the same as ff_hot.
 
-`make check-photodiode` (`checks/photodiode.py`) compares the default tile once by hand. It reads cj, cjsw, mj, mjsw, pb, php and their temperature terms from the kit's files that the tt header includes, and computes C = cj A / (1 + V/pb)^mj + cjsw P / (1 + V/php)^mjsw at 27 C. ngspice refers the temperature terms to its own tnom of 27 C and not to the model's tref of 30 C, which single diodes at 27 and 85 C show. It then runs a small `.ac` of the schematic and of Magic's extraction (`signoff extract signoff/photodiode.toml photodiode`). The schematic must lie within 1 % and the extraction within 5 %, which a missing finger (-11.1 %), a halved or doubled perimeter (-11.3 % and +22.5 %), a doubled area (+77 %) and swapped area and perimeter coefficients (+71 %) all miss. In the `.ci/run` of commit f55397d it printed these figures.
+`make check-photodiode` (`checks/photodiode.py`) compares the default tile once by hand. It reads cj, cjsw, mj, mjsw, pb, php and their temperature terms from the kit's files that the tt header includes, and computes C = cj A / (1 + V/pb)^mj + cjsw P / (1 + V/php)^mjsw at 27 C. ngspice refers the temperature terms to its own tnom of 27 C and not to the model's tref of 30 C, which single diodes at 27 and 85 C show. It then runs a small `.ac` of the schematic and of Magic's extraction (`signoff extract signoff/photodiode.toml photodiode`). The schematic must lie within 1 % and the extraction within 5 %, which a missing finger (-11.1 %), a halved or doubled perimeter (-11.3 % and +22.5 %), a doubled area (+77 %) and swapped area and perimeter coefficients (+71 %) all miss in the check's own tests (`tests/test_photodiode.py`). In the `.ci/run` of commit f55397d it printed these figures.
 
 | netlist | C at 0.6 V, tt | by hand | error |
 |---|---|---|---|
