@@ -13,7 +13,8 @@ pub const RULES: &[&str] = &[
     "m1.2", "m1.4", "m1.5", "nsd.2", "nsd.5a", "psd.2", "psd.5a", "lvtn.4b",
     "diff/tap.11", "via.1a", "via.2", "via.4a", "via.5a", "m2.1", "m2.2", "m2.4", "m2.5",
     "capm.1", "poly.9", "licon.1b", "licon.1c", "licon.2c", "rpm.3", "rpm.4", "rpm.5",
-    "capm.3", "capm.4", "via3.1", "via3.2", "m3.1", "m4.3",
+    "capm.3", "capm.4", "via3.1", "via3.2", "m3.1", "m4.3", "m3.2", "m4.1", "via2.1a", "via2.4",
+    "via2.5", "m3.4", "via3.4", "via3.5", "capm.2b",
 ];
 
 /// The most steps of 1/L that a table takes across one length bin.

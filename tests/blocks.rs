@@ -359,16 +359,16 @@ fn a_kit_without_passives_draws_stages_but_refuses_blocks() {
 }
 
 #[test]
-fn layout_draws_a_blocks_parts_and_says_the_block_is_not_drawn() {
+fn layout_draws_the_block_whole_and_its_parts_alone() {
     let out = std::env::temp_dir().join(format!("ocaline-block-layout-{}", std::process::id()));
     let _ = std::fs::remove_dir_all(&out);
     let result = run("layout", &root().join("designs/tia3.toml"), &out);
     let stderr = String::from_utf8_lossy(&result.stderr);
     assert!(result.status.success(), "{stderr}");
-    assert!(stderr.contains("tia3: the block is not tiled yet"), "{stderr}");
+    assert!(!stderr.contains("not tiled"), "{stderr}");
     let mut files: Vec<_> = std::fs::read_dir(&out).unwrap().map(|e| e.unwrap().file_name().into_string().unwrap()).collect();
     files.sort();
-    assert_eq!(files, ["tia3_cf.gds", "tia3_rf.gds", "tia3_stage.gds"]);
+    assert_eq!(files, ["tia3.gds", "tia3_cf.gds", "tia3_rf.gds", "tia3_stage.gds"]);
     let _ = std::fs::remove_dir_all(&out);
 }
 

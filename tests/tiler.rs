@@ -1,6 +1,6 @@
 
 use ocaline_sizer::design::Design;
-use ocaline_sizer::cells::{finger_array, stage};
+use ocaline_sizer::cells::{finger_array, stage, tia};
 use ocaline_sizer::tech::Tech;
 
 mod common;
@@ -163,7 +163,7 @@ fn odd_multiples_of_the_grid_draw_every_vertex_on_it() {
         assert!(vertices > 100, "{}: only {vertices} vertices", path.display());
         files += 1;
     }
-    assert_eq!(files, 14);
+    assert_eq!(files, 17);
     let _ = std::fs::remove_dir_all(&out);
 }
 
@@ -481,4 +481,76 @@ fn the_stage_schematic_joins_its_arrays() {
             ".ends stage",
         ]
     );
+}
+
+fn tias() -> Vec<(Tech, ocaline_sizer::design::Tia)> {
+    let mut all = Vec::new();
+    for path in [root().join("designs/tia3.toml"), case("odd_grid.toml")] {
+        let design = Design::load(&path, &root()).unwrap();
+        for block in design.tias {
+            all.push((design.tech.clone(), block));
+        }
+    }
+    assert_eq!(all.len(), 2);
+    all
+}
+
+#[test]
+fn a_tia_labels_the_block_ports_on_its_own_met1_only() {
+    for (tech, block) in tias() {
+        let cells = tia::layout(&tech, &block);
+        let top = &cells[0];
+        assert_eq!(top.name, block.name);
+        let mut labels: Vec<_> = top.labels.iter().map(|l| (l.text.as_str(), l.layer)).collect();
+        labels.sort();
+        assert_eq!(labels, [("in", "met1_label"), ("out", "met1_label"), ("vdd", "met1_label"), ("vss", "met1_label")], "{}", block.name);
+        for cell in &cells[1..] {
+            assert!(cell.labels.is_empty(), "{}: {} keeps its labels", block.name, cell.name);
+        }
+        for label in &top.labels {
+            let on_metal = top.on("met1").any(|r| r.x0 <= label.x && label.x <= r.x1 && r.y0 <= label.y && label.y <= r.y1);
+            assert!(on_metal, "{}: label {} is not on met1", block.name, label.text);
+            assert!(label.x % tech.grid == 0 && label.y % tech.grid == 0, "{}: label {} off grid", block.name, label.text);
+        }
+    }
+}
+
+#[test]
+fn a_tia_places_every_array_of_its_stages_and_draws_each_cell_once() {
+    for (tech, block) in tias() {
+        let cells = tia::layout(&tech, &block);
+        let arrays = cells[0].instances.iter().filter(|i| i.cell.contains("_driver_") || i.cell.contains("_load_")).count();
+        assert_eq!(arrays, 4 * block.stages.len(), "{}", block.name);
+        let rings = cells[0].instances.iter().filter(|i| i.cell.starts_with("guard_ring_ptap_")).count();
+        assert_eq!(rings, 1, "{}: R_F's ring", block.name);
+        assert_eq!(cells[0].on("capm").count(), usize::from(block.cf.is_some()), "{}", block.name);
+
+        let mut names: Vec<_> = cells.iter().map(|c| c.name.clone()).collect();
+        names.sort();
+        names.dedup();
+        assert_eq!(names.len(), cells.len(), "{}: a cell is drawn twice", block.name);
+        for instance in &cells[0].instances {
+            assert!(cells.iter().any(|c| c.name == instance.cell), "{}: {} is placed but not drawn", block.name, instance.cell);
+        }
+        for cell in &cells {
+            for shape in &cell.shapes {
+                let r = shape.rect;
+                assert!(r.width() > 0 && r.height() > 0, "{}: empty {:?}", cell.name, shape);
+                for v in [r.x0, r.y0, r.x1, r.y1] {
+                    assert_eq!(v % tech.grid, 0, "{}: {:?} off grid", cell.name, shape);
+                }
+            }
+        }
+    }
+}
+
+#[test]
+fn a_tia_without_c_f_is_drawn_without_a_mim() {
+    let (tech, mut block) = tias().remove(0);
+    block.cf = None;
+    let cells = tia::layout(&tech, &block);
+    for layer in ["capm", "met3", "met4", "via2", "via3"] {
+        assert_eq!(cells[0].on(layer).count(), 0, "{layer}");
+    }
+    assert_eq!(cells[0].labels.len(), 4);
 }

@@ -25,7 +25,10 @@ pub fn drawn(design: &Design) -> Result<Vec<(String, Vec<Cell>)>, InputError> {
         drawn.push((stage.name.clone(), stage::layout(tech, stage)));
     }
 
-    // a TIA's own R_F and C_F are drawn, but not yet the TIA
+    // a TIA whole, then its R_F and C_F alone
+    for block in &design.tias {
+        drawn.push((block.name.clone(), tia::layout(tech, block)));
+    }
     for string in design.drawn_strings() {
         let (cell, ring, _) = rf_string::layout(tech, string);
         drawn.push((string.name.clone(), vec![cell, ring]));
@@ -46,9 +49,7 @@ pub fn drawn(design: &Design) -> Result<Vec<(String, Vec<Cell>)>, InputError> {
 
 /// What the tiler leaves out of a design, one line a block.
 pub fn undrawn(design: &Design) -> Vec<String> {
-    let tias = design.tias.iter().map(|block| format!("{}: the block is not tiled yet, only its stages, R_F and C_F", block.name));
-    let others = design.common_sources.iter().map(|block| format!("{}: the common-source stage is not tiled", block.name));
-    tias.chain(others).collect()
+    design.common_sources.iter().map(|block| format!("{}: the common-source stage is not tiled", block.name)).collect()
 }
 
 /// Contact sizes and enclosures read once from the rules.

@@ -5,14 +5,30 @@ use crate::design::Stage;
 use crate::geom::{snap_down, snap_up, Cell, Instance, Rect};
 use crate::tech::Tech;
 
+/// Where a stage's nets and rings lie in its own coordinates, for the levels above.
+#[derive(Debug, Clone)]
+pub struct StagePorts {
+    pub in_track: Rect,
+    pub out_track: Rect,
+    /// outer edges of the rings of the driver's NMOS and PMOS and the load's NMOS and PMOS
+    pub rings: [Rect; 4],
+    /// height of the routing channel, which runs from y = 0 up
+    pub channel: i64,
+}
+
 /// Draws a stage: the top cell first, then each array cell and each ring cell once.
+pub fn layout(tech: &Tech, stage: &Stage) -> Vec<Cell> {
+    draw(tech, stage).0
+}
+
+/// The stage's cells, as `layout` gives them, and where its nets and rings lie.
 ///
 /// The NMOS arrays sit below a routing channel and the PMOS arrays, mirrored, above it,
 /// so every gate strap and drain bus faces the channel. The driver is on the left and
 /// the load on the right. Gates and drains rise on met2 to two met1 tracks in the
 /// channel, `out` below and `in` above, and each source bus is joined on met1 to its
 /// ring, which carries the rail.
-pub fn layout(tech: &Tech, stage: &Stage) -> Vec<Cell> {
+pub fn draw(tech: &Tech, stage: &Stage) -> (Vec<Cell>, StagePorts) {
     let r = |name| tech.rule(name);
     let up = |nm: i64| snap_up(nm, tech.grid);
     let down = |nm: i64| snap_down(nm, tech.grid);
@@ -101,6 +117,7 @@ pub fn layout(tech: &Tech, stage: &Stage) -> Vec<Cell> {
     }
 
     // tracks, each only as long as its risers need, to keep the nodes small
+    let mut tracks = Vec::new();
     for (net, track_y, name) in [
         (Net::Out, out_track_y, "out"),
         (Net::In, in_track_y, "in"),
@@ -115,6 +132,7 @@ pub fn layout(tech: &Tech, stage: &Stage) -> Vec<Cell> {
             top.add("via", track_via(x, track_y));
         }
         top.label("met1_label", name, (down(bar.centre().0), down(bar.centre().1)));
+        tracks.push(bar);
     }
 
     // rails: the two rings of a row are joined on met1 along the channel, and the
@@ -132,6 +150,7 @@ pub fn layout(tech: &Tech, stage: &Stage) -> Vec<Cell> {
     top.label("met1_label", "vss", side(ring_dn.x0, ring_dn.x1, ring_dn.y0 + ring / 2));
     top.label("met1_label", "vdd", side(ring_dp.x0, ring_dp.x1, ring_dp.y1 - ring / 2));
 
+    let ports = StagePorts { in_track: tracks[1], out_track: tracks[0], rings: [ring_dn, ring_dp, ring_ln, ring_lp], channel };
     let mut cells = vec![top];
     for (drawn, instance, _) in placed {
         cells[0].instances.push(instance);
@@ -141,7 +160,7 @@ pub fn layout(tech: &Tech, stage: &Stage) -> Vec<Cell> {
             }
         }
     }
-    cells
+    (cells, ports)
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]

@@ -58,3 +58,10 @@ fingers = 2
 w = 9.995
 l = 12.345
 s = 2.005
+
+# an even segment count puts both heads of R_F at the bottom
+[[tia]]
+name = "tia_odd"
+stages = ["stage_odd", "stage_odd", "stage_odd"]
+rf = {segments = 6, l = 0.515}
+cf = {w = 2.505, l = 2.005}
