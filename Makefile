@@ -3,7 +3,8 @@
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIZER := target/release/ocaline-sizer
 DESIGNS := designs/fingers.toml designs/stage.toml designs/stage_sweep.toml designs/passives.toml designs/photodiode.toml
-# blocks that are netlisted but not yet tiled; the tiler draws tia3's stage, R_F and C_F
+# blocks that are netlisted; the tiler draws tia3 whole and its stage, R_F and C_F alone,
+# and leaves cs_stage undrawn
 BLOCKS := designs/tia3.toml designs/cs_stage.toml
 PARTS := designs/tia3.toml
 SPECS := $(wildcard specs/*.toml)
@@ -110,7 +111,7 @@ cells: $(SIZER) $(DESIGNS) $(PARTS) tech/sky130.toml
 	done
 
 gds: cells
-	for design in $(DESIGNS); do \
+	for design in $(DESIGNS) $(PARTS); do \
 	    name=$$(basename $$design .toml); \
 	    $(PYTHON) scripts/merge_gds.py build/gds/$$name.gds build/gds/cells/$$name/*.gds || exit 1; \
 	done

@@ -296,6 +296,58 @@ class StageRulesTest(TiledCase):
         self.assertNotIn("no dummy finger at the right end", output)
 
 
+class TiaRulesTest(TiledCase):
+    """tia3 tiled whole, with broken copies."""
+
+    @classmethod
+    def setUpClass(cls):
+        super().setUpClass()
+        cls.blocks = cls.folder / "blocks"
+        tile(cls.blocks, "designs/tia3.toml")
+
+    def broken_block(self, edit):
+        layout = db.Layout()
+        layout.read(str(self.blocks / "tia3.gds"))
+        edit(layout)
+        path = self.folder / f"{self.id().rsplit('.', 1)[-1]}.gds"
+        layout.write(str(path))
+        return path
+
+    def test_clean_block_passes(self):
+        path = self.blocks / "tia3.gds"
+        code, output = run_check(path)
+        self.assertEqual(code, 0, output)
+        self.assertIn(f"layout_rules: pass tia3 ({path}): 12 arrays, 1 resistor strings of 9 columns, 1 MIMs", output)
+
+    def test_third_stage_load_ring_removed(self):
+        def edit(layout):
+            ring = layout.cell(layout.cell("tia3_stage_load_n").each_child_cell().__next__())
+            ring.shapes(layout.layer(*TAP)).clear()
+
+        code, output = run_check(self.broken_block(edit))
+        self.assertEqual(code, 1, output)
+        self.assertIn("FAIL tia3", output)
+        self.assertIn("no closed p+ guard ring", output)
+        self.assertNotIn("no closed n+ guard ring", output)
+
+    def test_string_ring_cut_in_the_block(self):
+        def edit(layout):
+            top = layout.cell("tia3")
+            rings = [layout.cell(i.cell_index) for i in top.each_inst() if layout.cell(i.cell_index).name.startswith("guard_ring_ptap_")]
+            self.assertEqual(len(rings), 1)
+            tap = rings[0].shapes(layout.layer(*TAP))
+            ring = db.Region(tap)
+            box = ring.bbox()
+            gap = db.Box(box.left, box.center().y - 500, box.left + 1000, box.center().y + 500)
+            tap.clear()
+            tap.insert(ring - db.Region(gap))
+
+        code, output = run_check(self.broken_block(edit))
+        self.assertEqual(code, 1, output)
+        self.assertIn("FAIL tia3", output)
+        self.assertIn("no closed p+ guard ring around the resistor string", output)
+
+
 class StringCells(Cells):
     """A tiler GDS file of a resistor string opened for editing: the string cell and its guard ring."""
 
