@@ -224,7 +224,7 @@ The estimate (`src/sizer/distortion.rs`) is made at every corner and photocurren
 | `tia3` | 3 stages at L = 0.35 um, drivers 4 fingers of 1.5/4.5 um, loads 2 fingers of 1.35/4.05 um, R_F 7 segments of 0.51 um, C_F 3 x 3 um | `specs/tia3.toml` |
 | `cs_stage` | `nfet_01v8_lvt` 2 fingers of 1.5 um at L = 0.35 um, R_D 4 segments and R_F 6 segments of 0.51 um | `specs/cs_stage.toml`, rows of its own at tt, ss and ff |
 
-`make netlist` writes `build/netlist/tia3.spice` and `build/netlist/cs_stage.spice` from them, each complete for ngspice: the arrays, the stages, the R_F string (each xhigh_po segment its own instance, its third terminal on vss) and the MIM with its top plate on `in`. Every finger carries the junction that the tiler draws for it. The blocks are not tiled yet, but `tia3`'s stage, R_F and C_F are (see Layout).
+`make netlist` writes `build/netlist/tia3.spice` and `build/netlist/cs_stage.spice` from them, each complete for ngspice: the arrays, the stages, the R_F string (each xhigh_po segment its own instance, its third terminal on vss) and the MIM with its top plate on `in`. Every finger carries the junction that the tiler draws for it. The tiler draws `tia3` whole (see Layout), and leaves `cs_stage` undrawn.
 
 Both designs in `designs/` are copies of the proposals, and `make size` in `.ci/run` of commit f9ca52e wrote them again exactly. Their segments are 0.51 um, the least that Magic's DRC allows (see Layout). With 0.5 um segments the sizer proposed the same stages, counts and C_F. These are the figures of `tia3` that it printed, the worst over the five locked corners:
 
@@ -296,6 +296,7 @@ The tiler reads a design file (`designs/*.toml`) and the kit's rules (`tech/sky1
 | `rf_string` | N segments of `sky130_fd_pr__res_xhigh_po_0p35` in series, one dummy segment at each end tied to the ring, inside a p+ guard ring, with ports `a`, `b` and `sub` |
 | `cf_mim` | one `sky130_fd_pr__cap_mim_m3_1` of w by l, its top plate on met4 (`top`) and its met3 bottom plate led out to a tab (`bottom`) |
 | `photodiode` | N p+ anode fingers (`sky130_fd_pr__diode_pd2nw_05v5`) of w by l, each between two n+ tap fingers at spacing s, in one n-well inside a p+ guard ring, with ports `anode`, `cathode` and `vss` |
+| `tia3` | the stages in a row, R_F below them and C_F below R_F, routed on met1 to met4, with ports `in`, `out`, `vdd` and `vss` |
 
 In an array the sources join a met1 bus below the diffusion and the drains a met1 bus above it. The gates are strapped in poly and li above the diffusion, with a met1 pad over each source column. The ports are `d`, `g`, `s` and `b` (the ring), labelled on met1.
 
@@ -342,9 +343,13 @@ l = 28.5
 s = 1.0
 ```
 
+A TIA stands its stages in a row, each drawn as above, with the gap between stages that a stage keeps between its own columns. Each stage's `out` track runs on across the channel and steps up to the next stage's `in` track, so the inner nodes stay on met1 inside the channel. The rings of each row are joined along the channel as inside a stage, and the n-wells of the PMOS row are filled into one. A vss strap runs under the NMOS rings and a vdd strap over the PMOS rings, and a ring that stops short of its strap reaches it by a stub. R_F hangs under the vss strap, its own ring on it, and C_F lies under R_F. `in` leaves the first stage's channel to the left and runs down a met2 column to R_F's first head and, through via2 and via3, to C_F's top plate on met4. `out` leaves the last stage's channel to the right, runs down a met2 column and across to R_F's other head, and then down over R_F to C_F's tab, so the two columns never cross. The stages, R_F and C_F are copied into the block's own cell without their labels, and the arrays and rings stay subcells, so the only labels are the block's four ports. `tia3` is 31.4 by 23.2 um (729.4 um2 from signoff's LVS at commit bd2abb2), and Magic's RC extraction puts 8.7 fF of wiring on `in`, 14.8 fF on each inner node and 16.3 fF on `out`, counted from the capacitors of `build/signoff/tia/netlists/tia3.spice`.
+
+Besides `tia3`, the four blocks of `tests/cases/tia_variants.toml` passed DRC and LVS in a scratch `signoff run --only drc,lvs` at commit bd2abb2: three stages at odd grid steps with an even segment count (the block of `tests/cases/odd_grid.toml`), one stage with one segment and a 1 by 1 um C_F, a 48-segment string wider than the row under a 30 by 6.3 um C_F, and five stages without C_F. The first scratch run found three faults that the committed tiler mends: with one segment both heads of R_F share a column, so `out` now goes down its own column, a string wider than the row put the head's via past the end of its wire, and a ring far short of its strap, reached by a stub as wide as the ring, made large metal and broke met1.3a.
+
 A segment must be at least 0.51 um long. Magic reads the contact region of each head 0.08 um into the body and then holds what is left to P+poly.1a (0.35 um) in length as well as width, so a 0.5 um segment fails its DRC. The kit's own generator draws 0.5 um and fails in the same way (Magic's full rules on a `sky130_fd_pr__res_xhigh_po_0p35` of l = 0.5 that the generator wrote). The sizer's `rf_length` is therefore 0.51 um, and at that length `make size` proposed the same sizing of `tia3` as before, with 7 segments.
 
-A TIA's own R_F and C_F are drawn as cells of their own (`tia3_rf`, `tia3_cf`), beside its stage, although the block itself is not tiled yet. `ocaline-sizer layout designs/tia3.toml` says so on stderr. `ocaline-sizer netlist` writes their schematics to files of their own too, and a file `DESIGN_values.spice` with the segment count and length of every string the sides of every MIM and the finger count, w, l and s of every photodiode as `.param` lines, so that the benches and checks take the sizes from the design.
+A TIA's R_F and C_F are also drawn as cells of their own (`tia3_rf`, `tia3_cf`), and so is its stage, so that each can be signed off alone. `ocaline-sizer netlist` writes their schematics to files of their own too, and a file `DESIGN_values.spice` with the segment count and length of every string the sides of every MIM and the finger count, w, l and s of every photodiode as `.param` lines, so that the benches and checks take the sizes from the design.
 
 `designs/stage.toml` holds the feasibility sizing (driver 8/16 um, load 3.5/7 um, L = 0.35 um), and `designs/stage_sweep.toml` three stages at the edges of the domain.
 
