@@ -99,8 +99,10 @@ check-photodiode: netlist cells lef
 	    --values build/netlist/photodiode_values.spice --extracted build/extracted/photodiode.spice \
 	    --out build/photodiode
 
-netlist: $(SIZER) $(DESIGNS) $(BLOCKS) tech/sky130.toml
+# the block netlists, and the source and load that the tia benches read
+netlist: $(SIZER) $(DESIGNS) $(BLOCKS) specs/tia3.toml tech/sky130.toml
 	for design in $(DESIGNS) $(BLOCKS); do $(SIZER) netlist $$design --out build/netlist || exit 1; done
+	$(SIZER) params specs/tia3.toml --out build/netlist/tia3_params.spice
 
 # one folder of cell files a design, merged into build/gds/DESIGN.gds
 cells: $(SIZER) $(DESIGNS) $(PARTS) tech/sky130.toml

@@ -123,6 +123,14 @@ enum Command {
         #[arg(long, default_value = ".")]
         root: PathBuf,
     },
+    /// Write the source and load capacitances of a spec as `.param` lines for the signoff benches
+    Params {
+        spec: PathBuf,
+        #[arg(long)]
+        out: PathBuf,
+        #[arg(long, default_value = ".")]
+        root: PathBuf,
+    },
     /// Print a block's netlist and the `dut` subcircuit that the benches drive
     Dut {
         design: PathBuf,
@@ -189,6 +197,7 @@ fn main() -> ExitCode {
             0
         }).map_err(Error::from),
         Command::Predict { spec, design, tables, json, root } => run_predict(spec, design, tables, *json, root),
+        Command::Params { spec, out, root } => run_params(spec, out, root),
         Command::Model { file, json, at } => run_model(file, *json, at),
         Command::Size { .. } => unreachable!("handled above"),
     };
@@ -379,6 +388,18 @@ fn run_predict(spec_path: &Path, design_path: &Path, tables: &Path, json: bool, 
         print!("{}", sizer::report(&spec, &proposal, &predictions, &[], &binding));
     }
     Ok(0)
+}
+
+fn run_params(spec_path: &Path, out: &Path, root: &Path) -> Result<usize, Error> {
+    let spec = Spec::load(spec_path, root)?;
+    let text = format!(
+        "* source and load of {}, written by ocaline-sizer params\n.param csource={:e} cload={:e}\n",
+        spec_path.display(),
+        spec.source_capacitance,
+        spec.load_capacitance
+    );
+    save(out, &text)?;
+    Ok(1)
 }
 
 /// The bench device of a proposal's block, through the design reader and the netlister.
