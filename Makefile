@@ -14,9 +14,9 @@ MODEL_POINTS := $(wildcard benches/model/*.toml)
 CORNERS := signoff/tia_crossings.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps photodiode tables check-tables check-lengths check-model size check-size bench-search check-distortion agreement check-rf-string check-photodiode cells gds lef netlist check-layout signoff test clean
+.PHONY: all deps photodiode tables check-tables check-lengths check-model size check-size bench-search check-distortion agreement check-rf-string check-rf-noise check-bench-rf check-bench-z check-photodiode cells gds lef netlist check-layout signoff test clean
 
-all: tables netlist gds lef check-model check-tables check-lengths size check-distortion check-size agreement check-rf-string check-photodiode check-layout signoff
+all: tables netlist gds lef check-model check-tables check-lengths size check-distortion check-size agreement check-rf-string check-rf-noise check-bench-rf check-bench-z check-photodiode check-layout signoff
 
 deps: build/.deps
 
@@ -91,6 +91,19 @@ check-rf-string: netlist cells
 	$(PYTHON) checks/rf_string.py build/extracted/tia3_rf.spice tia3_rf --values build/netlist/tia3_values.spice \
 	    --mim build/extracted/tia3_cf.spice tia3_cf --out build/rf_string/extracted
 
+# the body noise that the noise bench adds, run alone at 85 C and -40 C, against the kit's formulas by hand
+check-rf-noise: netlist
+	$(PYTHON) checks/rf_noise.py --values build/netlist/tia3_values.spice --out build/rf_noise
+
+# R_F as the ac bench reads it at tt in the dark, with and without its correction, against the
+# string by hand; signoff simulates the extracted block once it has a layout, and the schematic until then
+check-bench-rf: netlist
+	$(PYTHON) checks/bench_rf.py --values build/netlist/tia3_values.spice --out build/bench_rf
+
+# the ac bench's transimpedance at tt in the dark against the model's Z0 of the committed design
+check-bench-z: tables netlist
+	$(PYTHON) checks/bench_z.py --spec specs/tia3.toml --design designs/tia3.toml --out build/bench_z
+
 # the default photodiode tile's junction capacitance at 0.6 V, schematic and extracted, against the
 # kit's formulas by hand
 check-photodiode: netlist cells lef
@@ -148,4 +161,4 @@ test: deps
 	$(MAKE) all
 
 clean:
-	rm -rf build/gds build/lef build/netlist build/signoff build/tables build/gmid_check build/gmid_lengths build/model_ac build/size build/size_*.txt build/agreement build/distortion build/rf_string build/extracted build/bench_search build/photodiode
+	rm -rf build/gds build/lef build/netlist build/signoff build/tables build/gmid_check build/gmid_lengths build/model_ac build/size build/size_*.txt build/agreement build/distortion build/rf_string build/extracted build/bench_search build/photodiode build/rf_noise build/bench_rf build/bench_z
