@@ -14,6 +14,9 @@ ocaline-sizer sizes shunt-feedback transimpedance amplifiers for SKY130 at 1.2 V
 | `make check-distortion` | compares the sizer's THD estimate with ngspice `.tran` of four `tia3` sizings at the five locked corners |
 | `make bench-search` | times the sizer's search on one grid for a specification the model accepts and for one it cannot meet, and prints the ratio |
 | `make check-rf-string` | compares the R_F string of `tia3`, with and without its temperature correction, and its MIM with the kit's formulas by hand, in the schematic and in Magic's extraction |
+| `make check-rf-noise` | compares the body noise that the noise bench adds, run alone, with the kit's formulas by hand at 85 C and -40 C |
+| `make check-bench-rf` | compares R_F as the ac bench reads it at tt, with and without its temperature correction, with the string by hand |
+| `make check-bench-z` | compares the ac bench's transimpedance at tt with the model's Z0 of the committed design |
 | `make check-photodiode` | compares the default photodiode's junction capacitance at 0.6 V of reverse bias with the kit's model by hand, in the schematic and in Magic's extraction |
 | `make photodiode` | draws the three photodiode tiles alone and merges them into `build/gds/photodiode.gds` |
 | `make lef` | writes the LEF abstract of every cell that the tiler draws |
@@ -388,6 +391,87 @@ Every sign-off configuration lists the abstracts of its cells, so signoff's lef 
 | `make check-layout` | passes, or names each array, resistor string or photodiode without a closed guard ring, and each array or string without a dummy at either end, in every merged and every cell file |
 | `make signoff` | `build/signoff/NAME/report.json` for `signoff/fingers.toml`, `signoff/passives.toml`, `signoff/photodiode.toml` and `signoff/tia.toml` |
 
+## Testbenches
+
+The benches of `tia3` are plain ngspice decks that signoff runs at each corner of the specification. They run on the schematic now and will run unchanged on the extracted block once it is drawn. Each deck places `xdut in out vdd vss tia3` with vss at ground, feeds it from `vsupply vdd 0 {vdd}`, and loads `in` with `csource` and `out` with `cload`. signoff supplies vdd, the temperature and idc. The capacitances come from `build/netlist/tia3_params.spice`, which `make netlist` writes with `ocaline-sizer params specs/tia3.toml`, and R_F's segment count and length come from `build/netlist/tia3_values.spice`, so no deck types a value of the design. A measure that fails stops the run with an error, and signoff then voids it.
+
+| bench | deck | analyses | prints |
+|---|---|---|---|
+| op | `benches/op.sp` | `.op`, with no photocurrent source | `idd` (uA), `vout_dc` (mV) |
+| ac | `benches/ac.sp` | two DC sweeps for R_F, then `.ac` from 1 kHz to 10 GHz at 40 points a decade, on a photocurrent of idc | `rf_kohm`, `rf_corrected_kohm` (kOhm), `k`, `zt_1mhz` (kOhm), `bw_3db` (MHz), `peaking` (dB) |
+| noise | `benches/noise.sp` | `.noise` at `out` against the input current source, 1 kHz to 150 MHz, no photocurrent | `in_rms` (nA) |
+
+`bw_3db` is the first fall 3 dB below the value at 1 MHz, and `peaking` the greatest |Z| above 1 MHz over the value at 1 MHz, or 0 when there is none. signoff also prints `z1`, `f3db` and `zmax`, the measures behind them.
+
+### R_F in the ac bench
+
+At DC the gates draw no current and C_F is open, so a 1 uA step on top of idc flows through R_F alone and the change of v(in, out) gives R_F. The ac bench reads it twice in the same run. `rf_kohm` is the string as ngspice holds it, with the body at its 25 C value, and `rf_corrected_kohm` is the same string with `rf_correction` across it. The correction's parameter `scale` (1 unless given) is switched to 0 and back with `alterparam` and `reset`, and the `.ac` sweep runs after the second reading, with the correction on. `k` is the body's temperature factor at the run's temperature.
+
+The correction is computed from the design's segment count and length, not measured, so a string drawn short reads short. In a scratch run of the ss deck with 4 of the 7 segments in the netlist, `rf_kohm` fell from 28.39 to 16.22 kOhm and `zt_1mhz` from 21.22 to 12.78 kOhm.
+
+### Body noise in the noise bench
+
+ngspice gives the xhigh_po body no thermal noise, so the noise bench places `rf_noise` from `benches/rf_temperature.spice` across `in` and `out`, beside `rf_correction`. Inside it a resistor of R_body sits across a 0 V source, and a B source copies that source's current across the string with a gain of sqrt(k) R_body/(k R_body + R_heads). The added current noise is then 4kT k R_body/(k R_body + R_heads)^2 at the circuit's temperature. The heads are plain resistors and keep their own noise. At tt a scratch run of the noise deck without `rf_noise` read 12.0 nA against 15.5 nA with it.
+
+ngspice's decade sweep stops at the last point of its grid below the stop frequency, 149.6 MHz from 1 kHz at 40 points a decade. The deck therefore adds a linear sweep of 11 points from there to 150 MHz and sums both integrals in quadrature.
+
+### Figures on the schematic
+
+These are the figures of `signoff sim signoff/tia.toml op --corner tt,ss,ff,ff_hot,ss_low_rc --schematic --samples 0 -j 3`, the same for noise, and the same for ac with `--at idc=0,5u,10u`, at commit c8e6639. Peaking was 0 dB at every corner and photocurrent.
+
+| corner | idd (uA) | vout_dc (mV) | in_rms (nA) | k | rf_kohm | rf_corrected_kohm |
+|---|---|---|---|---|---|---|
+| tt | 248.51 | 690.26 | 15.496 | 0.99507 | 24.833 | 24.718 |
+| ss | 161.23 | 667.57 | 19.294 | 0.85252 | 28.393 | 24.448 |
+| ff | 354.89 | 710.62 | 12.337 | 1.1622 | 21.111 | 24.318 |
+| ff_hot | 679.76 | 758.35 | 17.006 | 0.87052 | 21.048 | 18.488 |
+| ss_low_rc | 161.23 | 667.57 | 20.335 | 0.87052 | 21.049 | 18.489 |
+
+R_F is printed here in the dark. It moves by less than 0.01 % with the photocurrent.
+
+| corner | zt_1mhz (kOhm), 0 / 5 / 10 uA | bw_3db (MHz), 0 / 5 / 10 uA |
+|---|---|---|
+| tt | 21.533 / 21.854 / 21.358 | 167.58 / 184.95 / 159.08 |
+| ss | 21.223 / 21.471 / 20.802 | 177.06 / 191.07 / 153.91 |
+| ff | 21.249 / 21.629 / 21.281 | 171.04 / 192.61 / 172.47 |
+| ff_hot | 15.606 / 15.687 / 15.648 | 196.49 / 202.40 / 200.58 |
+| ss_low_rc | 15.977 / 16.178 / 15.988 | 332.74 / 359.41 / 329.83 |
+
+| row | worst | where | limit | sizer's model |
+|---|---|---|---|---|
+| transimpedance | 15.606 kOhm | ff_hot, dark | 15 to 28 kOhm | 15.56 kOhm |
+| bandwidth | 153.91 MHz | ss, 10 uA | at least 150 MHz | 153.4 MHz |
+| peaking | 0 dB | every point | at most 2 dB | 0.13 dB (ss_low_rc, 5 uA) |
+| input_noise | 20.335 nA | ss_low_rc | at most 50 nA | 20.8 nA |
+| supply_current | 679.76 uA | ff_hot | at most 800 uA | 682.5 uA |
+
+The model's column is the worst that `ocaline-sizer predict specs/tia3.toml designs/tia3.toml` gives at the five corners. The model carries 15 fF of wiring on every node and the schematic none, so the two columns are not the same circuit above a few MHz. In `signoff run signoff/tia.toml -j 3` at commit f6284d7, the 40 mismatch samples at tt read 19.92 to 23.22 kOhm in the dark and 242.5 to 255.6 uA, and `vout_dc` had a sigma of 2.76 mV.
+
+### Second looks
+
+Three checks compare what the benches add and print with figures worked out another way. Each runs in `make` and fails on a missing tool or file, a run that failed and a printout it cannot parse.
+
+| target | compares | limit |
+|---|---|---|
+| `make check-rf-noise` | `in_rms` of `rf_noise` alone, through the noise bench's own `.control` block, with sqrt(4kT k R_body/(k R_body + R_heads)^2 x band) by hand | 2 % |
+| `make check-bench-rf` | `rf_kohm` and `rf_corrected_kohm` at tt in the dark with R_body + R_heads and k R_body + R_heads by hand, the step between them with the hand step, and `k` with its hand value | 2 %, 10 % of the step, 1e-4 |
+| `make check-bench-z` | `zt_1mhz` at tt in the dark with Z0 from `ocaline-sizer predict specs/tia3.toml designs/tia3.toml --json` | 3 % |
+
+`checks/rf_noise.py` runs `rf_noise` across a noiseless 1 kOhm load fed by the bench's input source, in a small deck per corner, with the noise bench's `.control` block copied in, so the band's end is checked too. It also refuses a noise bench that does not place `rf_noise` and `rf_correction` from `in` to `out`. k, R_body and R_heads come from the kit's formulas in `checks/rf_string.py`. It prints sqrt(4kT/(k R_F) x band) beside each figure for reference. That form counts the heads as body and reads about 4 % high. The corners are typical_hot and typical_cold (tt models at 85 C and -40 C) and ss, ff_hot, fast_high_rc and ff for high and low resistors at each temperature. Its tests show that twice the current (+100 %) and 1/k in place of k (-12 % at 85 C, +15 % at -40 C) fail. In `make check-rf-noise` at commit f6284d7 it printed these figures.
+
+| corner | temperature (C) | resistors | k | ngspice (nA) | by hand (nA) | error | 4kT/(k R_F) (nA) |
+|---|---|---|---|---|---|---|---|
+| typical_hot | 85 | typical | 0.86152 | 11.3416 | 11.3416 | -0.0002 % | 11.8008 |
+| typical_cold | -40 | typical | 1.17196 | 7.9690 | 7.9690 | -0.0002 % | 8.1517 |
+| ss | 85 | high | 0.85252 | 10.6399 | 10.6400 | -0.0010 % | 11.0693 |
+| ff_hot | 85 | low | 0.87052 | 12.2224 | 12.2225 | -0.0004 % | 12.7225 |
+| fast_high_rc | -40 | high | 1.18171 | 7.4121 | 7.4121 | -0.0001 % | 7.5751 |
+| ff | -40 | low | 1.16221 | 8.6623 | 8.6623 | -0.0002 % | 8.8707 |
+
+`checks/bench_rf.py` runs `signoff sim signoff/tia.toml ac --corner tt --at idc=0`, which simulates the extracted block once it has a layout and the schematic until then (`--schematic` forces the schematic). The extracted string carries about 0.9 % of straps and contacts beyond the hand figure, so R_F is held within 2 %. The correction moves R_F by only 0.46 % at tt, so the step between the two readings is held to its own hand figure within 10 %, which a reversed correction, a missing one or 1/k in place of k misses by 100 % or more. A half string fails all three. In `make check-bench-rf` at commit f6284d7, on the schematic, `rf_kohm` read 24,833 Ohm against 24,841.3 Ohm by hand (-0.034 %), `rf_corrected_kohm` 24,718 Ohm against 24,726.6 Ohm (-0.035 %), the step -0.4631 % against -0.4618 % (+0.27 % of it) and `k` 0.99507 against 0.995071. signoff prints five significant figures, which limits the step to about 1 % of itself.
+
+`checks/bench_z.py` takes the model's Z0 at tt in the dark and the bench's `zt_1mhz` from the same signoff run. The model agreed with ngspice `.ac` within 0.3 % at tt (see Agreement with ngspice), and extraction adds about 0.9 % to R_F and so to Z, which leaves about 2 % for the routing inside the 3 % limit. Both figures must be positive. In `make check-bench-z` at commit f6284d7 the schematic read 21,533.0 Ohm against 21,482.6 Ohm (+0.235 %). This check cannot see a reversed correction, which moves Z by about 0.9 % at tt. `make check-bench-rf` does.
+
 ## Sign-off
 
 `signoff/tia.limits.toml` is an exact copy of the locked specification, refreshed with `rsync -rl --exclude pending ../shared/lock/ .` whenever the lock changes. `signoff/fingers.toml` holds both arrays at every finger count from 1 to 32 (w = 1 um, L = 0.35 um) and the sweep of the tiler's domain, 176 arrays in all, and the three stages of `designs/stage_sweep.toml`, at the five corners of the specification. Its scaling rows take the drain current of the extracted 32-finger array over 32 times that of the one-finger array, at VGS = VDS = vdd/2, and hold it within 0.97 to 1.03.
@@ -441,7 +525,7 @@ The limit of 5 % is set for the default tile. The narrow tile's wiring alone is 
 
 The fault `pd_spacing` (`tests/faults/pd_spacing.patch`) makes the tiler draw every gap between an anode and a tap one grid step below diff/tap.3, from the legal s of each tile, while the design reader's own check stays as it is. In the fault's run at commit 946d123 DRC failed on all three tiles, in the kit's KLayout deck (`difftap.3 : min. difftap spacing : 0.27um`, at 18 places on the default tile) and in Magic's full rules (diff/tap.3). That run stops at DRC, so it does not run LVS. A w, s or finger count just past the tiler's domain is refused with the design file and the key, and writes no file (`tests/photodiode.rs`).
 
-`signoff/tia.toml` lists `tia3` with no layout yet, so its rows stand in `signoff/pending` until the block and its benches exist. It also lists `stage` and `tia3_stage`, the stage that `tia3` repeats at its committed sizing, which go through DRC, LVS, RC extraction and the lef check, and two rows of our own on the extracted stage from `benches/trip.sp`. The bench sweeps the input to find where the output equals it, then holds the input there and takes the gain at 1 kHz. A gain of 2.4 gives the plan's loop 52 degrees of phase margin and 1.9 dB of peaking, and below 1.6 the loop gain of three stages leaves Z under 0.8 R_F, which the low end of R_F cannot carry into the window.
+`signoff/tia.toml` lists `tia3` with no layout yet, so its rows stand in `signoff/pending` until the block exists. The rows of the op, ac and noise benches are met on the schematic (see Testbenches), and the thd and step benches are not written yet. It also lists `stage` and `tia3_stage`, the stage that `tia3` repeats at its committed sizing, which go through DRC, LVS, RC extraction and the lef check, and two rows of our own on the extracted stage from `benches/trip.sp`. The bench sweeps the input to find where the output equals it, then holds the input there and takes the gain at 1 kHz. A gain of 2.4 gives the plan's loop 52 degrees of phase margin and 1.9 dB of peaking, and below 1.6 the loop gain of three stages leaves Z under 0.8 R_F, which the low end of R_F cannot carry into the window.
 
 | row | limit | worst | corner | range over the five corners |
 |---|---|---|---|---|
