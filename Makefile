@@ -96,13 +96,14 @@ check-rf-string: netlist cells
 check-rf-noise: netlist
 	$(PYTHON) checks/rf_noise.py --values build/netlist/tia3_values.spice --out build/rf_noise
 
-# R_F as the ac bench reads it at tt in the dark, with and without its correction, against the
-# string by hand; signoff simulates the extracted block once it has a layout, and the schematic until then
-check-bench-rf: netlist
+# R_F as the ac bench reads it on the extracted block at tt in the dark, with and without its
+# correction, against the string by hand
+check-bench-rf: netlist cells
 	$(PYTHON) checks/bench_rf.py --values build/netlist/tia3_values.spice --out build/bench_rf
 
-# the ac bench's transimpedance at tt in the dark against the model's Z0 of the committed design
-check-bench-z: tables netlist
+# the ac bench's transimpedance on the extracted block at tt in the dark against the model's Z0 of
+# the committed design
+check-bench-z: tables netlist cells
 	$(PYTHON) checks/bench_z.py --spec specs/tia3.toml --design designs/tia3.toml --out build/bench_z
 
 # the default photodiode tile's junction capacitance at 0.6 V, schematic and extracted, against the

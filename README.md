@@ -398,7 +398,7 @@ Every sign-off configuration lists the abstracts of its cells, so signoff's lef 
 
 ## Testbenches
 
-The benches of `tia3` are plain ngspice decks that signoff runs at each corner of the specification. They run on the schematic now and will run unchanged on the extracted block once it is drawn. Each deck places `xdut in out vdd vss tia3` with vss at ground, feeds it from `vsupply vdd 0 {vdd}`, and loads `in` with `csource` and `out` with `cload`. signoff supplies vdd, the temperature and idc. The capacitances come from `build/netlist/tia3_params.spice`, which `make netlist` writes with `ocaline-sizer params specs/tia3.toml`, and R_F's segment count and length come from `build/netlist/tia3_values.spice`, so no deck types a value of the design. A measure that fails stops the run with an error, and signoff then voids it.
+The benches of `tia3` are plain ngspice decks that signoff runs at each corner of the specification, on the block as Magic extracts it with R and C, and on the schematic with `signoff sim --schematic`. Each deck places `xdut in out vdd vss tia3` with vss at ground, feeds it from `vsupply vdd 0 {vdd}`, and loads `in` with `csource` and `out` with `cload`. signoff supplies vdd, the temperature and idc. The capacitances come from `build/netlist/tia3_params.spice`, which `make netlist` writes with `ocaline-sizer params specs/tia3.toml`, and R_F's segment count and length come from `build/netlist/tia3_values.spice`, so no deck types a value of the design. A measure that fails stops the run with an error, and signoff then voids it.
 
 | bench | deck | analyses | prints |
 |---|---|---|---|
@@ -419,6 +419,34 @@ The correction is computed from the design's segment count and length, not measu
 ngspice gives the xhigh_po body no thermal noise, so the noise bench places `rf_noise` from `benches/rf_temperature.spice` across `in` and `out`, beside `rf_correction`. Inside it a resistor of R_body sits across a 0 V source, and a B source copies that source's current across the string with a gain of sqrt(k) R_body/(k R_body + R_heads). The added current noise is then 4kT k R_body/(k R_body + R_heads)^2 at the circuit's temperature. The heads are plain resistors and keep their own noise. At tt a scratch run of the noise deck without `rf_noise` read 12.0 nA against 15.5 nA with it.
 
 ngspice's decade sweep stops at the last point of its grid below the stop frequency, 149.6 MHz from 1 kHz at 40 points a decade. The deck therefore adds a linear sweep of 11 points from there to 150 MHz and sums both integrals in quadrature.
+
+### Figures of the extracted block
+
+`signoff run signoff/tia.toml` at commit a355754 (8 cores, 42 s) met every row that the three benches measure, at the five corners and at 0, 5 and 10 uA where the row asks for them. These are the worst figures of that run.
+
+| row | worst | corner, photocurrent | limit | schematic, worst |
+|---|---|---|---|---|
+| transimpedance | 15.691 kOhm | ff_hot, dark | 15 to 28 kOhm | 15.606 kOhm |
+| bandwidth | 155.99 MHz | ss, 10 uA | at least 150 MHz | 153.91 MHz |
+| peaking | 0.294 dB | ss_low_rc, 5 uA | at most 2 dB | 0 dB |
+| input_noise | 21.099 nA | ss_low_rc | at most 50 nA | 20.335 nA |
+| supply_current | 665.91 uA | ff_hot | at most 800 uA | 679.76 uA |
+| transimpedance_mismatch | 19.653 to 23.465 kOhm | tt, dark, 40 samples | 15 to 28 kOhm | 19.92 to 23.22 kOhm |
+| supply_current_mismatch | 251.10 uA | tt, 40 samples | at most 800 uA | 255.6 uA |
+| output_dc_spread (stretch) | 3.21 mV | tt, sigma of 40 samples | at most 10 mV | 2.76 mV |
+| area (stretch) | 729.38 um2 | the drawn block | at most 2500 um2 | |
+
+The rows thd and stability wait for their benches, and compression and dynamic_range (stretch) for the compress bench, so they stay in `signoff/pending`. The extracted block keeps the schematic's margins. Its wiring raises the bandwidth a little, as the plan's preview with 10 fF a node found, and brings 0.29 dB of peaking at ss_low_rc.
+
+| corner | idd (uA) | in_rms (nA) | zt_1mhz (kOhm), 0 / 5 / 10 uA | bw_3db (MHz), 0 / 5 / 10 uA | peaking (dB), 0 / 5 / 10 uA |
+|---|---|---|---|---|---|
+| tt | 245.33 | 16.196 | 21.703 / 22.038 / 21.530 | 166.40 / 185.50 / 157.10 | 0 / 0 / 0 |
+| ss | 159.79 | 20.119 | 21.349 / 21.605 / 20.920 | 183.48 / 199.79 / 155.99 | 0 / 0 / 0 |
+| ff | 348.49 | 12.914 | 21.483 / 21.882 / 21.529 | 164.86 / 187.39 / 166.71 | 0 / 0 / 0 |
+| ff_hot | 665.91 | 17.764 | 15.691 / 15.775 / 15.726 | 189.45 / 195.43 / 193.04 | 0 / 0 / 0 |
+| ss_low_rc | 159.79 | 21.099 | 16.120 / 16.326 / 16.130 | 317.85 / 339.10 / 316.74 | 0.087 / 0.294 / 0.047 |
+
+The same run planted both faults of the block. `half_rf_gain` read 7.16 to 9.92 kOhm over the 15 points of the transimpedance row (7.16 kOhm at ff_hot in the dark), about half of the block's own 15.69 to 22.04 kOhm, so the correction of R_F does not hide it. `in_out_short` failed LVS ("the ports in and out are shorted"). signoff will not extract a block whose ports are shorted, so the short's gain cannot be simulated and no spec fault is planted for it.
 
 ### Figures on the schematic
 
@@ -473,9 +501,9 @@ Three checks compare what the benches add and print with figures worked out anot
 | fast_high_rc | -40 | high | 1.18171 | 7.4121 | 7.4121 | -0.0001 % | 7.5751 |
 | ff | -40 | low | 1.16221 | 8.6623 | 8.6623 | -0.0002 % | 8.8707 |
 
-`checks/bench_rf.py` runs `signoff sim signoff/tia.toml ac --corner tt --at idc=0`, which simulates the extracted block once it has a layout and the schematic until then (`--schematic` forces the schematic). The extracted string carries about 0.9 % of straps and contacts beyond the hand figure, so R_F is held within 2 %. The correction moves R_F by only 0.46 % at tt, so the step between the two readings is held to its own hand figure within 10 %, which a reversed correction, a missing one or 1/k in place of k misses by 100 % or more. A half string fails all three. In `make check-bench-rf` at commit f6284d7, on the schematic, `rf_kohm` read 24,833 Ohm against 24,841.3 Ohm by hand (-0.034 %), `rf_corrected_kohm` 24,718 Ohm against 24,726.6 Ohm (-0.035 %), the step -0.4631 % against -0.4618 % (+0.27 % of it) and `k` 0.99507 against 0.995071. signoff prints five significant figures, which limits the step to about 1 % of itself.
+`checks/bench_rf.py` runs `signoff sim signoff/tia.toml ac --corner tt --at idc=0`, which simulates the extracted block (`--schematic` takes the schematic instead). The extracted string carries about 0.9 % of straps and contacts beyond the hand figure, so R_F is held within 2 %. The correction moves R_F by only 0.46 % at tt, so the step between the two readings is held to its own hand figure within 10 %, which a reversed correction, a missing one or 1/k in place of k misses by 100 % or more. A half string fails all three. On the extracted block, in `checks/bench_rf.py` at commit a355754, `rf_kohm` read 25,109 Ohm against 24,841.3 Ohm by hand (+1.077 %), `rf_corrected_kohm` 24,992 Ohm against 24,726.6 Ohm (+1.073 %), the step -0.4660 % against -0.4618 % (+0.89 % of it) and `k` 0.99507 against 0.995071. On the schematic, at commit f6284d7, `rf_kohm` read 24,833 Ohm (-0.034 %) and `rf_corrected_kohm` 24,718 Ohm (-0.035 %), so the block's straps, columns and contacts add about 1.1 % to R_F. signoff prints five significant figures, which limits the step to about 1 % of itself.
 
-`checks/bench_z.py` takes the model's Z0 at tt in the dark and the bench's `zt_1mhz` from the same signoff run. The model agreed with ngspice `.ac` within 0.3 % at tt (see Agreement with ngspice), and extraction adds about 0.9 % to R_F and so to Z, which leaves about 2 % for the routing inside the 3 % limit. Both figures must be positive. In `make check-bench-z` at commit f6284d7 the schematic read 21,533.0 Ohm against 21,482.6 Ohm (+0.235 %). This check cannot see a reversed correction, which moves Z by about 0.9 % at tt. `make check-bench-rf` does.
+`checks/bench_z.py` takes the model's Z0 at tt in the dark and the bench's `zt_1mhz` from the same signoff run. The model agreed with ngspice `.ac` within 0.3 % at tt (see Agreement with ngspice), and extraction adds about 0.9 % to R_F and so to Z, which leaves about 2 % for the routing inside the 3 % limit. Both figures must be positive. In `checks/bench_z.py` at commit a355754 the extracted block read 21,703.0 Ohm against 21,482.6 Ohm (+1.026 %), and at commit f6284d7 the schematic read 21,533.0 Ohm (+0.235 %). This check cannot see a reversed correction, which moves Z by about 0.9 % at tt. `make check-bench-rf` does.
 
 ## Sign-off
 
@@ -530,7 +558,7 @@ The limit of 5 % is set for the default tile. The narrow tile's wiring alone is 
 
 The fault `pd_spacing` (`tests/faults/pd_spacing.patch`) makes the tiler draw every gap between an anode and a tap one grid step below diff/tap.3, from the legal s of each tile, while the design reader's own check stays as it is. In the fault's run at commit 946d123 DRC failed on all three tiles, in the kit's KLayout deck (`difftap.3 : min. difftap spacing : 0.27um`, at 18 places on the default tile) and in Magic's full rules (diff/tap.3). That run stops at DRC, so it does not run LVS. A w, s or finger count just past the tiler's domain is refused with the design file and the key, and writes no file (`tests/photodiode.rs`).
 
-`signoff/tia.toml` lists `tia3` with no layout yet, so its rows stand in `signoff/pending` until the block exists. The rows of the op, ac and noise benches are met on the schematic (see Testbenches), and the thd and step benches are not written yet. It also lists `stage` and `tia3_stage`, the stage that `tia3` repeats at its committed sizing, which go through DRC, LVS, RC extraction and the lef check, and two rows of our own on the extracted stage from `benches/trip.sp`. The bench sweeps the input to find where the output equals it, then holds the input there and takes the gain at 1 kHz. A gain of 2.4 gives the plan's loop 52 degrees of phase margin and 1.9 dB of peaking, and below 1.6 the loop gain of three stages leaves Z under 0.8 R_F, which the low end of R_F cannot carry into the window.
+`signoff/tia.toml` lists `tia3` with its layout from `build/gds/cells/tia3/`, its schematic from the netlister and its committed abstract `lef/tia3.lef`, which `[[rebuilt]]` compares with the one just built. It goes through DRC, LVS, RC extraction and the lef check, and the op, ac and noise benches run on the extracted block (see Testbenches). The fault `half_rf_gain` applies the patch of `half_rf_lvs` and must fail the transimpedance row, and `in_out_short` (`tests/faults/in_out_short.patch`) joins the `in` and `out` columns on met1 under the block and must fail LVS. It also lists `stage` and `tia3_stage`, the stage that `tia3` repeats at its committed sizing, which go through DRC, LVS, RC extraction and the lef check, and two rows of our own on the extracted stage from `benches/trip.sp`. The bench sweeps the input to find where the output equals it, then holds the input there and takes the gain at 1 kHz. A gain of 2.4 gives the plan's loop 52 degrees of phase margin and 1.9 dB of peaking, and below 1.6 the loop gain of three stages leaves Z under 0.8 R_F, which the low end of R_F cannot carry into the window.
 
 | row | limit | worst | corner | range over the five corners |
 |---|---|---|---|---|
