@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before the block existed. The first review worked concrete cases on the feasibility sizing, and its findings R1 to R11 were fixed in the plan and in the locked specification before any design work. The second review read the plan and the specification only, and we reran its first case on the feasibility stand-in (S1). Each row names the test or run that covers it, or the part still to come that will, as listed in ``signoff/pending``.
+The plan was reviewed twice before the block existed. The first review worked concrete cases on the feasibility sizing, and its findings R1 to R11 were fixed in the plan and in the locked specification before any design work. The second review read the plan and the specification only, and we reran its first case on the feasibility stand-in (S1). T1 and T3 come from the review after the first landing. Each row names the test or run that covers it, or the part still to come that will, as listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,22 +16,22 @@ The plan was reviewed twice before the block existed. The first review worked co
      - ``.noise`` of ``res_xhigh_po_0p35`` (l = 3.5 um) gives 1.9 nV/√Hz against 20.6 nV/√Hz from 4kT·25.6 kOhm, so the feasibility noise of 9.8 nA lies under the 9.9 nA that R_F alone makes. The true figure is near 13.9 nA.
      - high
      - The noise bench adds R_F's thermal noise through a linear resistor and a CCCS, set to the R_F measured in the same run.
-     - still to come: the noise bench and its one-point test against 4kT/R (``unbuilt:bench:rf_noise``)
+     - The noise bench places ``rf_noise`` across ``in`` and ``out``. Its resistor holds R_body at 25 C and a B source copies its noise current across the string with k in the gain, so only the body's k R_body is added and the heads keep their own noise. ``make check-rf-noise`` runs ``rf_noise`` alone through the bench's own ``.control`` block at 85 C and -40 C, with typical, high and low resistors, and holds the integrated noise to sqrt(4kT k R_body/(k R_body + R_heads)^2 x band) by hand within 2 %. At commit f6284d7 the furthest was -0.001 % (ss). Its tests show that twice the current and 1/k in place of k fail. The extracted ``tia3`` reads 21.1 nA at worst (ss_low_rc), against 50 nA.
    * - R2
      - The same resistor reads 25.6 kOhm at -40, 27 and 85 C although its model has tc1 near -2.6e-3/K. At ff, -40 C with high resistors the true R_F is 1.34 times nominal and Z is near 31 kOhm.
      - high
      - The sizer applies tc1 and tc2, and every bench that sees R_F includes ``benches/rf_temperature.spice``, whose ``rf_correction`` brings the string to k R_body + R_heads at the corner's temperature. Misses stay listed until the trim exists.
-     - k(T) is written once, as ``rf_body_factor`` of ngspice's ``temper``, so one bench serves every corner. It is held against a hand calculation in ``tests/passives.rs`` for the sizer and in ``tests/test_rf_temperature.py`` for ngspice, at -40 and 85 C with high and low resistors, where a wrong sign of tc1 or a dropped tc2 fails. ``make check-rf-string`` runs the correction on Magic's extraction of ``tia3_rf`` at ss and ff, one DC run at 10 uA each, and holds v/I to k R_body + R_heads by hand within 1 %, which a current of the wrong sense or 1/k in place of k misses by more than 20 %. The sizer's benches, ``make agreement``, ``make check-distortion`` and the passives sign-off include the correction. Still to come: the signoff benches of ``tia3`` (``unbuilt:bench:ac``, ``unbuilt:bench:thd``, ``unbuilt:bench:step``).
+     - k(T) is written once, as ``rf_body_factor`` of ngspice's ``temper``, so one bench serves every corner. It is held against a hand calculation in ``tests/passives.rs`` for the sizer and in ``tests/test_rf_temperature.py`` for ngspice, at -40 and 85 C with high and low resistors, where a wrong sign of tc1 or a dropped tc2 fails. ``make check-rf-string`` runs the correction on Magic's extraction of ``tia3_rf`` at ss and ff, one DC run at 10 uA each, and holds v/I to k R_body + R_heads by hand within 1 %, which a current of the wrong sense or 1/k in place of k misses by more than 20 %. The sizer's benches, ``make agreement``, ``make check-distortion``, the passives sign-off and the ac and noise benches of ``tia3`` include the correction. ``make check-bench-rf`` reads R_F both ways in the ac bench on the extracted block at tt and holds each reading, and the step between them, to the hand figures. Still to come: the thd and step benches (``unbuilt:bench:thd``, ``unbuilt:bench:step``).
    * - R3
      - The feasibility sizing draws 735 uA at ff, 1.26 V, 85 C against 800 uA, and no locked corner was fast and hot.
      - high
      - Corner ff_hot was added to the lock. The sizer reduces over every locked corner and crossing.
-     - the supply_current row at ff_hot, once ``tia3`` is laid out
+     - The supply_current row of the extracted ``tia3`` reads 665.9 uA at ff_hot against 800 uA (``signoff run signoff/tia.toml`` at commit a355754).
    * - R4
      - At ss, 1.14 V, 85 C with low resistors the sizing peaks 2.96 dB dark and 4.58 dB at 5 uA, while the locked ss paired high resistors (1.27 dB).
      - high
      - Corner ss_low_rc was added to the lock, and the sizer crosses each transistor corner with both resistor corners.
-     - the peaking row at ss_low_rc, once ``tia3`` is laid out
+     - The peaking row of the extracted ``tia3`` reads 0.29 dB at ss_low_rc with 5 uA, its worst, against 2 dB (``signoff run signoff/tia.toml`` at commit a355754).
    * - R5
      - With 1/2 um loads the sizing shows 1.94 dB of peaking in ``.ac`` and passes every row, yet oscillates at 1.09 V peak-to-peak in ``.tran``.
      - high
@@ -51,7 +51,7 @@ The plan was reviewed twice before the block existed. The first review worked co
      - The schematic has no drain junctions and extraction adds about 15 % to each stage node, so 2.0 dB at ss becomes about 2.5 dB. A stage gain of 2.4 gives 52 degrees, not 60.
      - medium
      - The numbers were corrected. The tables carry the drawn ad, as, pd and ps, and the sizer adds the tiler's wiring and keeps its own peaking under 1.2 dB.
-     - The extracted ``stage`` puts the 15 % in doubt. Its output pole is 2.92 GHz against 5.26 GHz on the schematic at tt (``signoff sim signoff/tia.toml trip --corner tt``, with and without ``--schematic``), so its own output node carries about 1.8 times the schematic's capacitance. In ``tia3`` that node also carries the next stage's input, so the rise there is smaller. The gm/ID tables now carry the junction that each finger owns in the tiler's arrays, and their drain capacitance matches a single-device ``.ac`` within 0.4 % at tt, ss and ff (``make check-tables``). Still to come: the sizer's agreement with ngspice on the extracted block.
+     - The extracted ``stage`` puts the 15 % in doubt. Its output pole is 2.92 GHz against 5.26 GHz on the schematic at tt (``signoff sim signoff/tia.toml trip --corner tt``, with and without ``--schematic``), so its own output node carries about 1.8 times the schematic's capacitance. In ``tia3`` that node also carries the next stage's input, so the rise there is smaller. The gm/ID tables now carry the junction that each finger owns in the tiler's arrays, and their drain capacitance matches a single-device ``.ac`` within 0.4 % at tt, ss and ff (``make check-tables``). On the extracted ``tia3`` the model's Z0 at tt in the dark is 1.03 % under the ac bench (``make check-bench-z``), and its worst bandwidth, 153.4 MHz at ss with 10 uA, is 1.7 % under the block's 156.0 MHz. The block's wiring is 8.7 fF on ``in``, 14.8 fF on each inner node and 16.3 fF on ``out``, about what the model's 15 fF a node assumes.
    * - R9
      - ``designs/tia3.toml`` was committed and also rewritten by ``make size``, so the PMOS-cut patch would be overwritten, and a sizer with no solution would stop CI before sign-off.
      - medium
@@ -71,11 +71,21 @@ The plan was reviewed twice before the block existed. The first review worked co
      - Peaking, THD, bandwidth and stability are signed off with R_F at its 27 C value, because ngspice drops tc1 and tc2 and only the transimpedance is corrected. On the feasibility stand-in at ss_low_rc, R_F at 0.858 times nominal (its value at 85 C) raises the peaking from 2.97 to 4.03 dB dark and from 4.58 to 5.87 dB at 5 uA. At ff, R_F at 1.19 times nominal (-40 C) lowers the bandwidth from 463 to 375 MHz and raises Z from 19.4 to 23.2 kOhm.
      - high
      - Every bench that sees R_F must set it to its value at the corner's temperature, for example with a noiseless linear VCCS between ``in`` and ``out`` of conductance (1/k - 1)/R_F, where k is the temperature factor and R_F is measured in the same run.
-     - still to come: the ac, thd and step benches (``unbuilt:bench:ac``, ``unbuilt:bench:thd``, ``unbuilt:bench:step``)
+     - The ac and noise benches of ``tia3`` place ``rf_correction`` across ``in`` and ``out``, so the block's bandwidth and peaking rows are judged with R_F at its value at each corner's temperature. Still to come: the thd and step benches (``unbuilt:bench:thd``, ``unbuilt:bench:step``).
    * - S2
      - The sizer accepts only points that meet every row with margin at every locked corner and every crossing, but a fixed R_F cannot hold 15 to 28 kOhm at every crossing and slow_cold peaks 17.5 dB. No point is ever accepted, and a best point that minimises the worst miss is pulled towards slow_cold, which lowers the stage gain and raises THD at the binding corners.
      - medium
      - The sizer accepts and ranks points on the five locked corners only, evaluates the crossings and prints their misses, uses them only to choose among accepted points, and falls back to the smallest normalised miss at the locked corners.
      - ``specs/tia3.toml`` accepts on the five locked corners. In ``make size`` of the ``.ci/run`` of commit f9ca52e the model accepted 17 points there, and the seven crossings were predicted and their 16 misses printed unjudged. The crossings do not yet choose among accepted points, which are ranked by supply current and margin alone. The crossing runs stay listed (``tia_crossings:*``, ``unbuilt:study:crossings``).
+   * - T1
+     - The in_out_short patch joins ``in`` and ``out``, so signoff refuses to extract ``tia3`` and every transimpedance run ends in an error. A spec fault on the short could never be caught and would hold CI open for good.
+     - high
+     - The short is planted once, on LVS, and no spec fault is planted for it.
+     - The fault ``in_out_short`` in ``signoff/tia.toml`` joins the ``in`` and ``out`` columns on met1 under the block, and LVS fails with "the ports in and out are shorted" (``signoff run signoff/tia.toml`` at commit a355754). The row ``unbuilt:fault:in_out_short_gain`` was dropped from ``signoff/pending`` for the same reason.
+   * - T3
+     - ngspice holds the xhigh_po body at its 25 C value, so k taken from 27 C reads every Z about 0.5 % high, and checks made only at tt, where the correction is nearly zero, pass a correction of the wrong sense.
+     - high
+     - k(T) is taken from 25 C. The correction is checked at ss and ff in a DC run at 10 uA within 1 %, and the added noise at 85 C and -40 C within 2 %.
+     - ``make check-rf-string`` holds the corrected string at ss and ff within 1 %, on the schematic and on Magic's extraction, and ``make check-rf-noise`` the added noise at 85 C and -40 C within 2 % (see R1 and R2).
 
 The S1 figures come from ``signoff sim signoff/tia.toml ac --corner ss_low_rc --schematic --at idc=0,5u`` (and ``--corner ff``) on a copy of the feasibility stand-in, once as drawn (R_F of l = 3.5 um) and once with l scaled by 0.858 and 1.19.
