@@ -9,8 +9,9 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from bench_rf import sizes
 from gmid_lengths import CheckError
-from rf_string import body_factor, design_values, headers, judge, run_deck, string_by_hand
+from rf_string import body_factor, headers, judge, run_deck, string_by_hand
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = ROOT / "benches" / "rf_temperature.spice"
@@ -114,22 +115,7 @@ def ready(args):
         raise CheckError(f"{args.sizer} is missing: run cargo build --release --locked first")
     if not Path(args.library).is_file():
         raise CheckError(f"{args.library}: missing")
-    if args.values is not None:
-        values = design_values(args.values)
-        for key in ("tia3_rf_segments", "tia3_rf_l"):
-            if key not in values:
-                raise CheckError(f"{args.values}: no {key}")
-        if args.segments is None:
-            args.segments = values["tia3_rf_segments"]
-        if args.length is None:
-            args.length = values["tia3_rf_l"]
-    if args.segments is None or args.length is None:
-        raise CheckError("give --values, or --segments and --length")
-    if args.segments != int(args.segments) or args.segments < 1:
-        raise CheckError(f"{args.segments:g} segments is not a count")
-    args.segments = int(args.segments)
-    if not (math.isfinite(args.length) and args.length > 0.0592):
-        raise CheckError(f"--length {args.length}: the model's leff = l - 0.0592 um must be positive")
+    sizes(args)
 
 
 def main(argv=None):

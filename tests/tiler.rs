@@ -444,18 +444,22 @@ fn a_stage_mirrors_its_pmos_row_and_draws_every_cell_once() {
                 (name("load_p").as_str(), true),
             ]
         );
-        let mut names: Vec<_> = cells.iter().map(|c| c.name.clone()).collect();
-        names.sort();
-        names.dedup();
-        assert_eq!(names.len(), cells.len(), "{}: a cell is drawn twice", stage.name);
+        drawn_once_on_grid(&tech, &cells, &stage.name);
+    }
+}
 
-        for cell in &cells {
-            for shape in &cell.shapes {
-                let r = shape.rect;
-                assert!(r.width() > 0 && r.height() > 0, "{}: empty {:?}", cell.name, shape);
-                for v in [r.x0, r.y0, r.x1, r.y1] {
-                    assert_eq!(v % tech.grid, 0, "{}: {:?} off grid", cell.name, shape);
-                }
+/// Every cell is drawn once, and every shape has an area and lies on the grid.
+fn drawn_once_on_grid(tech: &Tech, cells: &[ocaline_sizer::geom::Cell], name: &str) {
+    let mut names: Vec<_> = cells.iter().map(|c| c.name.clone()).collect();
+    names.sort();
+    names.dedup();
+    assert_eq!(names.len(), cells.len(), "{name}: a cell is drawn twice");
+    for cell in cells {
+        for shape in &cell.shapes {
+            let r = shape.rect;
+            assert!(r.width() > 0 && r.height() > 0, "{}: empty {:?}", cell.name, shape);
+            for v in [r.x0, r.y0, r.x1, r.y1] {
+                assert_eq!(v % tech.grid, 0, "{}: {:?} off grid", cell.name, shape);
             }
         }
     }
@@ -525,22 +529,10 @@ fn a_tia_places_every_array_of_its_stages_and_draws_each_cell_once() {
         assert_eq!(rings, 1, "{}: R_F's ring", block.name);
         assert_eq!(cells[0].on("capm").count(), usize::from(block.cf.is_some()), "{}", block.name);
 
-        let mut names: Vec<_> = cells.iter().map(|c| c.name.clone()).collect();
-        names.sort();
-        names.dedup();
-        assert_eq!(names.len(), cells.len(), "{}: a cell is drawn twice", block.name);
         for instance in &cells[0].instances {
             assert!(cells.iter().any(|c| c.name == instance.cell), "{}: {} is placed but not drawn", block.name, instance.cell);
         }
-        for cell in &cells {
-            for shape in &cell.shapes {
-                let r = shape.rect;
-                assert!(r.width() > 0 && r.height() > 0, "{}: empty {:?}", cell.name, shape);
-                for v in [r.x0, r.y0, r.x1, r.y1] {
-                    assert_eq!(v % tech.grid, 0, "{}: {:?} off grid", cell.name, shape);
-                }
-            }
-        }
+        drawn_once_on_grid(&tech, &cells, &block.name);
     }
 }
 

@@ -130,17 +130,23 @@ pub fn layout(tech: &Tech, tia: &Tia) -> Vec<Cell> {
         Plates { top: centre_of(&top_plate), top_x0: top_plate.x0, tab: centre_of(&moved(&mim_ports.bottom, dx, dy)) }
     });
 
+    // a port's column: the via from its track, met2 down to `low`, and met2 across to
+    // the R_F head at `head`
+    let lead = |top: &mut Cell, x: i64, track_y: i64, low: i64, (head_x, head_y): (i64, i64)| {
+        top.add("via", centred(x, track_y, via1));
+        top.add("met2", between(x, low, x, track_y, column));
+        top.add("met2", between(x, head_y, head_x, head_y, via1_metal));
+        top.add("via", centred(head_x, head_y, via1));
+        top.add("met1", centred(head_x, head_y, via1_metal));
+    };
+
     // in: the first stage's track out to its column, down to R_F's head and C_F's plate
     let first = stages[0].in_track;
     let (_, in_y) = centre_of(&first);
     let (a_x, a_y) = centre_of(&head_a);
     let in_low = plates.as_ref().map(|p| p.top.1).unwrap_or(a_y).min(a_y);
     top.add("met1", Rect::new(in_x - via1_metal / 2, first.y0, first.x0, first.y1));
-    top.add("via", centred(in_x, in_y, via1));
-    top.add("met2", between(in_x, in_low, in_x, in_y, column));
-    top.add("met2", between(in_x, a_y, a_x, a_y, via1_metal));
-    top.add("via", centred(a_x, a_y, via1));
-    top.add("met1", centred(a_x, a_y, via1_metal));
+    lead(&mut top, in_x, in_y, in_low, (a_x, a_y));
     if let Some(plates) = &plates {
         let (_, stack_y) = plates.top;
         top.add("via2", centred(in_x, stack_y, via2));
@@ -158,11 +164,7 @@ pub fn layout(tech: &Tech, tia: &Tia) -> Vec<Cell> {
     let drop_x = if b_x == a_x { out_x } else { b_x };
     let out_low = plates.as_ref().filter(|_| drop_x == out_x).map(|p| p.tab.1).unwrap_or(b_y).min(b_y);
     top.add("met1", Rect::new(last.x1, last.y0, out_x + via1_metal / 2, last.y1));
-    top.add("via", centred(out_x, out_y, via1));
-    top.add("met2", between(out_x, out_low, out_x, out_y, column));
-    top.add("met2", between(b_x, b_y, out_x, b_y, via1_metal));
-    top.add("via", centred(b_x, b_y, via1));
-    top.add("met1", centred(b_x, b_y, via1_metal));
+    lead(&mut top, out_x, out_y, out_low, (b_x, b_y));
     if let Some(plates) = &plates {
         let (tab_x, tab_y) = plates.tab;
         top.add("met2", between(drop_x, tab_y, drop_x, b_y, via2_metal));
