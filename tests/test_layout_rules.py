@@ -247,6 +247,22 @@ class LayoutRulesTest(BrokenCopies):
         self.assertIn("usage", output)
 
 
+def edited_copy(case, source, edit):
+    """A copy of a tiler file, changed by `edit` and saved under the test's own name."""
+    layout = db.Layout()
+    layout.read(str(source))
+    edit(layout)
+    path = case.folder / f"{case.id().rsplit('.', 1)[-1]}.gds"
+    layout.write(str(path))
+    return path
+
+
+def clear_ring(layout, array):
+    """Removes the tap of the ring that an array cell places."""
+    ring = layout.cell(layout.cell(array).each_child_cell().__next__())
+    ring.shapes(layout.layer(*TAP)).clear()
+
+
 class StageRulesTest(TiledCase):
     """The stages of designs/stage.toml and designs/stage_sweep.toml, with broken copies."""
 
@@ -258,12 +274,7 @@ class StageRulesTest(TiledCase):
         tile(cls.stages, "designs/stage_sweep.toml")
 
     def broken_stage(self, edit):
-        layout = db.Layout()
-        layout.read(str(self.stages / "stage.gds"))
-        edit(layout)
-        path = self.folder / f"{self.id().rsplit('.', 1)[-1]}.gds"
-        layout.write(str(path))
-        return path
+        return edited_copy(self, self.stages / "stage.gds", edit)
 
     def test_clean_stages_pass(self):
         files = sorted(self.stages.glob("*.gds"))
@@ -275,8 +286,7 @@ class StageRulesTest(TiledCase):
 
     def test_mirrored_pmos_ring_removed(self):
         def edit(layout):
-            ring = layout.cell(layout.cell("stage_load_p").each_child_cell().__next__())
-            ring.shapes(layout.layer(*TAP)).clear()
+            clear_ring(layout, "stage_load_p")
 
         code, output = run_check(self.broken_stage(edit))
         self.assertEqual(code, 1, output)
@@ -306,12 +316,7 @@ class TiaRulesTest(TiledCase):
         tile(cls.blocks, "designs/tia3.toml")
 
     def broken_block(self, edit):
-        layout = db.Layout()
-        layout.read(str(self.blocks / "tia3.gds"))
-        edit(layout)
-        path = self.folder / f"{self.id().rsplit('.', 1)[-1]}.gds"
-        layout.write(str(path))
-        return path
+        return edited_copy(self, self.blocks / "tia3.gds", edit)
 
     def test_clean_block_passes(self):
         path = self.blocks / "tia3.gds"
@@ -321,8 +326,7 @@ class TiaRulesTest(TiledCase):
 
     def test_third_stage_load_ring_removed(self):
         def edit(layout):
-            ring = layout.cell(layout.cell("tia3_stage_load_n").each_child_cell().__next__())
-            ring.shapes(layout.layer(*TAP)).clear()
+            clear_ring(layout, "tia3_stage_load_n")
 
         code, output = run_check(self.broken_block(edit))
         self.assertEqual(code, 1, output)
