@@ -346,7 +346,7 @@ l = 28.5
 s = 1.0
 ```
 
-A TIA stands its stages in a row, each drawn as above, with the gap between stages that a stage keeps between its own columns. Each stage's `out` track runs on across the channel and steps up to the next stage's `in` track, so the inner nodes stay on met1 inside the channel. The rings of each row are joined along the channel as inside a stage, and the n-wells of the PMOS row are filled into one. A vss strap runs under the NMOS rings and a vdd strap over the PMOS rings, and a ring that stops short of its strap reaches it by a stub. R_F hangs under the vss strap, its own ring on it, and C_F lies under R_F. `in` leaves the first stage's channel to the left and runs down a met2 column to R_F's first head and, through via2 and via3, to C_F's top plate on met4. `out` leaves the last stage's channel to the right, runs down a met2 column and across to R_F's other head, and then down over R_F to C_F's tab, so the two columns never cross. The stages, R_F and C_F are copied into the block's own cell without their labels, and the arrays and rings stay subcells, so the only labels are the block's four ports. `tia3` is 31.4 by 23.2 um (729.4 um2 from signoff's LVS at commit bd2abb2), and Magic's RC extraction puts 8.7 fF of wiring on `in`, 14.8 fF on each inner node and 16.3 fF on `out`, counted from the capacitors of `build/signoff/tia/netlists/tia3.spice`.
+A TIA stands its stages in a row, each drawn as above, with the gap between stages that a stage keeps between its own columns. Each stage's `out` track runs on across the channel and steps up to the next stage's `in` track, so the inner nodes stay on met1 inside the channel. The rings of each row are joined along the channel as inside a stage, and the n-wells of the PMOS row are filled into one. A vss strap runs under the NMOS rings and a vdd strap over the PMOS rings, and a ring that stops short of its strap reaches it by a stub. R_F hangs under the vss strap, its own ring on it, and C_F lies under R_F. `in` leaves the first stage's channel to the left and runs down a met2 column to R_F's first head and, through via2 and via3, to C_F's top plate on met4. `out` leaves the last stage's channel to the right, runs down a met2 column and across to R_F's other head, and then down over R_F to C_F's tab, so the two columns never cross. The stages, R_F and C_F are copied into the block's own cell without their labels, and the arrays and rings stay subcells, so the only labels are the block's four ports. In `signoff run signoff/tia.toml` at commit a355754, `tia3` is 31.4 by 23.2 um (729.4 um2), and Magic's RC extraction puts 8.7 fF of wiring on `in`, 14.8 fF on each inner node and 16.3 fF on `out`. These are the sums of the capacitors on each net and its pieces in `build/signoff/tia/netlists/tia3.spice`, a coupling capacitor counted on both of its nets.
 
 Besides `tia3`, the four blocks of `tests/cases/tia_variants.toml` passed DRC and LVS in a scratch `signoff run --only drc,lvs` at commit bd2abb2: three stages at odd grid steps with an even segment count (the block of `tests/cases/odd_grid.toml`), one stage with one segment and a 1 by 1 um C_F, a 48-segment string wider than the row under a 30 by 6.3 um C_F, and five stages without C_F. The first scratch run found three faults that the committed tiler mends: with one segment both heads of R_F share a column, so `out` now goes down its own column, a string wider than the row put the head's via past the end of its wire, and a ring far short of its strap, reached by a stub as wide as the ring, made large metal and broke met1.3a.
 
