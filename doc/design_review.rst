@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before the block existed. The first review worked concrete cases on the feasibility sizing, and its findings R1 to R11 were fixed in the plan and in the locked specification before any design work. The second review read the plan and the specification only, and we reran its first case on the feasibility stand-in (S1). T1 and T3 come from the review after the first landing. Each row names the test or run that covers it, or the part still to come that will, as listed in ``signoff/pending``.
+The plan was reviewed twice before the block existed. The first review worked concrete cases on the feasibility sizing, and its findings R1 to R11 were fixed in the plan and in the locked specification before any design work. The second review read the plan and the specification only, and we reran its first case on the feasibility stand-in (S1). T1 to T5 come from the review after the first landing. Each row names the test or run that covers it, or the part still to come that will, as listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -82,10 +82,25 @@ The plan was reviewed twice before the block existed. The first review worked co
      - high
      - The short is planted once, on LVS, and no spec fault is planted for it.
      - The fault ``in_out_short`` in ``signoff/tia.toml`` joins the ``in`` and ``out`` columns on met1 under the block, and LVS fails with "the ports in and out are shorted" (``signoff run signoff/tia.toml`` at commit a355754). The row ``unbuilt:fault:in_out_short_gain`` was dropped from ``signoff/pending`` for the same reason.
+   * - T2
+     - An analog configuration with no binding row measured by a bench, or without typical and two extreme corners, cannot be judged, so a photodiode configuration with DRC, LVS, C extraction and a fault only would end FAIL.
+     - high
+     - The photodiode configuration includes a limits file of its own, with the five corners and a binding capacitance row measured on the extracted tile.
+     - ``signoff/photodiode.toml`` includes ``signoff/photodiode.limits.toml``, whose capacitance rows hold each extracted tile at 0.6 V at the five corners. It ended SIGNOFF PASS in the fresh-clone ``.ci/run`` of commit 0d356d0.
    * - T3
      - ngspice holds the xhigh_po body at its 25 C value, so k taken from 27 C reads every Z about 0.5 % high, and checks made only at tt, where the correction is nearly zero, pass a correction of the wrong sense.
      - high
      - k(T) is taken from 25 C. The correction is checked at ss and ff in a DC run at 10 uA within 1 %, and the added noise at 85 C and -40 C within 2 %.
      - ``make check-rf-string`` holds the corrected string at ss and ff within 1 %, on the schematic and on Magic's extraction, and ``make check-rf-noise`` the added noise at 85 C and -40 C within 2 % (see R1 and R2).
+   * - T4
+     - ``make tables`` read its corners from the limits files, which hold only the five locked corners, so the sizer found no table for a crossing, and a missing table exited like an unmet row, which ``make`` tolerates.
+     - medium
+     - The tables take the crossings too, the sizer refuses to run without every table, and an unmet specification has an exit status of its own, the only one that ``make`` tolerates besides our own targets.
+     - ``make tables`` runs one deck for each corner of ``signoff/tia_crossings.toml``, the five locked corners and seven crossings, and wrote 36 tables in the fresh-clone ``.ci/run`` of commit 0d356d0. ``tests/gmid.rs`` refuses a missing table, and one missing table stops the whole set. ``tests/sized.py`` holds an impossible specification to exit 3, and the ``size`` target stops on any exit but 0, 3 and 4.
+   * - T5
+     - One ngspice run for each device and corner loaded the models three times a corner, where one load a corner was asked for.
+     - medium
+     - One run a corner sweeps all three devices.
+     - ``ocaline-sizer table CORNER`` writes one deck a corner with every device's instances, and ``make tables`` runs 12 of them for the 36 tables.
 
 The S1 figures come from ``signoff sim signoff/tia.toml ac --corner ss_low_rc --schematic --at idc=0,5u`` (and ``--corner ff``) on a copy of the feasibility stand-in, once as drawn (R_F of l = 3.5 um) and once with l scaled by 0.858 and 1.19.
