@@ -4,11 +4,12 @@ import contextlib
 import importlib.util
 import io
 import shutil
-import subprocess
 import tempfile
 import unittest
 from pathlib import Path
 from unittest import mock
+
+from tiled import NetlistedCase, rows
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -18,31 +19,18 @@ photodiode = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(photodiode)
 
 
-def rows(output):
-    """The verdict of each printed row, by its first word."""
-    return {line.split()[0]: line.split()[-1] for line in output.splitlines() if line.endswith(("pass", "FAIL"))}
-
-
 def errors(output):
     return {line.split()[0]: float(line.split()[-3]) for line in output.splitlines() if line.endswith(("pass", "FAIL"))}
 
 
-class Photodiode(unittest.TestCase):
-    @classmethod
-    def setUpClass(cls):
-        if not SIZER.is_file():
-            raise AssertionError(f"{SIZER} is missing, so run `cargo build --release --locked` first")
-        cls.folder = Path(tempfile.mkdtemp(prefix="ocaline-photodiode-"))
-        result = subprocess.run([str(SIZER), "netlist", "designs/photodiode.toml", "--out", str(cls.folder / "netlist")],
-                                cwd=ROOT, capture_output=True, text=True)
-        if result.returncode != 0:
-            raise AssertionError(result.stdout + result.stderr)
-        cls.schematic = cls.folder / "netlist" / "photodiode.spice"
-        cls.values = cls.folder / "netlist" / "photodiode_values.spice"
+class Photodiode(NetlistedCase):
+    DESIGN = "designs/photodiode.toml"
 
     @classmethod
-    def tearDownClass(cls):
-        shutil.rmtree(cls.folder, ignore_errors=True)
+    def setUpClass(cls):
+        super().setUpClass()
+        cls.schematic = cls.netlist / "photodiode.spice"
+        cls.values = cls.netlist / "photodiode_values.spice"
 
     def check(self, netlist, extracted=None, subckt="photodiode", values=None, extra=()):
         """The check's status and everything it printed, with the default tile's sizes."""

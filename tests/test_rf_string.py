@@ -3,11 +3,10 @@
 import contextlib
 import importlib.util
 import io
-import shutil
-import subprocess
-import tempfile
 import unittest
 from pathlib import Path
+
+from tiled import NetlistedCase, rows
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -17,27 +16,14 @@ rf_string = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(rf_string)
 
 
-def rows(output):
-    """The verdict of each printed row, by its first word."""
-    return {line.split()[0]: line.split()[-1] for line in output.splitlines() if line.endswith(("pass", "FAIL"))}
+class RfString(NetlistedCase):
+    DESIGN = "designs/tia3.toml"
 
-
-class RfString(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
-        if not SIZER.is_file():
-            raise AssertionError(f"{SIZER} is missing, so run `cargo build --release --locked` first")
-        cls.folder = Path(tempfile.mkdtemp(prefix="ocaline-rf-string-"))
-        result = subprocess.run([str(SIZER), "netlist", "designs/tia3.toml", "--out", str(cls.folder / "netlist")],
-                                cwd=ROOT, capture_output=True, text=True)
-        if result.returncode != 0:
-            raise AssertionError(result.stdout + result.stderr)
-        cls.schematic = cls.folder / "netlist" / "tia3.spice"
-        cls.values = cls.folder / "netlist" / "tia3_values.spice"
-
-    @classmethod
-    def tearDownClass(cls):
-        shutil.rmtree(cls.folder, ignore_errors=True)
+        super().setUpClass()
+        cls.schematic = cls.netlist / "tia3.spice"
+        cls.values = cls.netlist / "tia3_values.spice"
 
     def check(self, netlist, subckt="tia3_rf", ports=("a", "b", "sub"), mim=True, mim_subckt="tia3_cf", extra=(),
               values=None):

@@ -49,3 +49,29 @@ class TiledCase(unittest.TestCase):
     @classmethod
     def tearDownClass(cls):
         shutil.rmtree(cls.folder, ignore_errors=True)
+
+
+def rows(output):
+    """The verdict of each printed row, by its first word."""
+    return {line.split()[0]: line.split()[-1] for line in output.splitlines() if line.endswith(("pass", "FAIL"))}
+
+
+class NetlistedCase(unittest.TestCase):
+    """The netlister's output for DESIGN, written once into a temporary folder."""
+
+    DESIGN = None
+
+    @classmethod
+    def setUpClass(cls):
+        if not TILER.is_file():
+            raise AssertionError(f"{TILER} is missing, so run `cargo build --release --locked` first")
+        cls.folder = Path(tempfile.mkdtemp(prefix="ocaline-netlist-"))
+        cls.netlist = cls.folder / "netlist"
+        result = subprocess.run([str(TILER), "netlist", cls.DESIGN, "--out", str(cls.netlist)],
+                                cwd=ROOT, capture_output=True, text=True)
+        if result.returncode != 0:
+            raise AssertionError(result.stdout + result.stderr)
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.folder, ignore_errors=True)
