@@ -51,7 +51,7 @@ The plan was reviewed twice before the block existed. The first review worked co
      - The schematic has no drain junctions and extraction adds about 15 % to each stage node, so 2.0 dB at ss becomes about 2.5 dB. A stage gain of 2.4 gives 52 degrees, not 60.
      - medium
      - The numbers were corrected. The tables carry the drawn ad, as, pd and ps, and the sizer adds the tiler's wiring and keeps its own peaking under 1.2 dB.
-     - The extracted ``stage`` puts the 15 % in doubt. Its output pole is 2.92 GHz against 5.26 GHz on the schematic at tt (``signoff sim signoff/tia.toml trip --corner tt``, with and without ``--schematic``), so its own output node carries about 1.8 times the schematic's capacitance. In ``tia3`` that node also carries the next stage's input, so the rise there is smaller. The gm/ID tables now carry the junction that each finger owns in the tiler's arrays, and their drain capacitance matches a single-device ``.ac`` within 0.4 % at tt, ss and ff (``make check-tables``). On the extracted ``tia3`` the model's Z0 at tt in the dark is 1.03 % under the ac bench (``make check-bench-z``), and its worst bandwidth, 153.4 MHz at ss with 10 uA, is 1.7 % under the block's 156.0 MHz. The block's wiring is 8.7 fF on ``in``, 14.8 fF on each inner node and 16.3 fF on ``out``, about what the model's 15 fF a node assumes.
+     - The extracted ``stage`` puts the 15 % in doubt. Its output pole is 2.92 GHz against 5.26 GHz on the schematic at tt (``signoff sim signoff/tia.toml trip --corner tt``, with and without ``--schematic``), so its own output node carries about 1.8 times the schematic's capacitance. In ``tia3`` that node also carries the next stage's input, so the rise there is smaller. The gm/ID tables now carry the junction that each finger owns in the tiler's arrays, and their drain capacitance matches a single-device ``.ac`` within 0.4 % at tt, ss and ff (``make check-tables``). On the extracted ``tia3`` the model's Z0 at tt in the dark is 1.03 % under the ac bench (``make check-bench-z``), and its worst bandwidth, 153.4 MHz at ss with 10 uA (``make size`` in the ``.ci/run`` of commit f9ca52e), is 1.7 % under the block's 156.0 MHz (``signoff run signoff/tia.toml`` at commit a355754). In that run the block's extracted wiring is 8.7 fF on ``in``, 14.8 fF on each inner node and 16.3 fF on ``out``, about what the model's 15 fF a node assumes.
    * - R9
      - ``designs/tia3.toml`` was committed and also rewritten by ``make size``, so the PMOS-cut patch would be overwritten, and a sizer with no solution would stop CI before sign-off.
      - medium
