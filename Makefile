@@ -15,9 +15,9 @@ MODEL_POINTS := $(wildcard benches/model/*.toml)
 CORNERS := signoff/tia_crossings.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps photodiode tables check-tables check-lengths check-model size check-size bench-search check-distortion agreement check-rf-string check-rf-noise check-bench-rf check-bench-z check-photodiode cells gds lef netlist check-layout signoff test clean
+.PHONY: all deps photodiode tables check-tables check-lengths check-model size check-size bench-search check-distortion agreement check-rf-string check-rf-noise check-bench-rf check-bench-z check-photodiode study-photodiode-wiring cells gds lef netlist check-layout signoff test clean
 
-all: tables netlist gds lef check-model check-tables check-lengths size check-distortion check-size agreement check-rf-string check-rf-noise check-bench-rf check-bench-z check-photodiode check-layout signoff
+all: tables netlist gds lef check-model check-tables check-lengths size check-distortion check-size agreement check-rf-string check-rf-noise check-bench-rf check-bench-z check-photodiode study-photodiode-wiring check-layout signoff
 
 deps: build/.deps
 
@@ -106,13 +106,28 @@ check-bench-rf: netlist cells
 check-bench-z: tables netlist cells
 	$(PYTHON) checks/bench_z.py --spec specs/tia3.toml --design designs/tia3.toml --out build/bench_z
 
-# the default photodiode tile's junction capacitance at 0.6 V, schematic and extracted, against the
-# kit's formulas by hand
+# the junction capacitance at 0.6 V of the default tile and of the single finger whose extracted
+# current has an in-phase part, schematic and extracted, against the kit's formulas by hand
 check-photodiode: netlist cells lef
 	signoff extract signoff/photodiode.toml photodiode
 	$(PYTHON) checks/photodiode.py build/netlist/photodiode.spice photodiode \
 	    --values build/netlist/photodiode_values.spice --extracted build/extracted/photodiode.spice \
 	    --out build/photodiode
+	signoff extract signoff/photodiode.toml photodiode_single
+	$(PYTHON) checks/photodiode.py build/netlist/photodiode_single.spice photodiode_single \
+	    --values build/netlist/photodiode_values.spice --extracted build/extracted/photodiode_single.spice \
+	    --out build/photodiode
+
+# how much the anode's wiring adds to the junction, at tt, on the default tile at six finger
+# lengths; the bound of 100 % only catches a broken extraction
+WIRING_TILES := photodiode_l1p125 photodiode_l3p2 photodiode_l5p4 photodiode_l12 photodiode photodiode_l60
+study-photodiode-wiring: netlist cells lef
+	signoff extract signoff/photodiode.toml $(WIRING_TILES)
+	for tile in $(WIRING_TILES); do \
+	    $(PYTHON) checks/photodiode.py build/netlist/$$tile.spice $$tile \
+	        --values build/netlist/photodiode_values.spice --extracted build/extracted/$$tile.spice \
+	        --extracted-limit 100 --out build/photodiode_wiring || exit 1; \
+	done
 
 # the block netlists, and the source and load that the tia benches read
 netlist: $(SIZER) $(DESIGNS) $(BLOCKS) specs/tia3.toml tech/sky130.toml
@@ -163,4 +178,4 @@ test: deps
 	$(MAKE) all
 
 clean:
-	rm -rf build/gds build/lef build/netlist build/signoff build/tables build/gmid_check build/gmid_lengths build/model_ac build/size build/size_*.txt build/agreement build/distortion build/rf_string build/extracted build/bench_search build/photodiode build/rf_noise build/bench_rf build/bench_z
+	rm -rf build/gds build/lef build/netlist build/signoff build/tables build/gmid_check build/gmid_lengths build/model_ac build/size build/size_*.txt build/agreement build/distortion build/rf_string build/extracted build/bench_search build/photodiode build/rf_noise build/bench_rf build/bench_z build/photodiode_wiring

@@ -204,8 +204,9 @@ def deck(args, header, netlist, ports):
              "vcathode cathode 0 dc {bias}",
              ".control",
              "ac lin 1 $&f_ac $&f_ac",
-             # the anode's source carries its coupling to the cathode and to vss alike
-             "let c_anode = mag(i(vanode)) / (2 * pi * real(frequency))",
+             # the anode's source carries its coupling to the cathode and to vss alike. Only its
+             # susceptance is read, because an in-phase current would inflate the magnitude.
+             "let c_anode = -imag(i(vanode)) / (2 * pi * real(frequency))",
              "print c_anode", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -263,6 +264,8 @@ def ready(args):
     sizes(args)
     if args.fingers < 1:
         raise CheckError(f"--fingers {args.fingers}: a photodiode needs at least one finger")
+    if not (math.isfinite(args.extracted_limit) and args.extracted_limit > 0):
+        raise CheckError(f"--extracted-limit {args.extracted_limit:g}: not a percentage above 0")
     if not all(math.isfinite(x) and x > 0 for x in (args.width, args.length)):
         raise CheckError(f"{args.subckt}: fingers of {args.width} by {args.length} um are not a diode")
 
@@ -281,6 +284,8 @@ def main(argv=None):
     parser.add_argument("--fingers", type=int, help="anode fingers of sky130_fd_pr__diode_pd2nw_05v5")
     parser.add_argument("--width", type=float, help="finger width in um")
     parser.add_argument("--length", type=float, help="finger length in um")
+    parser.add_argument("--extracted-limit", type=float, default=100 * EXTRACTED_LIMIT,
+                        help="how far the extraction may lie above or below the hand figure, in percent")
     parser.add_argument("--corners", default="signoff/tia_crossings.toml", help="the corner set")
     parser.add_argument("--sizer", default="target/release/ocaline-sizer")
     parser.add_argument("--ngspice", default="ngspice")
@@ -303,7 +308,7 @@ def main(argv=None):
     rows, problems = [], []
     runs = [("schematic", args.netlist, args.ports, SCHEMATIC_LIMIT)]
     if args.extracted:
-        runs.append(("extracted", args.extracted, args.extracted_ports, EXTRACTED_LIMIT))
+        runs.append(("extracted", args.extracted, args.extracted_ports, args.extracted_limit / 100))
     for kind, netlist, ports, limit in runs:
         try:
             rows.append(row(args, kind, netlist, ports, hand, limit))

@@ -4,6 +4,7 @@ import contextlib
 import importlib.util
 import io
 import shutil
+import subprocess
 import tempfile
 import unittest
 from pathlib import Path
@@ -17,6 +18,7 @@ SIZER = ROOT / "target" / "release" / "ocaline-sizer"
 spec = importlib.util.spec_from_file_location("photodiode", ROOT / "checks" / "photodiode.py")
 photodiode = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(photodiode)
+MAGNITUDE_BUG = ROOT / "tests" / "faults" / "photodiode_magnitude.patch"
 
 
 def errors(output):
@@ -80,6 +82,31 @@ class Photodiode(NetlistedCase):
         hand = float(output.split("by hand ")[1].split()[0])
         self.assertLess(hand, 195.984 * 0.9, output)
 
+    # a current with an in-phase part
+
+    def test_a_conductance_beside_the_junction_still_gives_the_capacitance(self):
+        status, output = self.check(CASES / "photodiode_leaky.spice")
+        self.assertEqual(status, 0, output)
+        self.assertEqual(rows(output), {"schematic": "pass"}, output)
+        self.assertLess(abs(errors(output)["schematic"]), 100 * photodiode.SCHEMATIC_LIMIT, output)
+
+    def test_a_check_that_reads_the_magnitude_fails_on_the_leaky_tile(self):
+        copy = self.folder / "magnitude"
+        shutil.copytree(ROOT / "checks", copy / "checks")
+        subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(MAGNITUDE_BUG)], check=True, capture_output=True)
+        found = importlib.util.spec_from_file_location("photodiode_magnitude", copy / "checks" / "photodiode.py")
+        bugged = importlib.util.module_from_spec(found)
+        found.loader.exec_module(bugged)
+        arguments = [str(CASES / "photodiode_leaky.spice"), "photodiode", "--values", str(self.values),
+                     "--sizer", str(SIZER), "--out", str(copy / "out")]
+        output = io.StringIO()
+        with (mock.patch.object(bugged, "ROOT", ROOT), contextlib.chdir(ROOT), contextlib.redirect_stdout(output),
+              contextlib.redirect_stderr(output)):
+            status = bugged.main(arguments)
+        self.assertEqual(status, 1, output.getvalue())
+        self.assertEqual(rows(output.getvalue()), {"schematic": "FAIL"}, output.getvalue())
+        self.assertAlmostEqual(errors(output.getvalue())["schematic"], 41.4, delta=0.5)
+
     # tiles beyond their limits
 
     def test_doubled_area_fails(self):
@@ -114,6 +141,20 @@ class Photodiode(NetlistedCase):
         status, output = self.check(self.schematic, CASES / "photodiode_heavy_wiring.spice")
         self.assertEqual(status, 1, output)
         self.assertEqual(rows(output), {"schematic": "pass", "extracted": "FAIL"}, output)
+
+    def test_the_extracted_limit_is_an_option(self):
+        # the heavy wiring case reads 5.6 % above the hand figure
+        case = CASES / "photodiode_heavy_wiring.spice"
+        for limit, verdict in (("5.7", "pass"), ("5.5", "FAIL")):
+            status, output = self.check(self.schematic, case, extra=["--extracted-limit", limit])
+            self.assertEqual(rows(output), {"schematic": "pass", "extracted": verdict}, output)
+            self.assertEqual(status, 0 if verdict == "pass" else 1, output)
+
+    def test_a_limit_that_is_not_a_percentage_fails(self):
+        for limit in ("0", "-5", "nan"):
+            status, output = self.check(self.schematic, extra=["--extracted-limit", limit])
+            self.assertEqual(status, 2, output)
+            self.assertIn(f"--extracted-limit", output)
 
     # netlists and files that cannot be checked
 

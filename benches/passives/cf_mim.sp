@@ -12,13 +12,16 @@ vlarge b_large 0 dc 0
 xodd top b_odd cf_mim_odd
 vodd b_odd 0 dc 0
 
+* Each bottom plate's current flows into its source's positive node, so the susceptance
+* reads positive. An in-phase current would inflate the magnitude, so only the imaginary
+* part is read.
 .control
 ac lin 1 1meg 1meg
 let omega = 2 * pi * 1e6
-let c_tia3_cf = mag(i(vtia3)) / omega * 1e15
-let c_1x1 = mag(i(vsmall)) / omega * 1e15
-let c_6x6 = mag(i(vlarge)) / omega * 1e15
-let c_odd = mag(i(vodd)) / omega * 1e15
+let c_tia3_cf = imag(i(vtia3)) / omega * 1e15
+let c_1x1 = imag(i(vsmall)) / omega * 1e15
+let c_6x6 = imag(i(vlarge)) / omega * 1e15
+let c_odd = imag(i(vodd)) / omega * 1e15
 echo "c_tia3_cf = $&c_tia3_cf"
 echo "c_1x1 = $&c_1x1"
 echo "c_6x6 = $&c_6x6"

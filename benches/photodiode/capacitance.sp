@@ -11,15 +11,22 @@ xnarrow a_narrow cathode vss photodiode_narrow
 vnarrow a_narrow 0 dc 0 ac 1
 xwide a_wide cathode vss photodiode_wide
 vwide a_wide 0 dc 0 ac 1
+xsingle a_single cathode vss photodiode_single
+vsingle a_single 0 dc 0 ac 1
 
+* The capacitance is the susceptance alone. An in-phase current, such as rounding across
+* the kit diode's series resistance, would inflate the magnitude. Each source's current
+* flows into its positive node, so a capacitive load reads a negative imaginary part.
 .control
 ac lin 1 1meg 1meg
 let omega = 2 * pi * 1e6
-let c_default = mag(i(vdefault)) / omega * 1e15
-let c_narrow = mag(i(vnarrow)) / omega * 1e15
-let c_wide = mag(i(vwide)) / omega * 1e15
+let c_default = -imag(i(vdefault)) / omega * 1e15
+let c_narrow = -imag(i(vnarrow)) / omega * 1e15
+let c_wide = -imag(i(vwide)) / omega * 1e15
+let c_single = -imag(i(vsingle)) / omega * 1e15
 echo "c_default = $&c_default"
 echo "c_narrow = $&c_narrow"
 echo "c_wide = $&c_wide"
+echo "c_single = $&c_single"
 .endc
 .end
