@@ -17,8 +17,9 @@ ocaline-sizer sizes shunt-feedback transimpedance amplifiers for SKY130 at 1.2 V
 | `make check-rf-noise` | compares the body noise that the noise bench adds, run alone, with the kit's formulas by hand at 85 C and -40 C |
 | `make check-bench-rf` | compares R_F as the ac bench reads it at tt, with and without its temperature correction, with the string by hand |
 | `make check-bench-z` | compares the ac bench's transimpedance at tt with the model's Z0 of the committed design |
-| `make check-photodiode` | compares the default photodiode's junction capacitance at 0.6 V of reverse bias with the kit's model by hand, in the schematic and in Magic's extraction |
-| `make photodiode` | draws the three photodiode tiles alone and merges them into `build/gds/photodiode.gds` |
+| `make check-photodiode` | compares the junction capacitance at 0.6 V of reverse bias of the default photodiode and of the single-finger tile with the kit's model by hand, in the schematic and in Magic's extraction |
+| `make study-photodiode-wiring` | prints how much the anode's wiring adds to the junction on the default tile at six finger lengths, at tt |
+| `make photodiode` | draws the photodiode tiles alone and merges them into `build/gds/photodiode.gds` |
 | `make lef` | writes the LEF abstract of every cell that the tiler draws |
 
 `make` and `make test` first install what is missing (`scripts/install_deps.sh`), then build the Rust binary in release mode.
@@ -376,7 +377,7 @@ Every array in that domain must be DRC-clean. `signoff/fingers.toml` holds a fix
 
 The MIM's tab once fell off the grid in the same way. We drew 18 MIMs in a scratch configuration, 12 with sides at random over the domain and six with an odd number of steps in l, and ran `signoff run --only drc,lvs,lef` on them. Built without the snap of commit 3e339c0, the tiler failed DRC on all 14 whose l is an odd number of steps, and at commit 7f3a481 all 18 passed DRC, LVS and the lef check. `signoff/passives.toml` holds one such MIM, `cf_mim_odd` of 2.505 by 6.325 um. `cargo test` lays out `tests/cases/odd_grid.toml`, which holds arrays, a stage, strings, MIMs and photodiodes of odd widths, lengths, sides and spacings, and holds every vertex and label of the GDS to the grid. The first 12 of those cells passed DRC, LVS and the lef check in a scratch signoff run of the same commit.
 
-The photodiode's domain was drawn at its two corners (`tests/cases/pd_edges.toml`, one finger of 0.25 by 1 um at s = 0.27 um, and 64 fingers of 10 by 100 um at s = 10 um) and with the two odd-grid tiles of `tests/cases/odd_grid.toml`. All four passed DRC, LVS and the lef check in a scratch `signoff run --only drc,lvs,lef` at commit 2ca826d, and the three tiles of `signoff/photodiode.toml` pass the same checks in every sign-off. Before that commit the 64-finger tile failed Magic's nwell.4 near the top of its well. Only these seven tiles are shown clean.
+The photodiode's domain was drawn at its two corners (`tests/cases/pd_edges.toml`, one finger of 0.25 by 1 um at s = 0.27 um, and 64 fingers of 10 by 100 um at s = 10 um) and with the two odd-grid tiles of `tests/cases/odd_grid.toml`. All four passed DRC, LVS and the lef check in a scratch `signoff run --only drc,lvs,lef` at commit 2ca826d, and the nine tiles of `signoff/photodiode.toml` pass the same checks in every sign-off. Before that commit the 64-finger tile failed Magic's nwell.4 near the top of its well. Only these 13 tiles are shown clean.
 
 `make check-layout` requires every xhigh_po string (poly under polyres, inside urpm) to lie inside a closed p+ tap ring, with a dummy column at each end whose two heads are joined to the ring on li or met1 and which carries no port label. Each photodiode anode (diff under the diode marker and under no poly) must lie inside an nwell and under psdm, and a closed p+ tap ring in the substrate must hold the whole well. A diode marker over no diff or over a transistor's diff fails, and so does an anode only partly under its marker or a diff with neither a gate nor a marker. A file whose only device is a MIM (capm over met3) passes without further checks, but a file with no array, string, MIM or photodiode fails.
 
@@ -534,18 +535,20 @@ The schematic reads the hand figures within 0.01 % (`signoff sim signoff/passive
 
 The fault `half_rf_lvs` (`tests/faults/half_rf_lvs.patch`) makes the tiler draw half of each string's segments while the netlister keeps them all. signoff merges the series segments and compares their summed length, so LVS fails on `rf_string_seg32` ("L=16.32 in the schematic and L=8.16 in the layout") and on `tia3_rf`. The one-segment string is left whole by the patch. The gain half of the fault comes with `tia3`.
 
-`signoff/photodiode.toml` holds the three tiles of `designs/photodiode.toml`: `photodiode`, which feeds `tia3` (9 fingers of 1 by 28.5 um at s = 1 um), `photodiode_narrow` at the least width and spacing (16 fingers of 0.25 by 10 um at s = 0.27 um) and `photodiode_wide` (4 fingers of 2.505 by 12.345 um at s = 2.005 um, every length an odd number of grid steps). They go through DRC, LVS, C extraction and the lef check, with `parasitics = "c"` because Magic's resistance extraction can fail on diodes. The rows are our own, in `signoff/photodiode.limits.toml`, at the five corners of the specification. `benches/photodiode/capacitance.sp` drives each anode at 1 MHz with its cathode {vr} above it and reads the junction and the anode's wiring from the anode's current, with cathode and substrate at AC ground as at the TIA's input. The reverse bias reaches the bench as the parameter `vr` of each row (0.6 V, the TIA's input below its supply). The bounds are the model's junction by hand at the corners, widened by 3 % below and by 8 % above for the wiring. `benches/photodiode/dark.sp` reads each anode's current at 1.2 V of reverse bias at ff_hot, with ngspice's gmin set to 1e-18 S, because the default of 1e-12 S alone would carry 1.2 pA a finger. The bound of 1 nA would move the TIA's output by 25 uV through R_F and add 0.22 nA of shot noise over 150 MHz. The figures of `signoff run signoff/photodiode.toml` at commit 946d123 are these.
+`signoff/photodiode.toml` holds the tiles of `designs/photodiode.toml`. Four of them have rows: `photodiode`, which feeds `tia3` (9 fingers of 1 by 28.5 um at s = 1 um), `photodiode_narrow` at the least width and spacing (16 fingers of 0.25 by 10 um at s = 0.27 um), `photodiode_wide` (4 fingers of 2.505 by 12.345 um at s = 2.005 um, every length an odd number of grid steps) and `photodiode_single` (one finger of 8.865 by 28.455 um at s = 7.905 um). The other five are the default tile at finger lengths of 1.125, 3.2, 5.4, 12 and 60 um, drawn for the wiring study below. All nine go through DRC, LVS, C extraction and the lef check, with `parasitics = "c"` because Magic's resistance extraction can fail on diodes. The rows are our own, in `signoff/photodiode.limits.toml`, at the five corners of the specification. `benches/photodiode/capacitance.sp` drives each anode at 1 MHz with its cathode {vr} above it and reads the junction and the anode's wiring from the susceptance of the anode's current (Im(I)/omega), with cathode and substrate at AC ground as at the TIA's input. The reverse bias reaches the bench as the parameter `vr` of each row (0.6 V, the TIA's input below its supply). The bounds are the model's junction by hand at the corners, widened by 3 % below and by 8 % above for the wiring. `benches/photodiode/dark.sp` reads each anode's current at 1.2 V of reverse bias at ff_hot, with ngspice's gmin set to 1e-18 S, because the default of 1e-12 S alone would carry 1.2 pA a finger. The bound of 1 nA would move the TIA's output by 25 uV through R_F and add 0.22 nA of shot noise over 150 MHz. The figures of `signoff run signoff/photodiode.toml` at commit 82aa904 are these.
 
 | row | limit | tt | ss | ff | ff_hot | ss_low_rc |
 |---|---|---|---|---|---|---|
 | pd_capacitance | 168.7 to 231.5 fF | 201.06 | 219.42 | 179.00 | 192.68 | 219.42 |
 | pd_narrow_capacitance | 44.5 to 59.7 fF | 54.30 | 58.60 | 49.21 | 51.70 | 58.60 |
 | pd_wide_capacitance | 71.2 to 98.5 fF | 87.06 | 95.12 | 77.35 | 83.75 | 95.12 |
+| pd_single_capacitance | 132.7 to 184.7 fF | 157.34 | 172.79 | 138.66 | 151.46 | 172.79 |
 | pd_dark_current | at most 1000 pA | | | | 487.9 | |
 | pd_narrow_dark_current | at most 1000 pA | | | | 301.0 | |
 | pd_wide_dark_current | at most 1000 pA | | | | 109.4 | |
+| pd_single_dark_current | at most 1000 pA | | | | 69.4 | |
 
-The schematic reads the hand figures exactly (`signoff sim signoff/photodiode.toml capacitance --schematic`: 195.98, 50.95 and 83.10 fF at tt, 214.35, 55.24 and 91.16 fF at ss, 173.93, 45.86 and 73.39 fF at ff). Extraction adds 2.6 % to the default tile, 6.6 % to the narrow one and 4.8 % to the wide one at tt, from the anode's li and met1 to the cathode and the substrate. The junction current rises about 1,800 times from 27 to 85 C and hardly depends on the process corner, so ss and ss_low_rc read the same as ff_hot.
+The schematic reads the hand figures exactly (`signoff sim signoff/photodiode.toml capacitance --schematic`: 195.98, 50.95, 83.10 and 155.53 fF at tt, 214.35, 55.24, 91.16 and 170.98 fF at ss, 173.93, 45.86, 73.39 and 136.85 fF at ff). Extraction adds 2.6 % to the default tile, 6.6 % to the narrow one, 4.8 % to the wide one and 1.2 % to the single finger at tt, from the anode's li and met1 to the cathode and the substrate. The junction current rises about 1,800 times from 27 to 85 C and hardly depends on the process corner, so ss and ss_low_rc read the same as ff_hot.
 
 `make check-photodiode` (`checks/photodiode.py`) compares the default tile once by hand. It reads cj, cjsw, mj, mjsw, pb, php and their temperature terms from the kit's files that the tt header includes, and computes C = cj A / (1 + V/pb)^mj + cjsw P / (1 + V/php)^mjsw at 27 C. ngspice refers the temperature terms to its own tnom of 27 C and not to the model's tref of 30 C, which single diodes at 27 and 85 C show. It then runs a small `.ac` of the schematic and of Magic's extraction (`signoff extract signoff/photodiode.toml photodiode`). The schematic must lie within 1 % and the extraction within 5 %, which a missing finger (-11.1 %), a halved or doubled perimeter (-11.3 % and +22.5 %), a doubled area (+77 %) and swapped area and perimeter coefficients (+71 %) all miss in the check's own tests (`tests/test_photodiode.py`). In the `.ci/run` of commit f55397d it printed these figures.
 
