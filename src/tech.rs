@@ -17,6 +17,24 @@ pub const RULES: &[&str] = &[
     "via2.5", "m3.4", "via3.4", "via3.5", "capm.2b",
 ];
 
+/// Lengths that the tiler halves and does not snap back to the grid, keyed as the file
+/// spells them. Each must be an even number of grid steps, or the half lands half a step
+/// off. licon.1b is halved only as resistor.w less licon.1b, so the two must agree.
+pub const HALVED: &[&str] = &[
+    // contacts and vias centred on a column, track or pad
+    "rule.\"licon.1\"",
+    "rule.\"licon.1b\"",
+    "rule.\"ct.1\"",
+    "rule.\"via.1a\"",
+    "rule.\"via2.1a\"",
+    "rule.\"via3.1\"",
+    // our own widths
+    "tiler.ring_width",
+    "tiler.bus_width",
+    "tiler.gate_pad",
+    "resistor.w",
+];
+
 /// The most steps of 1/L that a table takes across one length bin.
 pub const MAX_TABLE_STEPS: u32 = 50;
 
@@ -223,6 +241,18 @@ impl Tech {
         if grid <= 0 {
             return Err(InputError::new(path, "grid", "must be positive"));
         }
+        let grid_um = file.grid;
+        let halved = |key: &str, value: f64, nm: i64| -> Result<(), InputError> {
+            if !HALVED.contains(&key) || nm % (2 * grid) == 0 {
+                return Ok(());
+            }
+            let count = if nm % grid == 0 { "an odd" } else { "not a whole" };
+            Err(InputError::new(
+                path,
+                key,
+                format!("{value} is {count} number of {grid_um} um grid steps, and the tiler halves it"),
+            ))
+        };
 
         for name in LAYERS {
             if !file.layer.contains_key(*name) {
@@ -241,7 +271,10 @@ impl Tech {
                 .rule
                 .get(*name)
                 .ok_or_else(|| InputError::new(path, format!("rule.\"{name}\""), "missing"))?;
-            rules.insert(name.to_string(), length(&format!("rule.\"{name}\""), *value)?);
+            let key = format!("rule.\"{name}\"");
+            let nm = length(&key, *value)?;
+            halved(&key, *value, nm)?;
+            rules.insert(name.to_string(), nm);
         }
 
         let on_grid = |key: &str, value: f64| -> Result<i64, InputError> {
@@ -249,6 +282,7 @@ impl Tech {
             if nm == 0 || nm % grid != 0 {
                 return Err(InputError::new(path, key, format!("{value} is not a positive multiple of the grid")));
             }
+            halved(key, value, nm)?;
             Ok(nm)
         };
         let ring_width = on_grid("tiler.ring_width", file.tiler.ring_width)?;
