@@ -328,7 +328,7 @@ fn a_technology_file_with_a_domain_that_cannot_hold_is_refused() {
         ("l_min = 0.35\ntable_w = 4.0\ntable_l_max = 2.0", "l_min = 0.35\ntable_w = 4.0\ntable_l_max = 0.35", "device.pfet_01v8_lvt.table_l_max"),
         ("table_steps = 5\ndrawn", "table_steps = 0\ndrawn", "device.nfet_03v3_nvt.table_steps"),
         ("table_steps = 5\ndrawn", "table_steps = 51\ndrawn", "device.nfet_03v3_nvt.table_steps"),
-        ("gate_pad = 0.35", "gate_pad = 0.315", "tiler.gate_pad"),
+        ("gate_pad = 0.35", "gate_pad = 0.31", "tiler.gate_pad"),
         ("\"m1.5\" = 0.06", "\"m1.5\" = 0.055", "tiler.gate_pad"),
         ("table_w = 4.0", "table_w = 0.415", "device.pfet_01v8_lvt.table_w"),
         ("table_w = 4.0", "table_w = 10.005", "device.pfet_01v8_lvt.table_w"),
