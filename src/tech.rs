@@ -246,12 +246,19 @@ impl Tech {
             if !HALVED.contains(&key) || nm % (2 * grid) == 0 {
                 return Ok(());
             }
-            let count = if nm % grid == 0 { "an odd" } else { "not a whole" };
             Err(InputError::new(
                 path,
                 key,
-                format!("{value} is {count} number of {grid_um} um grid steps, and the tiler halves it"),
+                format!("{value} is an odd number of {grid_um} um grid steps, and the tiler halves it"),
             ))
+        };
+        let on_grid = |key: &str, value: f64| -> Result<i64, InputError> {
+            let nm = length(key, value)?;
+            if nm == 0 || nm % grid != 0 {
+                return Err(InputError::new(path, key, format!("{value} is not a positive multiple of the grid")));
+            }
+            halved(key, value, nm)?;
+            Ok(nm)
         };
 
         for name in LAYERS {
@@ -271,20 +278,10 @@ impl Tech {
                 .rule
                 .get(*name)
                 .ok_or_else(|| InputError::new(path, format!("rule.\"{name}\""), "missing"))?;
-            let key = format!("rule.\"{name}\"");
-            let nm = length(&key, *value)?;
-            halved(&key, *value, nm)?;
-            rules.insert(name.to_string(), nm);
+            // every rule lands shapes as drawn, so each must be on the drawing grid
+            rules.insert(name.to_string(), on_grid(&format!("rule.\"{name}\""), *value)?);
         }
 
-        let on_grid = |key: &str, value: f64| -> Result<i64, InputError> {
-            let nm = length(key, value)?;
-            if nm == 0 || nm % grid != 0 {
-                return Err(InputError::new(path, key, format!("{value} is not a positive multiple of the grid")));
-            }
-            halved(key, value, nm)?;
-            Ok(nm)
-        };
         let ring_width = on_grid("tiler.ring_width", file.tiler.ring_width)?;
         let bus_width = on_grid("tiler.bus_width", file.tiler.bus_width)?;
         let gate_pad = on_grid("tiler.gate_pad", file.tiler.gate_pad)?;

@@ -93,5 +93,25 @@ fn a_halved_rule_off_the_grid_is_refused() {
     let error = Tech::load(&path).expect_err("via3.1 = 0.202");
     let _ = std::fs::remove_dir_all(&folder);
     assert_eq!(error.key, "rule.\"via3.1\"", "{error}");
-    assert!(error.message.contains("not a whole number"), "{error}");
+    assert!(error.message.contains("not a positive multiple of the grid"), "{error}");
+}
+
+#[test]
+fn a_rule_off_the_drawing_grid_is_refused() {
+    // licon.11 is never halved, and 0.056 is on the 1 nm grid but not on the 5 nm one
+    let text = std::fs::read_to_string(root().join("tech/sky130.toml")).unwrap();
+    let folder = std::env::temp_dir().join(format!("ocaline-rule-off-grid-{}", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    let path = folder.join("sky130.toml");
+    let mut failed = Vec::new();
+    for (value, refused) in [("0.056", true), ("0.06", false)] {
+        std::fs::write(&path, with_value(&text, "rule", "\"licon.11\"", value)).unwrap();
+        match (Tech::load(&path), refused) {
+            (Err(error), true) if error.key == "rule.\"licon.11\"" && error.to_string().contains(&path.display().to_string()) => {}
+            (Ok(_), false) => {}
+            (result, _) => failed.push(format!("licon.11 = {value}: {:?}", result.err().map(|e| e.to_string()))),
+        }
+    }
+    let _ = std::fs::remove_dir_all(&folder);
+    assert!(failed.is_empty(), "{}", failed.join("\n"));
 }
