@@ -377,6 +377,8 @@ Every array in that domain must be DRC-clean. `signoff/fingers.toml` holds a fix
 
 The MIM's tab once fell off the grid in the same way. We drew 18 MIMs in a scratch configuration, 12 with sides at random over the domain and six with an odd number of steps in l, and ran `signoff run --only drc,lvs,lef` on them. Built without the snap of commit 3e339c0, the tiler failed DRC on all 14 whose l is an odd number of steps, and at commit 7f3a481 all 18 passed DRC, LVS and the lef check. `signoff/passives.toml` holds one such MIM, `cf_mim_odd` of 2.505 by 6.325 um. `cargo test` lays out `tests/cases/odd_grid.toml`, which holds arrays, a stage, strings, MIMs and photodiodes of odd widths, lengths, sides and spacings, and holds every vertex and label of the GDS to the grid. The first 12 of those cells passed DRC, LVS and the lef check in a scratch signoff run of the same commit.
 
+The technology file is held to the grid as well. Every rule must be a whole number of 5 nm steps, and the lengths that the tiler halves to centre a contact, via, pad or label on a column or track must be an even number of steps, or the half would land half a step off the grid. Those are licon.1, licon.1b, ct.1, via.1a, via2.1a and via3.1 among the rules, and `ring_width`, `bus_width`, `gate_pad` and the resistor's `w`. A file that breaks either is refused with the file and the key (`tests/tech.rs` sets each halved length one step odd and two steps even). Other rules may be odd (poly.5 is 11 steps), because the tiler snaps what it halves of them.
+
 The photodiode's domain was drawn at its two corners (`tests/cases/pd_edges.toml`, one finger of 0.25 by 1 um at s = 0.27 um, and 64 fingers of 10 by 100 um at s = 10 um) and with the two odd-grid tiles of `tests/cases/odd_grid.toml`. All four passed DRC, LVS and the lef check in a scratch `signoff run --only drc,lvs,lef` at commit 2ca826d, and the nine tiles of `signoff/photodiode.toml` pass the same checks in every sign-off. Before that commit the 64-finger tile failed Magic's nwell.4 near the top of its well. Only these 13 tiles are shown clean.
 
 `make check-layout` requires every xhigh_po string (poly under polyres, inside urpm) to lie inside a closed p+ tap ring, with a dummy column at each end whose two heads are joined to the ring on li or met1 and which carries no port label. Each photodiode anode (diff under the diode marker and under no poly) must lie inside an nwell and under psdm, and a closed p+ tap ring in the substrate must hold the whole well. A diode marker over no diff or over a transistor's diff fails, and so does an anode only partly under its marker or a diff with neither a gate nor a marker. A file whose only device is a MIM (capm over met3) passes without further checks, but a file with no array, string, MIM or photodiode fails.
@@ -519,7 +521,7 @@ The worst scaling figures of `make signoff`, with R and C extracted, are these.
 
 The PMOS row is the tighter one. On the schematic at ff_hot (`signoff sim signoff/fingers.toml scaling --corner ff_hot --schematic`) it reads 0.9892, because the one-finger array has an odd count, so its right dummy sits on the drain and its leakage adds to the drain current of a single finger. The rest comes from the extracted wiring. A `make signoff` run with `bus_width = 0.8` in `tech/sky130.toml`, which doubles the source and drain buses, moved the extracted figure only from 0.9740 to 0.9746, so we keep 0.4 um.
 
-`signoff/passives.toml` holds the feedback network's cells: `tia3`'s R_F (7 segments of 0.51 um) and C_F (3 by 3 um) from `designs/tia3.toml`, and from `designs/passives.toml` strings of 1 and 32 segments and MIMs of 1 by 1 um (the least that capm.1 allows), 6 by 6 um and 2.505 by 6.325 um (both sides an odd number of grid steps). Each goes through DRC, LVS, RC extraction and the lef check at the five corners of the specification, with rows of our own in `signoff/passives.limits.toml`. `benches/passives/rf_string.sp` drives each string with 10 uA, with `rf_correction` across it, and prints its resistance at the corner's temperature. `benches/passives/cf_mim.sp` drives the top plates at 1 MHz and reads each capacitor from the current of its own bottom plate, which leaves out what the top plate couples to ground. The bounds are the kit's corner spread by hand, k R_body + R_heads for the strings and ca (w + dw)(l + dw) for the capacitors, widened by 3 % for the wiring that extraction adds to a string and by 5 % for the fringe between a MIM's plates. The rows need no supply, which each row's reason says. In `signoff run signoff/passives.toml` at commit 7f3a481 every row was met.
+`signoff/passives.toml` holds the feedback network's cells: `tia3`'s R_F (7 segments of 0.51 um) and C_F (3 by 3 um) from `designs/tia3.toml`, and from `designs/passives.toml` strings of 1 and 32 segments and MIMs of 1 by 1 um (the least that capm.1 allows), 6 by 6 um and 2.505 by 6.325 um (both sides an odd number of grid steps). Each goes through DRC, LVS, RC extraction and the lef check at the five corners of the specification, with rows of our own in `signoff/passives.limits.toml`. `benches/passives/rf_string.sp` drives each string with 10 uA, with `rf_correction` across it, and prints its resistance at the corner's temperature. `benches/passives/cf_mim.sp` drives the top plates at 1 MHz and reads each capacitor from the susceptance of its own bottom plate's current, which leaves out what the top plate couples to ground. In `signoff run signoff/passives.toml` at commit 82aa904, which reads the susceptance, every figure was the same as with the magnitude before it. The bounds are the kit's corner spread by hand, k R_body + R_heads for the strings and ca (w + dw)(l + dw) for the capacitors, widened by 3 % for the wiring that extraction adds to a string and by 5 % for the fringe between a MIM's plates. The rows need no supply, which each row's reason says. In `signoff run signoff/passives.toml` at commit 7f3a481 every row was met.
 
 | row | limit | by hand | extracted, least | extracted, greatest |
 |---|---|---|---|---|
@@ -550,14 +552,33 @@ The fault `half_rf_lvs` (`tests/faults/half_rf_lvs.patch`) makes the tiler draw 
 
 The schematic reads the hand figures exactly (`signoff sim signoff/photodiode.toml capacitance --schematic`: 195.98, 50.95, 83.10 and 155.53 fF at tt, 214.35, 55.24, 91.16 and 170.98 fF at ss, 173.93, 45.86, 73.39 and 136.85 fF at ff). Extraction adds 2.6 % to the default tile, 6.6 % to the narrow one, 4.8 % to the wide one and 1.2 % to the single finger at tt, from the anode's li and met1 to the cathode and the substrate. The junction current rises about 1,800 times from 27 to 85 C and hardly depends on the process corner, so ss and ss_low_rc read the same as ff_hot.
 
-`make check-photodiode` (`checks/photodiode.py`) compares the default tile once by hand. It reads cj, cjsw, mj, mjsw, pb, php and their temperature terms from the kit's files that the tt header includes, and computes C = cj A / (1 + V/pb)^mj + cjsw P / (1 + V/php)^mjsw at 27 C. ngspice refers the temperature terms to its own tnom of 27 C and not to the model's tref of 30 C, which single diodes at 27 and 85 C show. It then runs a small `.ac` of the schematic and of Magic's extraction (`signoff extract signoff/photodiode.toml photodiode`). The schematic must lie within 1 % and the extraction within 5 %, which a missing finger (-11.1 %), a halved or doubled perimeter (-11.3 % and +22.5 %), a doubled area (+77 %) and swapped area and perimeter coefficients (+71 %) all miss in the check's own tests (`tests/test_photodiode.py`). In the `.ci/run` of commit f55397d it printed these figures.
+`make check-photodiode` (`checks/photodiode.py`) compares the default tile and `photodiode_single` by hand. It reads cj, cjsw, mj, mjsw, pb, php and their temperature terms from the kit's files that the tt header includes, and computes C = cj A / (1 + V/pb)^mj + cjsw P / (1 + V/php)^mjsw at 27 C. ngspice refers the temperature terms to its own tnom of 27 C and not to the model's tref of 30 C, which single diodes at 27 and 85 C show. It then runs a small `.ac` of the schematic and of Magic's extraction (`signoff extract signoff/photodiode.toml photodiode`) and reads the susceptance of the anode's current. The schematic must lie within 1 % and the extraction within 5 %, which a missing finger (-11.1 %), a halved or doubled perimeter (-11.3 % and +22.5 %), a doubled area (+77 %) and swapped area and perimeter coefficients (+71 %) all miss in the check's own tests (`tests/test_photodiode.py`). At commit 82aa904 it printed these figures.
 
-| netlist | C at 0.6 V, tt | by hand | error |
-|---|---|---|---|
-| schematic | 195.984 fF | 195.984 fF (151.845 of area, 44.140 of perimeter) | +0.000 % |
-| extracted | 201.056 fF | 195.984 fF | +2.588 % |
+| tile | netlist | C at 0.6 V, tt | by hand | error |
+|---|---|---|---|---|
+| photodiode | schematic | 195.984 fF | 195.984 fF (151.845 of area, 44.140 of perimeter) | +0.000 % |
+| photodiode | extracted | 201.056 fF | 195.984 fF | +2.588 % |
+| photodiode_single | schematic | 155.535 fF | 155.535 fF (149.331 of area, 6.204 of perimeter) | +0.000 % |
+| photodiode_single | extracted | 157.343 fF | 155.535 fF | +1.162 % |
 
 The limit of 5 % is set for the default tile. The narrow tile's wiring alone is 6.6 %, so the check is not run on it.
+
+Every capacitance that a bench or check reads from a current is the susceptance, Im(I)/omega, with the sign that makes it positive, and never the magnitude. The kit's diode has an internal series resistance (`rs_int`, 600 pOhm), and ngspice's rounding across it can give the anode's current an in-phase part. `photodiode_single` is such a tile. Magic rounds its area to 252.254 um2, where the schematic has 252.253575 um2, and at tt the extracted tile reads 157.343 fF as Im(I)/omega and 9,715.321 fF as |I|/omega. The second figure is from a copy of the check patched with `tests/faults/photodiode_magnitude.patch`, run on `build/extracted/photodiode_single.spice` at commit 82aa904. The tile stays in the sign-off, so a bench that reads the magnitude fails there.
+
+The same rounding hides a real conductance. With 812.08 kOhm from anode to cathode of the default tile's schematic, whose conductance equals the junction's susceptance at 1 MHz, ngspice reads no in-phase current at all while each diode keeps the kit's `rs_int`. It reads the full 1.23 uA once `rs_int` is set to 0, as the kit's own ESD diode sets it. `tests/cases/photodiode_leaky.spice` is that case with `rs_int = 0`: the check reads it at +0.000 %, and the patched copy reads it 41.422 % high and fails (`tests/test_photodiode.py`). The in-phase part of a photodiode's current in ngspice is not a figure to read.
+
+`make study-photodiode-wiring` extracts the default tile at six finger lengths (9 fingers of 1 um at s = 1 um) and runs the check on each with a bound of 100 %, which only a broken extraction misses. At commit 82aa904 it printed these figures at tt.
+
+| l | junction by hand | extracted | wiring |
+|---|---|---|---|
+| 1.125 um | 9.173 fF | 14.302 fF | +55.9 % |
+| 3.2 um | 23.334 fF | 27.827 fF | +19.3 % |
+| 5.4 um | 38.347 fF | 42.876 fF | +11.8 % |
+| 12 um | 83.386 fF | 88.093 fF | +5.6 % |
+| 28.5 um | 195.984 fF | 201.056 fF | +2.6 % |
+| 60 um | 410.945 fF | 416.712 fF | +1.4 % |
+
+The wiring adds 4.5 to 5.8 fF at every length, so it is a large share of a short finger's junction and a few percent of a long one's. The source capacitance given to the sizer (the specification's `source_capacitance`) must include it, not only the junction.
 
 The fault `pd_spacing` (`tests/faults/pd_spacing.patch`) makes the tiler draw every gap between an anode and a tap one grid step below diff/tap.3, from the legal s of each tile, while the design reader's own check stays as it is. In the fault's run at commit 946d123 DRC failed on all three tiles, in the kit's KLayout deck (`difftap.3 : min. difftap spacing : 0.27um`, at 18 places on the default tile) and in Magic's full rules (diff/tap.3). That run stops at DRC, so it does not run LVS. A w, s or finger count just past the tiler's domain is refused with the design file and the key, and writes no file (`tests/photodiode.rs`).
 
