@@ -1,3 +1,4 @@
+use ocaline_sizer::error::InputError;
 use ocaline_sizer::tech::{Tech, HALVED};
 
 mod common;
@@ -53,65 +54,49 @@ fn every_halved_length_is_tested() {
     assert_eq!(tested, HALVED);
 }
 
-#[test]
-fn a_halved_length_of_an_odd_number_of_grid_steps_is_refused() {
+/// Loads a copy of the technology file with one value changed, and the copy's path.
+fn load_edited(section: &str, name: &str, value: &str) -> (String, Result<Tech, InputError>) {
     let text = std::fs::read_to_string(root().join("tech/sky130.toml")).unwrap();
-    let folder = std::env::temp_dir().join(format!("ocaline-halved-{}", std::process::id()));
+    let tag = format!("{section}-{name}-{value}").replace(|c: char| !c.is_ascii_alphanumeric(), "_");
+    let folder = std::env::temp_dir().join(format!("ocaline-tech-{tag}-{}", std::process::id()));
     std::fs::create_dir_all(&folder).unwrap();
     let path = folder.join("sky130.toml");
+    std::fs::write(&path, with_value(&text, section, name, value)).unwrap();
+    let result = Tech::load(&path);
+    let _ = std::fs::remove_dir_all(&folder);
+    (path.display().to_string(), result)
+}
 
+#[test]
+fn a_halved_length_of_an_odd_number_of_grid_steps_is_refused() {
     let mut failed = Vec::new();
     for (section, name, odd, even) in CASES {
         let key = format!("{section}.{name}");
-        std::fs::write(&path, with_value(&text, section, name, odd)).unwrap();
-        match Tech::load(&path) {
-            Ok(_) => failed.push(format!("{key} = {odd} loads")),
-            Err(error) => {
+        match load_edited(section, name, odd) {
+            (_, Ok(_)) => failed.push(format!("{key} = {odd} loads")),
+            (path, Err(error)) => {
                 let message = error.to_string();
-                if error.key != key || !message.contains(&path.display().to_string()) || !message.contains("odd number") {
+                if error.key != key || !message.contains(&path) || !message.contains("odd number") {
                     failed.push(format!("{key} = {odd}: {message}"));
                 }
             }
         }
-
-        std::fs::write(&path, with_value(&text, section, name, even)).unwrap();
-        if let Err(error) = Tech::load(&path) {
+        if let (_, Err(error)) = load_edited(section, name, even) {
             failed.push(format!("{key} = {even}: {error}"));
         }
     }
-    let _ = std::fs::remove_dir_all(&folder);
     assert!(failed.is_empty(), "{}", failed.join("\n"));
-}
-
-#[test]
-fn a_halved_rule_off_the_grid_is_refused() {
-    let text = std::fs::read_to_string(root().join("tech/sky130.toml")).unwrap();
-    let folder = std::env::temp_dir().join(format!("ocaline-halved-off-grid-{}", std::process::id()));
-    std::fs::create_dir_all(&folder).unwrap();
-    let path = folder.join("sky130.toml");
-    std::fs::write(&path, with_value(&text, "rule", "\"via3.1\"", "0.202")).unwrap();
-    let error = Tech::load(&path).expect_err("via3.1 = 0.202");
-    let _ = std::fs::remove_dir_all(&folder);
-    assert_eq!(error.key, "rule.\"via3.1\"", "{error}");
-    assert!(error.message.contains("not a positive multiple of the grid"), "{error}");
 }
 
 #[test]
 fn a_rule_off_the_drawing_grid_is_refused() {
-    // licon.11 is never halved, and 0.056 is on the 1 nm grid but not on the 5 nm one
-    let text = std::fs::read_to_string(root().join("tech/sky130.toml")).unwrap();
-    let folder = std::env::temp_dir().join(format!("ocaline-rule-off-grid-{}", std::process::id()));
-    std::fs::create_dir_all(&folder).unwrap();
-    let path = folder.join("sky130.toml");
-    let mut failed = Vec::new();
-    for (value, refused) in [("0.056", true), ("0.06", false)] {
-        std::fs::write(&path, with_value(&text, "rule", "\"licon.11\"", value)).unwrap();
-        match (Tech::load(&path), refused) {
-            (Err(error), true) if error.key == "rule.\"licon.11\"" && error.to_string().contains(&path.display().to_string()) => {}
-            (Ok(_), false) => {}
-            (result, _) => failed.push(format!("licon.11 = {value}: {:?}", result.err().map(|e| e.to_string()))),
-        }
+    // 0.202 and 0.056 are on the 1 nm grid but not on the 5 nm one; licon.11 is never halved
+    for (name, value) in [("\"via3.1\"", "0.202"), ("\"licon.11\"", "0.056")] {
+        let (path, result) = load_edited("rule", name, value);
+        let error = result.expect_err(value);
+        assert_eq!(error.key, format!("rule.{name}"), "{error}");
+        assert!(error.to_string().contains(&path), "{error}");
+        assert!(error.message.contains("not a positive multiple of the grid"), "{error}");
     }
-    let _ = std::fs::remove_dir_all(&folder);
-    assert!(failed.is_empty(), "{}", failed.join("\n"));
+    assert!(load_edited("rule", "\"licon.11\"", "0.06").1.is_ok());
 }
