@@ -196,7 +196,7 @@ class KitModel(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
         cls.folder = Path(tempfile.mkdtemp(prefix="ocaline-photodiode-kit-"))
-        cls.header = photodiode.run_sizer(SIZER, ["models", "tt", "--corners", "signoff/tia_crossings.toml",
+        cls.header = photodiode.run_sizer(SIZER, ["models", "tt", "--corners", str(ROOT / "signoff" / "tia_crossings.toml"),
                                                   "--root", str(ROOT)])
 
     @classmethod
