@@ -18,7 +18,7 @@ fn tiles() -> Vec<Photodiode> {
     for path in [root().join("designs/photodiode.toml"), case("pd_edges.toml"), case("odd_grid.toml")] {
         tiles.extend(Design::load(&path, &root()).unwrap().photodiodes);
     }
-    assert_eq!(tiles.len(), 7);
+    assert_eq!(tiles.len(), 13);
     tiles
 }
 
