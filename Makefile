@@ -15,7 +15,7 @@ MODEL_POINTS := $(wildcard benches/model/*.toml)
 CORNERS := signoff/tia_crossings.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps photodiode tables check-tables check-lengths check-model size check-size bench-search check-distortion agreement check-rf-string check-rf-noise check-bench-rf check-bench-z check-photodiode study-photodiode-wiring cells gds lef netlist check-layout signoff test clean
+.PHONY: all deps photodiode tables check-tables check-lengths check-model size check-size bench-search check-distortion agreement check-rf-string check-rf-noise check-bench-rf check-bench-z check-photodiode study-photodiode-wiring cells gds lef netlist check-layout signoff mc500 test clean
 
 all: tables netlist gds lef check-model check-tables check-lengths size check-distortion check-size agreement check-rf-string check-rf-noise check-bench-rf check-bench-z check-photodiode study-photodiode-wiring check-layout signoff
 
@@ -171,6 +171,27 @@ signoff: netlist gds
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 
+# the mismatch rows over 500 fixed-seed samples at tt on the extracted block, and doc/mc500.md
+# from them; a study, outside make all. signoff sim exits 1 when a sample misses its row, which
+# the report counts, so only its other exits stop here
+MC500_SAMPLES := 500
+MC500_SEED := 0
+mc500: netlist gds lef
+	rm -rf build/mc500
+	@mkdir -p build/mc500
+	start=$$(date +%s); \
+	commit=$$(git rev-parse --short HEAD) || exit 1; \
+	version=$$(signoff --version) || exit 1; \
+	signoff sim signoff/tia.toml op ac --samples $(MC500_SAMPLES) --corner tt --seed $(MC500_SEED) -j $(JOBS) \
+	    --out build/mc500/signoff > build/mc500/sim.log 2>&1; status=$$?; \
+	grep '^row ' build/mc500/sim.log; \
+	case $$status in 0|1) ;; *) echo "mc500: signoff sim exited $$status, see build/mc500/sim.log" >&2; exit 1 ;; esac; \
+	seconds=$$(( $$(date +%s) - start )); \
+	echo "mc500: $(MC500_SAMPLES) samples in $$seconds s on $(JOBS) jobs"; \
+	$(PYTHON) scripts/mc500_report.py --config signoff/tia.toml --run build/mc500/signoff --samples $(MC500_SAMPLES) \
+	    --corner tt --seed $(MC500_SEED) --commit $$commit --signoff "$$version" --seconds $$seconds --jobs $(JOBS) \
+	    --out doc/mc500.md
+
 test: deps
 	cargo test --release --locked
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
@@ -178,4 +199,4 @@ test: deps
 	$(MAKE) all
 
 clean:
-	rm -rf build/gds build/lef build/netlist build/signoff build/tables build/gmid_check build/gmid_lengths build/model_ac build/size build/size_*.txt build/agreement build/distortion build/rf_string build/extracted build/bench_search build/photodiode build/rf_noise build/bench_rf build/bench_z build/photodiode_wiring
+	rm -rf build/gds build/lef build/netlist build/signoff build/tables build/gmid_check build/gmid_lengths build/model_ac build/size build/size_*.txt build/agreement build/distortion build/rf_string build/extracted build/bench_search build/photodiode build/rf_noise build/bench_rf build/bench_z build/photodiode_wiring build/mc500
