@@ -12,6 +12,7 @@ cload out 0 {cload}
 iphoto 0 in dc {idc}
 istep 0 in pwl(0 0 1u 0 1.001u 0.5u)
 
+* R_F at its temperature
 xcorrection in out rf_correction segments={tia3_rf_segments} l={tia3_rf_l}
 
 .control
