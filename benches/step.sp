@@ -37,7 +37,24 @@ if high < low
   quit 1
 end
 
+* The photocurrent pulls the output down, so the step must lower it by about 0.5 uA
+* times Z. A step that never reached the input would leave a quiet loop that passes.
+let before = -1e3
+let after = -1e3
+meas tran before find v(out) at=0.99u
+meas tran after find v(out) at=1.8u
+if before < -1e2 or after < -1e2
+  echo "Error: step: no output level before or after the step"
+  quit 1
+end
+let step_mv = (before - after) * 1000
+if step_mv < 1
+  echo "Error: step: the 0.5 uA step lowered the output by $&step_mv mV"
+  quit 1
+end
+
 let ring = (high - low) * 1000
+echo "step_mv = $&step_mv"
 echo "ring = $&ring"
 .endc
 .end

@@ -58,7 +58,7 @@ class RingTest(unittest.TestCase):
         cls.header = corner_header()
 
     def read_ring(self, peak_to_peak, frequency=437e6, decay=1.0):
-        parameters = f".param ring_pp={peak_to_peak} ring_frequency={frequency} ring_decay={decay}"
+        parameters = f".param ring_pp={peak_to_peak} ring_frequency={frequency} ring_decay={decay} step_drop=10m"
         status, output = run_bench(self.header, (CASES / "step_ring.sp").read_text(), parameters)
         self.assertEqual(status, 0, output)
         found = RING.findall(output)
@@ -94,6 +94,15 @@ class ErrorTest(unittest.TestCase):
         self.assertNotEqual(status, 0, output)
         self.assertIsNone(RING.search(output), output)
         self.assertIn(message, output)
+
+    def test_a_step_that_does_not_move_the_output_ends_in_an_error(self):
+        # 0.5 uA through 20 kOhm would lower the output by 10 mV
+        block = (CASES / "step_ring.sp").read_text()
+        self.assert_error(block, ".param ring_pp=0 ring_frequency=437e6 ring_decay=1 step_drop=0.9m",
+                          "Error: step: the 0.5 uA step lowered the output by 0.9 mV")
+        status, output = run_bench(self.header, block, ".param ring_pp=0 ring_frequency=437e6 ring_decay=1 step_drop=1.1m")
+        self.assertEqual(status, 0, output)
+        self.assertIn("step_mv = 1.1", output)
 
     def test_a_missing_block_ends_in_an_error(self):
         self.assert_error("", "", "unknown subckt")
