@@ -17,28 +17,6 @@ xbody in out rf_noise segments={tia3_rf_segments} l={tia3_rf_l}
 
 .control
 
-* input noise, 1 kHz to 150 MHz as in the noise bench
-noise v(out) iphoto dec 40 1k 150meg
-let head = inoise_total
-set head = "$&head"
-let swept = noise1.frequency
-let last = swept[length(swept) - 1]
-if last > 150meg
-  echo "Error: compress: the noise sweep ran past 150 MHz, to $&last Hz"
-  quit 1
-end
-if last < 140meg
-  echo "Error: compress: the noise sweep stopped at $&last Hz"
-  quit 1
-end
-let total = head
-if last < 150meg
-  noise v(out) iphoto lin 11 $&last 150meg
-  let total = sqrt($head^2 + inoise_total^2)
-end
-set noise = "$&total"
-destroy all
-
 * Amplitude steps, peak to peak. The first run sets the small-signal gain at 5 uA. Then
 * steps of sqrt(2) from 12.5 uA to 400 uA run until the gain has fallen 1 dB, and three
 * geometric halvings narrow the last step to 4.4 %.
@@ -73,12 +51,15 @@ while runs < 15
   destroy all
   let runs = runs + 1
 
-  * small-signal gain
+  * A held output leaves a fundamental of rounding error, near 1e-17 V, so one under
+  * 1 uV is taken as none.
+  if gain * peak < 1u
+    echo "Error: compress: the output holds no 10 MHz fundamental at $&amplitude A peak to peak"
+    quit 1
+  end
+
+  * reference gain, then the compression against it
   if reference = 0
-    if gain <= 0
-      echo "Error: compress: the output holds no 10 MHz fundamental"
-      quit 1
-    end
     let reference = gain
     let low = amplitude
   else
@@ -115,8 +96,32 @@ end
 
 * 1 dB point, linear in dB between the last two steps
 let i1db = 1e6 * low * (high / low)^((1 - low_db) / (high_db - low_db))
-let in_rms = $noise * 1e9
-let dynamic_range = 20 * log10(i1db * 1e-6 / (2 * sqrt(2)) / $noise)
+
+* input noise, 1 kHz to 150 MHz as in the noise bench
+noise v(out) iphoto dec 40 1k 150meg
+let head = inoise_total
+set head = "$&head"
+let swept = noise1.frequency
+let last = swept[length(swept) - 1]
+if last > 150meg
+  echo "Error: compress: the noise sweep ran past 150 MHz, to $&last Hz"
+  quit 1
+end
+if last < 140meg
+  echo "Error: compress: the noise sweep stopped at $&last Hz"
+  quit 1
+end
+let total = head
+if last < 150meg
+  noise v(out) iphoto lin 11 $&last 150meg
+  let total = sqrt($head^2 + inoise_total^2)
+end
+if total <= 0
+  echo "Error: compress: the integrated input noise is $&total A"
+  quit 1
+end
+let in_rms = total * 1e9
+let dynamic_range = 20 * log10(i1db * 1e-6 / (2 * sqrt(2)) / total)
 echo "i1db = $&i1db"
 echo "in_rms = $&in_rms"
 echo "dynamic_range = $&dynamic_range"

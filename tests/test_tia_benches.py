@@ -85,6 +85,12 @@ class ThdTest(unittest.TestCase):
         self.assertIn("Error: thd: the transient gave 4500 points in its last 10 periods, not 5000", output)
         self.assertNotIn("thd_pct", figures)
 
+    def test_an_output_without_a_fundamental_ends_in_an_error(self):
+        status, output, figures = self.thd(stand_in("tia3_dead.sp"))
+        self.assertEqual(status, 1, output)
+        self.assertIn("Error: thd: the output holds no 10 MHz fundamental", output)
+        self.assertNotIn("thd_pct", figures)
+
 
 class CompressTest(unittest.TestCase):
     def test_a_hard_clip_compresses_where_the_fundamental_says(self):
@@ -122,6 +128,13 @@ class CompressTest(unittest.TestCase):
             status, output, figures = run(folder, "compress.sp", deck("compress.sp", stand_in("tia3_linear.sp")))
         self.assertEqual(status, 1, output)
         self.assertIn("Error: compress: the gain has not fallen 1 dB at 400 uA peak to peak", output)
+        self.assertFalse({"i1db", "dynamic_range"} & set(figures))
+
+    def test_an_output_without_a_fundamental_ends_in_an_error(self):
+        with tempfile.TemporaryDirectory() as folder:
+            status, output, figures = run(folder, "compress.sp", deck("compress.sp", stand_in("tia3_dead.sp")))
+        self.assertEqual(status, 1, output)
+        self.assertIn("Error: compress: the output holds no 10 MHz fundamental at 5E-06 A peak to peak", output)
         self.assertFalse({"i1db", "dynamic_range"} & set(figures))
 
 
