@@ -33,12 +33,14 @@ let phase = 2 * pi * 10e6 * time[0, 4999]
 
 * harmonics 1 to 10
 let fundamental = 2 * sqrt(mean(wave * sin(phase))^2 + mean(wave * cos(phase))^2)
+
 * A held output leaves a fundamental of rounding error, near 1e-17 V, so one under 1 uV
 * is taken as none.
 if fundamental < 1u
   echo "Error: thd: the output holds no 10 MHz fundamental"
   quit 1
 end
+
 let distortion = 0
 let harmonic = 2
 while harmonic <= 10

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SIZER = Path(os.environ.get("OCALINE_SIZER", ROOT / "target" / "release" / "ocaline-sizer"))
 
-# the committed R_F string and the specification's source and load
+# a string of 7 segments of 0.51 um, and the specification's source and load
 PARAMETERS = ".param csource=2e-13 cload=1e-13 tia3_rf_segments=7 tia3_rf_l=0.51\n"
 
 
