@@ -38,6 +38,11 @@ if last < 150meg
   let total = sqrt($head^2 + inoise_total^2)
 end
 
+if total <= 0
+  echo "Error: noise: the integrated input noise is $&total A"
+  quit 1
+end
+
 let in_rms = total * 1e9
 echo "in_rms = $&in_rms"
 .endc
