@@ -21,7 +21,7 @@ The plan was reviewed twice before the block existed. The first review worked co
      - The same resistor reads 25.6 kOhm at -40, 27 and 85 C although its model has tc1 near -2.6e-3/K. At ff, -40 C with high resistors the true R_F is 1.34 times nominal and Z is near 31 kOhm.
      - high
      - The sizer applies tc1 and tc2, and every bench that sees R_F includes ``benches/rf_temperature.spice``, whose ``rf_correction`` brings the string to k R_body + R_heads at the corner's temperature. Misses stay listed until the trim exists.
-     - k(T) is written once, as ``rf_body_factor`` of ngspice's ``temper``, so one bench serves every corner. It is held against a hand calculation in ``tests/passives.rs`` for the sizer and in ``tests/test_rf_temperature.py`` for ngspice, at -40 and 85 C with high and low resistors, where a wrong sign of tc1 or a dropped tc2 fails. ``make check-rf-string`` runs the correction on Magic's extraction of ``tia3_rf`` at ss and ff, one DC run at 10 uA each, and holds v/I to k R_body + R_heads by hand within 1 %, which a current of the wrong sense or 1/k in place of k misses by more than 20 %. The sizer's benches, ``make agreement``, ``make check-distortion``, the passives sign-off and the ac and noise benches of ``tia3`` include the correction. ``make check-bench-rf`` reads R_F both ways in the ac bench on the extracted block at tt and holds each reading, and the step between them, to the hand figures. Still to come: the thd and step benches (``unbuilt:bench:thd``, ``unbuilt:bench:step``).
+     - k(T) is written once, as ``rf_body_factor`` of ngspice's ``temper``, so one bench serves every corner. It is held against a hand calculation in ``tests/passives.rs`` for the sizer and in ``tests/test_rf_temperature.py`` for ngspice, at -40 and 85 C with high and low resistors, where a wrong sign of tc1 or a dropped tc2 fails. ``make check-rf-string`` runs the correction on Magic's extraction of ``tia3_rf`` at ss and ff, one DC run at 10 uA each, and holds v/I to k R_body + R_heads by hand within 1 %, which a current of the wrong sense or 1/k in place of k misses by more than 20 %. The sizer's benches, ``make agreement``, ``make check-distortion``, the passives sign-off and the ac and noise benches of ``tia3`` include the correction. ``make check-bench-rf`` reads R_F both ways in the ac bench on the extracted block at tt and holds each reading, and the step between them, to the hand figures. The thd, step and compress benches place the same correction.
    * - R3
      - The feasibility sizing draws 735 uA at ff, 1.26 V, 85 C against 800 uA, and no locked corner was fast and hot.
      - high
@@ -36,7 +36,7 @@ The plan was reviewed twice before the block existed. The first review worked co
      - With 1/2 um loads the sizing shows 1.94 dB of peaking in ``.ac`` and passes every row, yet oscillates at 1.09 V peak-to-peak in ``.tran``.
      - high
      - The sizer rejects closed-loop poles with a damping ratio under 0.5, and the binding row stability comes from a step bench with start-up and a 0.5 uA step at 0, 5 and 10 uA.
-     - the stability row at five corners and every crossing, once the step bench exists
+     - The step bench (``benches/step.sp``) starts the extracted ``tia3`` from every node at 0 and steps it by 0.5 uA, and the stability row read a ring of 0 mV at the five corners and at 0, 5 and 10 uA (``signoff run signoff/tia.toml`` at commit 066f2b2). ``tests/cases/tia3_light_loads.toml``, ``tia3`` with 1/2 um loads, read 795 to 1061 mV of ring on its schematic at every corner while the ac bench read at most 0.89 dB of peaking at tt. The crossings are still to come (``tia_crossings:*``).
    * - R6
      - Peaking at ss rises from 1.27 dB dark to 2.23 dB at 5 uA, so the middle of the range is the worst.
      - high
@@ -46,7 +46,7 @@ The plan was reviewed twice before the block existed. The first review worked co
      - Widening every stage three times raises the current from 276 to 844 uA and THD from 1.06 to 1.42 %, while a stage gain of 2.67 gives 0.68 % but 3.4 dB of peaking at tt.
      - high
      - A MIM C_F across R_F became a compiler cell (0.69 % THD and no peaking with 15 fF), and the sizer searches the P/N ratio for the least HD2 and confirms its finalists with ``.tran``.
-     - The sizer estimates THD from the tables at every corner and photocurrent of the thd row (``src/sizer/distortion.rs``), turns away a point whose estimate misses the row by more than 25 % before any ``.tran``, and confirms the rest in ngspice. ``make check-distortion`` holds the estimate to ``.tran`` at 40 points of four ``tia3`` sizings, at the five locked corners. In the fresh-clone ``.ci/run`` of commit 6740893 its worst error was -19.63 %, and +18.36 % at ff_hot, and both ranked the sizings alike at ss. In ``make size`` of that run the estimate turned away four of the first eight points of the ``tia3`` ranking, which took 4 THD screens, where the ranking of commit 92d8d96 took 7 before the estimate. The search ranks accepted points by supply current, not by the least HD2, so THD only turns points away. The thd row of ``tia3`` itself is still to come (``tia:spec:thd``, ``unbuilt:bench:thd``).
+     - The sizer estimates THD from the tables at every corner and photocurrent of the thd row (``src/sizer/distortion.rs``), turns away a point whose estimate misses the row by more than 25 % before any ``.tran``, and confirms the rest in ngspice. ``make check-distortion`` holds the estimate to ``.tran`` at 40 points of four ``tia3`` sizings, at the five locked corners. In the fresh-clone ``.ci/run`` of commit 6740893 its worst error was -19.63 %, and +18.36 % at ff_hot, and both ranked the sizings alike at ss. In ``make size`` of that run the estimate turned away four of the first eight points of the ``tia3`` ranking, which took 4 THD screens, where the ranking of commit 92d8d96 took 7 before the estimate. The search ranks accepted points by supply current, not by the least HD2, so THD only turns points away. The thd row of the extracted ``tia3`` reads 0.925 % at worst (ss, dark) against 1 % (``signoff run signoff/tia.toml`` at commit 066f2b2).
    * - R8
      - The schematic has no drain junctions and extraction adds about 15 % to each stage node, so 2.0 dB at ss becomes about 2.5 dB. A stage gain of 2.4 gives 52 degrees, not 60.
      - medium
@@ -56,7 +56,7 @@ The plan was reviewed twice before the block existed. The first review worked co
      - ``designs/tia3.toml`` was committed and also rewritten by ``make size``, so the PMOS-cut patch would be overwritten, and a sizer with no solution would stop CI before sign-off.
      - medium
      - The committed design is a source that ``make`` never writes. ``make size`` writes ``build/size`` and prints the difference, and with no solution it gives its best point and the misses, in about the time per point of a search that finds one.
-     - ``make`` writes nothing under ``designs/``, and ``make size`` diffs each proposal against it. ``tests/sized.py`` (``make check-size``) sizes a specification that no point meets, which writes its best point and exits 3, and one that misses only our own margin, which exits 4. It holds the reports of two specifications that no point meets to those of the full second pass of commit 7ed5e84, and ``make bench-search`` gives the time a point of such a search against one that finds a point (0.97 on two cores at commit 6740893). Both pass in the ``.ci/run`` of commit f9ca52e, and ``make size`` there wrote both committed designs again exactly. Still to come: the fault pmos_cut_thd (``unbuilt:fault:pmos_cut_thd``).
+     - ``make`` writes nothing under ``designs/``, and ``make size`` diffs each proposal against it. ``tests/sized.py`` (``make check-size``) sizes a specification that no point meets, which writes its best point and exits 3, and one that misses only our own margin, which exits 4. It holds the reports of two specifications that no point meets to those of the full second pass of commit 7ed5e84, and ``make bench-search`` gives the time a point of such a search against one that finds a point (0.97 on two cores at commit 6740893). Both pass in the ``.ci/run`` of commit f9ca52e, and ``make size`` there wrote both committed designs again exactly. The fault pmos_cut_thd patches ``designs/tia3.toml`` in signoff's copy of the project, which ``make netlist cells`` then builds, and the thd row caught it at 2.295 % (ss, dark) in the same run.
    * - R10
      - The pd_spacing fault, set through the tiler's input, would be refused by its own rule check and crash, and a crash is no catch.
      - medium
@@ -71,7 +71,7 @@ The plan was reviewed twice before the block existed. The first review worked co
      - Peaking, THD, bandwidth and stability are signed off with R_F at its 27 C value, because ngspice drops tc1 and tc2 and only the transimpedance is corrected. On the feasibility stand-in at ss_low_rc, R_F at 0.858 times nominal (its value at 85 C) raises the peaking from 2.97 to 4.03 dB dark and from 4.58 to 5.87 dB at 5 uA. At ff, R_F at 1.19 times nominal (-40 C) lowers the bandwidth from 463 to 375 MHz and raises Z from 19.4 to 23.2 kOhm.
      - high
      - Every bench that sees R_F must set it to its value at the corner's temperature, for example with a noiseless linear VCCS between ``in`` and ``out`` of conductance (1/k - 1)/R_F, where k is the temperature factor and R_F is measured in the same run.
-     - The ac and noise benches of ``tia3`` place ``rf_correction`` across ``in`` and ``out``, so the block's bandwidth and peaking rows are judged with R_F at its value at each corner's temperature. Still to come: the thd and step benches (``unbuilt:bench:thd``, ``unbuilt:bench:step``).
+     - The ac and noise benches of ``tia3`` place ``rf_correction`` across ``in`` and ``out``, and so do the thd, step and compress benches, so every row of the block is judged with R_F at its value at each corner's temperature.
    * - S2
      - The sizer accepts only points that meet every row with margin at every locked corner and every crossing, but a fixed R_F cannot hold 15 to 28 kOhm at every crossing and slow_cold peaks 17.5 dB. No point is ever accepted, and a best point that minimises the worst miss is pulled towards slow_cold, which lowers the stage gain and raises THD at the binding corners.
      - medium

@@ -19,6 +19,7 @@ ocaline-sizer sizes shunt-feedback transimpedance amplifiers for SKY130 at 1.2 V
 | `make check-bench-z` | compares the ac bench's transimpedance at tt with the model's Z0 of the committed design |
 | `make check-photodiode` | compares the junction capacitance at 0.6 V of reverse bias of the default photodiode and of the single-finger tile with the kit's model by hand, in the schematic and in Magic's extraction |
 | `make study-photodiode-wiring` | prints how much the anode's wiring adds to the junction on the default tile at six finger lengths, at tt |
+| `make mc500` | runs the mismatch rows of `tia3` over 500 fixed-seed samples at tt and writes `doc/mc500.md`, outside `make` and CI |
 | `make photodiode` | draws the photodiode tiles alone and merges them into `build/gds/photodiode.gds` |
 | `make lef` | writes the LEF abstract of every cell that the tiler draws |
 
@@ -408,8 +409,25 @@ The benches of `tia3` are plain ngspice decks that signoff runs at each corner o
 | op | `benches/op.sp` | `.op`, with no photocurrent source | `idd` (uA), `vout_dc` (mV) |
 | ac | `benches/ac.sp` | two DC sweeps for R_F, then `.ac` from 1 kHz to 10 GHz at 40 points a decade, on a photocurrent of idc | `rf_kohm`, `rf_corrected_kohm` (kOhm), `k`, `zt_1mhz` (kOhm), `bw_3db` (MHz), `peaking` (dB) |
 | noise | `benches/noise.sp` | `.noise` at `out` against the input current source, 1 kHz to 150 MHz, no photocurrent | `in_rms` (nA) |
+| thd | `benches/thd.sp` | `.tran` of 20 periods of a 10 uA peak-to-peak sine at 10 MHz on a photocurrent of idc, the last 10 resampled on 0.2 ns | `thd_pct` (%) |
+| step | `benches/step.sp` | `.tran` with `uic` for 2 us, vdd ramping from 0 in 100 ns, a 0.5 uA step at 1 us, on a photocurrent of idc | `ring` (mV), `step_mv` (mV) |
+| compress | `benches/compress.sp` | up to 15 `.tran` runs of a rising 10 MHz sine in the dark, then `.noise` as in the noise bench | `i1db` (uA peak to peak), `in_rms` (nA), `dynamic_range` (dB) |
 
-`bw_3db` is the first fall 3 dB below the value at 1 MHz, and `peaking` the greatest |Z| above 1 MHz over the value at 1 MHz, or 0 when there is none. signoff also prints `z1`, `f3db` and `zmax`, the measures behind them.
+`bw_3db` is the first fall 3 dB below the value at 1 MHz, and `peaking` the greatest |Z| above 1 MHz over the value at 1 MHz, or 0 when there is none. signoff also prints `z1`, `f3db` and `zmax`, the measures behind them. Every bench that sees R_F places `rf_correction` across `in` and `out`, so R_F sits at its value at the corner's temperature in the transient benches too.
+
+### Distortion
+
+The thd bench runs 20 periods from the operating point and keeps the last 10. It resamples them on the 0.2 ns grid, checks that exactly 5000 points remain, and takes the Fourier sums of harmonics 1 to 10 over that window. `thd_pct` is the root sum of squares of harmonics 2 to 10 over the fundamental. An output with no fundamental (under 1 uV) stops the run rather than print a figure, because a held output once read 298 %. `tests/test_tia_benches.py` feeds the bench stand-in blocks of known harmonics. 1 % of second and 0.5 % of third read 1.11796 % against 1.11803 % by hand, and 1.01 % of second reads 1.00995 %, above the row. A window of the wrong length and a missing block end in errors.
+
+### Start-up and step
+
+The step bench starts every node at 0 with `uic`, ramps the supply in 100 ns, and adds 0.5 uA to the photocurrent at 1 us. `ring` is the output's peak-to-peak from 1.8 to 2 us. The run stops with an error when it ends before 2 us, and when the step lowers the output by less than 1 mV, since a step that never reached the input would leave a quiet loop that passes. `step_mv` is that fall, 0.5 uA times the transimpedance (10.86 mV at tt in the dark, against 0.5 uA x 21.703 kOhm = 10.85 mV). `tests/test_step_bench.py` holds a 2 mV ring to 2 mV, reads 1.05 mV above the row, and fails a run that stops at 1.5 or 1.9 us, a step of 0.9 mV and a missing block.
+
+An `.ac` bench cannot see this loop oscillate. `tests/cases/tia3_light_loads.toml` is `tia3` with its loads cut to 1/2 um (`load_n = {w = 1, nf = 1}`, `load_p = {w = 2, nf = 1}`), as in the first review. On its schematic (`ocaline-sizer netlist tests/cases/tia3_light_loads.toml --out build/scratch/osc/netlist`, then `signoff sim` of the step and ac benches with `--schematic` from a scratch configuration that points at it, at commit 27096df) the step bench read a ring of 795 to 1061 mV at every corner and photocurrent, an oscillation near 672 MHz at tt. The ac bench read 0.02 to 0.89 dB of peaking at tt and passed every ac row there.
+
+### Compression and dynamic range
+
+The compress bench drives a sine at 10 MHz in the dark. Its first run sets the small-signal gain at 5 uA peak to peak. Steps of sqrt(2) from 12.5 uA then run until the gain has fallen 1 dB, and three geometric halvings narrow the last step to 4.4 %. `i1db` is interpolated in dB between the last two steps. Each step runs 10 periods and keeps the last 5 on a 0.5 ns grid, which reads the fundamental within 0.05 % of the thd bench's 20 periods at tt and ss in a quarter of the time. The bench then runs the noise bench's `.noise`, with `rf_noise` and `rf_correction`, and prints `dynamic_range` = 20 log10((i1db / 2 sqrt 2) / in_rms). No 1 dB fall by 400 uA, no fundamental and zero noise each stop the run. A stand-in that clips at 0.25 V on 10 kOhm reads 63.075 uA against 62.977 uA by hand (`tests/test_tia_benches.py`).
 
 ### R_F in the ac bench
 
@@ -425,7 +443,7 @@ ngspice's decade sweep stops at the last point of its grid below the stop freque
 
 ### Figures of the extracted block
 
-`signoff run signoff/tia.toml` at commit a355754 (8 cores, 42 s) met every row that the three benches measure, at the five corners and at 0, 5 and 10 uA where the row asks for them. These are the worst figures of that run.
+`signoff run signoff/tia.toml` at commit 066f2b2 (8 cores, 279 s) ended SIGNOFF PASS. It met every binding row at the five corners and at the photocurrents that each row names. These are the worst figures of that run.
 
 | row | worst | corner, photocurrent | limit | schematic, worst |
 |---|---|---|---|---|
@@ -434,12 +452,16 @@ ngspice's decade sweep stops at the last point of its grid below the stop freque
 | peaking | 0.294 dB | ss_low_rc, 5 uA | at most 2 dB | 0 dB |
 | input_noise | 21.099 nA | ss_low_rc | at most 50 nA | 20.335 nA |
 | supply_current | 665.91 uA | ff_hot | at most 800 uA | 679.76 uA |
+| thd | 0.925 % | ss, dark | at most 1 % | 0.896 % |
+| stability | 0 mV | every point | at most 1 mV | 0 mV |
 | transimpedance_mismatch | 19.653 to 23.465 kOhm | tt, dark, 40 samples | 15 to 28 kOhm | 19.92 to 23.22 kOhm |
 | supply_current_mismatch | 251.10 uA | tt, 40 samples | at most 800 uA | 255.6 uA |
 | output_dc_spread (stretch) | 3.21 mV | tt, sigma of 40 samples | at most 10 mV | 2.76 mV |
 | area (stretch) | 729.38 um2 | the drawn block | at most 2500 um2 | |
+| compression (stretch) | 38.51 uA, missed | ss | at least 40 uA | 39.21 uA |
+| dynamic_range (stretch) | 56.61 dB, missed | ss | at least 60 dB | 57.13 dB |
 
-The rows thd and stability wait for their benches, and compression and dynamic_range (stretch) for the compress bench, so they stay in `signoff/pending`. The extracted block keeps the schematic's margins. Its wiring raises the bandwidth a little, as the plan's preview with 10 fF a node found, and brings 0.29 dB of peaking at ss_low_rc.
+The schematic column of the rows thd, stability, compression and dynamic_range is from `signoff sim signoff/tia.toml thd step compress --schematic -j 6` at commit 066f2b2. Its thd of 0.8956 % at ss in the dark equals, to the printed digits, a scratch deck of our own that follows the same method on the same schematic. The two stretch rows of the compress bench are missed at ss, and dynamic_range also at tt and ss_low_rc, so they are listed in `signoff/pending` with their worst figures. The THD margin is thin at ss in the dark (0.925 % against 1 %). The extracted block keeps the schematic's other margins. Its wiring raises the bandwidth a little, as the plan's preview with 10 fF a node found, and brings 0.29 dB of peaking at ss_low_rc.
 
 | corner | idd (uA) | in_rms (nA) | zt_1mhz (kOhm), 0 / 5 / 10 uA | bw_3db (MHz), 0 / 5 / 10 uA | peaking (dB), 0 / 5 / 10 uA |
 |---|---|---|---|---|---|
@@ -449,7 +471,19 @@ The rows thd and stability wait for their benches, and compression and dynamic_r
 | ff_hot | 665.91 | 17.764 | 15.691 / 15.775 / 15.726 | 189.45 / 195.43 / 193.04 | 0 / 0 / 0 |
 | ss_low_rc | 159.79 | 21.099 | 16.120 / 16.326 / 16.130 | 317.85 / 339.10 / 316.74 | 0.087 / 0.294 / 0.047 |
 
-The same run planted both faults of the block. `half_rf_gain` read 7.16 to 9.92 kOhm over the 15 points of the transimpedance row (7.16 kOhm at ff_hot in the dark), about half of the block's own 15.69 to 22.04 kOhm, so the correction of R_F does not hide it. `in_out_short` failed LVS ("the ports in and out are shorted"). signoff will not extract a block whose ports are shorted, so the short's gain cannot be simulated and no spec fault is planted for it.
+| corner | thd_pct (%), 0 / 5 uA | ring (mV), 0 / 5 / 10 uA | step_mv (mV), 0 / 5 / 10 uA | i1db (uA) | dynamic_range (dB) |
+|---|---|---|---|---|---|
+| tt | 0.7994 / 0.2767 | 0 / 0 / 0 | 10.865 / 11.018 / 10.740 | 41.485 | 59.139 |
+| ss | 0.9253 / 0.4279 | 0 / 0 / 0 | 10.689 / 10.797 / 10.431 | 38.508 | 56.608 |
+| ff | 0.7653 / 0.2685 | 0 / 0 / 0 | 10.754 / 10.944 / 10.744 | 45.533 | 61.914 |
+| ff_hot | 0.3563 / 0.0575 | 0 / 0 / 0 | 7.850 / 7.888 / 7.859 | 53.707 | 60.579 |
+| ss_low_rc | 0.6419 / 0.1482 | 0 / 0 / 0 | 8.068 / 8.163 / 8.054 | 50.073 | 58.476 |
+
+A ring of 0 is no skipped figure. The settled output repeats to the last digit over the final 200 ns. The compress bench's `in_rms` equals the noise bench's at every corner.
+
+The same run planted the three faults of the block. `pmos_cut_thd` (`tests/faults/pmos_cut_thd.patch`) cuts the PMOS width of every stage, driver and load, to 40 %, so the self-bias point drops (from 690 to 650 mV at tt on the schematic) and the output swings unevenly about it. It read 2.295 % of THD at ss in the dark, and 4 of the 10 points of the thd row were past 1 %. In a scratch sweep of the schematic with a copy of the thd deck's method (`build/scratch/pmos`, not kept), cuts to 60 %, 40 %, 30 % and 20 % read 1.65, 2.21, 2.63 and 3.36 % at ss in the dark, against 0.90 % uncut. `half_rf_gain` read 7.16 to 9.92 kOhm over the 15 points of the transimpedance row (7.16 kOhm at ff_hot in the dark), about half of the block's own 15.69 to 22.04 kOhm, so the correction of R_F does not hide it. `in_out_short` failed LVS ("the ports in and out are shorted"). signoff will not extract a block whose ports are shorted, so the short's gain cannot be simulated and no spec fault is planted for it.
+
+`make mc500` runs the op and ac benches over 500 mismatch samples at tt (`signoff sim signoff/tia.toml op ac --samples 500 --corner tt --seed 0`), and `scripts/mc500_report.py` writes `doc/mc500.md` from them. At commit 7b0516c every sample held both rows, `zt_1mhz` spread from 19.32 to 24.27 kOhm with a sigma of 0.874 kOhm, and `vout_dc` had a sigma of 3.14 mV. The run took 407 s on 2 cores.
 
 ### Figures on the schematic
 
