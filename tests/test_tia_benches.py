@@ -123,19 +123,18 @@ class CompressTest(unittest.TestCase):
             self.assertEqual(status, 0, output)
         self.assertAlmostEqual(compress["in_rms"], noise["in_rms"], delta=1e-4 * noise["in_rms"])
 
-    def test_a_block_that_never_compresses_ends_in_an_error(self):
+    def assert_stops(self, case, message):
         with tempfile.TemporaryDirectory() as folder:
-            status, output, figures = run(folder, "compress.sp", deck("compress.sp", stand_in("tia3_linear.sp")))
+            status, output, figures = run(folder, "compress.sp", deck("compress.sp", stand_in(case)))
         self.assertEqual(status, 1, output)
-        self.assertIn("Error: compress: the gain has not fallen 1 dB at 400 uA peak to peak", output)
+        self.assertIn(message, output)
         self.assertFalse({"i1db", "dynamic_range"} & set(figures))
 
+    def test_a_block_that_never_compresses_ends_in_an_error(self):
+        self.assert_stops("tia3_linear.sp", "Error: compress: the gain has not fallen 1 dB at 400 uA peak to peak")
+
     def test_an_output_without_a_fundamental_ends_in_an_error(self):
-        with tempfile.TemporaryDirectory() as folder:
-            status, output, figures = run(folder, "compress.sp", deck("compress.sp", stand_in("tia3_dead.sp")))
-        self.assertEqual(status, 1, output)
-        self.assertIn("Error: compress: the output holds no 10 MHz fundamental at 5E-06 A peak to peak", output)
-        self.assertFalse({"i1db", "dynamic_range"} & set(figures))
+        self.assert_stops("tia3_dead.sp", "Error: compress: the output holds no 10 MHz fundamental at 5E-06 A peak to peak")
 
 
 if __name__ == "__main__":
