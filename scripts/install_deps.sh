@@ -25,7 +25,7 @@ if ! "$python" -c 'import sympy' 2>/dev/null; then
 fi
 
 # tools that come with the machine and cannot be installed from a registry
-for tool in cargo signoff ngspice magic netgen; do
+for tool in cargo signoff ngspice magic netgen xschem openvaf; do
     if ! command -v "$tool" >/dev/null; then
         echo "install_deps: $tool is not on PATH" >&2
         exit 1
