@@ -15,9 +15,9 @@ MODEL_POINTS := $(wildcard benches/model/*.toml)
 CORNERS := signoff/tia_crossings.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps photodiode tables check-tables check-lengths check-model size check-size bench-search check-distortion agreement check-rf-string check-rf-noise check-bench-rf check-bench-z check-photodiode study-photodiode-wiring cells gds lef netlist check-layout signoff mc500 test clean
+.PHONY: all deps photodiode tables check-tables check-lengths check-model size check-size bench-search check-distortion agreement check-rf-string check-rf-noise check-bench-rf check-bench-z check-photodiode study-photodiode-wiring veriloga check-veriloga cells gds lef netlist check-layout signoff mc500 test clean
 
-all: tables netlist gds lef check-model check-tables check-lengths size check-distortion check-size agreement check-rf-string check-rf-noise check-bench-rf check-bench-z check-photodiode study-photodiode-wiring check-layout signoff
+all: tables netlist gds lef check-model check-tables check-lengths size check-distortion check-size agreement check-rf-string check-rf-noise check-bench-rf check-bench-z check-photodiode study-photodiode-wiring veriloga check-veriloga check-layout signoff
 
 deps: build/.deps
 
@@ -129,6 +129,19 @@ study-photodiode-wiring: netlist cells lef
 	        --extracted-limit 100 --out build/photodiode_wiring || exit 1; \
 	done
 
+# the behavioural model of tia3, for benches that load it with osdi
+veriloga: build/veriloga/tia3.osdi
+
+build/veriloga/tia3.osdi: veriloga/tia3.va veriloga/tia3_fit.va
+	@mkdir -p build/veriloga
+	openvaf veriloga/tia3.va -o $@
+
+# the model's |Z| at 1 MHz, bandwidth and sense against the extracted block's, both in the ac
+# bench's arrangement at tt in the dark; the fit itself (veriloga/fit_tia3.py) is run by hand
+check-veriloga: veriloga netlist cells
+	signoff extract signoff/tia.toml tia3
+	$(PYTHON) checks/veriloga.py --va veriloga/tia3.va --extracted build/extracted/tia3.spice --out build/veriloga/check
+
 # the block netlists, and the source and load that the tia benches read
 netlist: $(SIZER) $(DESIGNS) $(BLOCKS) specs/tia3.toml tech/sky130.toml
 	for design in $(DESIGNS) $(BLOCKS); do $(SIZER) netlist $$design --out build/netlist || exit 1; done
@@ -199,4 +212,4 @@ test: deps
 	$(MAKE) all
 
 clean:
-	rm -rf build/gds build/lef build/netlist build/signoff build/tables build/gmid_check build/gmid_lengths build/model_ac build/size build/size_*.txt build/agreement build/distortion build/rf_string build/extracted build/bench_search build/photodiode build/rf_noise build/bench_rf build/bench_z build/photodiode_wiring build/mc500
+	rm -rf build/gds build/lef build/netlist build/signoff build/tables build/gmid_check build/gmid_lengths build/model_ac build/size build/size_*.txt build/agreement build/distortion build/rf_string build/extracted build/bench_search build/photodiode build/rf_noise build/bench_rf build/bench_z build/photodiode_wiring build/mc500 build/veriloga
