@@ -177,7 +177,7 @@ def fit_second_order(frequency, z, source):
     if not (np.isfinite([z0, b1, b2]).all() and b1 > 0 and b2 > 0):
         raise CheckError(f"{source}: the response is not a second-order low-pass (b1 = {b1:g}, b2 = {b2:g})")
     # The block's response falls faster past its -3 dB point than two poles can, so the
-    # least-squares fit puts the edge about 5 % low. We keep its Q and move wn instead.
+    # least-squares fit puts the edge 4 to 7 % low. We keep its Q and move wn instead.
     q = math.sqrt(b2) / b1
     omega = 2 * math.pi * target_edge / edge_ratio(q)
     model = z0 / (1 + s / (q * omega) + (s / omega) ** 2)
