@@ -542,6 +542,22 @@ Three checks compare what the benches add and print with figures worked out anot
 
 `checks/bench_z.py` takes the model's Z0 at tt in the dark and the bench's `zt_1mhz` from the same signoff run. The model agreed with ngspice `.ac` within 0.3 % at tt (see Agreement with ngspice), and extraction adds about 0.9 % to R_F and so to Z, which leaves about 2 % for the routing inside the 3 % limit. Both figures must be positive. In `checks/bench_z.py` at commit a355754 the extracted block read 21,703.0 Ohm against 21,482.6 Ohm (+1.026 %), and at commit f6284d7 the schematic read 21,533.0 Ohm (+0.235 %). This check cannot see a reversed correction, which moves Z by about 0.9 % at tt. `make check-bench-rf` does.
 
+## Views
+
+### Behavioural model
+
+`veriloga/tia3.va` is a Verilog-A model of `tia3` for system benches that do not need the transistors. It has the block's ports (`in`, `out`, `vdd`, `vss`) and one parameter, the photocurrent `idc` at which it is used (0 to 10 uA). The model senses the current into `in` through 10 Ohm to the input's dark level, and its output follows Z(s) = Z0 / (1 + s/(Q omega_n) + s^2/omega_n^2) about `vout_dc`. It draws `idd` from vdd and adds a white input noise current of in_rms over the noise bench's band. Because the source capacitance draws almost nothing through that low input resistance, the fitted Z(s) holds the effect of the specification's `csource` and `cload`, and the model is valid only at those values.
+
+`veriloga/fit_tia3.py` writes the values into `veriloga/tia3_fit.va`. It fits Z0, omega_n and Q to the extracted block's `.ac` response at tt at 0, 5 and 10 uA by least squares on the complex response up to 1.5 times the -3 dB point, then moves omega_n so that the model's -3 dB point lands on the block's, because the block falls faster past its edge than two poles can. A plain fit put the edge 4 to 7 % low. It takes `idd`, `vout_dc` and `in_rms` from `signoff sim signoff/tia.toml op noise --corner tt --samples 0`. It is run by hand after a change to the design, with the extracted block in place (`signoff extract signoff/tia.toml tia3`, then `$PYTHON_EXE veriloga/fit_tia3.py`). The committed values are from commit dac4cd5.
+
+| idc | Z0 | f_n | Q | omega_n moved | residual, rms of Z0 |
+|---|---|---|---|---|---|
+| 0 | -21,704 Ohm | 221.45 MHz | 0.559 | +5.23 % | 1.88 % |
+| 5 uA | -22,038 Ohm | 233.11 MHz | 0.583 | +6.56 % | 2.45 % |
+| 10 uA | -21,531 Ohm | 217.57 MHz | 0.543 | +4.38 % | 1.55 % |
+
+`make veriloga` compiles the model with openvaf to `build/veriloga/tia3.osdi`, which a deck loads with `osdi` in its `.spiceinit` or signoff with `[spice] osdi`. `make check-veriloga` (`checks/veriloga.py`) runs the model and the extracted block side by side in the ac bench's arrangement at tt in the dark. It holds |Z| at 1 MHz within 2 %, the -3 dB bandwidth within 5 % and the sign of Re Z at 1 kHz to the block's, which inverts. In `make check-veriloga` at commit 9a15269 the model read 21.704 kOhm against 21.703 kOhm (+0.003 %) and 166.4 MHz against 166.4 MHz. Its tests (`tests/test_veriloga.py`) plant a model of the wrong sense, one with Z doubled (+100 %) and one with `in` and `out` swapped in the port list, and each fails.
+
 ## Sign-off
 
 `signoff/tia.limits.toml` is an exact copy of the locked specification, refreshed with `rsync -rl --exclude pending ../shared/lock/ .` whenever the lock changes. `signoff/fingers.toml` holds both arrays at every finger count from 1 to 32 (w = 1 um, L = 0.35 um) and the sweep of the tiler's domain, 176 arrays in all, and the three stages of `designs/stage_sweep.toml`, at the five corners of the specification. Its scaling rows take the drain current of the extracted 32-finger array over 32 times that of the one-finger array, at VGS = VDS = vdd/2, and hold it within 0.97 to 1.03.
