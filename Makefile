@@ -15,9 +15,9 @@ MODEL_POINTS := $(wildcard benches/model/*.toml)
 CORNERS := signoff/tia_crossings.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps photodiode tables check-tables check-lengths check-model size check-size bench-search check-distortion agreement check-rf-string check-rf-noise check-bench-rf check-bench-z check-photodiode study-photodiode-wiring cells gds lef netlist check-layout signoff mc500 test clean
+.PHONY: all deps photodiode tables check-tables check-lengths check-model size check-size bench-search check-distortion agreement check-rf-string check-rf-noise check-bench-rf check-bench-z check-photodiode study-photodiode-wiring symbol-check cells gds lef netlist check-layout signoff mc500 test clean
 
-all: tables netlist gds lef check-model check-tables check-lengths size check-distortion check-size agreement check-rf-string check-rf-noise check-bench-rf check-bench-z check-photodiode study-photodiode-wiring check-layout signoff
+all: tables netlist gds lef check-model check-tables check-lengths size check-distortion check-size agreement check-rf-string check-rf-noise check-bench-rf check-bench-z check-photodiode study-photodiode-wiring symbol-check check-layout signoff
 
 deps: build/.deps
 
@@ -129,6 +129,12 @@ study-photodiode-wiring: netlist cells lef
 	        --extracted-limit 100 --out build/photodiode_wiring || exit 1; \
 	done
 
+# tia3's xschem symbol in its testbench, on the extracted block at tt in the dark, against the
+# ac bench's figures for the same block
+symbol-check: netlist cells
+	signoff extract signoff/tia.toml tia3 -j $(JOBS)
+	$(PYTHON) checks/symbol_check.py --out build/symbol_check
+
 # the block netlists, and the source and load that the tia benches read
 netlist: $(SIZER) $(DESIGNS) $(BLOCKS) specs/tia3.toml tech/sky130.toml
 	for design in $(DESIGNS) $(BLOCKS); do $(SIZER) netlist $$design --out build/netlist || exit 1; done
@@ -199,4 +205,4 @@ test: deps
 	$(MAKE) all
 
 clean:
-	rm -rf build/gds build/lef build/netlist build/signoff build/tables build/gmid_check build/gmid_lengths build/model_ac build/size build/size_*.txt build/agreement build/distortion build/rf_string build/extracted build/bench_search build/photodiode build/rf_noise build/bench_rf build/bench_z build/photodiode_wiring build/mc500
+	rm -rf build/gds build/lef build/netlist build/signoff build/tables build/gmid_check build/gmid_lengths build/model_ac build/size build/size_*.txt build/agreement build/distortion build/rf_string build/extracted build/bench_search build/photodiode build/rf_noise build/bench_rf build/bench_z build/photodiode_wiring build/mc500 build/symbol_check
