@@ -544,6 +544,12 @@ Three checks compare what the benches add and print with figures worked out anot
 
 ## Views
 
+### Symbol and testbench
+
+`xschem/tia3.sym` places `tia3` in xschem with its pins in the schematic's order (`in`, `out`, `vdd`, `vss`). It is a primitive, so xschem writes only the instance line and never a subcircuit, because the block's netlist comes from our netlister and from extraction. `xschem/tia3_tb.sch` places it with the supply at `{vdd}`, vss at ground, `{csource}` on `in`, `{cload}` on `out` and an AC current into `in`, and includes `build/netlist/tia3_params.spice`, so the capacitances follow the specification. Open it from `xschem/`, whose `xschemrc` finds the symbol.
+
+`make symbol-check` (`checks/symbol_check.py`) extracts `tia3`, netlists the testbench with xschem in batch mode, simulates it on the extracted block at tt in the dark, and compares |Z| at 1 MHz and the -3 dB bandwidth with the ac bench's figures for the same block (`signoff sim signoff/tia.toml ac --corner tt --at idc=0 --samples 0`). The two are the same circuit, so they must agree within 0.5 % on Z and 1 % on the bandwidth. In `make symbol-check` at commit 612e1b0 the testbench read 21.703 kOhm (+0.002 %) and 166.4 MHz (-0.002 %). A symbol with `in` and `out` swapped read 0.218 kOhm and 600.7 MHz, and one with `vdd` and `vss` swapped 31.13 kOhm and 9.46 MHz, and both fail (`tests/test_symbol_check.py`, which plants them with patches in `tests/faults/`). The check refuses a typed-in capacitance or supply, a testbench with no or two `tia3` instances and an extracted block whose ports differ from the schematic's.
+
 ### Behavioural model
 
 `veriloga/tia3.va` is a Verilog-A model of `tia3` for system benches that do not need the transistors. It has the block's ports (`in`, `out`, `vdd`, `vss`) and one parameter, the photocurrent `idc` at which it is used (0 to 10 uA). The model senses the current into `in` through 10 Ohm to the input's dark level, and its output follows Z(s) = Z0 / (1 + s/(Q omega_n) + s^2/omega_n^2) about `vout_dc`. It draws `idd` from vdd and adds a white input noise current of in_rms over the noise bench's band. Because the source capacitance draws almost nothing through that low input resistance, the fitted Z(s) holds the effect of the specification's `csource` and `cload`, and the model is valid only at those values.
