@@ -19,9 +19,10 @@ ROOT = Path(__file__).resolve().parent.parent
 BLOCK = "tia3"
 DARK = 0.0
 # The testbench and the ac bench hold the same circuit, sweep and measures, so they agree to
-# a few digits. The limits leave room for the rounding of signoff's printout alone.
-Z_LIMIT = 0.005
-BANDWIDTH_LIMIT = 0.01
+# a few digits. The limits leave room for the rounding of signoff's printout, and are tight
+# because a deck without rf_correction reads Z only 0.47 % high and the bandwidth 0.66 % low.
+Z_LIMIT = 0.001
+BANDWIDTH_LIMIT = 0.002
 TIMEOUT_S = 120
 
 

@@ -105,7 +105,7 @@ class SymbolCheck(unittest.TestCase):
         testbench.write_text(text.replace(old, new, 1))
         return testbench
 
-    def check(self, testbench=None, **given):
+    def check(self, testbench=None, module=None, **given):
         inputs = {"testbench": testbench or self.folder / "xschem" / "tia3_tb.sch",
                   "netlist": self.netlist / "tia3.spice", "extracted": self.extracted,
                   "values": self.netlist / "tia3_values.spice", "params": self.netlist / "tia3_params.spice",
@@ -114,7 +114,7 @@ class SymbolCheck(unittest.TestCase):
         arguments = [word for key, value in inputs.items() if value is not None for word in (f"--{key}", str(value))]
         output = io.StringIO()
         with contextlib.chdir(ROOT), contextlib.redirect_stdout(output), contextlib.redirect_stderr(output):
-            status = symbol_check.main(arguments)
+            status = (module or symbol_check).main(arguments)
         return status, output.getvalue()
 
     def fails_on(self, status, output, *words):
@@ -145,6 +145,20 @@ class SymbolCheck(unittest.TestCase):
         self.assertEqual(status, 1, output)
         self.assertEqual(rows(output), {"pins": "FAIL", "zt_1mhz": "FAIL", "bw_3db": "FAIL"}, output)
         self.assertIn("x1 in out vss vdd tia3", output)
+
+    def test_a_deck_without_the_r_f_correction_fails(self):
+        copy = self.folder / "copies" / self.name()
+        shutil.copytree(ROOT / "checks", copy / "checks")
+        # the copy reads the project's files from its own root
+        for entry in ("benches", "signoff", "tech", "designs", "specs"):
+            (copy / entry).symlink_to(ROOT / entry)
+        run(["patch", "-p1", "-d", copy, "-i", FAULTS / "symbol_check_no_correction.patch"])
+        found = importlib.util.spec_from_file_location("symbol_check_bugged", copy / "checks" / "symbol_check.py")
+        bugged = importlib.util.module_from_spec(found)
+        found.loader.exec_module(bugged)
+        status, output = self.check(module=bugged)
+        self.assertEqual(status, 1, output)
+        self.assertEqual(rows(output), {"pins": "pass", "zt_1mhz": "FAIL", "bw_3db": "FAIL"}, output)
 
     def test_a_schematic_beside_the_symbol_is_left_alone(self):
         testbench = self.copy()

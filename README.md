@@ -548,7 +548,7 @@ Three checks compare what the benches add and print with figures worked out anot
 
 `xschem/tia3.sym` places `tia3` in xschem with its pins in the schematic's order (`in`, `out`, `vdd`, `vss`). It is a primitive, so xschem writes only the instance line and never a subcircuit, because the block's netlist comes from our netlister and from extraction. `xschem/tia3_tb.sch` places it with the supply at `{vdd}`, vss at ground, `{csource}` on `in`, `{cload}` on `out` and an AC current into `in`, and includes `build/netlist/tia3_params.spice`, so the capacitances follow the specification. Open it from `xschem/`, whose `xschemrc` finds the symbol.
 
-`make symbol-check` (`checks/symbol_check.py`) extracts `tia3`, netlists the testbench with xschem in batch mode, simulates it on the extracted block at tt in the dark, and compares |Z| at 1 MHz and the -3 dB bandwidth with the ac bench's figures for the same block (`signoff sim signoff/tia.toml ac --corner tt --at idc=0 --samples 0`). The two are the same circuit, so they must agree within 0.5 % on Z and 1 % on the bandwidth. In `make symbol-check` at commit 612e1b0 the testbench read 21.703 kOhm (+0.002 %) and 166.4 MHz (-0.002 %). Run on copies of the symbol patched with `tests/faults/symbol_in_out_swapped.patch` and `symbol_vdd_vss_swapped.patch` at commit dac4cd5, the check read 0.218 kOhm and 600.7 MHz with `in` and `out` swapped and 31.13 kOhm and 9.46 MHz with `vdd` and `vss` swapped, and failed both, as `tests/test_symbol_check.py` requires. The check refuses a typed-in capacitance or supply, a testbench with no or two `tia3` instances and an extracted block whose ports differ from the schematic's.
+`make symbol-check` (`checks/symbol_check.py`) extracts `tia3`, netlists the testbench with xschem in batch mode, simulates it on the extracted block at tt in the dark, and compares |Z| at 1 MHz and the -3 dB bandwidth with the ac bench's figures for the same block (`signoff sim signoff/tia.toml ac --corner tt --at idc=0 --samples 0`). The two are the same circuit, so they must agree within 0.1 % on Z and 0.2 % on the bandwidth, which leaves room for signoff's five printed digits. A deck without `rf_correction` reads Z 0.47 % high and the bandwidth 0.66 % low at tt, and fails (`tests/faults/symbol_check_no_correction.patch`). In `make symbol-check` at commit 612e1b0 the testbench read 21.703 kOhm (+0.002 %) and 166.4 MHz (-0.002 %). Run on copies of the symbol patched with `tests/faults/symbol_in_out_swapped.patch` and `symbol_vdd_vss_swapped.patch` at commit dac4cd5, the check read 0.218 kOhm and 600.7 MHz with `in` and `out` swapped and 31.13 kOhm and 9.46 MHz with `vdd` and `vss` swapped, and failed both, as `tests/test_symbol_check.py` requires. The check refuses a typed-in capacitance or supply, a testbench with no or two `tia3` instances and an extracted block whose ports differ from the schematic's.
 
 ### Behavioural model
 
