@@ -20,6 +20,8 @@ ocaline-sizer sizes shunt-feedback transimpedance amplifiers for SKY130 at 1.2 V
 | `make check-photodiode` | compares the junction capacitance at 0.6 V of reverse bias of the default photodiode and of the single-finger tile with the kit's model by hand, in the schematic and in Magic's extraction |
 | `make study-photodiode-wiring` | prints how much the anode's wiring adds to the junction on the default tile at six finger lengths, at tt |
 | `make mc500` | runs the mismatch rows of `tia3` over 500 fixed-seed samples at tt and writes `doc/mc500.md`, outside `make` and CI |
+| `make symbol-check` | netlists the xschem testbench of `tia3` and compares its `.ac` on the extracted block with the ac bench |
+| `make veriloga`, `make check-veriloga` | compile the Verilog-A model of `tia3` and compare it with the extracted block at tt |
 | `make photodiode` | draws the photodiode tiles alone and merges them into `build/gds/photodiode.gds` |
 | `make lef` | writes the LEF abstract of every cell that the tiler draws |
 
@@ -33,7 +35,9 @@ ocaline-sizer sizes shunt-feedback transimpedance amplifiers for SKY130 at 1.2 V
 | Rust (cargo) | the `ocaline-sizer` binary |
 | KLayout's Python module, in `$PYTHON_EXE` | `scripts/merge_gds.py` and `checks/layout_rules.py` |
 | sympy 1.14.0, in `$PYTHON_EXE` | `checks/derive_tia.py` |
-| ngspice, Magic, Netgen | called by `signoff` |
+| ngspice, Magic, Netgen | called by `signoff`, and ngspice by our own checks |
+| xschem | `make symbol-check` netlists `xschem/tia3_tb.sch` |
+| openvaf | `make veriloga` compiles `veriloga/tia3.va` |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means a block is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make` prints.
 
