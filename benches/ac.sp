@@ -50,6 +50,9 @@ echo "rf_corrected_kohm = $&rf_corrected_kohm"
 alter itest dc = 0
 ac dec 40 1k 10g
 
+* |Z| for the datasheet, in the run's own folder
+wrdata ac_z vm(out)
+
 * A failed meas leaves its vector as it was, so each one is seeded with a value
 * that it cannot return and tested, and the run stops with an error.
 let z1 = -1

@@ -30,6 +30,8 @@ let high_db = 0
 let coarse = 0
 let halvings = 0
 let runs = 0
+let amplitudes = vector(15) * 0
+let distortions = vector(15) * 0
 while runs < 15
 
   * Only the fundamental is read here, so 10 periods with the last 5 kept on a 0.5 ns
@@ -48,8 +50,6 @@ while runs < 15
   let wave = v(out)[0, 999]
   let phase = 2 * pi * 10e6 * time[0, 999]
   let gain = 2 * sqrt(mean(wave * sin(phase))^2 + mean(wave * cos(phase))^2) / peak
-  destroy all
-  let runs = runs + 1
 
   * A held output leaves a fundamental of rounding error, near 1e-17 V, so one under
   * 1 uV is taken as none.
@@ -57,6 +57,20 @@ while runs < 15
     echo "Error: compress: the output holds no 10 MHz fundamental at $&amplitude A peak to peak"
     quit 1
   end
+
+  * THD at this step, harmonics 2 to 10 as in the thd bench, over the same 5 periods
+  let distortion = 0
+  let harmonic = 2
+  while harmonic <= 10
+    let sine = 2 * mean(wave * sin(harmonic * phase))
+    let cosine = 2 * mean(wave * cos(harmonic * phase))
+    let distortion = distortion + sine^2 + cosine^2
+    let harmonic = harmonic + 1
+  end
+  let amplitudes[runs] = amplitude
+  let distortions[runs] = 100 * sqrt(distortion) / (gain * peak)
+  destroy all
+  let runs = runs + 1
 
   * reference gain, then the compression against it
   if reference = 0
@@ -93,6 +107,17 @@ if halvings < 3
   echo "Error: compress: the steps ended before the bracket was narrowed"
   quit 1
 end
+
+* Amplitude and THD of every step, for the datasheet. They are written from a plot of
+* their own, because wrdata writes only as many points as the plot's scale holds, and
+* the scale of the constants is one point long.
+let last_step = runs - 1
+setplot new
+let step_amplitude = amplitudes[0, $&last_step]
+let step_thd = distortions[0, $&last_step]
+setscale step_amplitude
+wrdata compress_thd step_thd
+setplot const
 
 * 1 dB point, linear in dB between the last two steps
 let i1db = 1e6 * low * (high / low)^((1 - low_db) / (high_db - low_db))

@@ -20,6 +20,7 @@ xbody in out rf_noise segments={tia3_rf_segments} l={tia3_rf_l}
 * ngspice's decade sweep stops at the last point of its grid below 150 MHz, so a
 * short linear sweep from there adds the rest of the band.
 noise v(out) iinput dec 40 1k 150meg
+wrdata noise_density noise1.inoise_spectrum
 let head = inoise_total
 set head = "$&head"
 let swept = noise1.frequency

@@ -20,6 +20,7 @@ xcorrection in out rf_correction segments={tia3_rf_segments} l={tia3_rf_l}
 * The run starts from every node at 0 rather than from .ic, because .ic cannot reach
 * the pieces of a net under extraction while uic does.
 tran 0.2n 2u 0 0.2n uic
+wrdata step_out v(out)
 
 * an aborted run can still hold a few points past 1.8 us
 let last = time[length(time) - 1]
