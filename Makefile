@@ -15,9 +15,9 @@ MODEL_POINTS := $(wildcard benches/model/*.toml)
 CORNERS := signoff/tia_crossings.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps photodiode tables check-tables check-lengths check-model size check-size bench-search check-distortion agreement check-rf-string check-rf-noise check-bench-rf check-bench-z check-photodiode study-photodiode-wiring cells gds lef netlist check-layout signoff mc500 test clean
+.PHONY: all deps photodiode tables check-tables check-lengths check-model size check-size bench-search check-distortion agreement check-rf-string check-rf-noise check-bench-rf check-bench-z check-photodiode study-photodiode-wiring cells gds lef netlist check-layout signoff datasheet datasheet-update mc500 test clean
 
-all: tables netlist gds lef check-model check-tables check-lengths size check-distortion check-size agreement check-rf-string check-rf-noise check-bench-rf check-bench-z check-photodiode study-photodiode-wiring check-layout signoff
+all: tables netlist gds lef check-model check-tables check-lengths size check-distortion check-size agreement check-rf-string check-rf-noise check-bench-rf check-bench-z check-photodiode study-photodiode-wiring check-layout signoff datasheet
 
 deps: build/.deps
 
@@ -171,6 +171,24 @@ signoff: netlist gds
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 
+# doc/tia3.md and its plots from the last `make signoff`, which must leave build/signoff/tia.
+# make datasheet writes a fresh copy under build/datasheet and fails where it differs from doc/
+# in anything but the first line, which names the commit; make datasheet-update writes doc/
+DATASHEET = $(PYTHON) scripts/datasheet.py --config signoff/tia.toml --run build/signoff/tia \
+    --netlist build/netlist/tia3.spice --params build/netlist/tia3_params.spice
+
+datasheet:
+	rm -rf build/datasheet
+	@mkdir -p build/datasheet
+	start=$$(date +%s); \
+	commit=$$(git rev-parse --short HEAD) || exit 1; \
+	$(DATASHEET) --commit $$commit --out build/datasheet --against doc || exit 1; \
+	echo "datasheet: $$(( $$(date +%s) - start )) s"
+
+datasheet-update:
+	commit=$$(git rev-parse --short HEAD) || exit 1; \
+	$(DATASHEET) --commit $$commit --out doc
+
 # the mismatch rows over 500 fixed-seed samples at tt on the extracted block, and doc/mc500.md
 # from them; a study, outside make all. signoff sim exits 1 when a sample misses its row, which
 # the report counts, so only its other exits stop here
@@ -199,4 +217,4 @@ test: deps
 	$(MAKE) all
 
 clean:
-	rm -rf build/gds build/lef build/netlist build/signoff build/tables build/gmid_check build/gmid_lengths build/model_ac build/size build/size_*.txt build/agreement build/distortion build/rf_string build/extracted build/bench_search build/photodiode build/rf_noise build/bench_rf build/bench_z build/photodiode_wiring build/mc500
+	rm -rf build/gds build/lef build/netlist build/signoff build/tables build/gmid_check build/gmid_lengths build/model_ac build/size build/size_*.txt build/agreement build/distortion build/rf_string build/extracted build/bench_search build/photodiode build/rf_noise build/bench_rf build/bench_z build/photodiode_wiring build/mc500 build/datasheet
