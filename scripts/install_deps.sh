@@ -24,6 +24,12 @@ if ! "$python" -c 'import sympy' 2>/dev/null; then
     "$python" -m pip install --quiet 'sympy==1.14.0'
 fi
 
+# matplotlib for scripts/datasheet.py, pinned, because the committed plots must be redrawn byte for byte
+if ! "$python" -c 'import matplotlib' 2>/dev/null \
+        || [ "$("$python" -c 'import matplotlib; print(matplotlib.__version__)')" != "3.10.8" ]; then
+    "$python" -m pip install --quiet 'matplotlib==3.10.8'
+fi
+
 # tools that come with the machine and cannot be installed from a registry
 for tool in cargo signoff ngspice magic netgen xschem openvaf; do
     if ! command -v "$tool" >/dev/null; then
