@@ -22,6 +22,7 @@ ocaline-sizer sizes shunt-feedback transimpedance amplifiers for SKY130 at 1.2 V
 | `make mc500` | runs the mismatch rows of `tia3` over 500 fixed-seed samples at tt and writes `doc/mc500.md`, outside `make` and CI |
 | `make symbol-check` | netlists the xschem testbench of `tia3` and compares its `.ac` on the extracted block with the ac bench |
 | `make veriloga`, `make check-veriloga` | compile the Verilog-A model of `tia3` and compare it with the extracted block at tt |
+| `make datasheet` | writes the datasheet of `tia3` from the sign-off run under `build/datasheet/` and fails where it differs from `doc/tia3.md` (`make datasheet-update` writes `doc/`) |
 | `make photodiode` | draws the photodiode tiles alone and merges them into `build/gds/photodiode.gds` |
 | `make lef` | writes the LEF abstract of every cell that the tiler draws |
 
@@ -35,6 +36,7 @@ ocaline-sizer sizes shunt-feedback transimpedance amplifiers for SKY130 at 1.2 V
 | Rust (cargo) | the `ocaline-sizer` binary |
 | KLayout's Python module, in `$PYTHON_EXE` | `scripts/merge_gds.py` and `checks/layout_rules.py` |
 | sympy 1.14.0, in `$PYTHON_EXE` | `checks/derive_tia.py` |
+| matplotlib 3.10.8, in `$PYTHON_EXE` | the plots of `doc/tia3.md` (`scripts/datasheet.py`) |
 | ngspice, Magic, Netgen | called by `signoff`, and ngspice by our own checks |
 | xschem | `make symbol-check` netlists `xschem/tia3_tb.sch` |
 | openvaf | `make veriloga` compiles `veriloga/tia3.va` |
@@ -567,6 +569,12 @@ Three checks compare what the benches add and print with figures worked out anot
 | 10 uA | -21,531 Ohm | 217.57 MHz | 0.543 | +4.38 % | 1.55 % |
 
 `make veriloga` compiles the model with openvaf to `build/veriloga/tia3.osdi`, which a deck loads with `osdi` in its `.spiceinit` or signoff with `[spice] osdi`. `make check-veriloga` (`checks/veriloga.py`) runs the model and the extracted block side by side in the ac bench's arrangement at tt in the dark. It holds |Z| at 1 MHz within 2 %, the -3 dB bandwidth within 5 % and the sign of Re Z at 1 kHz to the block's, which inverts. In `make check-veriloga` at commit 9a15269 the model read 21.704 kOhm against 21.703 kOhm (+0.003 %) and 166.4 MHz against 166.4 MHz. Its tests (`tests/test_veriloga.py`) plant a model of the wrong sense, one with Z doubled (+100 %) and one with `in` and `out` swapped in the port list, and each fails.
+
+### Datasheet
+
+`doc/tia3.md` is the datasheet of `tia3`, with its ports, supply corners, specification table, area and four plots (`doc/tia3_*.svg`). `scripts/datasheet.py` writes it from the last `make signoff` run of `signoff/tia.toml`. The figures come from `build/signoff/tia/spec/values.csv`, checked against signoff's own `spec/table.md`, and the curves from files that the ac, noise, step and compress benches write into their run folders with `wrdata` (|Z|, the input noise density, the step output, and THD at each amplitude step of the compress bench). The worst figure of a row is the one nearest its limit, and the margin is given in the row's unit and as a share of that limit. A missing or garbled file, a row with no figure and a table that disagrees with `values.csv` each stop the script before it writes anything (`tests/test_datasheet.py`).
+
+`make datasheet` writes a fresh copy under `build/datasheet/` and fails, with a diff, where it differs from `doc/`. The first line, which names the commit and signoff version of the run, is left out of the comparison, and the plots must match byte for byte, so they are drawn with matplotlib 3.10.8, a fixed hash salt and no dates. After a change that moves a figure, `make datasheet-update` writes `doc/` and the change is committed with it. The committed copy is from the run at commit f1a09f3, whose benches write the curves without changing any printed figure (every `name = value` line of a `signoff run signoff/tia.toml -j 2` before and after the change matched).
 
 ## Sign-off
 
