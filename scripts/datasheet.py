@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Writes the datasheet of tia3 and its plots from a signoff run of signoff/tia.toml."""
 import argparse
-import csv
 import difflib
 import json
 import math
@@ -9,7 +8,6 @@ import os
 import re
 import sys
 import tempfile
-import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -17,9 +15,10 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spec_values  # noqa: E402
+
 CELL = "tia3"
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-HEADER = ["row", "where", "value", "unit", "netlist"]
 WHERE = re.compile(r"^(?P<corner>\w+)(?: idc=(?P<idc>\S+))?(?: sample (?P<sample>\d+))?(?:, sigma of (?P<sigma>\d+) samples)?$")
 SPICE_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -53,29 +52,14 @@ SVG_METADATA = {"Date": None, "Creator": None}
 CORNER_COLORS = ["#1f77b4", "#d62728", "#2ca02c", "#ff7f0e", "#9467bd", "#8c564b", "#e377c2"]
 
 
-class DatasheetError(Exception):
-    pass
+DatasheetError = spec_values.SpecError
+to_number = spec_values.to_number
+NUMBER = spec_values.NUMBER
 
 
 # configuration
 
-def load_config(path):
-    """The [[spec]] rows and [[corner]] tables of a configuration and the files it includes, in file order."""
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise DatasheetError(f"{path}: {error.strerror or error}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DatasheetError(f"{path}: not TOML ({error})") from None
-    rows, corners = [], []
-    included = data.get("include", [])
-    for other in [included] if isinstance(included, str) else included:
-        more_rows, more_corners = load_config(other)
-        rows += more_rows
-        corners += more_corners
-    rows += data.get("spec", [])
-    corners += data.get("corner", [])
-    return rows, corners
+load_config = spec_values.load_config
 
 
 def block_rows(rows, source):
@@ -90,40 +74,12 @@ def block_rows(rows, source):
 
 # figures
 
-def to_number(text, where):
-    if not re.fullmatch(NUMBER, text.strip()):
-        raise DatasheetError(f"{where}: {text!r} is not a number")
-    value = float(text)
-    if not math.isfinite(value):
-        raise DatasheetError(f"{where}: {text!r} is not finite")
-    return value
-
 
 def read_values(path, rows):
     """{row: [(where, value), ...]} in the file's order, for every row asked for."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise DatasheetError(f"{path}: {error.strerror or error}") from None
-    if not lines or next(csv.reader(lines[:1])) != HEADER:
-        raise DatasheetError(f"{path}: the first line is not {','.join(HEADER)}")
-    wanted = {row["name"]: row for row in rows}
-    found = {name: [] for name in wanted}
-
-    for number, fields in enumerate(csv.reader(lines[1:]), start=2):
-        where = f"{path}:{number}"
-        if len(fields) != len(HEADER):
-            raise DatasheetError(f"{where}: {len(fields)} fields, not {len(HEADER)}")
-        name, place, value, unit, netlist = fields
-        if name not in wanted:
-            continue
-        row = wanted[name]
-        value = to_number(value, where)
-        if unit != row.get("unit", ""):
-            raise DatasheetError(f"{where}: unit {unit!r}, where row {name} is in {row.get('unit', '')!r}")
-        if netlist != "layout":
-            raise DatasheetError(f"{where}: netlist {netlist!r}, not the extracted block")
-        found[name].append((place, value))
+    found = {row["name"]: [] for row in rows}
+    for _, row, place, value in spec_values.value_lines(path, rows):
+        found[row["name"]].append((place, value))
 
     for name, entries in found.items():
         if not entries:

@@ -1,47 +1,34 @@
 #!/usr/bin/env python3
 """Writes doc/mc500.md from a signoff sim run of the mismatch rows: yield, worst sample and spread."""
 import argparse
-import csv
 import math
 import os
 import re
 import statistics
 import sys
 import tempfile
-import tomllib
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spec_values  # noqa: E402
 
 # figures whose spread the report gives, each from the mismatch row that has it
 SUMMARIZED = ("ac.zt_1mhz", "op.vout_dc")
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SAMPLE = re.compile(r"^(\S+)(?: .*)? sample (\d+)$")
 SPREAD = re.compile(r"^(\S+)(?: .*)?, sigma of (\d+) samples$")
-HEADER = ["row", "where", "value", "unit", "netlist"]
 
-
-class ReportError(Exception):
-    pass
+ReportError = spec_values.SpecError
+to_number = spec_values.to_number
+NUMBER = spec_values.NUMBER
 
 
 # limits
 
 def load_config(path):
-    """Every [[spec]] row and [[corner]] of a signoff configuration and the files it includes."""
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise ReportError(f"{path}: {error.strerror or error}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ReportError(f"{path}: not TOML ({error})") from None
-    rows = {row["name"]: row for row in data.get("spec", [])}
-    corners = {corner["name"]: corner for corner in data.get("corner", [])}
-    included = data.get("include", [])
-    for other in [included] if isinstance(included, str) else included:
-        more_rows, more_corners = load_config(other)
-        rows.update(more_rows)
-        corners.update(more_corners)
-    return rows, corners
+    """Every [[spec]] row and [[corner]] of a signoff configuration and the files it includes, by name."""
+    rows, corners = spec_values.load_config(path)
+    return {row["name"]: row for row in rows}, {corner["name"]: corner for corner in corners}
 
 
 def mismatch_rows(rows, source):
@@ -81,41 +68,14 @@ def limit_text(row):
 
 # values
 
-def to_number(text, where):
-    if not re.fullmatch(NUMBER, text.strip()):
-        raise ReportError(f"{where}: {text!r} is not a number")
-    value = float(text)
-    if not math.isfinite(value):
-        raise ReportError(f"{where}: {text!r} is not finite")
-    return value
-
-
 def read_values(path, rows, corner, samples, first):
     """{row: {sample: value}} for rows judged on every sample, {row: sigma} for the others."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise ReportError(f"{path}: {error.strerror or error}") from None
-    if not lines or next(csv.reader(lines[:1])) != HEADER:
-        raise ReportError(f"{path}: the first line is not {','.join(HEADER)}")
     wanted = {row["name"]: row for row in rows}
     per_sample = {name: {} for name, row in wanted.items() if "statistic" not in row}
     spread = {}
 
-    for number, fields in enumerate(csv.reader(lines[1:]), start=2):
-        where = f"{path}:{number}"
-        if len(fields) != len(HEADER):
-            raise ReportError(f"{where}: {len(fields)} fields, not {len(HEADER)}")
-        name, place, value, unit, netlist = fields
-        if name not in wanted:
-            continue
-        row = wanted[name]
-        value = to_number(value, where)
-        if unit != row.get("unit", ""):
-            raise ReportError(f"{where}: unit {unit!r}, where row {name} is in {row.get('unit', '')!r}")
-        if netlist != "layout":
-            raise ReportError(f"{where}: netlist {netlist!r}, not the extracted block")
-
+    for where, row, place, value in spec_values.value_lines(path, rows):
+        name = row["name"]
         if name in per_sample:
             match = SAMPLE.match(place)
             if not match or match.group(1) != corner:
