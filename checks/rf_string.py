@@ -158,21 +158,22 @@ def check_ports(path, name, given, found, roles):
 
 # runs
 
-def run_deck(args, folder, text, names):
-    """One ngspice run on one thread in its own folder, and each figure that it printed."""
+def run_ngspice(ngspice, folder, text, init="", timeout=TIMEOUT_S):
+    """One ngspice run on one thread in its own folder, emptied first, and the deck's path and
+    what it printed. `init` adds lines to the run's .spiceinit."""
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\n" + init)
     deck = folder / "deck.sp"
     deck.write_text(text)
     try:
-        result = subprocess.run([args.ngspice, "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                                timeout=TIMEOUT_S, env=dict(os.environ, OMP_NUM_THREADS="1"))
+        result = subprocess.run([ngspice, "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                                timeout=timeout, env=dict(os.environ, OMP_NUM_THREADS="1"))
     except subprocess.TimeoutExpired:
-        raise CheckError(f"{deck}: ngspice took more than {TIMEOUT_S} s") from None
+        raise CheckError(f"{deck}: ngspice took more than {timeout} s") from None
     except OSError as error:
-        raise CheckError(f"{args.ngspice}: {error.strerror or error}") from None
+        raise CheckError(f"{ngspice}: {error.strerror or error}") from None
     output = result.stdout + result.stderr
     (folder / "deck.log").write_text(output)
     bad = [line.strip() for line in output.splitlines() if line.strip().lower().startswith("error")]
@@ -180,7 +181,13 @@ def run_deck(args, folder, text, names):
         raise CheckError(f"{deck}: ngspice exited with {result.returncode}{f' ({bad[0]})' if bad else ''}")
     if bad:
         raise CheckError(f"{deck}: {bad[0]}")
-    return parse_output(result.stdout, names, deck)
+    return deck, result.stdout
+
+
+def run_deck(args, folder, text, names):
+    """One ngspice run on one thread in its own folder, and each figure that it printed."""
+    deck, printed = run_ngspice(args.ngspice, folder, text)
+    return parse_output(printed, names, deck)
 
 
 def string_deck(args, header, corrected):

@@ -2,7 +2,6 @@
 """The Verilog-A model of tia3 against the extracted block, side by side in the ac bench at tt in the dark."""
 import argparse
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -13,7 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from gmid_lengths import CheckError, run_sizer
 from model_ac import parse_output
-from rf_string import judge
+from rf_string import judge, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 RF_CORRECTION = ROOT / "benches" / "rf_temperature.spice"
@@ -98,28 +97,9 @@ def deck(header, extracted, values, params, idc):
 
 
 def run(ngspice, folder, text, osdi):
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {Path(osdi).resolve()}\n")
-    path = folder / "deck.sp"
-    path.write_text(text)
-    try:
-        result = subprocess.run([ngspice, "-b", path.name], cwd=folder, capture_output=True, text=True,
-                                timeout=TIMEOUT_S, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except subprocess.TimeoutExpired:
-        raise CheckError(f"{path}: ngspice took more than {TIMEOUT_S} s") from None
-    except OSError as error:
-        raise CheckError(f"{ngspice}: {error.strerror or error}") from None
-    output = result.stdout + result.stderr
-    (folder / "deck.log").write_text(output)
-    bad = [line.strip() for line in output.splitlines() if line.strip().lower().startswith("error")]
-    if result.returncode != 0:
-        raise CheckError(f"{path}: ngspice exited with {result.returncode}{f' ({bad[0]})' if bad else ''}")
-    if bad:
-        raise CheckError(f"{path}: {bad[0]}")
+    deck, printed = run_ngspice(ngspice, folder, text, init=f"osdi {Path(osdi).resolve()}\n", timeout=TIMEOUT_S)
     names = [f"{figure}_{side}" for figure in FIGURES for side in SIDES]
-    found = parse_output(result.stdout, names, path)
+    found = parse_output(printed, names, deck)
     return {side: {figure: found[f"{figure}_{side}"] for figure in FIGURES} for side in SIDES}
 
 

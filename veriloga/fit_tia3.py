@@ -2,7 +2,6 @@
 """Fits veriloga/tia3.va to the extracted tia3 at tt and writes veriloga/tia3_fit.va."""
 import argparse
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -15,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "checks"))
 from bench_rf import bench_figures, needed
 from gmid_lengths import CheckError, run_sizer
+from rf_string import run_ngspice
 
 CORNER = "tt"
 PHOTOCURRENTS = (0.0, 5e-6, 10e-6)
@@ -67,26 +67,10 @@ def response_deck(header, extracted, idc):
 
 
 def run_response(ngspice, folder, header, extracted, idc):
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "deck.sp").write_text(response_deck(header, extracted, idc))
-    try:
-        result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=TIMEOUT_S, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except subprocess.TimeoutExpired:
-        raise CheckError(f"{folder / 'deck.sp'}: ngspice took more than {TIMEOUT_S} s") from None
-    except OSError as error:
-        raise CheckError(f"{ngspice}: {error.strerror or error}") from None
-    output = result.stdout + result.stderr
-    (folder / "deck.log").write_text(output)
-    bad = [line.strip() for line in output.splitlines() if line.strip().lower().startswith("error")]
-    if result.returncode != 0 or bad:
-        raise CheckError(f"{folder / 'deck.sp'}: ngspice exited with {result.returncode}{f' ({bad[0]})' if bad else ''}")
+    _, printed = run_ngspice(ngspice, folder, response_deck(header, extracted, idc), timeout=TIMEOUT_S)
     levels = {}
     for name in ("vin_dc", "vout_dc"):
-        match = re.search(rf"^{name} = (\S+)$", result.stdout, re.MULTILINE)
+        match = re.search(rf"^{name} = (\S+)$", printed, re.MULTILINE)
         try:
             levels[name] = float(match.group(1))
         except (AttributeError, ValueError):
