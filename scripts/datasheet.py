@@ -4,10 +4,8 @@ import argparse
 import difflib
 import json
 import math
-import os
 import re
 import sys
-import tempfile
 from pathlib import Path
 
 import matplotlib
@@ -55,6 +53,7 @@ CORNER_COLORS = ["#1f77b4", "#d62728", "#2ca02c", "#ff7f0e", "#9467bd", "#8c564b
 DatasheetError = spec_values.SpecError
 to_number = spec_values.to_number
 NUMBER = spec_values.NUMBER
+write = spec_values.write
 
 
 # configuration
@@ -513,20 +512,6 @@ def render(facts, ports, loads, corners, lines, report, plots):
         "",
     ]
     return "\n".join(text)
-
-
-def write(path, content):
-    """Writes through a temporary file in the same folder, so a failed run leaves the old file whole."""
-    path = Path(path)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-    try:
-        with os.fdopen(handle, "wb") as stream:
-            stream.write(content if isinstance(content, bytes) else content.encode())
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, path)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
 
 
 def generate(args):

@@ -2,11 +2,9 @@
 """Writes doc/mc500.md from a signoff sim run of the mismatch rows: yield, worst sample and spread."""
 import argparse
 import math
-import os
 import re
 import statistics
 import sys
-import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -21,6 +19,7 @@ SPREAD = re.compile(r"^(\S+)(?: .*)?, sigma of (\d+) samples$")
 ReportError = spec_values.SpecError
 to_number = spec_values.to_number
 NUMBER = spec_values.NUMBER
+write = spec_values.write
 
 
 # limits
@@ -217,19 +216,6 @@ def render(facts, corner, rows, values, first, samples):
         "",
     ]
     return "\n".join(lines)
-
-
-def write(path, text):
-    """Writes through a temporary file in the same folder, so a failed run leaves the old report whole."""
-    path = Path(path)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.replace(temporary, path)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
 
 
 def report(args):

@@ -1,7 +1,9 @@
 """A signoff configuration's rows and a run's spec/values.csv, read for the reports under doc/."""
 import csv
 import math
+import os
 import re
+import tempfile
 import tomllib
 from pathlib import Path
 
@@ -66,3 +68,17 @@ def value_lines(path, rows):
         if netlist != "layout":
             raise SpecError(f"{where}: netlist {netlist!r}, not the extracted block")
         yield where, row, place, value
+
+
+def write(path, content):
+    """Writes through a temporary file in the same folder, so a failed run leaves the old file whole."""
+    path = Path(path)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+    try:
+        with os.fdopen(handle, "wb") as stream:
+            stream.write(content if isinstance(content, bytes) else content.encode())
+        os.chmod(temporary, 0o644)
+        os.replace(temporary, path)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
