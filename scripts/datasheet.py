@@ -47,6 +47,7 @@ STYLE = {
     "path.simplify": True,
 }
 SVG_METADATA = {"Date": None, "Creator": None}
+NUMBER_WORDS = {1: "one", 2: "two", 3: "three", 4: "four", 5: "five", 6: "six", 7: "seven", 8: "eight", 9: "nine"}
 CORNER_COLORS = ["#1f77b4", "#d62728", "#2ca02c", "#ff7f0e", "#9467bd", "#8c564b", "#e377c2"]
 
 
@@ -440,6 +441,11 @@ def render(facts, ports, loads, corners, lines, report, plots):
         summary += f" The stretch row {stretch_missed[0]} is missed."
     elif stretch_missed:
         summary += f" The stretch rows {', '.join(stretch_missed[:-1])} and {stretch_missed[-1]} are missed."
+    count = NUMBER_WORDS.get(len(corners), str(len(corners)))
+    if binding_missed:
+        at_corners = f"Some binding rows are missed at the {count} corners below."
+    else:
+        at_corners = f"Every binding row is met at the {count} corners below."
 
     text = [
         run_line(facts),
@@ -462,9 +468,12 @@ def render(facts, ports, loads, corners, lines, report, plots):
         "## Supply and corners",
         "",
         f"The block runs from {supplies[0]:g} V to {supplies[-1]:g} V on `vdd` against `vss`, with the junction from "
-        f"{temperatures[0]:g} C to {temperatures[-1]:g} C. Every row is judged at these corners, on the extracted "
+        f"{temperatures[0]:g} C to {temperatures[-1]:g} C. {at_corners} Every row is judged on the extracted "
         f"netlist with its wiring, with {loads['csource'] * 1e15:g} fF of photodiode on `in` and "
-        f"{loads['cload'] * 1e15:g} fF of load on `out`.",
+        f"{loads['cload'] * 1e15:g} fF of load on `out`. Elsewhere in this range the block fails rows. Cold and "
+        "low supply take the bandwidth, transimpedance, peaking and THD past their limits (at slow_cold, "
+        "typical_cold and fast_high_rc, and at ss with high R and C at 27 C, among others). These misses are "
+        "listed in `signoff/pending`.",
         "",
         *corner_table(corners),
         "",

@@ -29,12 +29,12 @@ class Run(unittest.TestCase):
         self.folder = Path(tempfile.mkdtemp(prefix="ocaline-datasheet-"))
         self.addCleanup(shutil.rmtree, self.folder)
 
-    def run_folder(self, values="datasheet_values.csv", curves=None, name="run"):
+    def run_folder(self, values="datasheet_values.csv", curves=None, name="run", table="datasheet_table.md"):
         run = self.folder / name
         (run / "spec").mkdir(parents=True)
         if values:
             shutil.copy(CASES / values, run / "spec" / "values.csv")
-        shutil.copy(CASES / "datasheet_table.md", run / "spec" / "table.md")
+        shutil.copy(CASES / table, run / "spec" / "table.md")
         (run / "report.json").write_text(REPORT)
         for bench, (file, case, swept) in CURVES.items():
             for corner in ("tt", "ss"):
@@ -149,6 +149,18 @@ class Document(Run):
         self.assertEqual(self.table_line(text, "compression (stretch)")[-1], "missed |")
         self.assertEqual(self.table_line(text, "output_dc_spread (stretch)")[-1], "met |")
         self.assertIn("The stretch row compression is missed.", text)
+
+    def test_the_corners_are_where_every_binding_row_is_met_and_the_range_is_not(self):
+        _, text = self.written()
+        self.assertIn("Every binding row is met at the two corners below.", text)
+        self.assertIn("Elsewhere in this range the block fails rows.", text)
+        self.assertIn("Every binding row is met in this run.", text)
+
+    def test_a_binding_miss_is_not_called_met_at_the_corners(self):
+        _, text = self.written(self.run_folder(values="datasheet_values_binding_missed.csv",
+                                                    table="datasheet_table_binding_missed.md"))
+        self.assertIn("Some binding rows are missed at the two corners below.", text)
+        self.assertNotIn("Every binding row is met", text)
 
     def test_the_stage_row_is_left_out(self):
         _, text = self.written()
