@@ -250,7 +250,7 @@ Both designs in `designs/` are copies of the proposals, and `make size` in `.ci/
 | thd (estimate) | 0.907 % | ss, dark | at most 1 % |
 | stability (ngspice) | 0 mV | every corner | at most 1 mV |
 
-The longer segments raise R_F by 2.1 %, so the transimpedance gains margin at ff_hot and THD and bandwidth lose some. At tt in the dark the model gives Z0 = 21.48 kOhm, f_n = 668.0 MHz and Q = 0.659 for the dominant pair, 163.4 MHz of bandwidth and 256 uA. It misses at five crossings, much as the feasibility study found. At slow_cold the bandwidth falls to 59 MHz (10 uA), and in the dark the transimpedance reaches 28.36 kOhm, the peaking 1.92 dB and the damping 0.39. At fast_high_rc the transimpedance reaches 29.63 kOhm (5 uA) and the bandwidth falls to 83 MHz (10 uA). At typical_cold the bandwidth is 94 MHz (10 uA), at fs_typical 142 MHz (dark) and at sf_typical 148 MHz (10 uA). Those rows stay listed under `tia_crossings:`. These are the sizer's figures. The extracted block fails at these crossings too, and it also fails peaking at slow_cold and THD at slow_cold and typical_cold.
+The longer segments raise R_F by 2.1 %, so the transimpedance gains margin at ff_hot and THD and bandwidth lose some. At tt in the dark the model gives Z0 = 21.48 kOhm, f_n = 668.0 MHz and Q = 0.659 for the dominant pair, 163.4 MHz of bandwidth and 256 uA. The model misses at five crossings, much as the feasibility study found. At slow_cold the bandwidth falls to 59 MHz (10 uA), and in the dark the transimpedance reaches 28.36 kOhm, the peaking 1.92 dB and the damping 0.39. At fast_high_rc the transimpedance reaches 29.63 kOhm (5 uA) and the bandwidth falls to 83 MHz (10 uA). At typical_cold the bandwidth is 94 MHz (10 uA), at fs_typical 142 MHz (dark) and at sf_typical 148 MHz (10 uA). Those rows stay listed under `tia_crossings:`. These are the sizer's figures. The extracted block fails at these crossings too, and it also fails peaking at slow_cold and THD at slow_cold and typical_cold.
 
 ### Agreement with ngspice
 
