@@ -432,20 +432,18 @@ def render(facts, ports, loads, corners, lines, report, plots):
     temperatures = sorted({corner["temp"] for corner in corners})
     missed = [line["row"]["name"] for line in lines if not line["met"]]
     binding_missed = [line["row"]["name"] for line in lines if not line["met"] and not line["row"].get("stretch")]
+    count = NUMBER_WORDS.get(len(corners), str(len(corners)))
     if binding_missed:
         summary = f"The binding rows {', '.join(binding_missed)} are missed in this run."
+        at_corners = f"Some binding rows are missed at the {count} corners below."
     else:
         summary = "Every binding row is met in this run."
+        at_corners = f"Every binding row is met at the {count} corners below."
     stretch_missed = [name for name in missed if name not in binding_missed]
     if len(stretch_missed) == 1:
         summary += f" The stretch row {stretch_missed[0]} is missed."
     elif stretch_missed:
         summary += f" The stretch rows {', '.join(stretch_missed[:-1])} and {stretch_missed[-1]} are missed."
-    count = NUMBER_WORDS.get(len(corners), str(len(corners)))
-    if binding_missed:
-        at_corners = f"Some binding rows are missed at the {count} corners below."
-    else:
-        at_corners = f"Every binding row is met at the {count} corners below."
 
     text = [
         run_line(facts),
