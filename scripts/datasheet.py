@@ -466,7 +466,7 @@ def render(facts, ports, loads, corners, lines, report, plots):
         "## Supply and corners",
         "",
         f"The block runs from {supplies[0]:g} V to {supplies[-1]:g} V on `vdd` against `vss`, with the junction from "
-        f"{temperatures[0]:g} C to {temperatures[-1]:g} C. {at_corners} Every row is judged on the extracted "
+        f"{temperatures[0]:g} C to {temperatures[-1]:g} C. {at_corners} The rows are judged on the extracted "
         f"netlist with its wiring, with {loads['csource'] * 1e15:g} fF of photodiode on `in` and "
         f"{loads['cload'] * 1e15:g} fF of load on `out`. Elsewhere in this range the block fails rows. Cold and "
         "low supply take the bandwidth, transimpedance, peaking and THD past their limits (at slow_cold, "

@@ -17,7 +17,7 @@ The port order is that of the schematic's `.subckt tia3` line.
 
 ## Supply and corners
 
-The block runs from 1.14 V to 1.26 V on `vdd` against `vss`, with the junction from -40 C to 85 C. Every binding row is met at the five corners below. Every row is judged on the extracted netlist with its wiring, with 200 fF of photodiode on `in` and 100 fF of load on `out`. Elsewhere in this range the block fails rows. Cold and low supply take the bandwidth, transimpedance, peaking and THD past their limits (at slow_cold, typical_cold and fast_high_rc, and at ss with high R and C at 27 C, among others). These misses are listed in `signoff/pending`.
+The block runs from 1.14 V to 1.26 V on `vdd` against `vss`, with the junction from -40 C to 85 C. Every binding row is met at the five corners below. The rows are judged on the extracted netlist with its wiring, with 200 fF of photodiode on `in` and 100 fF of load on `out`. Elsewhere in this range the block fails rows. Cold and low supply take the bandwidth, transimpedance, peaking and THD past their limits (at slow_cold, typical_cold and fast_high_rc, and at ss with high R and C at 27 C, among others). These misses are listed in `signoff/pending`.
 
 | Corner | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
